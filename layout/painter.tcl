@@ -1,0 +1,404 @@
+# hadra cell painter
+#
+# Each procedure paints one element in um, with the kit's Magic layer
+# names, and takes its rule values from layout/rules.tcl.
+
+source [file join [file dirname [info script]] rules.tcl]
+
+namespace eval hadra {
+    variable cell    ""
+    variable width   0.0
+    variable gates   {}
+    variable grid    0.005
+}
+
+# Format a length for Magic
+proc hadra::um {value} {
+    return [format "%.3fum" $value]
+}
+
+# Snap a length to the manufacturing grid
+proc hadra::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# Paint one rectangle
+proc hadra::rect {type x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "hadra: empty $type rectangle $x1 $y1 $x2 $y2"
+    }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+}
+
+# Fold a device group into fingers
+#
+# Returns the finger widths. A group wider than wmax is split into
+# n = ceil(w / wmax) fingers, and a finger under the model bin is refused,
+# because the combined models hold no bin below it.
+proc hadra::fold {group w wmax} {
+    set min $::hadra::rules::finger_min
+    if {![string is double -strict $w] || $w <= 0} {
+        error "hadra: group $group: width '$w' is not a positive number"
+    }
+    set n [expr {int(ceil($w / $wmax - 1e-9))}]
+    set finger [expr {$w / $n}]
+    if {$finger < $min - 1e-9} {
+        error [format "hadra: group %s: finger %.2f um (%.2f um in %d) is under the %.2f um model bin" \
+            $group $finger $w $n $min]
+    }
+
+    # round every finger down to the grid and give the rest to the last
+    set each [expr {floor($finger / 0.005 + 1e-6) * 0.005}]
+    set widths {}
+    for {set i 1} {$i < $n} {incr i} {
+        lappend widths [snap $each]
+    }
+    lappend widths [snap [expr {$w - ($n - 1) * $each}]]
+    return $widths
+}
+
+# Check a whole width vector before anything is painted
+#
+# groups is a dict of group name to {row n|p}; sizes is the width vector.
+# Returns a dict of group name to finger widths.
+proc hadra::plan {groups sizes} {
+    set fingers [dict create]
+    dict for {group info} $groups {
+        if {![dict exists $sizes $group]} {
+            error "hadra: group $group is missing from the width vector"
+        }
+        set entry [dict get $sizes $group]
+        if {![dict exists $entry w]} {
+            error "hadra: group $group has no width"
+        }
+        set row [dict get $info row]
+        set wmax [expr {$row eq "n" ? $::hadra::rules::nfet_max : $::hadra::rules::pfet_max}]
+        dict set fingers $group [fold $group [dict get $entry w] $wmax]
+    }
+    foreach group [dict keys $sizes] {
+        if {![dict exists $groups $group]} {
+            error "hadra: the width vector names $group, which the cell does not have"
+        }
+    }
+    return $fingers
+}
+
+# Return the pull-up flavour of a group
+proc hadra::flavour {sizes group} {
+    set entry [dict get $sizes $group]
+    if {[dict exists $entry flavour]} {
+        return [dict get $entry flavour]
+    }
+    return pfet_01v8
+}
+
+# Return the y span of a device row
+#
+# half 0 is the lower row of the pair and half 1 the upper one. nfets
+# sit next to VGND at the outer edges, pfets next to VPWR in the middle.
+proc hadra::span {half row w} {
+    set h $::hadra::rules::half_h
+    set top [expr {2 * $h}]
+    switch -- $half,$row {
+        0,n {set y1 $::hadra::rules::ndiff_rail; set y2 [expr {$y1 + $w}]}
+        0,p {set y2 [expr {$h - $::hadra::rules::pdiff_rail}]; set y1 [expr {$y2 - $w}]}
+        1,p {set y1 [expr {$h + $::hadra::rules::pdiff_rail}]; set y2 [expr {$y1 + $w}]}
+        1,n {set y2 [expr {$top - $::hadra::rules::ndiff_rail}]; set y1 [expr {$y2 - $w}]}
+        default {error "hadra: no row $row in half $half"}
+    }
+    return [list [snap $y1] [snap $y2]]
+}
+
+# Return the y centre of the poly contact channel of a half
+#
+# The channel lies between the widest nfet finger and its pfet row, with
+# the poly contact kept its rule distance from the nfet diffusion.
+proc hadra::channel {half} {
+    set y [expr {$::hadra::rules::ndiff_rail + $::hadra::rules::nfet_max \
+        + $::hadra::rules::pc_diff + $::hadra::rules::licon / 2.0}]
+    if {$half == 1} {
+        set y [expr {$::hadra::rules::cell_h - $y}]
+    }
+    return [snap $y]
+}
+
+# Start a cell of nsites double-height sites
+#
+# A logic cell takes the kit's implant frame and labels its wells as VPB
+# and VNB; a tap cell draws its own implants and ties both wells to the
+# rails.
+proc hadra::frame {name nsites {kind logic}} {
+    variable cell
+    variable width
+    variable gates
+    namespace upvar ::hadra::rules site_w site_w cell_h cell_h half_h half_h
+
+    set cell $name
+    set width [snap [expr {$nsites * $site_w}]]
+    set gates {}
+    load $name -silent
+    tech unlock scpfet
+    select top cell
+    erase
+    property FIXED_BBOX [units_list [list 0 0 $width $cell_h]]
+    property LEFclass CORE
+    property LEFsite hadra_dbl
+    property LEFsymmetry "X Y"
+    property MASKHINTS_STDCELL [units_list [list 0 0 $width $cell_h]]
+
+    # rails
+    set m1 $::hadra::rules::rail_m1_half
+    set li $::hadra::rules::rail_li_half
+    foreach y [list 0.0 $half_h $cell_h] {
+        rect metal1 0 [expr {$y - $m1}] $width [expr {$y + $m1}]
+        rect locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
+        for {set k 0} {$k < $nsites} {incr k} {
+            set x [expr {$::hadra::rules::rail_mcon_x0 + $k * $site_w}]
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+
+    # one n-well under both pull-up rows
+    set ext $::hadra::rules::nwell_ext
+    set y0 $::hadra::rules::nwell_y0
+    rect nwell [expr {-$ext}] $y0 [expr {$width + $ext}] [expr {$cell_h - $y0}]
+
+    # substrate under the pull-down rows, for the body label
+    rect pwell 0 0 $width [expr {$y0 - 0.29}]
+    rect pwell 0 [expr {$cell_h - $y0 + 0.29}] $width $cell_h
+
+    # supply labels
+    set xl [expr {$::hadra::rules::rail_mcon_x0 + $site_w / 2}]
+    if {$kind eq "tap"} {
+        set xl 0.05
+    }
+    label_port VGND metal1 $xl 0.0 inout ground 3
+    label_port VGND metal1 $xl $cell_h inout ground 3
+    label_port VPWR metal1 $xl $half_h inout power 6
+    if {$kind eq "tap"} {
+        property LEFclass "CORE WELLTAP"
+        return
+    }
+    label_port VPB nwell 0.1 [expr {$y0 + 0.1}] inout power 5
+    label_port VNB pwell $xl 0.2 inout ground 4
+
+    # implants across the full width, as the kit's frame draws them
+    set out $::hadra::rules::nsdm_out
+    set nin $::hadra::rules::nsdm_in
+    set pin $::hadra::rules::psdm_in
+    property MASKHINTS_NSDM [units_list [list \
+        0 [expr {-$out}] $width $nin \
+        0 [expr {$cell_h - $nin}] $width [expr {$cell_h + $out}]]]
+    property MASKHINTS_PSDM [units_list [list 0 $pin $width [expr {$cell_h - $pin}]]]
+}
+
+# Convert a list of um values to the units of a cell property
+#
+# Magic 8.3 reads FIXED_BBOX and mask hints of a new cell in lambda
+# (0.01 um), not in the internal units that box takes.
+proc hadra::units_list {values} {
+    set out {}
+    foreach v $values {
+        lappend out [expr {round($v / 0.01)}]
+    }
+    return [join $out " "]
+}
+
+# Place a port label on a point
+proc hadra::label_port {name layer x y class use index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# Place a signal pin on li1 at a routing-track crossing
+proc hadra::pin {name x y class index} {
+    label_port $name locali $x $y $class signal $index
+}
+
+# Paint a vertical poly line
+proc hadra::poly {x y1 y2} {
+    set half [expr {$::hadra::rules::poly_w / 2}]
+    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Paint one gate finger with its source and drain overhangs
+#
+# The gate itself is recorded and painted by finish, after the poly,
+# so that the device takes the flavour of its group.
+proc hadra::gate {half row x w type} {
+    variable gates
+    lassign [span $half $row $w] y1 y2
+    set half_l [expr {$::hadra::rules::gate_l / 2}]
+    set ext [expr {$half_l + $::hadra::rules::poly_overhang}]
+    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+    rect $diff [expr {$x - $ext}] $y1 [expr {$x + $ext}] $y2
+    lappend gates [list $type [expr {$x - $half_l}] $y1 [expr {$x + $half_l}] $y2]
+    return [list $y1 $y2]
+}
+
+# Return the Magic device type of a group
+proc hadra::fet_type {row flavour} {
+    if {$row eq "n"} {
+        return nfetlvt
+    }
+    switch -- $flavour {
+        pfet_01v8     {return scpfet}
+        pfet_01v8_lvt {return pfetlvt}
+        default {error "hadra: unknown pull-up flavour $flavour"}
+    }
+}
+
+# Return the y range that slot li keeps to
+#
+# Slot li stays its spacing clear of the li rail beside the row and of
+# the pads in the channel; straps that reach either are drawn apart.
+proc hadra::keep {half row} {
+    namespace upvar ::hadra::rules licon licon li_licon_1d lienc li_space space \
+        rail_li_half rail half_h h cell_h top
+    set cy [channel $half]
+    set clear [expr {$licon / 2 + $lienc + $space}]
+    set near [expr {$rail + $space}]
+    switch -- $half,$row {
+        0,n {return [list $near [expr {$cy - $clear}]]}
+        0,p {return [list [expr {$cy + $clear}] [expr {$h - $near}]]}
+        1,p {return [list [expr {$h + $near}] [expr {$cy - $clear}]]}
+        1,n {return [list [expr {$cy + $clear}] [expr {$top - $near}]]}
+    }
+    error "hadra: no row $row in half $half"
+}
+
+# Paint a contacted source or drain slot and its li strap
+#
+# w is the narrower of the two neighbouring fingers. The cuts stay inside
+# the diffusion and their li clear of the channel. Returns the y span of
+# the li strap.
+proc hadra::slot {half row x w} {
+    namespace upvar ::hadra::rules licon licon licon_space space \
+        diff_licon enc diff_licon_1d enc1 li_licon_1d lienc
+    lassign [span $half $row $w] y1 y2
+    lassign [keep $half $row] k1 k2
+    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+    set cut [expr {$row eq "n" ? "ndc" : "pdc"}]
+    set hc [expr {$licon / 2}]
+    rect $diff [expr {$x - $hc - $enc}] $y1 [expr {$x + $hc + $enc}] $y2
+
+    # stack as many cuts as the finger holds
+    set c1 [expr {max($y1 + $enc1, $k1 + $lienc)}]
+    set c2 [expr {min($y2 - $enc1, $k2 - $lienc)}]
+    set n [expr {int(floor(($c2 - $c1 + $space) / ($licon + $space) + 1e-6))}]
+    if {$n < 1} {
+        error "hadra: slot at $x in row $half$row is too narrow for a contact"
+    }
+    set stack [expr {$n * $licon + ($n - 1) * $space}]
+    set base [snap [expr {($c1 + $c2 - $stack) / 2}]]
+    for {set i 0} {$i < $n} {incr i} {
+        set cy [expr {$base + $i * ($licon + $space)}]
+        rect $cut [expr {$x - $hc}] $cy [expr {$x + $hc}] [expr {$cy + $licon}]
+    }
+    set ly1 [snap [expr {$base - $lienc}]]
+    set ly2 [snap [expr {$base + $stack + $lienc}]]
+    rect locali [expr {$x - $hc}] $ly1 [expr {$x + $hc}] $ly2
+    return [list $ly1 $ly2]
+}
+
+# Paint a vertical li strap
+proc hadra::strap {x y1 y2} {
+    set hw [expr {$::hadra::rules::li_w / 2}]
+    rect locali [expr {$x - $hw}] [expr {min($y1, $y2)}] [expr {$x + $hw}] [expr {max($y1, $y2)}]
+}
+
+# Paint an li rectangle
+proc hadra::li {x1 y1 x2 y2} {
+    rect locali $x1 $y1 $x2 $y2
+}
+
+# Paint a met1 rectangle
+proc hadra::m1 {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Paint an mcon with its met1 pad, the longer side along x
+proc hadra::mcon {x y} {
+    namespace upvar ::hadra::rules mcon cut m1_mcon enc m1_mcon_1d enc1
+    set hc [expr {$cut / 2}]
+    rect viali [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]
+    rect metal1 [expr {$x - $hc - $enc1}] [expr {$y - $hc - $enc}] \
+        [expr {$x + $hc + $enc1}] [expr {$y + $hc + $enc}]
+}
+
+# Paint a met1 wire along x through mcons at x1 and x2
+proc hadra::m1_wire {x1 x2 y} {
+    namespace upvar ::hadra::rules mcon cut m1_mcon enc m1_mcon_1d enc1
+    set hc [expr {$cut / 2}]
+    mcon $x1 $y
+    mcon $x2 $y
+    rect metal1 [expr {min($x1, $x2) - $hc - $enc1}] [expr {$y - $hc - $enc}] \
+        [expr {max($x1, $x2) + $hc + $enc1}] [expr {$y + $hc + $enc}]
+}
+
+# Paint a poly contact with its poly and li pads
+#
+# The contact sits at (x, y) and its poly pad reaches the gate line at gx.
+# The li pad takes its longer enclosure along dir (x or y).
+proc hadra::pcon {x y gx {dir x}} {
+    namespace upvar ::hadra::rules licon cut poly_licon enc poly_licon_1d enc1 \
+        li_licon_1d lienc poly_w pw
+    set hc [expr {$cut / 2}]
+    rect pc [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]
+    set px1 [expr {min($x - $hc - $enc, $gx - $pw / 2)}]
+    set px2 [expr {max($x + $hc + $enc, $gx + $pw / 2)}]
+    rect poly $px1 [expr {$y - $hc - $enc1}] $px2 [expr {$y + $hc + $enc1}]
+    if {$dir eq "x"} {
+        li [expr {$x - $hc - $lienc}] [expr {$y - $hc}] [expr {$x + $hc + $lienc}] [expr {$y + $hc}]
+    } else {
+        li [expr {$x - $hc}] [expr {$y - $hc - $lienc}] [expr {$x + $hc}] [expr {$y + $hc + $lienc}]
+    }
+}
+
+# Paint the recorded gates in their flavour
+#
+# Magic draws lvtn 0.18 um round each lvt gate. A gate whose lvtn would
+# come nearer a cell edge than the rules allow is refused.
+proc hadra::finish {} {
+    variable gates
+    variable width
+    namespace upvar ::hadra::rules lvtn_grow grow lvtn_edge edge lvtn_end end cell_h top
+    foreach g $gates {
+        lassign $g type x1 y1 x2 y2
+        if {$type in {nfetlvt pfetlvt}} {
+            set lx1 [expr {$x1 - $grow}]
+            set lx2 [expr {$x2 + $grow}]
+            set ly1 [expr {$y1 - $grow}]
+            set ly2 [expr {$y2 + $grow}]
+            if {$lx1 < $edge - 1e-6 || $lx2 > $width - $edge + 1e-6
+                    || $ly1 < $end - 1e-6 || $ly2 > $top - $end + 1e-6} {
+                error [format "hadra: lvtn of the %s gate at %.3f %.3f comes too near a cell edge" \
+                    $type $x1 $y1]
+            }
+        }
+        rect $type $x1 $y1 $x2 $y2
+    }
+    select top cell
+    box values 0 0 0 0
+}
+
+# Write the GDS, the .mag and the LEF of the current cell
+proc hadra::write {gds_dir mag_dir lef_dir} {
+    variable cell
+    foreach dir [list $gds_dir $mag_dir $lef_dir] {
+        file mkdir $dir
+    }
+    gds write [file join $gds_dir $cell.gds]
+    lef write [file join $lef_dir $cell.lef]
+
+    # save renames the cell after its path, so it goes last, from its folder
+    set here [pwd]
+    cd $mag_dir
+    save $cell
+    cd $here
+}
