@@ -1,0 +1,25 @@
+// hadra_xor2_2 functional model
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module hadra_xor2_2 (
+    output wire X,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+`endif
+);
+
+    assign X = A ^ B;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -1,0 +1,239 @@
+Design review
+=============
+
+The design of hadra follows its plan as changed by the fifteen findings of
+"Design review of the hadra plan" and by the two cases of "Cases from a second
+review of the plan". The table below gives, for each of them, the case that
+fails, the change made to the design and the test or run that covers it. The
+second review gave no severities, so its cases are not rated.
+
+The status column takes one of three values. **In place** means that the fix
+is in the design and every test or run that covers it exists. **Partly in
+place** means that part of the fix or of its coverage exists and the rest is
+not built yet. **Not built yet** means that the fix belongs to a part of hadra
+that does not exist yet, and the folder where it will be built is named.
+"Sign-off" means ``signoff run signoff/hadra.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 26 26 14 8
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 1
+     - pdngen puts VDD on VGND rails in hadra_dbl rows
+     - high
+     - Once double-height rows exist, the stock PDN script reads each 5.44 um
+       row as VGND below and VDD above and so drives the VGND rail at
+       16.32 um with VDD, shorting the supplies with no warning.
+     - The block draws its met1 rails with its own PDN script at fixed
+       heights: VGND at the core bottom plus 5.44 k um and VPWR at the core
+       bottom plus 2.72 + 5.44 k um.
+     - A block test that reads the net of every met1 rail after PDN, and the
+       routed check of sign-off on the sampler block.
+     - not built yet (block/)
+   * - 2
+     - The stock resizer stops or inserts 1.8 V buffers
+     - high
+     - With every kit logic cell excluded the resizer steps stop with
+       RSZ-0022, and with one kit buffer allowed they put buffers with
+       pfet_01v8_hvt pull-ups, dead at 0.5 V, on every port.
+     - The block flow runs no resizer step.
+     - A test that lists the masters of the final database and fails on any
+       kit cell other than taps, fill and conb_1.
+     - not built yet (block/)
+   * - 3
+     - A pfet_01v8_lvt pull-up cannot be overcome at fs
+     - high
+     - At fs and 25 C an off pfet_01v8_lvt leaks more than an on minimum
+       nfet_01v8_lvt carries, so a minimum inverter's low output sits near
+       0.49 V, while tt and ss show only millivolts and the sizing loop would
+       accept it.
+     - pfet_01v8_lvt is offered only in pull-up stacks two or more high, and
+       a candidate that uses it must hold full rail in DC at fs and sf, at
+       25 C and 100 C. Both cells drawn so far use pfet_01v8 only.
+     - A loop test that logs the 0.42/0.42 um lvt inverter as infeasible with
+       the fs reason, and the skew bench in ``make check``.
+     - not built yet (sizing/, benches/)
+   * - 4
+     - Finger folding leaves fingers under the 0.42 um model bin
+     - medium
+     - A 0.70 um nfet group passes a check on its total width, is folded into
+       two 0.35 um fingers, passes LVS once the fingers merge, and stops
+       ngspice with "could not find a valid modelname".
+     - A group of width W is folded into n = ceil(W / Wmax) fingers, and the
+       painter refuses a width vector with W / n under 0.42 um before it
+       paints anything.
+     - tests/fold.test (0.70 um with a 0.65 um finger limit is refused,
+       0.84 um and 0.42 um pass) and tests/paint.test (the build refuses a
+       0.41 um finger). The matching loop test is not built yet (sizing/).
+     - partly in place
+   * - 5
+     - The hand-written CDL goes stale when the loop moves a width
+     - medium
+     - After the loop commits a new width the painter draws it but the CDL
+       keeps the old one, so LVS fails after every sizing run.
+     - The CDL holds one named device line per device group, and only its
+       w= values are rewritten from sizes.tcl by sizing/apply.tcl. The
+       topology stays hand-written.
+     - tests/widths.test, through sizing/widths.tcl, holds every CDL width
+       equal to sizes.tcl and fails on a missing or garbled sizes.tcl. The
+       rewrite by sizing/apply.tcl and the LVS run after moving one width
+       are not built yet (sizing/).
+     - partly in place
+   * - 6
+     - Energy tables subtract C V\ :sup:`2` on both output edges
+     - medium
+     - Subtracting the load's C V\ :sup:`2` from the rise and the fall makes
+       the energy of a minimum buffer into 20 fF negative, so the energy
+       comparison of sign-off fails on every output.
+     - The characteriser subtracts C V\ :sup:`2` only on the output rise,
+       where VPWR charges the load.
+     - A characteriser test on that buffer (rise plus fall within 5 % of
+       0.58 fJ), and the arcs check of sign-off.
+     - not built yet (char/)
+   * - 7
+     - gmin distorts leakage at the slow corner
+     - medium
+     - A gmin of 1e-15 S makes the leakage of a minimum inverter at ss and
+       -40 C 5 to 12 times too high, and decks that differ from sign-off in
+       gmin fail its leakage comparison at ss.
+     - gmin = 1e-18 S is set in the [spice] options of signoff/hadra.toml and
+       in char/options.spice, the one include that every deck of the project
+       reads.
+     - tests/gmin.test, through char/gmin.tcl, holds the two values equal.
+       The comparison of ss leakage at 1e-18 S and 1e-21 S (within 5 %) is
+       not built yet (char/).
+     - partly in place
+   * - 8
+     - One ngspice process per measurement exceeds the budget
+     - high
+     - Loading the kit's models takes 5 to 7 s per process against 0.1 to
+       0.4 s per transient, so running each of about 9,200 transients in its
+       own process would take about 14 core-hours.
+     - The characteriser runs one ngspice process per cell, corner and
+       worker and steps through its transients with alterparam. The slowest
+       side state is picked by a scan at one grid point, and energy comes
+       from the delay transients.
+     - The characteriser prints processes, transients and wall time per
+       cell, and hadra_rq3_1 must finish both corners within its budget.
+     - not built yet (char/)
+   * - 9
+     - CI was budgeted for 8 cores only
+     - high
+     - Work that fits in 60 minutes on 8 cores takes about three times as
+       long on a 2-core machine.
+     - The CI budget is set in core-minutes and measured under
+       ``taskset -c 0,1``.
+     - .ci/run prints the wall time and core count of each stage. A whole run
+       under ``taskset -c 0,1`` within 60 minutes has not been made yet, and
+       its times will be kept in runs/ci_times.md.
+     - partly in place
+   * - 10
+     - The flavour search multiplies into days per cell
+     - medium
+     - One Nelder-Mead run for every combination of pull-up flavours is
+       2\ :sup:`G` runs, which for hadra_rq3_1 comes to about 170
+       core-hours.
+     - At most three flavour patterns are searched per cell, and each cell
+       states its evaluation count and expected hours.
+     - The loop prints runs, candidates and elapsed time, and the log of
+       hadra_rq3_1 must show the stated count.
+     - not built yet (sizing/)
+   * - 11
+     - The supply sweep had no time bound
+     - medium
+     - A minimum inverter holds full rail in DC at ss and -40 C down to
+       0.09 V, where one edge takes about 0.3 s, so a DC figure says nothing
+       about operation and a transient with a fixed window cannot settle.
+     - vmin is found with a Gray-code transient that holds each input vector
+       for 100 times the cell's slowest delay in its own Liberty at that
+       corner, and every bench window is sized from measured delays.
+     - The supply bench prints vmin_v with the DC figure beside it, and a
+       transient 10 mV below vmin must fail.
+     - not built yet (benches/)
+   * - 12
+     - The 2 % re-simulation compared two different extractions
+     - medium
+     - If the loop extracts with Magic directly while Liberty and sign-off
+       use ``signoff extract``, the re-simulation either repeats the loop's
+       own extraction and cannot fail, or uses the other one and misses 2 %
+       on a correct optimum.
+     - Every candidate is extracted with ``signoff extract`` and
+       ``-D layout_dir=FOLDER``. signoff/hadra.toml already takes the
+       layout path from layout_dir.
+     - ``make resim`` on each committed width vector within 2 % of its
+       logged J, and the loop's delay within 5 % of the Liberty entry at the
+       same point.
+     - not built yet (sizing/, char/)
+   * - 13
+     - A tool crash had no outcome in the loop
+     - medium
+     - A crash in Magic, extraction or ngspice either aborts the search or
+       leaves a row without J for the search and the selection to trip on.
+     - A crash is logged as an infeasible candidate with the tool's message
+       and J = inf, and a log with no feasible row is an error.
+     - Loop tests in which a planted crash gives an infeasible row and an
+       all-infeasible log fails the selection.
+     - not built yet (sizing/)
+   * - 14
+     - Sign-off cannot abut single-height kit cells to a double-height cell
+     - medium
+     - With single-height kit cells named in library.abuts, sign-off's
+       abutment check placed a 5.44 um cell only among cells of its own
+       height and never beside the kit cells.
+     - library.abuts is left unset. hadra_tap_1 is drawn on the hadra_dbl
+       site, so sign-off places each cell between taps of its own height.
+       Kit neighbours are judged in the routed block, where the kit's taps
+       and fill abut every hadra cell.
+     - The drc and abutment checks of sign-off on every cell. The routed
+       check on the sampler block is not built yet (block/).
+     - partly in place
+   * - 15
+     - lvt devices beside the kit's hvt FETs
+     - medium
+     - Magic's rules keep an lvt FET 0.74 um from an hvt FET (lvtn.9), and
+       every kit logic and decap cell has hvt pull-ups, so a kit decap
+       beside an lvt gate near the cell edge breaks the rule.
+     - The painter stops lvtn 0.34 um inside the left and right cell edges,
+       which keeps it the 0.38 um that KLayout's lvtn.9 asks from the hvtp a
+       kit tap draws from 1.25 um above its VGND rail. lvtn runs out to the
+       top and bottom edges, where it meets the cell above or below. In a
+       block only tap and fill cells sit beside hadra cells.
+     - The drc and abutment checks of sign-off on every cell. The block test
+       that lists masters, which must fail on a decap, is not built yet
+       (block/).
+     - partly in place
+   * - Case 1
+     - The sizing loop treats input capacitance as free
+     - not rated
+     - Doubling a cell's input devices speeds its first stage while the
+       ideal source pays for the added gate charge, so J falls and the wider
+       vector wins, although the cell that drives the pin in the adder
+       becomes slower and spends more energy.
+     - To be carried into the loop: drive each input through a fixed
+       minimum inverter, measure delay from that inverter's input, and count
+       its supply energy in E.
+     - Nothing until the loop is built.
+     - not built yet (sizing/)
+   * - Case 2
+     - Nothing made hadra_xor2_2 twice as strong as hadra_xor2_1
+     - not rated
+     - Both cells are sized for least J at the same input ramp and load, so
+       if the best hadra_xor2_1 vector fits inside its cap the loop writes
+       the same widths for hadra_xor2_2, which then has the drive of the
+       smaller cell.
+     - hadra_xor2_2 drives X through an output inverter of two fingers
+       (2 x 0.42 um nfet, 2 x 1.00 um pfet), where hadra_xor2_1 drives X
+       straight from its AOI21. The loop is to accept a hadra_xor2_2 candidate only if
+       its delay-against-load slope is at most half that of hadra_xor2_1 on
+       both output edges.
+     - A test of the same slope ratio in the Liberty of both corners, and
+       the same rule in the loop's acceptance.
+     - partly in place: the circuit is changed, the test is not built yet
+       (char/, sizing/)

@@ -1,0 +1,5 @@
+# Width vector that sets the wrong variable
+set widths {
+    inv_n {w 0.42}
+    inv_p {w 1.00 flavour pfet_01v8}
+}

@@ -1,0 +1,90 @@
+# hadra
+
+hadra is a library of double-height standard cells for SKY130 that run from a 0.5 V supply. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups, which barely switch at 0.5 V and not at all at the slow corner. hadra cells use nfet_01v8_lvt and pfet_01v8 at L = 0.15 um instead.
+
+A cell is 5.44 um high, which is two sky130_fd_sc_hd rows, and a whole number of hadra_dbl sites wide. The site is 0.46 x 5.44 um and is declared in lef/hadra_site.lef. VGND runs on the two outer met1 rails and VPWR on the middle one. The nfets sit in the outer halves next to VGND and the pfets in the inner halves next to VPWR, under one n-well. Because the rails are symmetric about the middle, a cell may be mirrored in x and in y.
+
+Each cell is painted in Magic by the shared painter in layout/ from a width vector of named device groups. A device group wider than one finger is folded into fingers, and no finger is narrower than 0.42 um, the smallest width that the kit's models cover. The transistor netlist of each cell is written by hand in CDL, apart from the layout, and is the reference for LVS.
+
+## Cells
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| hadra_xor2_1 | X = A ^ B | 5 | 12.51 |
+| hadra_xor2_2 | X = A ^ B, twice the drive | 7 | 17.52 |
+| hadra_tap_1 | well tap | 1 | 2.50 |
+
+hadra_xor2_1 is a NOR2 driving an AOI21. At equal device sizes, a schematic ngspice run at tt gave it about 9 % lower energy-delay product than a NAND2, OAI21 and output inverter, and it leaves room in five sites for fingers of unequal width. hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers (2 x 0.42 um nfet, 2 x 1.00 um pfet).
+
+hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
+
+Every logic cell has the following ports.
+
+| port | direction | layer | use |
+|---|---|---|---|
+| A, B | input | li1 | data inputs |
+| X | output | li1 | data output |
+| VPWR | supply | met1 | middle rail, centred on y = 2.72 um |
+| VGND | ground | met1 | both outer rails, centred on y = 0 and y = 5.44 um, joined by the level above |
+| VPB | bias | nwell | body of the pfets |
+| VNB | bias | pwell | body of the nfets |
+
+hadra_tap_1 has only VPWR and VGND. Signal pins lie on li1 at crossings of the li1 routing tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). A cell must be placed on a row pair whose lower row has VGND at its bottom edge.
+
+Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v).
+
+## Requirements
+
+You need the following tools on PATH:
+
+- Magic, Netgen and KLayout
+- ngspice 45
+- OpenROAD, OpenSTA, Yosys and Icarus Verilog
+- tclsh with tcllib
+- `signoff`, the sign-off command
+
+The kit is sky130A under PDK_ROOT (default /opt/pdk).
+
+The last line that `signoff run` prints is its verdict.
+
+| verdict | meaning |
+|---|---|
+| SIGNOFF PASS | every check passed or had nothing to judge. Only this is signed off. |
+| SIGNOFF OPEN | everything that failed is listed in signoff/pending |
+| SIGNOFF PARTIAL | a run with `--only` left checks out |
+| SIGNOFF FAIL | a check failed that is not listed as pending |
+| SIGNOFF ERROR | the configuration could not be read |
+
+## Building and checking
+
+To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, and then runs `signoff extract signoff/hadra.toml` on every cell.
+
+To check the library, run `make check`. It runs the tcltest suite (`tclsh tests/all.tcl`), which ends with a line of the form `N passed, N failed`, then rebuilds the cells and runs `signoff run signoff/hadra.toml` on them. A whole sign-off run takes minutes.
+
+| target | what it does |
+|---|---|
+| `make cells` | paints every cell and writes its GDS, .mag and LEF |
+| `make extract` | `make cells`, then extracts and matches every cell with `signoff extract` |
+| `make test` | runs the tcltest suite only |
+| `make signoff` | `make extract`, then `signoff run signoff/hadra.toml` |
+| `make views` | `make cells`, then copies build/lef/*.lef over the committed LEF in lef/ |
+| `make clean` | removes build/ |
+
+While you work on one check, `signoff run signoff/hadra.toml --only lvs` runs that check alone and ends with SIGNOFF PARTIAL. Each run writes its report and tool logs to build/signoff/hadra/.
+
+## Where things land
+
+| path | holds | committed |
+|---|---|---|
+| build/gds/, build/mag/ | layout of each cell | never |
+| build/lef/ | LEF written by Magic `lef write` | never |
+| build/extracted/ | extracted netlists from `signoff extract` | never |
+| build/log/ | paint logs | never |
+| build/signoff/ | sign-off reports and tool logs | never |
+| lef/ | hadra_site.lef and the LEF of each cell | yes |
+
+The LEF in lef/ is rebuilt by every build and compared with the committed copy by sign-off. After a deliberate change to a cell, run `make views` and commit the new LEF with the change.
+
+## Open items
+
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:liberty` or `hadra:spec:xor2_1_vmin`). Liberty and the characteriser, the Verilog specify delays, the supply, skew and kit benches, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
