@@ -8,23 +8,35 @@ CELLS := hadra_xor2_1 hadra_xor2_2 hadra_tap_1
 BUILD := build
 CONFIG := signoff/hadra.toml
 
+# print a stage's wall time and the cores it had
+STAGE_END = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+
 .PHONY: all cells extract test signoff check views clean
 
-all: cells extract
+all: extract
 
 # paint every cell and write its GDS, .mag and LEF
 cells:
-	@for cell in $(CELLS); do layout/paint.sh $$cell $(BUILD) || exit 1; done
+	@start=$$(date +%s); \
+	for cell in $(CELLS); do layout/paint.sh $$cell $(BUILD) || exit 1; done; \
+	$(STAGE_END)
 
 # extract and match every cell as sign-off does
 extract: cells
-	signoff extract $(CONFIG) $(CELLS)
+	@start=$$(date +%s); \
+	signoff extract $(CONFIG) $(CELLS) || exit 1; \
+	$(STAGE_END)
 
-test:
-	tclsh tests/all.tcl
+# the benches' tests simulate the extracted cells
+test: extract
+	@start=$$(date +%s); \
+	tclsh tests/all.tcl || exit 1; \
+	$(STAGE_END)
 
 signoff: extract
-	signoff run $(CONFIG)
+	@start=$$(date +%s); \
+	signoff run $(CONFIG) || exit 1; \
+	$(STAGE_END)
 
 check: test signoff
 

@@ -188,9 +188,12 @@ that does not exist yet, and the folder where it will be built is named.
        abutment check placed a 5.44 um cell only among cells of its own
        height and never beside the kit cells.
      - library.abuts is left unset. hadra_tap_1 is drawn on the hadra_dbl
-       site, so sign-off places each cell between taps of its own height.
-       Kit neighbours are judged in the routed block, where the kit's taps
-       and fill abut every hadra cell.
+       site and named as the library's tap, so sign-off places each cell
+       between taps of its own height. With the kit's single-height tap
+       named instead, the abutment check set it in every flip inside the
+       5.44 um rows, where its n-well lands beside the nfets. Kit neighbours
+       are judged in the routed block, where the kit's taps and fill abut
+       every hadra cell.
      - The drc and abutment checks of sign-off on every cell. The routed
        check on the sampler block is not built yet (block/).
      - partly in place
@@ -200,14 +203,14 @@ that does not exist yet, and the folder where it will be built is named.
      - Magic's rules keep an lvt FET 0.74 um from an hvt FET (lvtn.9), and
        every kit logic and decap cell has hvt pull-ups, so a kit decap
        beside an lvt gate near the cell edge breaks the rule.
-     - The painter stops lvtn 0.34 um inside the left and right cell edges,
-       which keeps it the 0.38 um that KLayout's lvtn.9 asks from the hvtp a
-       kit tap draws from 1.25 um above its VGND rail. lvtn runs out to the
-       top and bottom edges, where it meets the cell above or below. In a
-       block only tap and fill cells sit beside hadra cells.
+     - The painter refuses an lvt gate whose lvtn, 0.18 um round the gate,
+       comes within 0.34 um of the left or right cell edge, which keeps it
+       the 0.38 um that KLayout's lvtn.9 asks from the hvtp that a kit tap
+       or fill cell draws from 1.25 um above its VGND rail. In a block only
+       tap and fill cells sit beside hadra cells.
      - The drc and abutment checks of sign-off on every cell. The block test
-       that lists masters, which must fail on a decap, is not built yet
-       (block/).
+       that lists masters, which must fail on a decap, and the routed DRC
+       beside kit taps and fill are not built yet (block/).
      - partly in place
    * - Case 1
      - The sizing loop treats input capacitance as free
@@ -230,10 +233,67 @@ that does not exist yet, and the folder where it will be built is named.
        smaller cell.
      - hadra_xor2_2 drives X through an output inverter of two fingers
        (2 x 0.42 um nfet, 2 x 1.00 um pfet), where hadra_xor2_1 drives X
-       straight from its AOI21. The loop is to accept a hadra_xor2_2 candidate only if
-       its delay-against-load slope is at most half that of hadra_xor2_1 on
-       both output edges.
-     - A test of the same slope ratio in the Liberty of both corners, and
-       the same rule in the loop's acceptance.
-     - partly in place: the circuit is changed, the test is not built yet
-       (char/, sizing/)
+       straight from its AOI21. Its delay grows with load at 0.20 to 0.34
+       times the rate of hadra_xor2_1 (runs/drive_xor2.md). The loop is to
+       accept a hadra_xor2_2 candidate only if its load slope is at most
+       half that of hadra_xor2_1 on both output edges.
+     - The goals xor2_2_rise_slope_ratio and xor2_2_fall_slope_ratio of
+       sign-off, at tt and at ss, through benches/drive.tcl. The same ratio
+       in the Liberty and in the loop's acceptance is not built yet
+       (char/, sizing/).
+     - partly in place
+
+Found while drawing
+-------------------
+
+Drawing the first cells showed three more cases, each met on this machine
+by the check named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 26 26 14 8
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+     - Status
+   * - D1
+     - lvtn at the top and bottom edges breaks lvtn.2 with the cell above
+       or below
+     - high
+     - With the nfets 0.235 um from VGND, as the kit's frame places them,
+       their lvtn reaches the cell edge. Sign-off's abutment check set
+       cells above and below at offsets where the lvtn of one ends 0.28 um
+       from the lvtn of the other, under the 0.38 um of lvtn.2.
+     - The nfets start 0.37 um from VGND, so that lvtn stops 0.19 um inside
+       the top and bottom edges and meets any neighbour at 0.38 um or more.
+       The widest nfet finger is therefore 0.515 um, not the 0.65 um of the
+       kit's frame, and nfet groups from 0.52 to 0.83 um cannot be reached.
+       The painter refuses a gate whose lvtn comes nearer an edge.
+     - The abutment and drc checks of sign-off on every cell.
+     - in place
+   * - D2
+     - The logic check steps far faster than the cells switch
+     - medium
+     - With no Liberty, sign-off's logic check holds each vector 6 ns,
+       while hadra_xor2_2 takes 25.6 us into 4 fF at ss, so 24 of 48 steps
+       differed at each corner.
+     - step_ns is set to 500 us in signoff/hadra.toml, about 20 times the
+       slowest delay that the drive bench measured at ss, until the
+       Liberty gives the delays.
+     - The logic check of sign-off at tt and ss.
+     - in place
+   * - D3
+     - Magic reads the properties of a new cell in lambda
+     - medium
+     - Magic 8.3 takes FIXED_BBOX and the mask hints of a new cell in
+       0.01 um units, not the 0.005 um internal units of the box command,
+       so the first cell came out with a boundary of 4.6 by 10.88 um and
+       doubled implants.
+     - The painter converts property values at 0.01 um, and every implant
+       edge of the frame lies on the 0.01 um grid.
+     - The lef check of sign-off (size against the layout).
+     - in place
