@@ -1,6 +1,8 @@
 # hadra build
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; point it at the folder that holds the kit)
+endif
 PDK ?= sky130A
 export PDK_ROOT PDK
 

@@ -128,12 +128,13 @@ proc drive::deck {path cell ports arcs vdd window_ns header netlist options} {
 # Read the measures that ngspice printed
 #
 # Returns a dict of name to value. A measure that ngspice reports as
-# failed is left out, so that the caller finds it missing.
+# failed, or prints as nan or inf, is left out, so that the caller finds it
+# missing.
 proc drive::read_measures {text} {
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)} $line -> name value]} {
-            if {[string is double -strict $value]} {
+            if {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
                 dict set values $name $value
             }
         }
@@ -233,6 +234,8 @@ proc drive::main {} {
 
     # measure once with a long window, then again in a window sized from
     # the slowest delay when the first was shorter than window_factor delays
+    # or over twice as long; a window has 2000 time steps, and the 1 us
+    # steps of the first window at tt put the load slopes a third high
     set window $first_window_ns
     puts "drive: $cell at $::env(SIGNOFF_CORNER), window $window ns"
     set values [simulate $::env(SIGNOFF_DIR) $cell $ports $arcs $vdd $window \
@@ -240,9 +243,9 @@ proc drive::main {} {
     set result [figures $values $arcs]
     set slowest [expr {[dict get $result delay_ns] + 12 * max([dict get $result slope_rise_ns_per_ff], \
         [dict get $result slope_fall_ns_per_ff])}]
-    if {$window < $window_factor * $slowest} {
+    if {$window < $window_factor * $slowest || $window > 2 * $window_factor * $slowest} {
         set window [expr {$window_factor * $slowest}]
-        puts "drive: window too short for a $slowest ns delay, again with $window ns"
+        puts "drive: window unfit for a $slowest ns delay, again with $window ns"
         set values [simulate $::env(SIGNOFF_DIR) $cell $ports $arcs $vdd $window \
             $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $options]
         set result [figures $values $arcs]

@@ -233,7 +233,7 @@ that does not exist yet, and the folder where it will be built is named.
        smaller cell.
      - hadra_xor2_2 drives X through an output inverter of two fingers
        (2 x 0.42 um nfet, 2 x 1.00 um pfet), where hadra_xor2_1 drives X
-       straight from its AOI21. Its delay grows with load at 0.20 to 0.34
+       straight from its AOI21. Its delay grows with load at 0.20 to 0.25
        times the rate of hadra_xor2_1 (runs/drive_xor2.md). The loop is to
        accept a hadra_xor2_2 candidate only if its load slope is at most
        half that of hadra_xor2_1 on both output edges.
@@ -279,7 +279,7 @@ by the check named beside it.
      - The logic check steps far faster than the cells switch
      - medium
      - With no Liberty, sign-off's logic check holds each vector 6 ns,
-       while hadra_xor2_2 takes 25.6 us into 4 fF at ss, so 24 of 48 steps
+       while hadra_xor2_2 takes 25.5 us into 4 fF at ss, so 24 of 48 steps
        differed at each corner.
      - step_ns is set to 500 us in signoff/hadra.toml, about 20 times the
        slowest delay that the drive bench measured at ss, until the

@@ -6,11 +6,14 @@ set -u
 cell=${1:?usage: layout/paint.sh CELL OUT [SIZES]}
 out=${2:?usage: layout/paint.sh CELL OUT [SIZES]}
 sizes=${3:-cells/$cell/sizes.tcl}
-pdk_root=${PDK_ROOT:-/opt/pdk}
 pdk=${PDK:-sky130A}
-rc=$pdk_root/$pdk/libs.tech/magic/$pdk.magicrc
 
 # refuse a missing tool, technology or source before Magic starts
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "paint: PDK_ROOT is not set" >&2
+    exit 1
+fi
+rc=$PDK_ROOT/$pdk/libs.tech/magic/$pdk.magicrc
 if ! command -v magic >/dev/null; then
     echo "paint: magic is not on PATH" >&2
     exit 1

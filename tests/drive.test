@@ -1,0 +1,402 @@
+# Drive bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
+source [file join $root benches drive.tcl]
+set cases [file join $root tests cases]
+cd $root
+
+# read_measures and measure
+test drive-1.1 {a plain value is read} -body {
+    drive::read_measures "d0_rise_0           =  2.011168e-07 targ=  2.000243e-03 trig=  2.000041e-03"
+} -result {d0_rise_0 2.011168e-07}
+
+test drive-1.2 {a garbled value leaves its name missing} -body {
+    set values [drive::read_measures "d0_rise_0 = 1.6e-0x7"]
+    list [dict exists $values d0_rise_0] [catch {drive::measure $values d0_rise_0} message] $message
+} -result {0 1 {drive: measure d0_rise_0 is missing from the ngspice output}}
+
+test drive-1.3 {a value printed as nan or inf leaves its name missing} -body {
+    lmap value {nan inf -inf} {
+        dict exists [drive::read_measures "d0_rise_0 = $value"] d0_rise_0
+    }
+} -result {0 0 0}
+
+test drive-1.4 {failed measures leave their names missing} -body {
+    set channel [open [file join $cases drive_failed_measures.txt] r]
+    set values [drive::read_measures [read $channel]]
+    close $channel
+    list [dict keys $values] [catch {drive::measure $values d0_fall_0} message] $message
+} -result {d0_rise_0 1 {drive: measure d0_fall_0 is missing from the ngspice output}}
+
+test drive-1.5 {an empty output fails in figures} -body {
+    drive::figures [drive::read_measures ""] [drive::arcs xor2]
+} -returnCodes error -result {drive: measure d0_rise_0 is missing from the ngspice output}
+
+# figures
+set two_arcs {{A B 0 positive} {B A 0 positive}}
+
+# Build the delays of two arcs from {4 fF 16 fF} pairs in ns
+proc delay_values {rise0 fall0 rise1 fall1} {
+    set values [dict create]
+    foreach k {0 1} {
+        foreach edge {rise fall} {
+            lassign [set $edge$k] small large
+            dict set values d${k}_${edge}_0 [expr {$small * 1e-9}]
+            dict set values d${k}_${edge}_1 [expr {$large * 1e-9}]
+        }
+    }
+    return $values
+}
+
+# Round figures for comparison
+proc rounded {figures} {
+    dict map {name value} $figures {format %.3f $value}
+}
+
+test drive-2.1 {the worst arc is taken when arc 0 is slower} -body {
+    rounded [drive::figures [delay_values {300 372} {310 370} {200 248} {210 246}] $two_arcs]
+} -result {delay_ns 310.000 slope_rise_ns_per_ff 6.000 slope_fall_ns_per_ff 5.000}
+
+test drive-2.2 {the worst arc is taken when arc 1 is slower} -body {
+    rounded [drive::figures [delay_values {200 248} {210 246} {300 372} {310 370}] $two_arcs]
+} -result {delay_ns 310.000 slope_rise_ns_per_ff 6.000 slope_fall_ns_per_ff 5.000}
+
+test drive-2.3 {a slow fall changes only slope_fall} -body {
+    list \
+        [rounded [drive::figures [delay_values {200 248} {210 246} {200 248} {210 246}] $two_arcs]] \
+        [rounded [drive::figures [delay_values {200 248} {210 246} {200 248} {210 282}] $two_arcs]]
+} -result {{delay_ns 210.000 slope_rise_ns_per_ff 4.000 slope_fall_ns_per_ff 3.000}\
+    {delay_ns 210.000 slope_rise_ns_per_ff 4.000 slope_fall_ns_per_ff 6.000}}
+
+test drive-2.4 {a slow rise changes only slope_rise} -body {
+    rounded [drive::figures [delay_values {200 296} {210 246} {200 248} {210 246}] $two_arcs]
+} -result {delay_ns 210.000 slope_rise_ns_per_ff 8.000 slope_fall_ns_per_ff 3.000}
+
+test drive-2.5 {a zero delay is refused} -body {
+    drive::figures [delay_values {0 248} {210 246} {200 248} {210 246}] $two_arcs
+} -returnCodes error -result {drive: arc 0 rise has a delay that is not positive}
+
+test drive-2.6 {a negative delay is refused} -body {
+    drive::figures [delay_values {200 248} {210 246} {200 248} {210 -20}] $two_arcs
+} -returnCodes error -result {drive: arc 1 fall has a delay that is not positive}
+
+# check_settled
+set mixed_arcs {{A B 0 positive} {A B 1 negative}}
+
+# Build outputs on their rails for a positive and a negative arc
+proc settled_values {} {
+    set values [dict create]
+    foreach index {0 1} {
+        foreach point {a b c} positive {0 0.5 0} negative {0.5 0 0.5} {
+            dict set values v0_${point}_$index $positive
+            dict set values v1_${point}_$index $negative
+        }
+    }
+    return $values
+}
+
+test drive-3.1 {outputs on their rails pass} -body {
+    drive::check_settled [settled_values] $mixed_arcs 0.5
+} -result {}
+
+test drive-3.2 {0.049 V above the low rail passes on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_a_0 0.049] $mixed_arcs 0.5
+} -result {}
+
+test drive-3.3 {0.051 V above the low rail fails on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_a_0 0.051] $mixed_arcs 0.5
+} -returnCodes error -result {drive: arc A with B=0 has 0.051 V before edge a, not within 0.050 V of 0.00 V}
+
+test drive-3.4 {0.049 V below the high rail passes on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_b_1 0.451] $mixed_arcs 0.5
+} -result {}
+
+test drive-3.5 {0.051 V below the high rail fails on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_b_1 0.449] $mixed_arcs 0.5
+} -returnCodes error -result {drive: arc A with B=0 has 0.449 V before edge b, not within 0.050 V of 0.50 V}
+
+test drive-3.6 {0.049 V below the high rail passes on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_a_0 0.451] $mixed_arcs 0.5
+} -result {}
+
+test drive-3.7 {0.051 V below the high rail fails on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_a_0 0.449] $mixed_arcs 0.5
+} -returnCodes error -result {drive: arc A with B=1 has 0.449 V before edge a, not within 0.050 V of 0.50 V}
+
+test drive-3.8 {0.049 V above the low rail passes on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_b_1 0.049] $mixed_arcs 0.5
+} -result {}
+
+test drive-3.9 {0.051 V above the low rail fails on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_b_1 0.051] $mixed_arcs 0.5
+} -returnCodes error -result {drive: arc A with B=1 has 0.051 V before edge b, not within 0.050 V of 0.00 V}
+
+test drive-3.10 {a missing output level fails} -body {
+    drive::check_settled [dict remove [settled_values] v1_c_1] $mixed_arcs 0.5
+} -returnCodes error -result {drive: measure v1_c_1 is missing from the ngspice output}
+
+# ports, function_of and main
+test drive-4.1 {the ports of a cell are read} -body {
+    drive::ports [file join $cases drive_no_xor2_2.spice] hadra_xor2_1
+} -result {A B VGND VNB VPB VPWR X}
+
+test drive-4.2 {a missing netlist is refused} -body {
+    drive::ports [file join $cases missing.spice] hadra_xor2_2
+} -returnCodes error -match glob -result {drive: cannot read netlist */missing.spice}
+
+test drive-4.3 {a netlist without the cell is refused} -body {
+    drive::ports [file join $cases drive_no_xor2_2.spice] hadra_xor2_2
+} -returnCodes error -match glob -result {drive: netlist */drive_no_xor2_2.spice has no subckt hadra_xor2_2}
+
+test drive-4.4 {an unknown cell has no function} -body {
+    lmap cell {hadra_nand2_1 hadra_xor2 xor2_2} {
+        list [catch {drive::function_of $cell} message] $message
+    }
+} -result {{1 {drive: cell hadra_nand2_1 has no known function}}\
+    {1 {drive: cell hadra_xor2 has no known function}}\
+    {1 {drive: cell xor2_2 has no known function}}}
+
+set bench_environment {
+    SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cell.spice SIGNOFF_DIR=run
+    SIGNOFF_VDD=0.5 SIGNOFF_CORNER=tt
+}
+
+test drive-4.5 {main refuses to run without each SIGNOFF_ variable} -body {
+    lmap setting $bench_environment {
+        set others [lsearch -all -inline -exact -not $bench_environment $setting]
+        set result [run env -i PATH=$env(PATH) {*}$others \
+            [info nameofexecutable] benches/drive.tcl hadra_xor2_2]
+        list [dict get $result code] [string trim [dict get $result stderr]]
+    }
+} -result {{1 {drive: SIGNOFF_HEADER is not set; run the bench through signoff}}\
+    {1 {drive: SIGNOFF_NETLIST is not set; run the bench through signoff}}\
+    {1 {drive: SIGNOFF_DIR is not set; run the bench through signoff}}\
+    {1 {drive: SIGNOFF_VDD is not set; run the bench through signoff}}\
+    {1 {drive: SIGNOFF_CORNER is not set; run the bench through signoff}}}
+
+test drive-4.6 {main refuses to run without a cell} -body {
+    set result [run env -i PATH=$env(PATH) {*}$bench_environment \
+        [info nameofexecutable] benches/drive.tcl]
+    list [dict get $result code] [string trim [dict get $result stderr]]
+} -result {1 {drive: usage: tclsh benches/drive.tcl CELL}}
+
+# cross-check against a deck written by hand
+#
+# tests/cases/drive_check_xor2_2.sp measures two arcs of hadra_xor2_2 at tt:
+# A with B at 0, the worst load slope of both edges, and B with A at 1,
+# whose rise into 4 fF is the worst delay.
+
+# Write the tt header that sign-off passes to the bench
+#
+# Sign-off writes out the includes of the kit's tt section in place of
+# `.lib ... tt`, which ngspice 45 takes 9 s to load against 0.4 s.
+proc write_header {path} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set kit_root $::env(PDK_ROOT)
+    set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set library [file join $kit_root $kit libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "model library $library not found (PDK_ROOT=$kit_root, PDK=$kit)"
+    }
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    set lines [list "* tt"]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ".lib tt"} {
+            set inside 1
+        } elseif {!$inside} {
+            continue
+        } elseif {$line eq ".endl tt"} {
+            set inside 2
+            break
+        } elseif {[regexp {^\.include\s+(\S+)$} $line -> file]} {
+            lappend lines ".include [file join [file dirname $library] $file]"
+        } elseif {[string match .param* $line]} {
+            lappend lines $line
+        } elseif {$line ne "" && ![string match {\**} $line]} {
+            error "$library: cannot read '$line' in the tt section"
+        }
+    }
+    if {$inside != 2} {
+        error "$library has no complete tt section"
+    }
+    lappend lines ".option seed=1 gmin=1e-18" ".temp 25" ".param vdd=0.5"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Read the named values of name = value lines, each once and a plain number
+proc named_values {text names source} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
+            if {[dict exists $values $name]} {
+                error "$source gives $name twice"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$source gives $name as '$value', not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$source gives no $name"
+        }
+    }
+    return $values
+}
+
+# Run the deck and the bench and return both sets of figures
+proc simulate_both {} {
+    global root cases
+    set netlist [file join $root build extracted hadra_xor2_2.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist not found; run make extract"
+    }
+    set folder [scratch drive]
+    file mkdir [file join $folder bench]
+    try {
+        write_header [file join $folder header.spice]
+        file copy [file join $root char options.spice] $netlist \
+            [file join $cases drive_check_xor2_2.sp] $folder
+
+        # run the deck
+        set deck [run ngspice -b [file join $folder drive_check_xor2_2.sp]]
+        if {[dict get $deck code] != 0} {
+            error "ngspice failed on the check deck: [string range [dict get $deck stdout] end-400 end]"
+        }
+        set measures [named_values [dict get $deck stdout] {
+            a_rise_4 a_rise_16 a_fall_4 a_fall_16 b_rise_4 b_rise_16 b_fall_4 b_fall_16
+        } "the check deck"]
+
+        # run the bench as sign-off does
+        set bench [run env SIGNOFF_HEADER=[file join $folder header.spice] \
+            SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=[file join $folder bench] \
+            SIGNOFF_VDD=0.5 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] benches/drive.tcl hadra_xor2_2]
+        if {[dict get $bench code] != 0} {
+            error "the bench failed: [string trim [dict get $bench stderr]]"
+        }
+        set figures [named_values [dict get $bench stdout] {
+            delay_ns slope_rise_ns_per_ff slope_fall_ns_per_ff
+        } "the bench"]
+    } finally {
+        file delete -force $folder
+    }
+
+    # reduce the deck to slopes in ns/fF and delays in ns
+    set deck_figures [dict create]
+    foreach arc {a b} {
+        foreach edge {rise fall} {
+            set small [dict get $measures ${arc}_${edge}_4]
+            set large [dict get $measures ${arc}_${edge}_16]
+            dict set deck_figures ${arc}_slope_$edge [expr {($large - $small) * 1e9 / 12.0}]
+            dict set deck_figures ${arc}_delay_$edge [expr {$small * 1e9}]
+        }
+    }
+    return [dict create deck $deck_figures bench $figures]
+}
+
+# Return both sets of figures, simulating once for the whole file
+proc cross_check {} {
+    global cross_checked
+    if {![info exists cross_checked]} {
+        set cross_checked [list [catch {simulate_both} result] $result]
+    }
+    lassign $cross_checked code result
+    return -code $code $result
+}
+
+# Check that a bench figure is within 5 % of its deck figure
+proc within {bench deck label} {
+    set off [expr {100.0 * ($bench / $deck - 1)}]
+    if {abs($off) > 5} {
+        error [format "%s: bench %.4g is %.1f %% off the deck's %.4g" $label $bench $off $deck]
+    }
+}
+
+# Check that a bench figure is nearer its own edge than the other
+proc nearer {bench own other label} {
+    if {abs($bench - $own) >= abs($bench - $other)} {
+        error [format "%s: bench %.4g is nearer the other edge's %.4g than its own %.4g" \
+            $label $bench $other $own]
+    }
+}
+
+# Check that a worst-case bench figure is at least a deck figure
+#
+# The two simulations step time differently, so the bench may come out up
+# to 1 % under the deck on the arc that is the worst.
+proc at_least {bench deck label} {
+    if {$bench < 0.99 * $deck} {
+        error [format "%s: bench %.4g is under the deck's %.4g" $label $bench $deck]
+    }
+}
+
+test drive-5.1 {slope_rise is within 5 % of the deck's A arc} -body {
+    set both [cross_check]
+    within [dict get $both bench slope_rise_ns_per_ff] [dict get $both deck a_slope_rise] slope_rise
+} -result {}
+
+test drive-5.2 {slope_fall is within 5 % of the deck's A arc} -body {
+    set both [cross_check]
+    within [dict get $both bench slope_fall_ns_per_ff] [dict get $both deck a_slope_fall] slope_fall
+} -result {}
+
+test drive-5.3 {the slopes are at least the deck's on both arcs} -body {
+    set both [cross_check]
+    foreach arc {a b} {
+        foreach edge {rise fall} {
+            at_least [dict get $both bench slope_${edge}_ns_per_ff] \
+                [dict get $both deck ${arc}_slope_$edge] "slope_$edge against arc $arc"
+        }
+    }
+} -result {}
+
+test drive-5.4 {the slopes are not exchanged} -body {
+    set both [cross_check]
+    foreach edge {rise fall} other {fall rise} {
+        nearer [dict get $both bench slope_${edge}_ns_per_ff] [dict get $both deck a_slope_$edge] \
+            [dict get $both deck a_slope_$other] slope_$edge
+    }
+} -result {}
+
+test drive-5.5 {delay_ns is within 5 % of the deck's B arc rise into 4 fF} -body {
+    set both [cross_check]
+    set rise [dict get $both deck b_delay_rise]
+    foreach name {a_delay_rise a_delay_fall b_delay_fall} {
+        if {[dict get $both deck $name] >= $rise} {
+            error [format "the deck's %s of %.4g ns is not under its B arc rise of %.4g ns" \
+                $name [dict get $both deck $name] $rise]
+        }
+    }
+    within [dict get $both bench delay_ns] $rise delay_ns
+} -result {}
+
+test drive-5.6 {delay_ns is nearer the deck's rise than its fall} -body {
+    set both [cross_check]
+    nearer [dict get $both bench delay_ns] [dict get $both deck b_delay_rise] \
+        [dict get $both deck b_delay_fall] delay_ns
+} -result {}
+
+test drive-5.7 {delay_ns is at least the deck's delays on both arcs} -body {
+    set both [cross_check]
+    foreach arc {a b} {
+        foreach edge {rise fall} {
+            at_least [dict get $both bench delay_ns] [dict get $both deck ${arc}_delay_$edge] \
+                "delay_ns against the $edge of arc $arc"
+        }
+    }
+} -result {}
+
+cleanupTests

@@ -14,7 +14,7 @@ Each cell is painted in Magic by the shared painter in layout/ from a width vect
 | hadra_xor2_2 | X = A ^ B, twice the drive | 7 | 17.52 |
 | hadra_tap_1 | well tap | 1 | 2.50 |
 
-hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers (2 x 0.42 um nfet, 2 x 1.00 um pfet). Its delay rises with load at 0.20 to 0.34 times the rate of hadra_xor2_1 on both edges at both corners, which sign-off holds under 0.5 through the drive bench (runs/drive_xor2.md).
+hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers (2 x 0.42 um nfet, 2 x 1.00 um pfet). Its delay rises with load at 0.20 to 0.25 times the rate of hadra_xor2_1 on both edges at both corners, which sign-off holds under 0.5 through the drive bench (runs/drive_xor2.md).
 
 hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
 
@@ -43,7 +43,7 @@ You need the following tools on PATH:
 - tclsh with tcllib
 - `signoff`, the sign-off command
 
-The kit is sky130A under PDK_ROOT (default /opt/pdk).
+The kit is sky130A, found under the folder that PDK_ROOT names, which must be set.
 
 The last line that `signoff run` prints is its verdict.
 
