@@ -1,10 +1,4 @@
 # Drive bench
-#
-# Run by sign-off as a [[bench]] command with cell set, once per corner:
-#   tclsh benches/drive.tcl CELL
-# It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
-# SIGNOFF_CORNER, and prints delay_ns, slope_rise_ns_per_ff,
-# slope_fall_ns_per_ff and window_ns.
 
 namespace eval drive {
     variable loads_ff {4 16}
@@ -214,6 +208,9 @@ proc drive::simulate {folder cell ports arcs vdd window_ns header netlist option
 }
 
 # Run the bench under sign-off
+#
+# Sign-off runs `tclsh benches/drive.tcl CELL` once per corner, with the
+# SIGNOFF_ variables that name the header, the netlist and the run folder.
 proc drive::main {} {
     variable first_window_ns
     variable window_factor

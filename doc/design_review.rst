@@ -130,10 +130,11 @@ that does not exist yet, and the folder where it will be built is named.
        long on a 2-core machine.
      - The CI budget is set in core-minutes and measured under
        ``taskset -c 0,1``.
-     - .ci/run prints the wall time and core count of each stage. A whole run
-       under ``taskset -c 0,1`` within 60 minutes has not been made yet, and
-       its times will be kept in runs/ci_times.md.
-     - partly in place
+     - .ci/run and each make stage print the wall time and core count. A
+       whole .ci/run under ``taskset -c 0,1`` took 76 s for the three cells
+       built so far (runs/ci_times.md); it is to be timed again as the
+       characteriser and the block come in.
+     - in place
    * - 10
      - The flavour search multiplies into days per cell
      - medium

@@ -1,7 +1,4 @@
 # Magic batch build of one cell
-#
-# Run as: magic -dnull -noconsole -rcfile RC layout/build.tcl
-# with HADRA_CELL, HADRA_SIZES and HADRA_OUT set.
 
 proc build_fail {message} {
     puts stderr "build: $message"

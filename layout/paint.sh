@@ -1,7 +1,5 @@
 #!/bin/bash
 # Paint one cell in Magic
-#
-# Usage: layout/paint.sh CELL OUT [SIZES]
 set -u
 cell=${1:?usage: layout/paint.sh CELL OUT [SIZES]}
 out=${2:?usage: layout/paint.sh CELL OUT [SIZES]}

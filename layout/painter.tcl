@@ -1,7 +1,4 @@
 # hadra cell painter
-#
-# Each procedure paints one element in um, with the kit's Magic layer
-# names, and takes its rule values from layout/rules.tcl.
 
 source [file join [file dirname [info script]] rules.tcl]
 

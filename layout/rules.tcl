@@ -1,7 +1,4 @@
 # SKY130 rule values for the painter
-#
-# Every length is in um. The names follow the rule tables of the kit's
-# Magic technology file (sky130A.tech) and its periodic rule names.
 
 namespace eval hadra::rules {
     # cell frame

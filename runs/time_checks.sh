@@ -1,10 +1,5 @@
 #!/bin/bash
 # Sign-off check times per cell
-#
-# Usage: runs/time_checks.sh [CELL ...], from the repository root after
-# make extract. Prints a Markdown table of seconds per check and cell.
-# Each logic cell runs with hadra_tap_1, which drc and abutment place
-# beside it; the tap's own row shows what it adds.
 set -u
 cells=${*:-hadra_xor2_1 hadra_xor2_2 hadra_tap_1}
 checks=drc,abutment,lvs,pex,lef,original,logic
@@ -14,7 +9,8 @@ trap 'rm -rf "$work"' EXIT
 echo "| cell | ${checks//,/ | } |"
 echo "|---|$(printf -- '---|%.0s' ${checks//,/ })"
 for cell in $cells; do
-    # keep the library part of the configuration, with one cell and the tap
+    # keep the library part of the configuration, with one cell and the
+    # tap that drc and abutment place beside it
     config=$work/timing_$cell.toml
     list="\"$cell\""
     [ "$cell" = hadra_tap_1 ] || list="$list, \"hadra_tap_1\""

@@ -1,8 +1,9 @@
 # hadra_tap_1 layout
+
+# Draw the cell from its width vector
 #
 # A double-height well tap: p-taps tie the substrate to VGND at both outer
 # rails and one n-tap under the middle rail ties the n-well to VPWR.
-
 proc draw_cell {sizes} {
     hadra::plan {} $sizes
     hadra::frame hadra_tap_1 1 tap

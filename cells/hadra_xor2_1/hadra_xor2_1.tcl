@@ -1,10 +1,11 @@
 # hadra_xor2_1 layout
+
+# Draw the cell from its width vector
 #
 # The lower half holds the NOR2 (T = !(A | B)) and the upper half the
 # AOI21 (X = !(A & B | T)). A and B run as poly columns through both
 # halves; T climbs to the AOI21 on a third column that passes the lower
 # pfet row as a gap.
-
 proc draw_cell {sizes} {
     set groups {
         nor_a_n {row n} nor_b_n {row n} nor_a_p {row p} nor_b_p {row p}

@@ -1,10 +1,11 @@
 # hadra_xor2_2 layout
+
+# Draw the cell from its width vector
 #
 # The lower half holds the NAND2 (N1 = !(A & B)) and the two-finger output
 # inverter, the upper half the OAI21 (XN = !((A | B) & N1)). N1 climbs to
 # the OAI21 on column C, and XN comes down to the inverter on columns D1
 # and D2, which are joined by poly above the upper pfet row.
-
 proc draw_cell {sizes} {
     set groups {
         nand_a_n {row n} nand_b_n {row n} nand_a_p {row p} nand_b_p {row p}
