@@ -247,7 +247,7 @@ that does not exist yet, and the folder where it will be built is named.
 Found while drawing
 -------------------
 
-Drawing the first cells showed three more cases, each met on this machine
+Drawing the first cells showed four more cases, each met on this machine
 by the check named beside it.
 
 .. list-table::
@@ -297,4 +297,18 @@ by the check named beside it.
      - The painter converts property values at 0.01 um, and every implant
        edge of the frame lies on the 0.01 um grid.
      - The lef check of sign-off (size against the layout).
+     - in place
+   * - D4
+     - A saved .mag loses the implant frame
+     - medium
+     - Magic 8.3 writes the mask hints of a painted cell into its GDS but
+       not into the .mag that it saves, so a GDS written again from
+       build/mag/hadra_xor2_1.mag had NSDM and PSDM only round the
+       diffusion, not the full-width frame that abuts the kit's cells.
+     - The build saves each .mag as a read-only view of the cell's GDS
+       (``gds readonly``), so that Magic writes the painted GDS back
+       unchanged.
+     - tests/views.test writes a GDS from each saved .mag and compares
+       every layer with the painted GDS; a GDS without its NSDM must be
+       told apart.
      - in place

@@ -390,10 +390,18 @@ proc hadra::write {gds_dir mag_dir lef_dir} {
     foreach dir [list $gds_dir $mag_dir $lef_dir] {
         file mkdir $dir
     }
-    gds write [file join $gds_dir $cell.gds]
+    set gds [file normalize [file join $gds_dir $cell.gds]]
+    gds write $gds
     lef write [file join $lef_dir $cell.lef]
 
-    # save renames the cell after its path, so it goes last, from its folder
+    # Save the .mag as a read-only view of the GDS. Magic 8.3 keeps mask
+    # hints for GDS output but writes none into a .mag, so a .mag saved
+    # from the painted cell would lose the implant frame.
+    load hadra_scratch -silent
+    cellname delete $cell
+    gds readonly true
+    gds read $gds
+    load $cell -silent
     set here [pwd]
     cd $mag_dir
     save $cell
