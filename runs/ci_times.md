@@ -12,15 +12,15 @@ Each stage prints its own time. The figures come from
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
 | install and tool check | 0 | 0 | 0.0 | |
-| paint and LEF (`make cells`) | 5 | 5 | 0.2 | 4, with extraction |
-| extract (`make extract`) | 3 | 3 | 0.1 | (above) |
-| tests (`make test`, 64 tests and 1 listed miss) | 22 | 17 | 0.6 | 6 |
+| paint and LEF (`make cells`) | 5 | 6 | 0.2 | 4, with extraction |
+| extract (`make extract`) | 2 | 3 | 0.1 | (above) |
+| tests (`make test`, 69 tests and 1 listed miss) | 25 | 22 | 0.7 | 6 |
 | characterisation, two corners | not built | not built | | 20 |
 | place and route | not built | not built | | 6 |
-| `signoff run`, faults included | 26 | 51 | 1.7 | 50 |
-| whole .ci/run | 56 | 76 | 2.5 | 120 (60 minutes on 2 cores) |
+| `signoff run`, faults included | 27 | 53 | 1.8 | 50 |
+| whole .ci/run | 59 | 84 | 2.8 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. The sign-off figure of the plan was a first guess; the three cells take 1.7 core-minutes of it, of which the drive benches (spec, 4 runs a corner pair) take most. The test stage took 22 s on 8 cores and 17 s on 2. Each figure is a single run, so that spread is run-to-run noise and not an effect of the core count.
+Core-minutes are the wall time times the two cores, an upper bound on the work. The sign-off figure of the plan was a first guess; the three cells take 1.8 core-minutes of it, of which the drive benches (spec, two cells at two corners) take most. The test stage took 25 s on 8 cores and 22 s on 2. Each figure is a single run, so that spread is run-to-run noise and not an effect of the core count.
 
 ## Sign-off checks per cell
 
@@ -45,4 +45,4 @@ On 2 cores (seconds):
 | hadra_xor2_2 | 9 | 16 | 4 | 3 | 4 | 4 | 10 |
 | hadra_tap_1 | 8 | 11 | 2 | 2 | 3 | 3, nothing compared | error, no output |
 
-In the whole run the other checks took, on 8 and on 2 cores: spec (the drive benches at tt and ss) 9 and 41 s, faults (the VPWR fault, one copy and one lvs) 7 and 8 s, rebuilt, lock, goals and the open items under 1 s.
+In the whole run the other checks took, on 8 and on 2 cores: spec (the drive benches at tt and ss) 18 and 42 s, faults (the VPWR fault, one copy and one lvs) 8 and 9 s, rebuilt, lock, goals and the open items under 1 s.
