@@ -183,6 +183,25 @@ test drive-4.6 {main refuses to run without a cell} -body {
     list [dict get $result code] [string trim [dict get $result stderr]]
 } -result {1 {drive: usage: tclsh benches/drive.tcl CELL}}
 
+test drive-4.7 {an ngspice stopped by a signal fails the run} -setup {
+    set folder [scratch drive-killed]
+    file mkdir $folder
+    set fake [file join $folder ngspice]
+    set channel [open $fake w]
+    puts $channel "#!/bin/sh\necho 'No. of Data Rows : 10'\nkill -TERM \$\$"
+    close $channel
+    file attributes $fake -permissions 0755
+    set path $env(PATH)
+    set env(PATH) $folder:$path
+} -body {
+    set ports {A B VGND VNB VPB VPWR X}
+    list [catch {drive::simulate $folder hadra_xor2_1 $ports [drive::arcs xor2] 0.5 1000 \
+        header.spice netlist.spice options.spice} message] $message
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -match glob -result {1 {drive: ngspice was stopped by SIGTERM on *}}
+
 # cross-check against a deck written by hand
 #
 # tests/cases/drive_check_xor2_2.sp measures two arcs of hadra_xor2_2 at tt:
