@@ -1,8 +1,5 @@
 # hadra build
 
-ifndef PDK_ROOT
-$(error PDK_ROOT is not set; point it at the folder that holds the kit)
-endif
 PDK ?= sky130A
 export PDK_ROOT PDK
 

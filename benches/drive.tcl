@@ -196,8 +196,8 @@ proc drive::figures {values arcs} {
 proc drive::simulate {folder cell ports arcs vdd window_ns header netlist options} {
     set deck [file join $folder drive_[expr {round($window_ns)}].sp]
     deck $deck $cell $ports $arcs $vdd $window_ns $header $netlist $options
-    if {[catch {exec ngspice -b $deck 2>@1} output options]} {
-        set code [dict get $options -errorcode]
+    if {[catch {exec ngspice -b $deck 2>@1} output status]} {
+        set code [dict get $status -errorcode]
         if {[lindex $code 0] in {CHILDKILLED CHILDSUSP}} {
             error "drive: ngspice was stopped by [lindex $code 2] on $deck"
         }

@@ -59,13 +59,13 @@ The last line that `signoff run` prints is its verdict.
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, and then runs `signoff extract signoff/hadra.toml` on every cell.
 
-To check the library, run `make check`. It runs the tcltest suite (`tclsh tests/all.tcl`), which ends with a line of the form `N passed, N failed`, then rebuilds the cells and runs `signoff run signoff/hadra.toml` on them. A whole sign-off run takes minutes.
+To check the library, run `make check`. It builds and extracts every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. Each stage prints its wall time, and the whole check takes about a minute on 8 cores.
 
 | target | what it does |
 |---|---|
 | `make cells` | paints every cell and writes its GDS, .mag and LEF |
 | `make extract` | `make cells`, then extracts and matches every cell with `signoff extract` |
-| `make test` | runs the tcltest suite only |
+| `make test` | `make extract`, then the tcltest suite |
 | `make signoff` | `make extract`, then `signoff run signoff/hadra.toml` |
 | `make views` | `make cells`, then copies build/lef/*.lef over the committed LEF in lef/ |
 | `make clean` | removes build/ |
