@@ -3,7 +3,8 @@
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := hadra_xor2_1 hadra_xor2_2 hadra_tap_1
+# every folder under cells/ is a cell
+CELLS := $(sort $(patsubst cells/%/,%,$(wildcard cells/*/)))
 BUILD := build
 CONFIG := signoff/hadra.toml
 

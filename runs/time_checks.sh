@@ -1,7 +1,7 @@
 #!/bin/bash
 # Sign-off check times per cell
 set -u
-cells=${*:-hadra_xor2_1 hadra_xor2_2 hadra_tap_1}
+cells=${*:-$(cd cells && ls -d */ | tr -d /)}
 checks=drc,abutment,lvs,pex,lef,original,logic
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT

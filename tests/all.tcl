@@ -3,6 +3,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# take the test folder from the command line
+if {[llength $argv] > 1} {
+    puts "usage: tclsh tests/all.tcl ?FOLDER?"
+    exit 1
+}
+set folder [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root tests]}]]
+
 # Read the known misses
 #
 # Returns a dict of test name to reason. A line without a reason is
@@ -40,10 +47,11 @@ proc record {name status} {
     set listed [dict exists $misses $name]
     switch -- $status {
         pass {
-            dict incr counts passed
             if {$listed} {
-                puts "  miss now passes: $name"
+                dict incr counts fixed
+                puts "  MISS NOW PASSES $name: take it out of misses.txt"
             } else {
+                dict incr counts passed
                 puts "  pass $name"
             }
         }
@@ -93,22 +101,22 @@ proc child_for {} {
 }
 
 # read misses
-if {[catch {read_misses [file join $root tests misses.txt]} misses]} {
+if {[catch {read_misses [file join $folder misses.txt]} misses]} {
     puts "misses: $misses"
     exit 1
 }
 
 # run test files
-set counts [dict create passed 0 failed 0 skipped 0 missed 0]
+set counts [dict create passed 0 failed 0 skipped 0 missed 0 fixed 0]
 set seen [dict create]
 set broken 0
-set files [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+set files [lsort [glob -nocomplain -directory $folder *.test]]
 if {![llength $files]} {
-    puts "no test files in tests/"
+    puts "no test files in $folder"
     exit 1
 }
 foreach path $files {
-    set name [file join tests [file tail $path]]
+    set name [file join [file tail $folder] [file tail $path]]
     puts $name
     set before [dict size $seen]
     set child [child_for]
@@ -124,22 +132,35 @@ foreach path $files {
 }
 
 # report misses that did not run
+#
+# A listed miss must still run and still fail, so that misses.txt stays
+# true; a renamed, deleted or mended case fails the suite until the list
+# is brought up to date.
+set stale 0
 dict for {name reason} $misses {
     if {![dict exists $seen $name]} {
-        puts "miss not run: $name"
+        incr stale
+        puts "MISS NOT RUN $name: take it out of misses.txt or restore the test"
     }
 }
 if {[dict get $counts missed]} {
-    puts "[dict get $counts missed] known misses, listed in tests/misses.txt"
+    puts "[dict get $counts missed] known misses, listed in misses.txt"
+}
+if {[dict get $counts fixed]} {
+    puts "[dict get $counts fixed] listed misses now pass"
+}
+if {$stale} {
+    puts "$stale listed misses did not run"
 }
 if {$broken} {
     puts "$broken test files did not run through"
 }
 
-# summary
-set summary "[dict get $counts passed] passed, [dict get $counts failed] failed"
+# summary, with stale and mended misses counted as failures
+set failures [expr {[dict get $counts failed] + [dict get $counts fixed] + $stale}]
+set summary "[dict get $counts passed] passed, $failures failed"
 if {[dict get $counts skipped]} {
     append summary ", [dict get $counts skipped] skipped"
 }
 puts $summary
-exit [expr {[dict get $counts failed] > 0 || $broken > 0}]
+exit [expr {$failures > 0 || $broken > 0}]

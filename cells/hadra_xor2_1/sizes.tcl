@@ -1,5 +1,5 @@
 # hadra_xor2_1 width vector
-# Chosen by hand from the device table: nfet_01v8_lvt at the 0.42 um bin and pfet_01v8 at the 1.00 um finger limit, because each output pulls up through two pfets at 47 nA/um against nfets at 139 nA/um.
+# Set from the device table until the sizing loop exists: nfet_01v8_lvt at the 0.42 um bin and pfet_01v8 at the 1.00 um finger limit, because each output pulls up through two pfets at 47 nA/um against nfets at 139 nA/um.
 set sizes {
     nor_a_n {w 0.42}
     nor_b_n {w 0.42}

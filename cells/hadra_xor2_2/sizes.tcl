@@ -1,5 +1,5 @@
 # hadra_xor2_2 width vector
-# Chosen by hand from the device table: nfet_01v8_lvt at the 0.42 um bin, the OAI21 pfet stack at the 1.00 um finger limit, and an output inverter of two 0.42 um nfet and two 1.00 um pfet fingers, at least twice the pull-up and pull-down of the hadra_xor2_1 output stage.
+# Set from the device table until the sizing loop exists: nfet_01v8_lvt at the 0.42 um bin, the OAI21 pfet stack at the 1.00 um finger limit, and an output inverter of two 0.42 um nfet and two 1.00 um pfet fingers, at least twice the pull-up and pull-down of the hadra_xor2_1 output stage.
 set sizes {
     nand_a_n {w 0.42}
     nand_b_n {w 0.42}

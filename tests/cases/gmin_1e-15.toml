@@ -1,8 +1,0 @@
-# Sign-off configuration with gmin at 1e-15
-name = "hadra"
-
-[library]
-cells = ["hadra_xor2_1"]
-
-[spice]
-options = "gmin=1e-15"

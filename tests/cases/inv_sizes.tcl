@@ -1,5 +1,0 @@
-# Inverter width vector for the width check
-set sizes {
-    inv_n {w 0.42}
-    inv_p {w 1.00 flavour pfet_01v8}
-}

@@ -4,7 +4,7 @@ hadra is a library of double-height standard cells for SKY130 that run from a 0.
 
 A cell is 5.44 um high, which is two sky130_fd_sc_hd rows, and a whole number of hadra_dbl sites wide. The site is 0.46 x 5.44 um and is declared in lef/hadra_site.lef. VGND runs on the two outer met1 rails and VPWR on the middle one. The nfets sit in the outer halves next to VGND and the pfets in the inner halves next to VPWR, under one n-well. Because the rails are symmetric about the middle, a cell may be mirrored in x and in y.
 
-Each cell is painted in Magic by the shared painter in layout/ from a width vector of named device groups. A device group wider than one finger is folded into fingers, and no finger is narrower than 0.42 um, the smallest width that the kit's models cover. The transistor netlist of each cell is written by hand in CDL, apart from the layout, and is the reference for LVS.
+Each cell is painted in Magic by the shared painter in layout/ from a width vector of named device groups. A device group wider than one finger is folded into fingers, and no finger is narrower than 0.42 um, the smallest width that the kit's models cover. The transistor netlist of each cell is written in CDL apart from the layout, never generated from it, and is the reference for LVS.
 
 ## Cells
 
@@ -41,6 +41,7 @@ You need the following tools on PATH:
 - ngspice 45
 - OpenROAD, OpenSTA, Yosys and Icarus Verilog
 - tclsh with tcllib
+- a Python with the klayout module, named by PYTHON_EXE, which the view tests run
 - `signoff`, the sign-off command
 
 The kit is sky130A, found under the folder that PDK_ROOT names, which must be set.
