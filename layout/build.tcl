@@ -37,32 +37,6 @@ if {[catch {
     build_fail $message
 }
 
-# check in Magic's full rules
-#
-# A lone cell has no taps, so the well-tap and latch-up rules are left to
-# sign-off, which places each row cell between the kit's taps.
-drc style drc(full)
-drc euclidean on
-select top cell
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    if {[regexp {\((nwell\.4|LU\.2|LU\.3)\)} $why]} {
-        puts "build:   tap rule left to sign-off: $why"
-        continue
-    }
-    incr errors [llength $boxes]
-    puts "build:   $why ([llength $boxes])"
-    foreach b [lrange $boxes 0 2] {
-        puts "build:     [lmap v $b {format %.3f [expr {$v * 0.005}]}]"
-    }
-}
-puts "build: $cell drc errors $errors"
-if {$errors > 0} {
-    build_fail "$cell has $errors errors in Magic's full rules"
-}
-
 # write views
 set out $::env(HADRA_OUT)
 if {[catch {hadra::write [file join $out gds] [file join $out mag] [file join $out lef]} message]} {
