@@ -29,30 +29,46 @@ proc hadra::rect {type x1 y1 x2 y2} {
     paint $type
 }
 
+# Format a length in um without trailing zeros
+proc hadra::show {value} {
+    set text [string trimright [format "%.3f" $value] 0]
+    return [string trimright $text .]
+}
+
 # Fold a device group into fingers
 #
 # Returns the finger widths. A group wider than wmax is split into
-# n = ceil(w / wmax) fingers, and a finger under the model bin is refused,
-# because the combined models hold no bin below it.
+# n = ceil(w / wmax) fingers that differ by one grid step at most, the
+# wider ones first. A finger under the model bin is refused, because the
+# combined models hold no bin below it, and so is a width off the grid,
+# which no split could sum to.
 proc hadra::fold {group w wmax} {
+    variable grid
     set min $::hadra::rules::finger_min
     if {![string is double -strict $w] || $w <= 0} {
         error "hadra: group $group: width '$w' is not a positive number"
     }
-    set n [expr {int(ceil($w / $wmax - 1e-9))}]
-    set finger [expr {$w / $n}]
-    if {$finger < $min - 1e-9} {
-        error [format "hadra: group %s: finger %.2f um (%.2f um in %d) is under the %.2f um model bin" \
-            $group $finger $w $n $min]
+    set steps [expr {round($w / $grid)}]
+    if {abs($steps * $grid - $w) > 1e-6} {
+        error "hadra: group $group: width $w um is off the $grid um grid"
     }
+    set most [expr {int(floor($wmax / $grid + 1e-6))}]
+    if {$most < 1} {
+        error "hadra: group $group: finger limit '$wmax' is under one grid step"
+    }
+    set n [expr {($steps + $most - 1) / $most}]
 
-    # round every finger down to the grid and give the rest to the last
-    set each [expr {floor($finger / 0.005 + 1e-6) * 0.005}]
-    set widths {}
-    for {set i 1} {$i < $n} {incr i} {
-        lappend widths [snap $each]
+    # spread the remainder one grid step a finger
+    set each [expr {$steps / $n}]
+    set extra [expr {$steps % $n}]
+    if {$each * $grid < $min - 1e-6} {
+        error [format "hadra: group %s: finger %s um (%s um in %d) is under the %s um model bin" \
+            $group [show [expr {$each * $grid}]] [show $w] $n [show $min]]
     }
-    lappend widths [snap [expr {$w - ($n - 1) * $each}]]
+    set widths {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend widths [snap [expr {($each + ($i < $extra)) * $grid}]]
+    }
     return $widths
 }
 
