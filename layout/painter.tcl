@@ -137,6 +137,25 @@ proc hadra::channel {half} {
     return [snap $y]
 }
 
+# Return the y of the li1 track that runs through the channel of a half
+#
+# Li along the channel is centred on this track, so that a pin drawn there
+# holds a square on a crossing. The poly contacts stay on the channel
+# centre, because moving them onto the track brings them under 0.235 um
+# from a 1.00 um pfet (licon.9 with psdm.5a). The track must lie close
+# enough to the centre that its li stays inside the li of a poly contact,
+# which is what keep clears the slots from.
+proc hadra::lane {half} {
+    namespace upvar ::hadra::rules track_y0 y0 track_y_pitch pitch li_w wide \
+        licon cut li_licon_1d lienc
+    set centre [channel $half]
+    set y [snap [expr {$y0 + round(($centre - $y0) / $pitch) * $pitch}]]
+    if {abs($y - $centre) + $wide / 2 > $cut / 2 + $lienc + 1e-6} {
+        error "hadra: the li1 track at $y um is too far from the channel at $centre um"
+    }
+    return $y
+}
+
 # Start a cell of nsites double-height sites
 #
 # A logic cell takes the kit's implant frame and labels its wells as VPB
@@ -228,8 +247,20 @@ proc hadra::label_port {name layer x y class use index} {
     port use $use
 }
 
+# Refuse a point that is not an li1 track crossing
+proc hadra::crossing {x y} {
+    namespace upvar ::hadra::rules track_x0 x0 track_x_pitch px track_y0 y0 track_y_pitch py
+    foreach {value origin pitch axis} [list $x $x0 $px x $y $y0 $py y] {
+        set k [expr {round(($value - $origin) / $pitch)}]
+        if {abs($origin + $k * $pitch - $value) > 1e-6} {
+            error "hadra: $axis = $value um is off the li1 tracks ($origin + $pitch k)"
+        }
+    }
+}
+
 # Place a signal pin on li1 at a routing-track crossing
 proc hadra::pin {name x y class index} {
+    crossing $x $y
     label_port $name locali $x $y $class signal $index
 }
 
@@ -285,22 +316,15 @@ proc hadra::keep {half row} {
     error "hadra: no row $row in half $half"
 }
 
-# Paint a contacted source or drain slot and its li strap
+# Return the cut count and the lowest cut edge of a slot
 #
-# w is the narrower of the two neighbouring fingers. The cuts stay inside
-# the diffusion and their li clear of the channel. Returns the y span of
-# the li strap.
-proc hadra::slot {half row x w} {
+# The cuts stay inside the diffusion and their li clear of the rail and
+# the channel. A slot that holds no cut is refused.
+proc hadra::cuts {half row x w} {
     namespace upvar ::hadra::rules licon licon licon_space space \
-        diff_licon enc diff_licon_1d enc1 li_licon_1d lienc
+        diff_licon_1d enc1 li_licon_1d lienc
     lassign [span $half $row $w] y1 y2
     lassign [keep $half $row] k1 k2
-    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
-    set cut [expr {$row eq "n" ? "ndc" : "pdc"}]
-    set hc [expr {$licon / 2}]
-    rect $diff [expr {$x - $hc - $enc}] $y1 [expr {$x + $hc + $enc}] $y2
-
-    # stack as many cuts as the finger holds
     set c1 [expr {max($y1 + $enc1, $k1 + $lienc)}]
     set c2 [expr {min($y2 - $enc1, $k2 - $lienc)}]
     set n [expr {int(floor(($c2 - $c1 + $space) / ($licon + $space) + 1e-6))}]
@@ -308,7 +332,24 @@ proc hadra::slot {half row x w} {
         error "hadra: slot at $x in row $half$row is too narrow for a contact"
     }
     set stack [expr {$n * $licon + ($n - 1) * $space}]
-    set base [snap [expr {($c1 + $c2 - $stack) / 2}]]
+    return [list $n [snap [expr {($c1 + $c2 - $stack) / 2}]]]
+}
+
+# Paint a contacted source or drain slot and its li strap
+#
+# w is the narrower of the two neighbouring fingers. Returns the y span of
+# the li strap.
+proc hadra::slot {half row x w} {
+    namespace upvar ::hadra::rules licon licon licon_space space \
+        diff_licon enc li_licon_1d lienc
+    lassign [span $half $row $w] y1 y2
+    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+    set cut [expr {$row eq "n" ? "ndc" : "pdc"}]
+    set hc [expr {$licon / 2}]
+    rect $diff [expr {$x - $hc - $enc}] $y1 [expr {$x + $hc + $enc}] $y2
+
+    lassign [cuts $half $row $x $w] n base
+    set stack [expr {$n * $licon + ($n - 1) * $space}]
     for {set i 0} {$i < $n} {incr i} {
         set cy [expr {$base + $i * ($licon + $space)}]
         rect $cut [expr {$x - $hc}] $cy [expr {$x + $hc}] [expr {$cy + $licon}]
@@ -373,26 +414,34 @@ proc hadra::pcon {x y gx {dir x}} {
     }
 }
 
-# Paint the recorded gates in their flavour
+# Refuse an lvt gate whose lvtn comes too near a cell edge
 #
-# Magic draws lvtn 0.18 um round each lvt gate. A gate whose lvtn would
-# come nearer a cell edge than the rules allow is refused.
+# Magic draws lvtn 0.18 um round each lvt gate, and that lvtn must stay
+# lvtn_edge inside the left and right edges and lvtn_end inside the top
+# and bottom ones.
+proc hadra::lvtn_clear {type x1 y1 x2 y2 width} {
+    namespace upvar ::hadra::rules lvtn_grow grow lvtn_edge edge lvtn_end end cell_h top
+    set sides [list \
+        left   [expr {$x1 - $grow - $edge}] \
+        right  [expr {$width - $edge - $x2 - $grow}] \
+        bottom [expr {$y1 - $grow - $end}] \
+        top    [expr {$top - $end - $y2 - $grow}]]
+    foreach {side room} $sides {
+        if {$room < -1e-6} {
+            error [format "hadra: lvtn of the %s gate at %.3f %.3f comes %.3f um too near the %s edge" \
+                $type $x1 $y1 [expr {-$room}] $side]
+        }
+    }
+}
+
+# Paint the recorded gates in their flavour
 proc hadra::finish {} {
     variable gates
     variable width
-    namespace upvar ::hadra::rules lvtn_grow grow lvtn_edge edge lvtn_end end cell_h top
     foreach g $gates {
         lassign $g type x1 y1 x2 y2
         if {$type in {nfetlvt pfetlvt}} {
-            set lx1 [expr {$x1 - $grow}]
-            set lx2 [expr {$x2 + $grow}]
-            set ly1 [expr {$y1 - $grow}]
-            set ly2 [expr {$y2 + $grow}]
-            if {$lx1 < $edge - 1e-6 || $lx2 > $width - $edge + 1e-6
-                    || $ly1 < $end - 1e-6 || $ly2 > $top - $end + 1e-6} {
-                error [format "hadra: lvtn of the %s gate at %.3f %.3f comes too near a cell edge" \
-                    $type $x1 $y1]
-            }
+            lvtn_clear $type $x1 $y1 $x2 $y2 $width
         }
         rect $type $x1 $y1 $x2 $y2
     }

@@ -57,6 +57,13 @@ namespace eval hadra::rules {
     variable li_licon_1d   0.08
     variable li_area       0.0561
 
+    # li1 routing tracks and the pin square centred on a crossing
+    variable track_x0      0.23
+    variable track_x_pitch 0.46
+    variable track_y0      0.17
+    variable track_y_pitch 0.34
+    variable track_square  0.17
+
     # mcon and met1
     variable mcon          0.17
     variable m1_mcon       0.03

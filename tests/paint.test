@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests helpers.tcl]
+source [file join $root layout painter.tcl]
 cd $root
 
 test paint-1.1 {a cell without a generator is refused} -setup {
@@ -46,5 +47,97 @@ test paint-1.4 {a sizes file without the sizes variable is refused} -setup {
 } -cleanup {
     file delete -force $out
 } -result {1 1 {}}
+
+# lvtn round an lvt gate, in a 2.30 um wide cell
+proc lvtn {x1 y1 x2 y2} {
+    hadra::lvtn_clear nfetlvt $x1 $y1 $x2 $y2 2.30
+}
+
+test paint-2.1 {a gate 0.52 um from the left edge keeps its lvtn clear} -body {
+    lvtn 0.52 1.00 0.67 1.42
+} -result {}
+
+test paint-2.2 {a gate 0.515 um from the left edge is refused} -body {
+    lvtn 0.515 1.00 0.665 1.42
+} -returnCodes error -match glob -result {*comes 0.005 um too near the left edge}
+
+test paint-2.3 {a gate 0.52 um from the right edge keeps its lvtn clear} -body {
+    lvtn 1.63 1.00 1.78 1.42
+} -result {}
+
+test paint-2.4 {a gate 0.515 um from the right edge is refused} -body {
+    lvtn 1.635 1.00 1.785 1.42
+} -returnCodes error -match glob -result {*comes 0.005 um too near the right edge}
+
+test paint-2.5 {a gate 0.37 um above the bottom edge keeps its lvtn clear} -body {
+    lvtn 1.00 0.37 1.15 0.79
+} -result {}
+
+test paint-2.6 {a gate 0.365 um above the bottom edge is refused} -body {
+    lvtn 1.00 0.365 1.15 0.785
+} -returnCodes error -match glob -result {*comes 0.005 um too near the bottom edge}
+
+test paint-2.7 {a gate 0.37 um below the top edge keeps its lvtn clear} -body {
+    lvtn 1.00 4.65 1.15 5.07
+} -result {}
+
+test paint-2.8 {a gate 0.365 um below the top edge is refused} -body {
+    lvtn 1.00 4.655 1.15 5.075
+} -returnCodes error -match glob -result {*comes 0.005 um too near the top edge}
+
+# cuts in a slot; a slot holds one cut from 0.29 um (nfet) and 0.33 um (pfet)
+foreach {half row least} {0 n 0.29 1 n 0.29 0 p 0.33 1 p 0.33} {
+    test paint-3.$half$row.1 "a $least um slot in row $half$row holds one cut" -body {
+        lindex [hadra::cuts $half $row 1.00 $least] 0
+    } -result 1
+
+    test paint-3.$half$row.2 "a [expr {$least - 0.005}] um slot in row $half$row is refused" -body {
+        hadra::cuts $half $row 1.00 [expr {$least - 0.005}]
+    } -returnCodes error -result "hadra: slot at 1.00 in row $half$row is too narrow for a contact"
+}
+
+test paint-3.3 {a 0.67 um pfet slot holds two cuts and a 0.665 um one holds one} -body {
+    list [lindex [hadra::cuts 0 p 1.00 0.67] 0] [lindex [hadra::cuts 0 p 1.00 0.665] 0]
+} -result {2 1}
+
+# pin labels on li1 track crossings
+test paint-4.1 {a label on a crossing is taken} -body {
+    list [hadra::crossing 0.23 1.19] [hadra::crossing 2.53 4.25]
+} -result {{} {}}
+
+test paint-4.2 {a label 0.005 um off a track in x is refused} -body {
+    hadra::crossing 0.235 1.19
+} -returnCodes error -match glob -result {*x = 0.235 um is off the li1 tracks*}
+
+test paint-4.3 {a label 0.005 um off a track in y is refused} -body {
+    hadra::crossing 0.23 1.185
+} -returnCodes error -match glob -result {*y = 1.185 um is off the li1 tracks*}
+
+test paint-4.4 {the old B labels of both cells are refused} -body {
+    list [catch {hadra::crossing 1.15 4.40}] [catch {hadra::crossing 1.07 1.30}]
+} -result {1 1}
+
+# li1 track through each channel
+test paint-5.1 {the channel li runs on the tracks at 1.19 um and 4.25 um} -body {
+    list [hadra::lane 0] [hadra::lane 1]
+} -result {1.19 4.25}
+
+test paint-5.2 {a track 0.08 um from the poly contacts is taken} -setup {
+    set saved $::hadra::rules::track_y0
+    set ::hadra::rules::track_y0 0.22
+} -body {
+    list [hadra::channel 0] [hadra::lane 0]
+} -cleanup {
+    set ::hadra::rules::track_y0 $saved
+} -result {1.16 1.24}
+
+test paint-5.3 {a track 0.085 um from the poly contacts is refused} -setup {
+    set saved $::hadra::rules::track_y0
+    set ::hadra::rules::track_y0 0.225
+} -body {
+    hadra::lane 0
+} -cleanup {
+    set ::hadra::rules::track_y0 $saved
+} -returnCodes error -result {hadra: the li1 track at 1.245 um is too far from the channel at 1.16 um}
 
 cleanupTests

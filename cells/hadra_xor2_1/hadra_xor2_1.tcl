@@ -35,6 +35,8 @@ proc draw_cell {sizes} {
     set x3 1.915
     set cy0 [hadra::channel 0]
     set cy1 [hadra::channel 1]
+    set ly0 [hadra::lane 0]
+    set ly1 [hadra::lane 1]
     set endcap $::hadra::rules::poly_endcap
 
     # NOR2 pull-down: GND | A | T | B | GND
@@ -56,9 +58,9 @@ proc draw_cell {sizes} {
     lassign [hadra::slot 0 p $x2 $w(nor_b_p)] u1 u2
 
     # T from both rows to the column that carries it up
-    hadra::strap $x1 $t1 [expr {$cy0 + 0.085}]
-    hadra::strap $x2 [expr {$cy0 - 0.085}] $u2
-    hadra::li [expr {$x1 - 0.085}] [expr {$cy0 - 0.085}] [expr {$xc + 0.085}] [expr {$cy0 + 0.085}]
+    hadra::strap $x1 $t1 [expr {$ly0 + 0.085}]
+    hadra::strap $x2 [expr {$ly0 - 0.085}] $u2
+    hadra::li [expr {$x1 - 0.085}] [expr {$ly0 - 0.085}] [expr {$xc + 0.085}] [expr {$ly0 + 0.085}]
     hadra::pcon $xc $cy0 $xc x
 
     # AOI21 pull-up: R | A | VPWR | B | R | C | X
@@ -91,9 +93,9 @@ proc draw_cell {sizes} {
     hadra::strap $x3 $l1 $::hadra::rules::cell_h
 
     # X across the upper channel
-    hadra::strap $x2t [expr {$cy1 - 0.085}] $x_n2
-    hadra::strap $x3 $x_p1 [expr {$cy1 + 0.085}]
-    hadra::li [expr {$x2t - 0.085}] [expr {$cy1 - 0.085}] [expr {$x3 + 0.085}] [expr {$cy1 + 0.085}]
+    hadra::strap $x2t [expr {$ly1 - 0.085}] $x_n2
+    hadra::strap $x3 $x_p1 [expr {$ly1 + 0.085}]
+    hadra::li [expr {$x2t - 0.085}] [expr {$ly1 - 0.085}] [expr {$x3 + 0.085}] [expr {$ly1 + 0.085}]
 
     # poly columns
     lassign [hadra::span 0 n $w(nor_a_n)] bottom_a
@@ -105,15 +107,16 @@ proc draw_cell {sizes} {
     hadra::poly $xb [expr {$bottom_b - $endcap}] [expr {$top_b + $endcap}]
     hadra::poly $xc $cy0 [expr {$top_c + $endcap}]
 
-    # input contacts: A below, B above
+    # input contacts: A below, B above, each led left along its channel
     hadra::pcon 0.565 $cy0 $xa y
-    hadra::li 0.145 [expr {$cy0 - 0.085}] 0.65 [expr {$cy0 + 0.085}]
+    hadra::li 0.145 [expr {$ly0 - 0.085}] 0.65 [expr {$ly0 + 0.085}]
     hadra::pcon 1.085 $cy1 $xb y
+    hadra::li 0.145 [expr {$ly1 - 0.085}] 1.17 [expr {$ly1 + 0.085}]
 
     hadra::finish
 
     # pins on li1 track crossings
-    hadra::pin A 0.23 1.19 input 1
-    hadra::pin B 1.15 4.40 input 2
-    hadra::pin X 1.61 4.25 output 7
+    hadra::pin A 0.23 $ly0 input 1
+    hadra::pin B 0.69 $ly1 input 2
+    hadra::pin X 1.61 $ly1 output 7
 }

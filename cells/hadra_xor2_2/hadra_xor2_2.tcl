@@ -44,6 +44,8 @@ proc draw_cell {sizes} {
     set x5 2.825
     set cy0 [hadra::channel 0]
     set cy1 [hadra::channel 1]
+    set ly0 [hadra::lane 0]
+    set ly1 [hadra::lane 1]
     set ym1 1.98
     set ym2 4.86
 
@@ -53,7 +55,7 @@ proc draw_cell {sizes} {
     lassign [hadra::slot 0 n $x0 $w(nand_a_n)] l1 l2
     hadra::strap $x0 0 $l2
     lassign [hadra::slot 0 n $x2 $w(nand_b_n)] l1 l2
-    hadra::strap $x2 $l1 [expr {$cy0 + 0.085}]
+    hadra::strap $x2 $l1 [expr {$ly0 + 0.085}]
 
     # NAND2 pull-up: VPWR | A | N1 | B | VPWR
     hadra::gate 0 p $xa $w(nand_a_p) [hadra::fet_type p [hadra::flavour $sizes nand_a_p]]
@@ -66,7 +68,12 @@ proc draw_cell {sizes} {
     hadra::strap $x2 $l1 $h
 
     # N1 to column C, and from the pull-up over met1
-    hadra::li [expr {$x2 - 0.085}] [expr {$cy0 - 0.085}] [expr {$xc + 0.085}] [expr {$cy0 + 0.085}]
+    #
+    # The li spans the track and the contact pad below it, because a pad
+    # left hanging under the track would open a 0.03 um notch beside the
+    # N1 strap.
+    hadra::li [expr {$x2 - 0.085}] [expr {min($ly0, $cy0) - 0.085}] \
+        [expr {$xc + 0.085}] [expr {max($ly0, $cy0) + 0.085}]
     hadra::pcon $xc $cy0 $xc x
     hadra::mcon $xc $cy0
     hadra::mcon $x1 $ym1
@@ -94,7 +101,7 @@ proc draw_cell {sizes} {
 
     # X through the lower channel
     hadra::strap $x4 $xn1 $xp2
-    hadra::li [expr {$x4 - 0.085}] [expr {$cy0 - 0.085}] 2.62 [expr {$cy0 + 0.085}]
+    hadra::li [expr {$x4 - 0.085}] [expr {$ly0 - 0.085}] 2.62 [expr {$ly0 + 0.085}]
 
     # OAI21 pull-up: VPWR | A | P1 | B | XN | C | VPWR
     hadra::gate 1 p $xa $w(oai_a_p) [hadra::fet_type p [hadra::flavour $sizes oai_a_p]]
@@ -103,7 +110,7 @@ proc draw_cell {sizes} {
     lassign [hadra::slot 1 p $x0 $w(oai_a_p)] l1 l2
     hadra::strap $x0 $h $l2
     lassign [hadra::slot 1 p $x2t [expr {min($w(oai_b_p), $w(oai_c_p))}]] l1 l2
-    hadra::strap $x2t $l1 [expr {$cy1 + 0.085}]
+    hadra::strap $x2t $l1 [expr {$ly1 + 0.085}]
     lassign [hadra::slot 1 p $x3t $w(oai_c_p)] l1 l2
     hadra::strap $x3t $h $l2
 
@@ -114,7 +121,7 @@ proc draw_cell {sizes} {
     lassign [hadra::slot 1 n $x0 $w(oai_a_n)] l1 l2
     hadra::strap $x0 [expr {min($l1, $ym2 - 0.085)}] $l2
     lassign [hadra::slot 1 n $x1 [expr {min($w(oai_a_n), $w(oai_b_n))}]] l1 l2
-    hadra::strap $x1 [expr {$cy1 - 0.085}] $l2
+    hadra::strap $x1 [expr {$ly1 - 0.085}] $l2
     lassign [hadra::slot 1 n $x2t [expr {min($w(oai_b_n), $w(oai_c_n))}]] l1 l2
     hadra::strap $x2t [expr {min($l1, $ym2 - 0.085)}] $l2
     lassign [hadra::slot 1 n $x3t $w(oai_c_n)] l1 l2
@@ -124,7 +131,7 @@ proc draw_cell {sizes} {
     hadra::m1_wire $x0 $x2t $ym2
 
     # XN across the upper channel to the inverter columns
-    hadra::li [expr {$x1 - 0.085}] [expr {$cy1 - 0.085}] [expr {$x4 + 0.165}] [expr {$cy1 + 0.085}]
+    hadra::li [expr {$x1 - 0.085}] [expr {$ly1 - 0.085}] [expr {$x4 + 0.165}] [expr {$ly1 + 0.085}]
     hadra::pcon $x4 $cy1 $xd1 x
     hadra::rect poly [expr {$xd1 - 0.075}] [expr {$cy1 - 0.165}] [expr {$xd2 + 0.075}] [expr {$cy1 + 0.165}]
 
@@ -141,15 +148,19 @@ proc draw_cell {sizes} {
     hadra::poly $xd1 [expr {$bottom_d - $endcap}] $cy1
     hadra::poly $xd2 [expr {$bottom_d - $endcap}] $cy1
 
-    # input contacts in the lower channel
-    hadra::pcon 0.57 $cy0 $xa y
-    hadra::li 0.145 [expr {$cy0 - 0.085}] 0.655 [expr {$cy0 + 0.085}]
+    # input contacts, each led left along its channel. A sits in the upper
+    # channel because N1 takes the lower one from x = 1.325, which leaves B
+    # no room for a pin square on the track at x = 1.15.
+    hadra::pcon 0.565 $cy1 $xa y
+    hadra::li 0.145 [expr {$ly1 - 0.085}] [expr {$x1 - 0.085 - $::hadra::rules::li_space}] \
+        [expr {$ly1 + 0.085}]
     hadra::pcon 1.07 $cy0 $xb y
+    hadra::li 0.145 [expr {$ly0 - 0.085}] 1.155 [expr {$ly0 + 0.085}]
 
     hadra::finish
 
     # pins on li1 track crossings
-    hadra::pin A 0.23 1.19 input 1
-    hadra::pin B 1.07 1.30 input 2
-    hadra::pin X 2.53 1.19 output 7
+    hadra::pin A 0.23 $ly1 input 1
+    hadra::pin B 0.69 $ly0 input 2
+    hadra::pin X 2.53 $ly0 output 7
 }
