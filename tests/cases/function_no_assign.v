@@ -1,0 +1,26 @@
+// output Y without an assign
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module function_no_assign (
+    output wire X,
+    output wire Y,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+`endif
+);
+
+    assign X = A ^ B;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire

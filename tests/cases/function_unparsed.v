@@ -1,0 +1,26 @@
+// a wire inside the module
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module function_unparsed (
+    output wire X,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+`endif
+);
+
+    wire n1;
+    assign X = A ^ B;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
