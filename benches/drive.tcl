@@ -1,5 +1,7 @@
 # Drive bench
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char function.tcl]
+
 namespace eval drive {
     variable loads_ff {4 16}
     variable ramp_ns 50.0
@@ -8,28 +10,98 @@ namespace eval drive {
     variable settle_band 0.1
 }
 
-# Return the arcs of a two-input XOR-type cell
-#
-# Each arc is {pin side side_value sense}: the pin that toggles, the other
-# input, its level, and whether X follows the pin (positive) or not.
-proc drive::arcs {function} {
-    switch -- $function {
-        xor2 {
-            return {
-                {A B 0 positive} {A B 1 negative}
-                {B A 0 positive} {B A 1 negative}
-            }
+# Name an arc in messages
+proc drive::arc_name {arc} {
+    lassign $arc pin output sides sense
+    set name "$pin to $output"
+    if {[dict size $sides]} {
+        set levels {}
+        dict for {side level} $sides {
+            lappend levels $side=$level
         }
+        append name " with " [join $levels " "]
     }
-    error "drive: no arcs known for function $function"
+    return $name
 }
 
-# Return the function of a cell from its name
-proc drive::function_of {cell} {
-    if {[regexp {^hadra_(xor2)_[0-9]+$} $cell -> function]} {
-        return $function
+# Expand the arcs into one instance per arc and output edge
+#
+# Each instance is a dict of tag (the arc's index and the output edge, as
+# in d0_rise), arc, edge (of the output), start (the input's level at the
+# operating point), and before and after, each a dict of every output to
+# its level around the edge. Inputs outside the arc's sides are held low.
+proc drive::instances {model arcs} {
+    set inputs [dict get $model inputs]
+    set instances {}
+    set k 0
+    foreach arc $arcs {
+        lassign $arc pin output sides sense
+        if {$pin ni $inputs || $output ni [dict get $model outputs]} {
+            error "drive: arc [arc_name $arc] is not between an input and an output of [dict get $model module]"
+        }
+        set levels [dict create]
+        foreach name $inputs {
+            dict set levels $name 0
+        }
+        dict for {side level} $sides {
+            if {$side ni $inputs || $level ni {0 1}} {
+                error "drive: arc [arc_name $arc] has a side that is not an input at 0 or 1"
+            }
+            dict set levels $side $level
+        }
+
+        foreach edge {rise fall} {
+            set start [expr {($edge eq "rise") == ($sense eq "positive") ? 0 : 1}]
+            set before [dict create]
+            set after [dict create]
+            dict for {name tree} [dict get $model expressions] {
+                dict set before $name [hadra::function::evaluate $tree [dict replace $levels $pin $start]]
+                dict set after $name [hadra::function::evaluate $tree [dict replace $levels $pin [expr {!$start}]]]
+            }
+            if {[dict get $before $output] != ($edge eq "fall") || [dict get $after $output] != ($edge eq "rise")} {
+                error "drive: arc [arc_name $arc] does not make $output $edge"
+            }
+            lappend instances [dict create tag ${k}_$edge arc $arc edge $edge start $start \
+                before $before after $after]
+        }
+        incr k
     }
-    error "drive: cell $cell has no known function"
+    return $instances
+}
+
+# Return the nodes of one instance in port order
+#
+# Every output has a node of its own, and only the arc's output is loaded.
+proc drive::nodes {ports model instance} {
+    set cell [dict get $model module]
+    set inputs [dict get $model inputs]
+    set outputs [dict get $model outputs]
+    foreach name [concat $inputs $outputs] {
+        if {$name ni $ports} {
+            error "drive: the netlist of $cell has no port $name"
+        }
+    }
+    set tag [dict get $instance tag]
+    lassign [dict get $instance arc] pin output sides sense
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port eq $pin} {
+            lappend nodes in$tag
+        } elseif {[dict exists $sides $port]} {
+            lappend nodes [expr {[dict get $sides $port] ? "vpwr" : "0"}]
+        } elseif {$port in $inputs} {
+            lappend nodes 0
+        } elseif {$port in $outputs} {
+            lappend nodes out${tag}_[lsearch -exact $outputs $port]
+        } else {
+            error "drive: port $port of $cell has no role"
+        }
+    }
+    return $nodes
 }
 
 # Read the port order of a cell from its netlist
@@ -53,46 +125,41 @@ proc drive::seconds {ns} {
     return [format %.6e [expr {$ns * 1e-9}]]
 }
 
+# Return the time of the input edge in a window
+#
+# The edge comes a twentieth of the window after the start, so that the
+# output can be read on its rail before the edge.
+proc drive::edge_ns {window_ns} {
+    return [expr {$window_ns / 20.0}]
+}
+
 # Write the deck for one window
-proc drive::deck {path cell ports arcs vdd window_ns header netlist options} {
+#
+# Each instance starts from the operating point with its input at the
+# start level, and sees one input edge, so every inner node has settled
+# before it. The loads are stepped with alterparam in one ngspice process.
+proc drive::deck {path model ports instances vdd window_ns header netlist options} {
     variable loads_ff
     variable ramp_ns
+    set cell [dict get $model module]
+    set outputs [dict get $model outputs]
     set full_ramp [expr {$ramp_ns / 0.6}]
-    set t1 $window_ns
-    set t2 [expr {2 * $window_ns}]
-    set stop [expr {3 * $window_ns}]
+    set edge [edge_ns $window_ns]
+    set stop [expr {$edge + $window_ns}]
     set half [expr {$vdd / 2.0}]
 
     set lines [list "* drive bench $cell" \
         ".include $header" ".include $options" ".include $netlist" \
         ".param cl=[lindex $loads_ff 0]f" "vsupply vpwr 0 $vdd"]
-    set k 0
-    foreach arc $arcs {
-        lassign $arc pin side level sense
-        set nodes {}
-        foreach port $ports {
-            switch -- $port {
-                VPWR - VPB {lappend nodes vpwr}
-                VGND - VNB {lappend nodes 0}
-                X {lappend nodes out$k}
-                default {
-                    if {$port eq $pin} {
-                        lappend nodes in$k
-                    } elseif {$port eq $side} {
-                        lappend nodes side$k
-                    } else {
-                        error "drive: port $port of $cell has no role"
-                    }
-                }
-            }
-        }
-        lappend lines "x$k [join $nodes] $cell"
-        lappend lines [format "vin%d in%d 0 pwl(0 0 %s 0 %s %g %s %g %s 0)" $k $k \
-            [seconds $t1] [seconds [expr {$t1 + $full_ramp}]] $vdd \
-            [seconds $t2] $vdd [seconds [expr {$t2 + $full_ramp}]]]
-        lappend lines "vside$k side$k 0 [expr {$level ? $vdd : 0}]"
-        lappend lines "cload$k out$k 0 {cl}"
-        incr k
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set loaded [lsearch -exact $outputs [lindex [dict get $instance arc] 1]]
+        set start [expr {[dict get $instance start] * $vdd}]
+        set end [expr {$vdd - $start}]
+        lappend lines "x$tag [join [nodes $ports $model $instance]] $cell"
+        lappend lines [format "vin%s in%s 0 pwl(0 %g %s %g %s %g)" $tag $tag $start \
+            [seconds $edge] $start [seconds [expr {$edge + $full_ramp}]] $end]
+        lappend lines "cload$tag out${tag}_$loaded 0 {cl}"
     }
 
     lappend lines .control
@@ -100,16 +167,17 @@ proc drive::deck {path cell ports arcs vdd window_ns header netlist options} {
     foreach load $loads_ff {
         lappend lines "alterparam cl = ${load}f" reset \
             "tran [seconds [expr {$window_ns / 2000.0}]] [seconds $stop]"
-        for {set k 0} {$k < [llength $arcs]} {incr k} {
-            set sense [lindex $arcs $k 3]
-            set first [expr {$sense eq "positive" ? "rise" : "fall"}]
-            set second [expr {$sense eq "positive" ? "fall" : "rise"}]
-            lappend lines \
-                "meas tran d${k}_${first}_$index trig v(in$k) val=$half rise=1 targ v(out$k) val=$half $first=1" \
-                "meas tran d${k}_${second}_$index trig v(in$k) val=$half fall=1 targ v(out$k) val=$half $second=1" \
-                "meas tran v${k}_a_$index find v(out$k) at=[seconds [expr {0.999 * $t1}]]" \
-                "meas tran v${k}_b_$index find v(out$k) at=[seconds [expr {0.999 * $t2}]]" \
-                "meas tran v${k}_c_$index find v(out$k) at=[seconds [expr {0.999 * $stop}]]"
+        foreach instance $instances {
+            set tag [dict get $instance tag]
+            set loaded [lsearch -exact $outputs [lindex [dict get $instance arc] 1]]
+            set input_edge [expr {[dict get $instance start] ? "fall" : "rise"}]
+            lappend lines "meas tran d${tag}_$index trig v(in$tag) val=$half $input_edge=1\
+                targ v(out${tag}_$loaded) val=$half [dict get $instance edge]=1"
+            for {set o 0} {$o < [llength $outputs]} {incr o} {
+                lappend lines \
+                    "meas tran v${tag}_${o}_before_$index find v(out${tag}_$o) at=[seconds [expr {0.999 * $edge}]]" \
+                    "meas tran v${tag}_${o}_end_$index find v(out${tag}_$o) at=[seconds [expr {0.999 * $stop}]]"
+            }
         }
         incr index
     }
@@ -144,21 +212,27 @@ proc drive::measure {values name} {
     return [dict get $values $name]
 }
 
-# Check that every output settled within the band before each edge
-proc drive::check_settled {values arcs vdd} {
+# Check that every output sits on its rail before the edge and at the end
+proc drive::check_settled {values instances vdd} {
     variable settle_band
     variable loads_ff
     set band [expr {$settle_band * $vdd}]
     for {set index 0} {$index < [llength $loads_ff]} {incr index} {
-        for {set k 0} {$k < [llength $arcs]} {incr k} {
-            lassign [lindex $arcs $k] pin side level sense
-            set low [expr {$sense eq "positive" ? 0.0 : $vdd}]
-            set high [expr {$vdd - $low}]
-            foreach point {a b c} want [list $low $high $low] {
-                set v [measure $values v${k}_${point}_$index]
-                if {abs($v - $want) > $band} {
-                    error [format "drive: arc %s with %s=%s has %.3f V before edge %s, not within %.3f V of %.2f V" \
-                        $pin $side $level $v $point $band $want]
+        foreach instance $instances {
+            set tag [dict get $instance tag]
+            set edge [dict get $instance edge]
+            set arc [dict get $instance arc]
+            foreach point {before end} levels [list [dict get $instance before] [dict get $instance after]] \
+                    when {{before the edge} {at the end of the window}} {
+                set o 0
+                dict for {output level} $levels {
+                    set want [expr {$level * $vdd}]
+                    set v [measure $values v${tag}_${o}_${point}_$index]
+                    if {abs($v - $want) > $band} {
+                        error [format "drive: arc %s (%s) has %s at %.3f V %s, not within %.3f V of %.2f V" \
+                            [arc_name $arc] $edge $output $v $when $band $want]
+                    }
+                    incr o
                 }
             }
         }
@@ -168,23 +242,31 @@ proc drive::check_settled {values arcs vdd} {
 # Reduce the measures to the bench's figures
 #
 # Delays are in seconds; the figures are in ns and ns/fF. Each figure is
-# the worst over the arcs.
+# the worst over the arcs, and a slope at or below zero is refused.
 proc drive::figures {values arcs} {
     variable loads_ff
     lassign $loads_ff small large
     set span [expr {double($large - $small)}]
+    if {![llength $arcs]} {
+        error "drive: no arcs to reduce"
+    }
     set worst 0.0
     set slope(rise) {}
     set slope(fall) {}
     for {set k 0} {$k < [llength $arcs]} {incr k} {
+        set name [arc_name [lindex $arcs $k]]
         foreach edge {rise fall} {
             set d0 [measure $values d${k}_${edge}_0]
             set d1 [measure $values d${k}_${edge}_1]
             if {$d0 <= 0 || $d1 <= 0} {
-                error "drive: arc $k $edge has a delay that is not positive"
+                error "drive: arc $name has a $edge delay that is not positive"
             }
             set worst [expr {max($worst, $d0 * 1e9)}]
-            lappend slope($edge) [expr {($d1 - $d0) * 1e9 / $span}]
+            set value [expr {($d1 - $d0) * 1e9 / $span}]
+            if {$value <= 0} {
+                error [format "drive: arc %s has a %s slope of %.4g ns/fF, not above zero" $name $edge $value]
+            }
+            lappend slope($edge) $value
         }
     }
     return [dict create delay_ns $worst \
@@ -193,31 +275,65 @@ proc drive::figures {values arcs} {
 }
 
 # Run ngspice on one window and return its measures
-proc drive::simulate {folder cell ports arcs vdd window_ns header netlist options} {
+#
+# A non-zero exit fails the run, and so does any Error line or unknown
+# command, because ngspice exits 0 after an error inside .control, such as
+# a measure out of its interval.
+proc drive::simulate {folder model ports instances vdd window_ns header netlist options} {
     set deck [file join $folder drive_[expr {round($window_ns)}].sp]
-    deck $deck $cell $ports $arcs $vdd $window_ns $header $netlist $options
-    if {[catch {exec ngspice -b $deck 2>@1} output status]} {
-        set code [dict get $status -errorcode]
-        if {[lindex $code 0] in {CHILDKILLED CHILDSUSP}} {
-            error "drive: ngspice was stopped by [lindex $code 2] on $deck"
-        }
-        if {![regexp {Simulation executed|No. of Data Rows} $output]} {
-            error "drive: ngspice failed on $deck: [string range $output end-400 end]"
-        }
-    }
+    deck $deck $model $ports $instances $vdd $window_ns $header $netlist $options
+    set failed [catch {exec ngspice -b $deck 2>@1} output status]
     set channel [open $deck.log w]
     puts $channel $output
     close $channel
+
+    if {$failed} {
+        set code [dict get $status -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDKILLED - CHILDSUSP {
+                error "drive: ngspice was stopped by [lindex $code 2] on $deck"
+            }
+            CHILDSTATUS {
+                error "drive: ngspice exited with status [lindex $code 2] on $deck:\
+                    [string range $output end-400 end]"
+            }
+            default {
+                error "drive: cannot run ngspice on $deck: $output"
+            }
+        }
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*no such command*" $line]} {
+            error "drive: ngspice reported an error on $deck: [string trim $line]"
+        }
+    }
     return [read_measures $output]
+}
+
+# Return the window for a second run, or nothing when the first fits
+#
+# A window fits from window_factor to twice window_factor times the
+# slowest delay.
+proc drive::next_window {window_ns slowest_ns} {
+    variable window_factor
+    foreach {name value} [list window $window_ns "slowest delay" $slowest_ns] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+            error "drive: $name '$value' is not a positive number"
+        }
+    }
+    if {$window_ns < $window_factor * $slowest_ns || $window_ns > 2 * $window_factor * $slowest_ns} {
+        return [expr {$window_factor * $slowest_ns}]
+    }
+    return ""
 }
 
 # Run the bench under sign-off
 #
 # Sign-off runs `tclsh benches/drive.tcl CELL` once per corner, with the
 # SIGNOFF_ variables that name the header, the netlist and the run folder.
+# The arcs come from the cell's Verilog model.
 proc drive::main {} {
     variable first_window_ns
-    variable window_factor
     foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($var)]} {
             error "drive: $var is not set; run the bench through signoff"
@@ -230,28 +346,40 @@ proc drive::main {} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set options [file join $root char options.spice]
     set vdd $::env(SIGNOFF_VDD)
-    set ports [ports $::env(SIGNOFF_NETLIST) $cell]
-    set arcs [arcs [function_of $cell]]
+    set netlist $::env(SIGNOFF_NETLIST)
+    set header $::env(SIGNOFF_HEADER)
+    set folder $::env(SIGNOFF_DIR)
+
+    # read the arcs from the model
+    set model [hadra::function::read_model [file join $root cells $cell $cell.v]]
+    if {[dict get $model module] ne $cell} {
+        error "drive: the model of $cell holds module [dict get $model module]"
+    }
+    set arcs [hadra::function::arcs $model]
+    if {![llength $arcs]} {
+        error "drive: the model of $cell has no arcs"
+    }
+    set instances [instances $model $arcs]
+    set ports [ports $netlist $cell]
 
     # measure once with a long window, then again in a window sized from
-    # the slowest delay when the first was shorter than window_factor delays
-    # or over twice as long; a window has 2000 time steps, and the 1 us
-    # steps of the first window at tt put the load slopes a third high
+    # the slowest delay when the first does not fit; a window has 2000 time
+    # steps, and the 1 us steps of the first window at tt put the load
+    # slopes a third high
     set window $first_window_ns
-    puts "drive: $cell at $::env(SIGNOFF_CORNER), window $window ns"
-    set values [simulate $::env(SIGNOFF_DIR) $cell $ports $arcs $vdd $window \
-        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $options]
+    puts "drive: $cell at $::env(SIGNOFF_CORNER), [llength $arcs] arcs, window $window ns"
+    set values [simulate $folder $model $ports $instances $vdd $window $header $netlist $options]
     set result [figures $values $arcs]
     set slowest [expr {[dict get $result delay_ns] + 12 * max([dict get $result slope_rise_ns_per_ff], \
         [dict get $result slope_fall_ns_per_ff])}]
-    if {$window < $window_factor * $slowest || $window > 2 * $window_factor * $slowest} {
-        set window [expr {$window_factor * $slowest}]
+    set next [next_window $window $slowest]
+    if {$next ne ""} {
+        set window $next
         puts "drive: window unfit for a $slowest ns delay, again with $window ns"
-        set values [simulate $::env(SIGNOFF_DIR) $cell $ports $arcs $vdd $window \
-            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $options]
+        set values [simulate $folder $model $ports $instances $vdd $window $header $netlist $options]
         set result [figures $values $arcs]
     }
-    check_settled $values $arcs $vdd
+    check_settled $values $instances $vdd
 
     dict for {name value} $result {
         puts [format "%s = %.6g" $name $value]

@@ -7,6 +7,8 @@ source [file join $root tests helpers.tcl]
 source [file join $root benches drive.tcl]
 set cases [file join $root tests cases]
 cd $root
+set xor2_model [hadra::function::read_model [file join $root cells hadra_xor2_1 hadra_xor2_1.v]]
+set xor2_arcs [hadra::function::arcs $xor2_model]
 
 # read_measures and measure
 test drive-1.1 {a plain value is read} -body {
@@ -32,11 +34,11 @@ test drive-1.4 {failed measures leave their names missing} -body {
 } -result {d0_rise_0 1 {drive: measure d0_fall_0 is missing from the ngspice output}}
 
 test drive-1.5 {an empty output fails in figures} -body {
-    drive::figures [drive::read_measures ""] [drive::arcs xor2]
+    drive::figures [drive::read_measures ""] $xor2_arcs
 } -returnCodes error -result {drive: measure d0_rise_0 is missing from the ngspice output}
 
 # figures
-set two_arcs {{A B 0 positive} {B A 0 positive}}
+set two_arcs {{A X {B 0} positive} {B X {A 0} positive}}
 
 # Build the delays of two arcs from {4 fF 16 fF} pairs in ns
 proc delay_values {rise0 fall0 rise1 fall1} {
@@ -77,68 +79,123 @@ test drive-2.4 {a slow rise changes only slope_rise} -body {
 
 test drive-2.5 {a zero delay is refused} -body {
     drive::figures [delay_values {0 248} {210 246} {200 248} {210 246}] $two_arcs
-} -returnCodes error -result {drive: arc 0 rise has a delay that is not positive}
+} -returnCodes error -result {drive: arc A to X with B=0 has a rise delay that is not positive}
 
 test drive-2.6 {a negative delay is refused} -body {
     drive::figures [delay_values {200 248} {210 246} {200 248} {210 -20}] $two_arcs
-} -returnCodes error -result {drive: arc 1 fall has a delay that is not positive}
+} -returnCodes error -result {drive: arc B to X with A=0 has a fall delay that is not positive}
+
+test drive-2.7 {equal rise delays at 4 and 16 fF are refused} -body {
+    drive::figures [delay_values {200 248} {210 246} {230 230} {210 246}] $two_arcs
+} -returnCodes error -result {drive: arc B to X with A=0 has a rise slope of 0 ns/fF, not above zero}
+
+test drive-2.8 {equal fall delays at 4 and 16 fF are refused} -body {
+    drive::figures [delay_values {200 248} {230 230} {200 248} {210 246}] $two_arcs
+} -returnCodes error -result {drive: arc A to X with B=0 has a fall slope of 0 ns/fF, not above zero}
+
+test drive-2.9 {a rise delay lower at 16 fF than at 4 fF is refused} -body {
+    drive::figures [delay_values {248 200} {210 246} {200 248} {210 246}] $two_arcs
+} -returnCodes error -result {drive: arc A to X with B=0 has a rise slope of -4 ns/fF, not above zero}
+
+test drive-2.10 {a fall delay lower at 16 fF than at 4 fF is refused} -body {
+    drive::figures [delay_values {200 248} {210 246} {200 248} {246 210}] $two_arcs
+} -returnCodes error -result {drive: arc B to X with A=0 has a fall slope of -3 ns/fF, not above zero}
+
+test drive-2.11 {a slope just above zero on either edge passes} -body {
+    list \
+        [rounded [drive::figures [delay_values {200 200.012} {210 246} {200 248} {210 246}] $two_arcs]] \
+        [rounded [drive::figures [delay_values {200 248} {210 246} {200 248} {210 210.012}] $two_arcs]]
+} -result {{delay_ns 210.000 slope_rise_ns_per_ff 4.000 slope_fall_ns_per_ff 3.000}\
+    {delay_ns 210.000 slope_rise_ns_per_ff 4.000 slope_fall_ns_per_ff 3.000}}
+
+test drive-2.12 {a zero or negative slope is refused when the other edge is the worse one} -body {
+    lmap delays {
+        {{200 296} {210 210} {200 248} {210 246}}
+        {{200 200} {210 282} {200 248} {210 246}}
+        {{200 296} {210 198} {200 248} {210 246}}
+        {{200 188} {210 282} {200 248} {210 246}}
+    } {
+        list [catch {drive::figures [delay_values {*}$delays] $two_arcs} message] $message
+    }
+} -result {{1 {drive: arc A to X with B=0 has a fall slope of 0 ns/fF, not above zero}}\
+    {1 {drive: arc A to X with B=0 has a rise slope of 0 ns/fF, not above zero}}\
+    {1 {drive: arc A to X with B=0 has a fall slope of -1 ns/fF, not above zero}}\
+    {1 {drive: arc A to X with B=0 has a rise slope of -1 ns/fF, not above zero}}}
 
 # check_settled
-set mixed_arcs {{A B 0 positive} {A B 1 negative}}
+set mixed_arcs {{A X {B 0} positive} {A X {B 1} negative}}
+set mixed_instances [drive::instances $xor2_model $mixed_arcs]
 
-# Build outputs on their rails for a positive and a negative arc
+# Build outputs on their rails for the mixed instances
 proc settled_values {} {
+    global mixed_instances
     set values [dict create]
     foreach index {0 1} {
-        foreach point {a b c} positive {0 0.5 0} negative {0.5 0 0.5} {
-            dict set values v0_${point}_$index $positive
-            dict set values v1_${point}_$index $negative
+        foreach instance $mixed_instances {
+            set tag [dict get $instance tag]
+            dict set values v${tag}_0_before_$index [expr {0.5 * [dict get $instance before X]}]
+            dict set values v${tag}_0_end_$index [expr {0.5 * [dict get $instance after X]}]
         }
     }
     return $values
 }
 
 test drive-3.1 {outputs on their rails pass} -body {
-    drive::check_settled [settled_values] $mixed_arcs 0.5
+    drive::check_settled [settled_values] $mixed_instances 0.5
 } -result {}
 
-test drive-3.2 {0.049 V above the low rail passes on a positive arc} -body {
-    drive::check_settled [dict replace [settled_values] v0_a_0 0.049] $mixed_arcs 0.5
+test drive-3.2 {0.049 V above the low rail before a rise passes on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_rise_0_before_0 0.049] $mixed_instances 0.5
 } -result {}
 
-test drive-3.3 {0.051 V above the low rail fails on a positive arc} -body {
-    drive::check_settled [dict replace [settled_values] v0_a_0 0.051] $mixed_arcs 0.5
-} -returnCodes error -result {drive: arc A with B=0 has 0.051 V before edge a, not within 0.050 V of 0.00 V}
+test drive-3.3 {0.051 V above the low rail before a rise fails on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_rise_0_before_0 0.051] $mixed_instances 0.5
+} -returnCodes error -result {drive: arc A to X with B=0 (rise) has X at 0.051 V before the edge, not within 0.050 V of 0.00 V}
 
-test drive-3.4 {0.049 V below the high rail passes on a positive arc} -body {
-    drive::check_settled [dict replace [settled_values] v0_b_1 0.451] $mixed_arcs 0.5
+test drive-3.4 {0.049 V below the high rail at the end of a rise passes on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_rise_0_end_1 0.451] $mixed_instances 0.5
 } -result {}
 
-test drive-3.5 {0.051 V below the high rail fails on a positive arc} -body {
-    drive::check_settled [dict replace [settled_values] v0_b_1 0.449] $mixed_arcs 0.5
-} -returnCodes error -result {drive: arc A with B=0 has 0.449 V before edge b, not within 0.050 V of 0.50 V}
+test drive-3.5 {0.051 V below the high rail at the end of a rise fails on a positive arc} -body {
+    drive::check_settled [dict replace [settled_values] v0_rise_0_end_1 0.449] $mixed_instances 0.5
+} -returnCodes error -result {drive: arc A to X with B=0 (rise) has X at 0.449 V at the end of the window, not within 0.050 V of 0.50 V}
 
-test drive-3.6 {0.049 V below the high rail passes on a negative arc} -body {
-    drive::check_settled [dict replace [settled_values] v1_a_0 0.451] $mixed_arcs 0.5
+test drive-3.6 {0.049 V below the high rail before a fall passes on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_fall_0_before_0 0.451] $mixed_instances 0.5
 } -result {}
 
-test drive-3.7 {0.051 V below the high rail fails on a negative arc} -body {
-    drive::check_settled [dict replace [settled_values] v1_a_0 0.449] $mixed_arcs 0.5
-} -returnCodes error -result {drive: arc A with B=1 has 0.449 V before edge a, not within 0.050 V of 0.50 V}
+test drive-3.7 {0.051 V below the high rail before a fall fails on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_fall_0_before_0 0.449] $mixed_instances 0.5
+} -returnCodes error -result {drive: arc A to X with B=1 (fall) has X at 0.449 V before the edge, not within 0.050 V of 0.50 V}
 
-test drive-3.8 {0.049 V above the low rail passes on a negative arc} -body {
-    drive::check_settled [dict replace [settled_values] v1_b_1 0.049] $mixed_arcs 0.5
+test drive-3.8 {0.049 V above the low rail at the end of a fall passes on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_fall_0_end_1 0.049] $mixed_instances 0.5
 } -result {}
 
-test drive-3.9 {0.051 V above the low rail fails on a negative arc} -body {
-    drive::check_settled [dict replace [settled_values] v1_b_1 0.051] $mixed_arcs 0.5
-} -returnCodes error -result {drive: arc A with B=1 has 0.051 V before edge b, not within 0.050 V of 0.00 V}
+test drive-3.9 {0.051 V above the low rail at the end of a fall fails on a negative arc} -body {
+    drive::check_settled [dict replace [settled_values] v1_fall_0_end_1 0.051] $mixed_instances 0.5
+} -returnCodes error -result {drive: arc A to X with B=1 (fall) has X at 0.051 V at the end of the window, not within 0.050 V of 0.00 V}
 
 test drive-3.10 {a missing output level fails} -body {
-    drive::check_settled [dict remove [settled_values] v1_c_1] $mixed_arcs 0.5
-} -returnCodes error -result {drive: measure v1_c_1 is missing from the ngspice output}
+    drive::check_settled [dict remove [settled_values] v1_rise_0_end_1] $mixed_instances 0.5
+} -returnCodes error -result {drive: measure v1_rise_0_end_1 is missing from the ngspice output}
 
-# ports, function_of and main
+test drive-3.11 {an unloaded output off its rail fails} -body {
+    set model [hadra::function::read_model [file join $cases drive_two_outputs.v]]
+    set instances [lrange [drive::instances $model [hadra::function::arcs $model]] 0 0]
+    set values [dict create]
+    foreach index {0 1} {
+        dict set values v0_rise_0_before_$index 0.0
+        dict set values v0_rise_0_end_$index 0.5
+        dict set values v0_rise_1_before_$index 0.0
+        dict set values v0_rise_1_end_$index 0.0
+    }
+    list [drive::check_settled $values $instances 0.5] \
+        [catch {drive::check_settled [dict replace $values v0_rise_1_end_0 0.051] $instances 0.5} message] \
+        $message
+} -result {{} 1 {drive: arc A to R with B=0 (rise) has Q at 0.051 V at the end of the window, not within 0.050 V of 0.00 V}}
+
+# ports, model and main
 test drive-4.1 {the ports of a cell are read} -body {
     drive::ports [file join $cases drive_no_xor2_2.spice] hadra_xor2_1
 } -result {A B VGND VNB VPB VPWR X}
@@ -150,14 +207,6 @@ test drive-4.2 {a missing netlist is refused} -body {
 test drive-4.3 {a netlist without the cell is refused} -body {
     drive::ports [file join $cases drive_no_xor2_2.spice] hadra_xor2_2
 } -returnCodes error -match glob -result {drive: netlist */drive_no_xor2_2.spice has no subckt hadra_xor2_2}
-
-test drive-4.4 {an unknown cell has no function} -body {
-    lmap cell {hadra_nand2_1 hadra_xor2 xor2_2} {
-        list [catch {drive::function_of $cell} message] $message
-    }
-} -result {{1 {drive: cell hadra_nand2_1 has no known function}}\
-    {1 {drive: cell hadra_xor2 has no known function}}\
-    {1 {drive: cell xor2_2 has no known function}}}
 
 set bench_environment {
     SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cell.spice SIGNOFF_DIR=run
@@ -183,26 +232,99 @@ test drive-4.6 {main refuses to run without a cell} -body {
     list [dict get $result code] [string trim [dict get $result stderr]]
 } -result {1 {drive: usage: tclsh benches/drive.tcl CELL}}
 
-test drive-4.7 {an ngspice stopped by a signal fails the run} -setup {
-    set folder [scratch drive-killed]
+test drive-4.4 {main refuses a cell without a model or without arcs} -body {
+    lmap cell {hadra_nand2_1 hadra_tap_1} {
+        set result [run env -i PATH=$env(PATH) {*}$bench_environment \
+            [info nameofexecutable] benches/drive.tcl $cell]
+        list [dict get $result code] [string trim [dict get $result stderr]]
+    }
+} -match glob -result {{1 {*cells/hadra_nand2_1/hadra_nand2_1.v not found}}\
+    {1 {drive: the model of hadra_tap_1 has no arcs}}}
+
+# Put a fake ngspice running the given shell lines first on PATH
+proc fake_ngspice {folder lines} {
+    global env
     file mkdir $folder
     set fake [file join $folder ngspice]
     set channel [open $fake w]
-    puts $channel "#!/bin/sh\necho 'No. of Data Rows : 10'\nkill -TERM \$\$"
+    puts $channel "#!/bin/sh\n$lines"
     close $channel
     file attributes $fake -permissions 0755
-    set path $env(PATH)
-    set env(PATH) $folder:$path
-} -body {
+    set env(PATH) $folder:$env(PATH)
+}
+
+# Run simulate on the XOR2 arcs against whatever ngspice is first on PATH
+proc simulate_fake {folder} {
+    global xor2_model xor2_arcs
     set ports {A B VGND VNB VPB VPWR X}
-    list [catch {drive::simulate $folder hadra_xor2_1 $ports [drive::arcs xor2] 0.5 1000 \
-        header.spice netlist.spice options.spice} message] $message
+    list [catch {drive::simulate $folder $xor2_model $ports [drive::instances $xor2_model $xor2_arcs] \
+        0.5 1000 header.spice netlist.spice options.spice} message] $message
+}
+
+set path $env(PATH)
+set measures_line {d0_rise_0 = 2.011168e-07 targ= 2.000243e-03 trig= 2.000041e-03}
+
+test drive-4.7 {an ngspice stopped by a signal fails the run} -setup {
+    set folder [scratch drive-killed]
+    fake_ngspice $folder "echo 'No. of Data Rows : 10'\nkill -TERM \$\$"
+} -body {
+    simulate_fake $folder
 } -cleanup {
     set env(PATH) $path
     file delete -force $folder
 } -match glob -result {1 {drive: ngspice was stopped by SIGTERM on *}}
 
-# cross-check against a deck written by hand
+test drive-4.8 {an ngspice that prints its data rows and exits 1 fails the run} -setup {
+    set folder [scratch drive-exit]
+    fake_ngspice $folder "echo 'No. of Data Rows : 10'\necho '$measures_line'\nexit 1"
+} -body {
+    simulate_fake $folder
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -match glob -result {1 {drive: ngspice exited with status 1 on *drive_1000.sp: No. of Data Rows : 10*}}
+
+test drive-4.9 {an Error line fails the run although ngspice exits 0} -setup {
+    set folder [scratch drive-error]
+    fake_ngspice $folder "echo 'No. of Data Rows : 10'\necho '$measures_line'\necho 'Error: RHS \"v(nonexist)\" invalid'\nexit 0"
+} -body {
+    simulate_fake $folder
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -match glob -result {1 {drive: ngspice reported an error on *drive_1000.sp: Error: RHS "v(nonexist)" invalid}}
+
+test drive-4.10 {a measure out of its interval fails the run although ngspice exits 0} -setup {
+    set folder [scratch drive-interval]
+    fake_ngspice $folder "echo 'No. of Data Rows : 10'\ncat [file join $cases drive_failed_measures.txt]\nexit 0"
+} -body {
+    simulate_fake $folder
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -match glob -result {1 {drive: ngspice reported an error on *drive_1000.sp: Error: measure  d0_fall_0  trig(TRIG) : out of interval}}
+
+test drive-4.11 {a clean run returns its measures and keeps its log} -setup {
+    set folder [scratch drive-clean]
+    fake_ngspice $folder "echo 'No. of Data Rows : 10'\necho '$measures_line'\necho 'Note: no errors here'\nexit 0"
+} -body {
+    list [simulate_fake $folder] [file exists [file join $folder drive_1000.sp.log]]
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -result {{0 {d0_rise_0 2.011168e-07}} 1}
+
+test drive-4.12 {an unknown command fails the run although ngspice exits 0} -setup {
+    set folder [scratch drive-command]
+    fake_ngspice $folder "echo 'No. of Data Rows : 10'\necho '$measures_line'\necho 'altreparam: no such command available in ngspice'\nexit 0"
+} -body {
+    simulate_fake $folder
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -match glob -result {1 {drive: ngspice reported an error on *drive_1000.sp: altreparam: no such command available in ngspice}}
+
+# cross-check against a separate deck
 #
 # tests/cases/drive_check_xor2_2.sp measures two arcs of hadra_xor2_2 at tt:
 # A with B at 0, the worst load slope of both edges, and B with A at 1,
@@ -336,8 +458,15 @@ proc cross_check {} {
     return -code $code $result
 }
 
+# Print a bench figure beside its deck figure
+proc show {label bench deck} {
+    puts [format "    %s: bench %.4g, deck %.4g, %+.2f %%" $label $bench $deck \
+        [expr {100.0 * ($bench / $deck - 1)}]]
+}
+
 # Check that a bench figure is within 5 % of its deck figure
 proc within {bench deck label} {
+    show $label $bench $deck
     set off [expr {100.0 * ($bench / $deck - 1)}]
     if {abs($off) > 5} {
         error [format "%s: bench %.4g is %.1f %% off the deck's %.4g" $label $bench $off $deck]
@@ -346,6 +475,8 @@ proc within {bench deck label} {
 
 # Check that a bench figure is nearer its own edge than the other
 proc nearer {bench own other label} {
+    show "$label against its own edge" $bench $own
+    show "$label against the other edge" $bench $other
     if {abs($bench - $own) >= abs($bench - $other)} {
         error [format "%s: bench %.4g is nearer the other edge's %.4g than its own %.4g" \
             $label $bench $other $own]
@@ -357,6 +488,7 @@ proc nearer {bench own other label} {
 # The two simulations step time differently, so the bench may come out up
 # to 1 % under the deck on the arc that is the worst.
 proc at_least {bench deck label} {
+    show $label $bench $deck
     if {$bench < 0.99 * $deck} {
         error [format "%s: bench %.4g is under the deck's %.4g" $label $bench $deck]
     }
@@ -417,5 +549,121 @@ test drive-5.7 {delay_ns is at least the deck's delays on both arcs} -body {
         }
     }
 } -result {}
+
+# instances and their nodes
+set xor2_ports {A B VGND VNB VPB VPWR X}
+
+test drive-6.1 {each arc has a rising and a falling instance from its own start level} -body {
+    lmap instance [drive::instances $xor2_model $mixed_arcs] {
+        dict with instance {
+            list $tag $start $before $after
+        }
+    }
+} -result {{0_rise 0 {X 0} {X 1}} {0_fall 1 {X 1} {X 0}} {1_rise 1 {X 0} {X 1}} {1_fall 0 {X 1} {X 0}}}
+
+test drive-6.2 {an arc that does not switch its output is refused} -body {
+    drive::instances $xor2_model {{A X {B 0} negative}}
+} -returnCodes error -result {drive: arc A to X with B=0 does not make X rise}
+
+test drive-6.3 {an arc over a pin that is not an input is refused} -body {
+    drive::instances $xor2_model {{C X {B 0} positive}}
+} -returnCodes error -result {drive: arc C to X with B=0 is not between an input and an output of hadra_xor2_1}
+
+test drive-6.4 {the ports are wired by role} -body {
+    lmap instance [drive::instances $xor2_model $xor2_arcs] {
+        drive::nodes $xor2_ports $xor2_model $instance
+    }
+} -result {{in0_rise 0 0 0 vpwr vpwr out0_rise_0} {in0_fall 0 0 0 vpwr vpwr out0_fall_0}\
+    {in1_rise vpwr 0 0 vpwr vpwr out1_rise_0} {in1_fall vpwr 0 0 vpwr vpwr out1_fall_0}\
+    {0 in2_rise 0 0 vpwr vpwr out2_rise_0} {0 in2_fall 0 0 vpwr vpwr out2_fall_0}\
+    {vpwr in3_rise 0 0 vpwr vpwr out3_rise_0} {vpwr in3_fall 0 0 vpwr vpwr out3_fall_0}}
+
+test drive-6.5 {an input outside the support is held low and every output has its own node} -body {
+    set model [hadra::function::read_model [file join $cases drive_two_outputs.v]]
+    set instance [lindex [drive::instances $model [hadra::function::arcs $model]] 0]
+    list [dict get $instance arc] [dict get $instance before] [dict get $instance after] \
+        [drive::nodes {A B C Q R VGND VNB VPB VPWR} $model $instance]
+} -result {{A R {B 0} positive} {R 0 Q 0} {R 1 Q 0} {in0_rise 0 0 out0_rise_1 out0_rise_0 0 0 vpwr vpwr}}
+
+test drive-6.6 {side inputs of an AND-OR are held at their levels} -body {
+    set model [hadra::function::read_model [file join $cases function_lingh.v]]
+    set instance [lindex [drive::instances $model [hadra::function::arcs $model]] 5]
+    list [dict get $instance arc] [drive::nodes {A1 A2 B1 B2 VGND VNB VPB VPWR H} $model $instance]
+} -result {{A1 H {A2 1 B1 1 B2 0} positive} {in2_fall vpwr vpwr 0 0 0 vpwr vpwr out2_fall_0}}
+
+test drive-6.7 {a port with no role is refused} -body {
+    drive::nodes {A B VGND VNB VPB VPWR VDDIO X} $xor2_model \
+        [lindex [drive::instances $xor2_model $xor2_arcs] 0]
+} -returnCodes error -result {drive: port VDDIO of hadra_xor2_1 has no role}
+
+test drive-6.8 {a model pin missing from the netlist is refused} -body {
+    drive::nodes {A VGND VNB VPB VPWR X} $xor2_model \
+        [lindex [drive::instances $xor2_model $xor2_arcs] 0]
+} -returnCodes error -result {drive: the netlist of hadra_xor2_1 has no port B}
+
+test drive-6.9 {a three-input cell gets one instance per arc and output edge} -body {
+    set model [hadra::function::read_model [file join $cases function_xor3.v]]
+    set folder [scratch drive-deck]
+    file mkdir $folder
+    set deck [file join $folder xor3.sp]
+    drive::deck $deck $model {A B C VGND VNB VPB VPWR X} \
+        [drive::instances $model [hadra::function::arcs $model]] 0.5 1000 header.spice netlist.spice options.spice
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^x\d+_(rise|fall) } $text] [regexp -all -line {^meas tran d} $text] \
+        [regexp -all -line {^meas tran v} $text]
+} -cleanup {
+    file delete -force $folder
+} -result {24 48 96}
+
+# window rule
+test drive-7.1 {a window just under 20 delays is run again in 20 delays} -body {
+    drive::next_window 1999.9 100.0
+} -result 2000.0
+
+test drive-7.2 {a window of exactly 20 delays fits} -body {
+    drive::next_window 2000.0 100.0
+} -result {}
+
+test drive-7.3 {a window of exactly 40 delays fits} -body {
+    drive::next_window 4000.0 100.0
+} -result {}
+
+test drive-7.4 {a window just over 40 delays is run again in 20 delays} -body {
+    drive::next_window 4000.1 100.0
+} -result 2000.0
+
+test drive-7.5 {a delay that is not a positive number is refused} -body {
+    lmap slowest {0 -5 nan inf ""} {
+        list [catch {drive::next_window 2000.0 $slowest} message] $message
+    }
+} -result {{1 {drive: slowest delay '0' is not a positive number}}\
+    {1 {drive: slowest delay '-5' is not a positive number}}\
+    {1 {drive: slowest delay 'nan' is not a positive number}}\
+    {1 {drive: slowest delay 'inf' is not a positive number}}\
+    {1 {drive: slowest delay '' is not a positive number}}}
+
+# an AND-OR with side inputs held at a level
+test drive-8.1 {every arc of an AND-OR switches from its side levels and settles} -setup {
+    set folder [scratch drive-andor]
+    file mkdir $folder
+    write_header [file join $folder header.spice]
+} -body {
+    set model [hadra::function::read_model [file join $cases function_lingh.v]]
+    dict set model module drive_andor
+    set arcs [hadra::function::arcs $model]
+    set instances [drive::instances $model $arcs]
+    set netlist [file join $cases drive_andor.spice]
+    set values [drive::simulate $folder $model [drive::ports $netlist drive_andor] $instances 0.5 20000 \
+        [file join $folder header.spice] $netlist [file join $root char options.spice]]
+    drive::check_settled $values $instances 0.5
+    set figures [drive::figures $values $arcs]
+    puts [format "    AND-OR at tt: %d arcs, delay_ns %.4g, slopes %.4g and %.4g ns/fF" [llength $arcs] \
+        [dict get $figures delay_ns] [dict get $figures slope_rise_ns_per_ff] [dict get $figures slope_fall_ns_per_ff]]
+    list [llength $instances] [expr {[dict get $figures delay_ns] * 20 < 20000}]
+} -cleanup {
+    file delete -force $folder
+} -result {24 1}
 
 cleanupTests

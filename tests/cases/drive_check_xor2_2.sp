@@ -1,6 +1,6 @@
 * Drive cross-check of hadra_xor2_2 at tt
 *
-* Written by hand, apart from benches/drive.tcl. tests/drive.test copies it
+* Written apart from benches/drive.tcl. tests/drive.test copies it
 * into a run folder with header.spice (the tt models), options.spice and
 * the extracted hadra_xor2_2.spice, which the includes below read.
 *
