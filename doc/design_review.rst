@@ -69,9 +69,12 @@ that does not exist yet, and the folder where it will be built is named.
      - A group of width W is folded into n = ceil(W / Wmax) fingers, and the
        painter refuses a width vector with W / n under 0.42 um before it
        paints anything.
-     - tests/fold.test (0.70 um with a 0.65 um finger limit is refused,
-       0.84 um and 0.42 um pass) and tests/paint.test (the build refuses a
-       0.41 um finger). The matching loop test is not built yet (sizing/).
+     - tests/fold.test at the painter's own limits of 0.515 um (nfet) and
+       1.00 um (pfet): 0.70 um is refused as "finger 0.35 um", 0.52 um is
+       refused, 2.05 um and 3.99 um fold into four fingers none above the
+       limit and summing to the group, and a width off the grid is refused.
+       tests/paint.test has the build refuse a 0.41 um finger. The matching
+       loop test is not built yet (sizing/).
      - partly in place
    * - 5
      - The hand-written CDL goes stale when the loop moves a width
@@ -81,10 +84,13 @@ that does not exist yet, and the folder where it will be built is named.
      - The CDL holds one named device line per device group, and only its
        w= values are rewritten from sizes.tcl by sizing/apply.tcl. The
        topology stays hand-written.
-     - tests/widths.test, through sizing/widths.tcl, holds every CDL width
-       equal to sizes.tcl and fails on a missing or garbled sizes.tcl. The
-       rewrite by sizing/apply.tcl and the LVS run after moving one width
-       are not built yet (sizing/).
+     - The lvs check of sign-off, which matches the CDL against the layout
+       painted from sizes.tcl and fails on a device whose width differs by
+       more than 1 %. A stale width under 1 % of its group passes lvs (for
+       example 2.00 against 2.01 um); it changes no simulated figure,
+       because every figure comes from the extracted netlist. The rewrite by
+       sizing/apply.tcl and the LVS run after moving one width are not
+       built yet (sizing/).
      - partly in place
    * - 6
      - Energy tables subtract C V\ :sup:`2` on both output edges
@@ -103,12 +109,14 @@ that does not exist yet, and the folder where it will be built is named.
      - A gmin of 1e-15 S makes the leakage of a minimum inverter at ss and
        -40 C 5 to 12 times too high, and decks that differ from sign-off in
        gmin fail its leakage comparison at ss.
-     - gmin = 1e-18 S is set in the [spice] options of signoff/hadra.toml and
-       in char/options.spice, the one include that every deck of the project
-       reads.
-     - tests/gmin.test, through char/gmin.tcl, holds the two values equal.
-       The comparison of ss leakage at 1e-18 S and 1e-21 S (within 5 %) is
-       not built yet (char/).
+     - gmin = 1e-18 S is set once, in char/options.spice. Every deck of the
+       project includes that file, and signoff/hadra.toml names it as the
+       [spice] include of sign-off, so both read the same value and there is
+       no second copy to keep equal.
+     - The header of every sign-off deck includes char/options.spice (seen
+       in build/signoff/hadra/spec/drive_xor2_1/tt/header.spice). The
+       comparison of ss leakage at 1e-18 S and 1e-21 S (within 5 %) is not
+       built yet (char/).
      - partly in place
    * - 8
      - One ngspice process per measurement exceeds the budget
@@ -282,9 +290,9 @@ by the check named beside it.
      - With no Liberty, sign-off's logic check holds each vector 6 ns,
        while hadra_xor2_2 takes 25.5 us into 4 fF at ss, so 24 of 48 steps
        differed at each corner.
-     - step_ns is set to 500 us in signoff/hadra.toml, about 20 times the
-       slowest delay that the drive bench measured at ss, until the
-       Liberty gives the delays.
+     - step_ns is set to 540 us in signoff/hadra.toml, 20 times the
+       slowest delay that the drive bench measured at ss (26.9 us), until
+       the Liberty gives the delays.
      - The logic check of sign-off at tt and ss.
      - in place
    * - D3
@@ -312,3 +320,85 @@ by the check named beside it.
        every layer with the painted GDS; a GDS without its NSDM must be
        told apart.
      - in place
+
+Repairs after the first review of the drawn cells
+-------------------------------------------------
+
+A review of the first two cells as they landed found faults in the
+project's own code. Each was mended at its cause and is held by the tests
+named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Repair
+     - Covered by
+   * - R1
+     - The drive bench took a run with an error inside .control, or a
+       non-zero exit after its data rows, as a result, and turned equal
+       delays at 4 and 16 fF into a slope of 0, which passes a ratio goal.
+     - Any non-zero exit, ngspice Error line or unknown command fails the
+       run, and a slope at or below zero is refused with its arc and edge.
+     - tests/drive.test, drive-2.x (equal and falling delays on either
+       edge) and drive-4.8 to drive-4.12 (stand-in ngspice runs).
+   * - R2
+     - The bench took each second edge 20 delays after the first, while an
+       inner node of hadra_xor2_2 was still settling, so delay_ns read 4 %
+       low against a deck that starts from the operating point.
+     - Every edge of every arc has its own instance, started from the DC
+       operating point.
+     - drive-5.1 to drive-5.7 against tests/cases/drive_check_xor2_2.sp
+       (delay_ns 0.02 % off, runs/drive_xor2.md), and drive-7.x for the
+       20 and 40 delay bounds of the window.
+   * - R3
+     - hadra::fold gave the rounding remainder to the last finger, so
+       2.05 um at 0.515 um ended in a 0.520 um finger.
+     - The remainder is spread one grid step a finger and a width off the
+       grid is refused.
+     - tests/fold.test at the painter's own limits (finding 4).
+   * - R4
+     - A listed miss that was deleted, renamed or mended left the suite
+       passing.
+     - tests/all.tcl fails on a listed miss that did not run or now
+       passes, and counts it in the closing line.
+     - tests/runner.test on the folders tests/cases/runner_*.
+   * - R5
+     - The view test compared merged regions, which drop text, so a GDS
+       with every label stripped compared equal.
+     - tests/gds_same.py compares every label by text, layer and position.
+     - views-labels and views-moved-label in tests/views.test.
+   * - R6
+     - B of hadra_xor2_1 and hadra_xor2_2 was labelled off the li1 track
+       crossings, and the li under A and X was centred 0.03 um off the
+       tracks.
+     - The li along each channel runs on the tracks at y = 1.19 and
+       4.25 um, every pin holds a 0.17 um square on a crossing, and the
+       painter refuses a label off a crossing.
+     - tests/pins.test reads each committed LEF through layout/pins.tcl,
+       with off-track and short-square cases that must fail, and
+       paint-4.x.
+   * - R7
+     - The build repeated sign-off's Magic DRC with a pattern of its own,
+       sizing/widths.tcl repeated what lvs compares, and gmin was set in
+       two places held equal by a test.
+     - The DRC gate and the widths check are gone, and gmin is set only in
+       char/options.spice, which sign-off includes.
+     - The drc and lvs checks of sign-off (findings 5 and 7).
+   * - R8
+     - Adding a cell meant editing the Makefile, the view test, the timing
+       script and a hard-coded two-input table in the drive bench.
+     - Cell lists come from cells/*/, and the drive bench takes its arcs
+       from the logic function in each cell's Verilog model, read by
+       char/function.tcl.
+     - tests/function.test (a three-input XOR, an AND-OR and a select
+       function, with the side states checked) and drive-6.x.
+   * - R9
+     - The painter's lvtn edge refusal and its "too narrow for a contact"
+       refusal had no test.
+     - Each is a proc of its own that needs no Magic.
+     - paint-2.x (gate edges 0.52 and 0.515 um from either side, 0.37
+       and 0.365 um from the top and bottom) and paint-3.x (slots just
+       at and just under one cut).
