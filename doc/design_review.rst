@@ -139,7 +139,7 @@ that does not exist yet, and the folder where it will be built is named.
      - The CI budget is set in core-minutes and measured under
        ``taskset -c 0,1``.
      - .ci/run and each make stage print the wall time and core count. A
-       whole .ci/run under ``taskset -c 0,1`` took 76 s for the three cells
+       whole .ci/run under ``taskset -c 0,1`` took 59 s for the three cells
        built so far (runs/ci_times.md); it is to be timed again as the
        characteriser and the block come in.
      - in place

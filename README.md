@@ -31,7 +31,7 @@ Every logic cell has the following ports.
 
 hadra_tap_1 has only VPWR and VGND. Signal pins lie on li1 at crossings of the li1 routing tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). A cell must be placed on a row pair whose lower row has VGND at its bottom edge.
 
-Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v).
+Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl, and the build, the tests and sign-off's rebuilt views take the list of cells from the folders under cells/, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
 
 ## Requirements
 
@@ -60,7 +60,7 @@ The last line that `signoff run` prints is its verdict.
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, and then runs `signoff extract signoff/hadra.toml` on every cell.
 
-To check the library, run `make check`. It builds and extracts every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. Each stage prints its wall time, and the whole check takes about a minute on 8 cores.
+To check the library, run `make check`. It builds and extracts every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes about 45 s on 8 cores and a minute on 2 (runs/ci_times.md).
 
 | target | what it does |
 |---|---|
