@@ -33,3 +33,10 @@ proc scratch {name} {
     file delete -force $path
     return $path
 }
+
+# Return the cell names, one for each folder under cells/
+proc cell_names {root} {
+    lsort [lmap folder [glob -nocomplain -types d -directory [file join $root cells] *] {
+        file tail $folder
+    }]
+}

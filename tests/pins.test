@@ -15,9 +15,7 @@ proc pins {args} {
 }
 
 # committed cells
-set cells [lsort [lmap folder [glob -nocomplain -types d -directory [file join $root cells] *] {
-    file tail $folder
-}]]
+set cells [cell_names $root]
 
 test pins-cell-0 {the cells folder holds cells} -body {
     expr {[llength $cells] > 0}

@@ -32,9 +32,7 @@ proc mag_to_gds {cell out} {
 }
 
 # cells from their folders
-set cells [lsort [lmap folder [glob -nocomplain -types d -directory [file join $root cells] *] {
-    file tail $folder
-}]]
+set cells [cell_names $root]
 
 test views-cells {the cells folder holds cells} -body {
     expr {[llength $cells] > 0}
