@@ -1,6 +1,8 @@
 # Drive bench
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] char function.tcl]
+foreach part {function spice} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] char $part.tcl]
+}
 
 namespace eval drive {
     variable loads_ff {4 16}
@@ -106,18 +108,7 @@ proc drive::nodes {ports model instance} {
 
 # Read the port order of a cell from its netlist
 proc drive::ports {netlist cell} {
-    if {![file readable $netlist]} {
-        error "drive: cannot read netlist $netlist"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    error "drive: netlist $netlist has no subckt $cell"
+    return [hadra::spice::ports $netlist $cell drive]
 }
 
 # Format a time in ns as seconds for ngspice
@@ -188,28 +179,13 @@ proc drive::deck {path model ports instances vdd window_ns header netlist option
 }
 
 # Read the measures that ngspice printed
-#
-# Returns a dict of name to value. A measure that ngspice reports as
-# failed, or prints as nan or inf, is left out, so that the caller finds it
-# missing.
 proc drive::read_measures {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)} $line -> name value]} {
-            if {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
-                dict set values $name $value
-            }
-        }
-    }
-    return $values
+    return [hadra::spice::values $text]
 }
 
 # Return one measure, or fail
 proc drive::measure {values name} {
-    if {![dict exists $values $name]} {
-        error "drive: measure $name is missing from the ngspice output"
-    }
-    return [dict get $values $name]
+    return [hadra::spice::value $values $name drive]
 }
 
 # Check that every output sits on its rail before the edge and at the end
@@ -275,39 +251,10 @@ proc drive::figures {values arcs} {
 }
 
 # Run ngspice on one window and return its measures
-#
-# A non-zero exit fails the run, and so does any Error line or unknown
-# command, because ngspice exits 0 after an error inside .control, such as
-# a measure out of its interval.
 proc drive::simulate {folder model ports instances vdd window_ns header netlist options} {
     set deck [file join $folder drive_[expr {round($window_ns)}].sp]
     deck $deck $model $ports $instances $vdd $window_ns $header $netlist $options
-    set failed [catch {exec ngspice -b $deck 2>@1} output status]
-    set channel [open $deck.log w]
-    puts $channel $output
-    close $channel
-
-    if {$failed} {
-        set code [dict get $status -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDKILLED - CHILDSUSP {
-                error "drive: ngspice was stopped by [lindex $code 2] on $deck"
-            }
-            CHILDSTATUS {
-                error "drive: ngspice exited with status [lindex $code 2] on $deck:\
-                    [string range $output end-400 end]"
-            }
-            default {
-                error "drive: cannot run ngspice on $deck: $output"
-            }
-        }
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [string match "*no such command*" $line]} {
-            error "drive: ngspice reported an error on $deck: [string trim $line]"
-        }
-    }
-    return [read_measures $output]
+    return [read_measures [hadra::spice::run $deck drive]]
 }
 
 # Return the window for a second run, or nothing when the first fits

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests helpers.tcl]
 source [file join $root benches drive.tcl]
+source [file join $root char corner.tcl]
 set cases [file join $root tests cases]
 cd $root
 set xor2_model [hadra::function::read_model [file join $root cells hadra_xor2_1 hadra_xor2_1.v]]
@@ -331,48 +332,8 @@ test drive-4.12 {an unknown command fails the run although ngspice exits 0} -set
 # whose rise into 4 fF is the worst delay.
 
 # Write the tt header that sign-off passes to the bench
-#
-# Sign-off writes out the includes of the kit's tt section in place of
-# `.lib ... tt`, which ngspice 45 takes 9 s to load against 0.4 s.
 proc write_header {path} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set kit_root $::env(PDK_ROOT)
-    set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    set library [file join $kit_root $kit libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "model library $library not found (PDK_ROOT=$kit_root, PDK=$kit)"
-    }
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
-    set lines [list "* tt"]
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ".lib tt"} {
-            set inside 1
-        } elseif {!$inside} {
-            continue
-        } elseif {$line eq ".endl tt"} {
-            set inside 2
-            break
-        } elseif {[regexp {^\.include\s+(\S+)$} $line -> file]} {
-            lappend lines ".include [file join [file dirname $library] $file]"
-        } elseif {[string match .param* $line]} {
-            lappend lines $line
-        } elseif {$line ne "" && ![string match {\**} $line]} {
-            error "$library: cannot read '$line' in the tt section"
-        }
-    }
-    if {$inside != 2} {
-        error "$library has no complete tt section"
-    }
-    lappend lines ".option seed=1 gmin=1e-18" ".temp 25" ".param vdd=0.5"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    hadra::corner::header $path tt 25 0.5
 }
 
 # Read the named values of name = value lines, each once and a plain number

@@ -1,0 +1,79 @@
+# ngspice runs and their output
+
+namespace eval hadra::spice {}
+
+# Run ngspice in batch on a deck and return its output
+#
+# The output is kept beside the deck as DECK.log. A non-zero exit, a
+# signal, any Error line and any unknown command fail the run, because
+# ngspice exits 0 after an error inside .control, such as a measure out of
+# its interval. who names the caller in each message.
+proc hadra::spice::run {deck who} {
+    set failed [catch {exec ngspice -b $deck 2>@1} output status]
+    set channel [open $deck.log w]
+    puts $channel $output
+    close $channel
+
+    if {$failed} {
+        set code [dict get $status -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDKILLED - CHILDSUSP {
+                error "$who: ngspice was stopped by [lindex $code 2] on $deck"
+            }
+            CHILDSTATUS {
+                error "$who: ngspice exited with status [lindex $code 2] on $deck:\
+                    [string range $output end-400 end]"
+            }
+            default {
+                error "$who: cannot run ngspice on $deck: $output"
+            }
+        }
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*no such command*" $line]} {
+            error "$who: ngspice reported an error on $deck: [string trim $line]"
+        }
+    }
+    return $output
+}
+
+# Read the name = value lines that meas and print write
+#
+# Returns a dict of name to value. A measure that ngspice reports as
+# failed, or prints as nan or inf, is left out, so that the caller finds it
+# missing.
+proc hadra::spice::values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)} $line -> name value]} {
+            if {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
+                dict set values $name $value
+            }
+        }
+    }
+    return $values
+}
+
+# Return one value, or fail
+proc hadra::spice::value {values name who} {
+    if {![dict exists $values $name]} {
+        error "$who: measure $name is missing from the ngspice output"
+    }
+    return [dict get $values $name]
+}
+
+# Read the port order of a cell from a netlist
+proc hadra::spice::ports {netlist cell who} {
+    if {![file readable $netlist]} {
+        error "$who: cannot read netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    error "$who: netlist $netlist has no subckt $cell"
+}
