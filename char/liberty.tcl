@@ -1,0 +1,341 @@
+# Liberty files
+
+namespace eval hadra::liberty {}
+
+# Read a Liberty file into a group tree
+#
+# A group is a dict of kind, names, attributes (simple attributes, name
+# to value, with quotes taken off), complex (name to a list of the
+# argument strings of each statement, as index_1 ("1, 2") gives "1, 2")
+# and groups (a list of child groups). Anything that does not parse
+# fails with the line.
+proc hadra::liberty::read {path} {
+    if {![file isfile $path]} {
+        error "liberty: $path not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [parse $text $path]
+}
+
+# Parse Liberty text into a group tree
+proc hadra::liberty::parse {text source} {
+    variable tokens
+    variable position
+    variable where
+    set where $source
+    set tokens [tokenise $text $source]
+    set position 0
+    lassign [parse_statement] type group
+    if {$type ne "group" || [dict get $group kind] ne "library"} {
+        error "liberty: $source does not start with a library group"
+    }
+    if {$position < [llength $tokens]} {
+        fail "text after the library group"
+    }
+    return $group
+}
+
+# Split Liberty text into tokens of {type text line}
+proc hadra::liberty::tokenise {text source} {
+    set tokens {}
+    set line 1
+    set length [string length $text]
+    set at 0
+    while {$at < $length} {
+        set char [string index $text $at]
+        if {$char eq "\n"} {
+            incr line
+            incr at
+        } elseif {[string is space $char]} {
+            incr at
+        } elseif {$char eq "\\" && [regexp -start $at {\A\\[ \t]*\r?\n} $text match]} {
+            incr line
+            incr at [string length $match]
+        } elseif {[string range $text $at [expr {$at + 1}]] eq "/*"} {
+            set end [string first "*/" $text [expr {$at + 2}]]
+            if {$end < 0} {
+                error "liberty: $source:$line: comment without its end"
+            }
+            incr line [regexp -all {\n} [string range $text $at $end]]
+            set at [expr {$end + 2}]
+        } elseif {$char eq "\""} {
+            set end [string first "\"" $text [expr {$at + 1}]]
+            if {$end < 0} {
+                error "liberty: $source:$line: string without its closing quote"
+            }
+            set body [string range $text [expr {$at + 1}] [expr {$end - 1}]]
+            regsub -all {\\\r?\n} $body "" body
+            lappend tokens [list string $body $line]
+            incr line [regexp -all {\n} [string range $text $at $end]]
+            set at [expr {$end + 1}]
+        } elseif {[string first $char "(){}:;,"] >= 0} {
+            lappend tokens [list $char $char $line]
+            incr at
+        } elseif {[regexp -start $at {\A[A-Za-z0-9_.+\-!&|^*'\[\]]+} $text word]} {
+            lappend tokens [list word $word $line]
+            incr at [string length $word]
+        } else {
+            error "liberty: $source:$line: cannot read '[string range $text $at [expr {$at + 20}]]'"
+        }
+    }
+    return $tokens
+}
+
+# Fail at the current token
+proc hadra::liberty::fail {what} {
+    variable tokens
+    variable position
+    variable where
+    set token [lindex $tokens [expr {min($position, [llength $tokens] - 1)}]]
+    error "liberty: $where:[lindex $token 2]: $what, at '[lindex $token 1]'"
+}
+
+# Take the next token, of the given type when one is given
+proc hadra::liberty::take {{type ""}} {
+    variable tokens
+    variable position
+    if {$position >= [llength $tokens]} {
+        fail "the file ends early"
+    }
+    set token [lindex $tokens $position]
+    if {$type ne "" && [lindex $token 0] ne $type} {
+        fail "expected '$type'"
+    }
+    incr position
+    return $token
+}
+
+# Return the type of the next token
+proc hadra::liberty::peek {} {
+    variable tokens
+    variable position
+    return [lindex $tokens $position 0]
+}
+
+# Parse one statement: a group, a simple or a complex attribute
+#
+# Returns {group DICT} for a group, or {attribute NAME VALUE}.
+proc hadra::liberty::parse_statement {} {
+    set name [lindex [take word] 1]
+    if {[peek] eq ":"} {
+        take :
+        set words {}
+        while {[peek] ni {; "" \}}} {
+            lappend words [lindex [take] 1]
+        }
+        if {![llength $words]} {
+            fail "attribute $name has no value"
+        }
+        if {[peek] eq ";"} {
+            take ;
+        }
+        return [list attribute $name [join $words " "] simple]
+    }
+    take (
+    set arguments {}
+    while {[peek] ne ")"} {
+        set token [take]
+        if {[lindex $token 0] in {word string}} {
+            lappend arguments [lindex $token 1]
+        } elseif {[lindex $token 0] ne ","} {
+            fail "unexpected token in the arguments of $name"
+        }
+    }
+    take )
+    if {[peek] ne "\{"} {
+        if {[peek] eq ";"} {
+            take ;
+        }
+        return [list attribute $name [join $arguments ", "] complex]
+    }
+
+    # read the group's body
+    take "\{"
+    set attributes [dict create]
+    set complex [dict create]
+    set groups {}
+    while {[peek] ne "\}"} {
+        set statement [parse_statement]
+        if {[lindex $statement 0] eq "group"} {
+            lappend groups [lindex $statement 1]
+            continue
+        }
+        lassign $statement - key value form
+        if {$form eq "complex"} {
+            dict lappend complex $key $value
+        } elseif {[dict exists $attributes $key]} {
+            fail "attribute $key is given twice"
+        } else {
+            dict set attributes $key $value
+        }
+    }
+    take "\}"
+    return [list group [dict create kind $name names $arguments attributes $attributes \
+        complex $complex groups $groups]]
+}
+
+# Return the child groups of a kind, with a name when one is given
+proc hadra::liberty::children {group kind {name ""}} {
+    set found {}
+    foreach child [dict get $group groups] {
+        if {[dict get $child kind] eq $kind && ($name eq "" || [lindex [dict get $child names] 0] eq $name)} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+# Return the one child group of a kind and name, or fail
+proc hadra::liberty::child {group kind name} {
+    set found [children $group $kind $name]
+    if {[llength $found] != 1} {
+        error "liberty: [llength $found] groups $kind ($name) where one was expected"
+    }
+    return [lindex $found 0]
+}
+
+# Return a simple attribute, or fail
+proc hadra::liberty::attribute {group name} {
+    set attributes [dict get $group attributes]
+    if {![dict exists $attributes $name]} {
+        error "liberty: [dict get $group kind] ([lindex [dict get $group names] 0]) has no $name"
+    }
+    return [dict get $attributes $name]
+}
+
+# Return the one statement of a complex attribute, or fail
+proc hadra::liberty::complex {group name} {
+    set complex [dict get $group complex]
+    if {![dict exists $complex $name] || [llength [dict get $complex $name]] != 1} {
+        error "liberty: [dict get $group kind] ([lindex [dict get $group names] 0]) has not one $name"
+    }
+    return [lindex [dict get $complex $name] 0]
+}
+
+# Split a list of numbers such as "1, 2, 3", refusing anything else
+proc hadra::liberty::numbers {text what} {
+    set values {}
+    foreach word [split [string map {"\"" ""} $text] ", "] {
+        if {$word eq ""} {
+            continue
+        }
+        if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+            error "liberty: $what holds '$word', not a number"
+        }
+        lappend values [expr {double($word)}]
+    }
+    if {![llength $values]} {
+        error "liberty: $what holds no number"
+    }
+    return $values
+}
+
+# Read a two-axis table group into {index_1 index_2 values}
+#
+# values is a list of rows, one for each index_1 entry. The index comes
+# from the table or else from its template in the library.
+proc hadra::liberty::table {library group} {
+    set template [lindex [dict get $group names] 0]
+    set axes {}
+    foreach axis {index_1 index_2} {
+        if {[dict exists [dict get $group complex] $axis]} {
+            lappend axes [numbers [complex $group $axis] "[dict get $group kind] $axis"]
+        } else {
+            set found {}
+            foreach kind {lu_table_template power_lut_template} {
+                lappend found {*}[children $library $kind $template]
+            }
+            if {[llength $found] != 1} {
+                error "liberty: [dict get $group kind] has no $axis and no single template $template"
+            }
+            lappend axes [numbers [complex [lindex $found 0] $axis] "template $template $axis"]
+        }
+    }
+    lassign $axes first second
+    foreach index $axes {
+        for {set k 1} {$k < [llength $index]} {incr k} {
+            if {[lindex $index $k] <= [lindex $index $k-1]} {
+                error "liberty: [dict get $group kind] has an index that does not rise"
+            }
+        }
+    }
+    set rows {}
+    set text [complex $group values]
+    set flat [numbers $text "[dict get $group kind] values"]
+    if {[llength $flat] != [llength $first] * [llength $second]} {
+        error "liberty: [dict get $group kind] holds [llength $flat] values for a\
+            [llength $first] by [llength $second] table"
+    }
+    for {set row 0} {$row < [llength $first]} {incr row} {
+        lappend rows [lrange $flat [expr {$row * [llength $second]}] [expr {($row + 1) * [llength $second] - 1}]]
+    }
+    return [dict create index_1 $first index_2 $second values $rows]
+}
+
+# Interpolate a table at one point inside its index
+#
+# A point outside the index fails, so that no figure is extrapolated.
+proc hadra::liberty::table_at {table first second} {
+    set point [list $first $second]
+    set places {}
+    foreach axis {index_1 index_2} value $point {
+        set index [dict get $table $axis]
+        set low [lindex $index 0]
+        set high [lindex $index end]
+        set slack [expr {1e-9 * ($high - $low)}]
+        if {![string is double -strict $value] || $value < $low - $slack || $value > $high + $slack} {
+            error "liberty: $axis value $value lies outside the table's range $low to $high"
+        }
+        set k 0
+        while {$k < [llength $index] - 2 && $value > [lindex $index $k+1]} {
+            incr k
+        }
+        set span [expr {[lindex $index $k+1] - [lindex $index $k]}]
+        lappend places $k [expr {($value - [lindex $index $k]) / $span}]
+    }
+    lassign $places row u column v
+    set values [dict get $table values]
+    set a [lindex $values $row $column]
+    set b [lindex $values $row $column+1]
+    set c [lindex $values $row+1 $column]
+    set d [lindex $values $row+1 $column+1]
+    return [expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $c + $v * $d)}]
+}
+
+# Return the delay tables of one cell
+#
+# Each is a dict of output, related, sense, edge (rise or fall) and table.
+proc hadra::liberty::delay_tables {library cell} {
+    set group [child $library cell $cell]
+    set found {}
+    foreach pin [children $group pin] {
+        foreach timing [children $pin timing] {
+            foreach edge {rise fall} {
+                foreach table [children $timing cell_$edge] {
+                    lappend found [dict create output [lindex [dict get $pin names] 0] \
+                        related [attribute $timing related_pin] \
+                        sense [attribute $timing timing_sense] edge $edge \
+                        table [hadra::liberty::table $library $table]]
+                }
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "liberty: cell $cell has no delay table"
+    }
+    return $found
+}
+
+# Return the slowest delay of a cell at one input slew and load
+proc hadra::liberty::slowest_delay {library cell slew load} {
+    set slowest ""
+    foreach found [delay_tables $library $cell] {
+        set delay [table_at [dict get $found table] $slew $load]
+        if {$slowest eq "" || $delay > $slowest} {
+            set slowest $delay
+        }
+    }
+    return $slowest
+}
