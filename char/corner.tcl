@@ -6,7 +6,8 @@ namespace eval hadra::corner {
 
 # Return the Liberty name of a corner, as the kit names its files
 #
-# For example tt, 25 C and 0.5 V give hadra__tt_025C_0v50.
+# For example tt, 25 C and 0.5 V give hadra__tt_025C_0v50, and ss, -40 C
+# and 0.5 V give hadra__ss_n40C_0v50.
 proc hadra::corner::lib_name {process temp vdd} {
     variable processes
     if {$process ni $processes} {
@@ -21,12 +22,16 @@ proc hadra::corner::lib_name {process temp vdd} {
         error "corner: temperature $temp is not a whole number of degrees"
     }
     set degrees [expr {round($temp)}]
-    set sign [expr {$degrees < 0 ? "n" : ""}]
+    if {$degrees < 0} {
+        set degrees_text [format n%02d [expr {-$degrees}]]
+    } else {
+        set degrees_text [format %03d $degrees]
+    }
     set millivolts [expr {round($vdd * 1000)}]
     if {$millivolts <= 0 || abs($millivolts - $vdd * 1000) > 1e-6} {
         error "corner: supply $vdd V is not a positive whole number of mV"
     }
-    return [format "hadra__%s_%s%03dC_%dv%02d" $process $sign [expr {abs($degrees)}] \
+    return [format "hadra__%s_%sC_%dv%02d" $process $degrees_text \
         [expr {$millivolts / 1000}] [expr {($millivolts % 1000) / 10}]]
 }
 

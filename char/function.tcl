@@ -385,3 +385,62 @@ proc hadra::function::arcs {model} {
     }
     return $arcs
 }
+
+# Name an arc in messages
+proc hadra::function::arc_name {arc} {
+    lassign $arc pin output sides sense
+    set name "$pin to $output"
+    if {[dict size $sides]} {
+        set levels {}
+        dict for {side level} $sides {
+            lappend levels $side=$level
+        }
+        append name " with " [join $levels " "]
+    }
+    return $name
+}
+
+# Expand the arcs into one instance per arc and output edge
+#
+# Each instance is a dict of tag (the arc's index and the output edge, as
+# in d0_rise), arc, edge (of the output), start (the input's level at the
+# operating point), and before and after, each a dict of every output to
+# its level around the edge. Inputs outside the arc's sides are held low.
+proc hadra::function::edges {model arcs who} {
+    set inputs [dict get $model inputs]
+    set instances {}
+    set k 0
+    foreach arc $arcs {
+        lassign $arc pin output sides sense
+        if {$pin ni $inputs || $output ni [dict get $model outputs]} {
+            error "$who: arc [arc_name $arc] is not between an input and an output of [dict get $model module]"
+        }
+        set levels [dict create]
+        foreach name $inputs {
+            dict set levels $name 0
+        }
+        dict for {side level} $sides {
+            if {$side ni $inputs || $level ni {0 1}} {
+                error "$who: arc [arc_name $arc] has a side that is not an input at 0 or 1"
+            }
+            dict set levels $side $level
+        }
+
+        foreach edge {rise fall} {
+            set start [expr {($edge eq "rise") == ($sense eq "positive") ? 0 : 1}]
+            set before [dict create]
+            set after [dict create]
+            dict for {name tree} [dict get $model expressions] {
+                dict set before $name [evaluate $tree [dict replace $levels $pin $start]]
+                dict set after $name [evaluate $tree [dict replace $levels $pin [expr {!$start}]]]
+            }
+            if {[dict get $before $output] != ($edge eq "fall") || [dict get $after $output] != ($edge eq "rise")} {
+                error "$who: arc [arc_name $arc] does not make $output $edge"
+            }
+            lappend instances [dict create tag ${k}_$edge arc $arc edge $edge start $start \
+                before $before after $after]
+        }
+        incr k
+    }
+    return $instances
+}

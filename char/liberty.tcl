@@ -339,3 +339,188 @@ proc hadra::liberty::slowest_delay {library cell slew load} {
     }
     return $slowest
 }
+
+# Writing
+
+# Return a Liberty function for a parsed Verilog expression
+proc hadra::liberty::function {tree} {
+    set arguments [lrange $tree 1 end]
+    switch -- [lindex $tree 0] {
+        pin {
+            return [lindex $arguments 0]
+        }
+        not {
+            return "!([function [lindex $arguments 0]])"
+        }
+        and - or - xor {
+            set symbol [dict get {and & or | xor ^} [lindex $tree 0]]
+            lassign $arguments left right
+            return "([function $left]$symbol[function $right])"
+        }
+        mux {
+            lassign [lmap part $arguments {function $part}] select high low
+            return "(($select&$high)|(!($select)&$low))"
+        }
+    }
+    error "liberty: unknown expression node '[lindex $tree 0]'"
+}
+
+# Return the when of an input state, as !A&B
+proc hadra::liberty::when {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# Format numbers as a quoted Liberty list
+proc hadra::liberty::quoted {values} {
+    return "\"[join [lmap value $values {format %.6g $value}] {, }]\""
+}
+
+# Return the lines of one table group
+proc hadra::liberty::table_lines {kind template rows indent} {
+    set lines [list "$indent$kind ($template) \{"]
+    set rows_text [lmap row $rows {quoted $row}]
+    lappend lines "$indent    values ([join $rows_text ", \\\n$indent        "]);" "$indent\}"
+    return $lines
+}
+
+# Write a whole Liberty library
+#
+# library is a dict of name, process, temp, vdd, slews_ns, loads_ff,
+# generator and cells. Each cell is a dict of name, area, leakage (a list
+# of input state and watts), inputs (pin to a dict of rise_pf and
+# fall_pf) and outputs (pin to a dict of function, max_pf, timing and
+# power). A timing entry is a dict of related, sense, cell_rise,
+# rise_transition, cell_fall and fall_transition (rows in ns); a power
+# entry is a dict of related, when (empty for every state), rise and fall
+# (rows in pJ).
+proc hadra::liberty::write {path library} {
+    dict with library {}
+    set slews [quoted $slews_ns]
+    set loads [quoted [lmap load $loads_ff {expr {$load / 1000.0}}]]
+    set condition [string map {hadra__ ""} $name]
+    set lines [list "/* $name: written by $generator from the extracted cells; do not edit */" \
+        "library ($name) \{" \
+        "    technology (cmos);" \
+        "    delay_model : table_lookup;" \
+        "    time_unit : \"1ns\";" \
+        "    voltage_unit : \"1V\";" \
+        "    current_unit : \"1uA\";" \
+        "    pulling_resistance_unit : \"1kohm\";" \
+        "    leakage_power_unit : \"1pW\";" \
+        "    capacitive_load_unit (1, pf);" \
+        "    nom_process : 1;" \
+        "    nom_temperature : $temp;" \
+        "    nom_voltage : $vdd;" \
+        "    operating_conditions ($condition) \{" \
+        "        process : 1;" \
+        "        temperature : $temp;" \
+        "        voltage : $vdd;" \
+        "    \}" \
+        "    default_operating_conditions : $condition;" \
+        "    voltage_map (VPWR, $vdd);" \
+        "    voltage_map (VPB, $vdd);" \
+        "    voltage_map (VGND, 0);" \
+        "    voltage_map (VNB, 0);" \
+        "    input_threshold_pct_rise : 50;" \
+        "    input_threshold_pct_fall : 50;" \
+        "    output_threshold_pct_rise : 50;" \
+        "    output_threshold_pct_fall : 50;" \
+        "    slew_lower_threshold_pct_rise : 20;" \
+        "    slew_lower_threshold_pct_fall : 20;" \
+        "    slew_upper_threshold_pct_rise : 80;" \
+        "    slew_upper_threshold_pct_fall : 80;" \
+        "    slew_derate_from_library : 1;" \
+        "    default_max_transition : [format %.6g [lindex $slews_ns end]];" \
+        "    default_cell_leakage_power : 0;" \
+        "    default_fanout_load : 1;" \
+        "    default_inout_pin_cap : 0;" \
+        "    default_input_pin_cap : 0;" \
+        "    default_output_pin_cap : 0;" \
+        "    default_leakage_power_density : 0;" \
+        "    lu_table_template (hadra_delay) \{" \
+        "        variable_1 : input_net_transition;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 ($slews);" \
+        "        index_2 ($loads);" \
+        "    \}" \
+        "    power_lut_template (hadra_energy) \{" \
+        "        variable_1 : input_transition_time;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 ($slews);" \
+        "        index_2 ($loads);" \
+        "    \}"]
+    foreach cell $cells {
+        lappend lines {*}[cell_lines $cell [lindex $slews_ns end]]
+    }
+    lappend lines "\}"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Return the lines of one cell
+proc hadra::liberty::cell_lines {cell max_slew} {
+    set lines [list "    cell ([dict get $cell name]) \{" "        area : [format %.6g [dict get $cell area]];"]
+    set total 0.0
+    foreach {state watts} [dict get $cell leakage] {
+        lappend lines "        leakage_power () \{" \
+            "            when : \"[when $state]\";" \
+            "            value : [format %.6g [expr {$watts * 1e12}]];" \
+            "        \}"
+        set total [expr {$total + $watts}]
+    }
+    set mean [expr {$total / ([llength [dict get $cell leakage]] / 2)}]
+    lappend lines "        cell_leakage_power : [format %.6g [expr {$mean * 1e12}]];"
+    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        lappend lines "        pg_pin ($pin) \{" "            pg_type : $type;" "            voltage_name : $pin;" "        \}"
+    }
+    dict for {pin figures} [dict get $cell inputs] {
+        set rise [dict get $figures rise_pf]
+        set fall [dict get $figures fall_pf]
+        lappend lines "        pin ($pin) \{" \
+            "            direction : input;" \
+            "            related_power_pin : VPWR;" \
+            "            related_ground_pin : VGND;" \
+            "            capacitance : [format %.6g [expr {($rise + $fall) / 2.0}]];" \
+            "            rise_capacitance : [format %.6g $rise];" \
+            "            fall_capacitance : [format %.6g $fall];" \
+            "            max_transition : [format %.6g $max_slew];" \
+            "        \}"
+    }
+    dict for {pin figures} [dict get $cell outputs] {
+        lappend lines "        pin ($pin) \{" \
+            "            direction : output;" \
+            "            related_power_pin : VPWR;" \
+            "            related_ground_pin : VGND;" \
+            "            function : \"[dict get $figures function]\";" \
+            "            max_capacitance : [format %.6g [dict get $figures max_pf]];"
+        foreach power [dict get $figures power] {
+            lappend lines "            internal_power () \{" \
+                "                related_pin : \"[dict get $power related]\";"
+            if {[dict get $power when] ne ""} {
+                lappend lines "                when : \"[dict get $power when]\";"
+            }
+            foreach edge {rise fall} {
+                lappend lines {*}[table_lines ${edge}_power hadra_energy [dict get $power $edge] "                "]
+            }
+            lappend lines "            \}"
+        }
+        foreach timing [dict get $figures timing] {
+            lappend lines "            timing () \{" \
+                "                related_pin : \"[dict get $timing related]\";" \
+                "                timing_sense : [dict get $timing sense];" \
+                "                timing_type : combinational;"
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines {*}[table_lines $kind hadra_delay [dict get $timing $kind] "                "]
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
+}

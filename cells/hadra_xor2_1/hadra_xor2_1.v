@@ -19,6 +19,11 @@ module hadra_xor2_1 (
 
     assign X = A ^ B;
 
+    // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
+    specify
+        (A => X) = (238.3790, 238.9160);
+        (B => X) = (238.4130, 214.4590);
+    endspecify
 endmodule
 `endcelldefine
 

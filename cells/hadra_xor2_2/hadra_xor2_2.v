@@ -19,6 +19,11 @@ module hadra_xor2_2 (
 
     assign X = A ^ B;
 
+    // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
+    specify
+        (A => X) = (320.9310, 308.8100);
+        (B => X) = (330.5760, 296.6220);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -1,0 +1,1044 @@
+# Cell characterisation
+
+foreach part {function spice corner liberty} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
+
+namespace eval hadra::char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable least_load_ff 1.0
+    variable probe_load_ff 16.0
+    variable fanout 8
+    variable wire_ff_per_fanout 1.0
+    variable points 5
+    variable first_window_ns 2.0e6
+    variable window_factor 20.0
+    variable window_tries 3
+    variable steps_per_window 500
+    variable settle_band 0.1
+    variable ramp_per_slew [expr {1.0 / 0.6}]
+}
+
+# Corners
+
+# Read the corners of the specification
+#
+# Returns a list of dicts of name, process, vdd and temp, from the
+# [[corner]] tables of a TOML file. Keys other than these and lib are
+# refused, and so is any line that does not parse.
+proc hadra::char::read_corners {path} {
+    if {![file isfile $path]} {
+        error "char: $path not found"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners {}
+    set corner ""
+    set number 0
+    foreach line $lines {
+        incr number
+        regsub {\s*#.*$} $line "" line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            if {$corner ne ""} {
+                lappend corners [finish_corner $corner $path]
+            }
+            set corner [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$corner eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "char: $path:$number: cannot read '$line'"
+        }
+        switch -- $key {
+            name - process {
+                if {![regexp {^"(\w+)"$} $value -> text]} {
+                    error "char: $path:$number: $key is not a quoted word"
+                }
+                dict set corner $key $text
+            }
+            vdd - temp {
+                if {![string is double -strict $value]} {
+                    error "char: $path:$number: $key '$value' is not a number"
+                }
+                dict set corner $key $value
+            }
+            lib {}
+            default {
+                error "char: $path:$number: unknown corner key $key"
+            }
+        }
+    }
+    if {$corner ne ""} {
+        lappend corners [finish_corner $corner $path]
+    }
+    if {![llength $corners]} {
+        error "char: $path has no corner"
+    }
+    return $corners
+}
+
+# Check that a corner has every key
+proc hadra::char::finish_corner {corner path} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "char: $path:[dict get $corner line]: corner has no $key"
+        }
+    }
+    return [dict remove $corner line]
+}
+
+# Return the cells that have outputs, one for each folder under cells/
+proc hadra::char::logic_cells {} {
+    variable root
+    set found {}
+    foreach folder [lsort [glob -nocomplain -types d -directory [file join $root cells] *]] {
+        set cell [file tail $folder]
+        set model [hadra::function::read_model [file join $folder $cell.v]]
+        if {[llength [dict get $model outputs]]} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+# Side states
+
+# Group the arcs by input, output and sense
+#
+# Returns a dict of "pin output sense" to the list of arcs, one for each
+# side state that lets the input control the output.
+proc hadra::char::arc_groups {arcs} {
+    set groups [dict create]
+    foreach arc $arcs {
+        lassign $arc pin output sides sense
+        dict lappend groups [list $pin $output $sense] $arc
+    }
+    return $groups
+}
+
+# Pick the slowest side state of each group and edge
+#
+# delays is a dict of arc to a dict of edge to delay. Returns a dict of
+# "pin output sense edge" to the arc with the longest delay on that edge;
+# the first of equal delays is kept.
+proc hadra::char::slowest {groups delays} {
+    set chosen [dict create]
+    dict for {key arcs} $groups {
+        foreach edge {rise fall} {
+            set best ""
+            foreach arc $arcs {
+                if {![dict exists $delays $arc $edge]} {
+                    error "char: no $edge delay for arc [hadra::function::arc_name $arc]"
+                }
+                set delay [dict get $delays $arc $edge]
+                if {![string is double -strict $delay] || $delay <= 0} {
+                    error "char: arc [hadra::function::arc_name $arc] has a $edge delay '$delay', not above zero"
+                }
+                if {$best eq "" || $delay > $longest} {
+                    set best $arc
+                    set longest $delay
+                }
+            }
+            dict set chosen [list {*}$key $edge] $best
+        }
+    }
+    return $chosen
+}
+
+# Grids
+
+# Round to three significant digits
+proc hadra::char::round3 {value} {
+    return [expr {double([format %.3g $value])}]
+}
+
+# Return n points from low to high in equal ratios
+proc hadra::char::geometric {low high count} {
+    if {!($low > 0) || !($high > $low)} {
+        error "char: a grid needs 0 < low < high, not $low to $high"
+    }
+    set points {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend points [round3 [expr {$low * pow($high / $low, double($k) / ($count - 1))}]]
+    }
+    return $points
+}
+
+# Set the grids of one corner from the probes of every cell
+#
+# Loads run from the least load to a fanout of eight of the largest input
+# with its wire. Slews run from the fastest output slew that a cell gives
+# at the least load, driven by its own slew, to the slowest output slew
+# at the largest load. Returns a dict of slews_ns and loads_ff.
+proc hadra::char::grid {probes} {
+    variable least_load_ff
+    variable fanout
+    variable wire_ff_per_fanout
+    variable points
+    if {![dict size $probes]} {
+        error "char: no probe to set a grid from"
+    }
+    set largest_input 0.0
+    dict for {cell probe} $probes {
+        dict for {pin capacitance} [dict get $probe input_ff] {
+            set largest_input [expr {max($largest_input, $capacitance)}]
+        }
+    }
+    if {$largest_input <= 0} {
+        error "char: no input capacitance above zero in the probes"
+    }
+    set most_load [expr {$fanout * ($largest_input + $wire_ff_per_fanout)}]
+
+    set fastest ""
+    set slowest ""
+    dict for {cell probe} $probes {
+        foreach {tag edges} [dict get $probe slews] {
+            lassign $edges least_slew slope
+            if {$fastest eq "" || $least_slew < $fastest} {
+                set fastest $least_slew
+            }
+            set heavy [expr {$least_slew + $slope * ($most_load - $least_load_ff)}]
+            if {$slowest eq "" || $heavy > $slowest} {
+                set slowest $heavy
+            }
+        }
+    }
+    return [dict create slews_ns [geometric $fastest $slowest $points] \
+        loads_ff [geometric $least_load_ff $most_load $points]]
+}
+
+# Energy
+
+# Return the internal energy of one output edge
+#
+# The supply charges the load only on the output rise, so the load's
+# C V2 comes off that edge alone. energy is in J, load in F.
+proc hadra::char::internal_energy {edge energy load vdd} {
+    switch -- $edge {
+        rise {
+            return [expr {$energy - $load * $vdd * $vdd}]
+        }
+        fall {
+            return $energy
+        }
+    }
+    error "char: edge '$edge' is neither rise nor fall"
+}
+
+# Decks
+
+# Return the nodes of one instance in port order
+#
+# Each instance has its own supply node, so that its energy can be read
+# apart. Side inputs at 1 hang on a shared high node and the inputs that
+# are not named on 0.
+proc hadra::char::nodes {ports model tag pin levels} {
+    set inputs [dict get $model inputs]
+    set outputs [dict get $model outputs]
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VPWR VPB}} {
+            lappend nodes supply_$tag
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port eq $pin} {
+            lappend nodes in_$tag
+        } elseif {$port in $inputs} {
+            lappend nodes [expr {[dict get $levels $port] ? "high" : "0"}]
+        } elseif {$port in $outputs} {
+            lappend nodes out_${tag}_[lsearch -exact $outputs $port]
+        } else {
+            error "char: port $port of [dict get $model module] has no role"
+        }
+    }
+    return $nodes
+}
+
+# Return the input levels before an edge of one instance
+proc hadra::char::levels {model instance} {
+    lassign [dict get $instance arc] pin output sides sense
+    set levels [dict create]
+    foreach name [dict get $model inputs] {
+        dict set levels $name 0
+    }
+    return [dict replace [dict merge $levels $sides] $pin [dict get $instance start]]
+}
+
+# Write the lines that hold the instances
+proc hadra::char::instance_lines {model ports instances vdd} {
+    set cell [dict get $model module]
+    set outputs [dict get $model outputs]
+    set lines {}
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set pin [lindex [dict get $instance arc] 0]
+        set start [expr {[dict get $instance start] * $vdd}]
+        lappend lines "vdd_$tag supply_$tag 0 $vdd" \
+            "x_$tag [join [nodes $ports $model $tag $pin [levels $model $instance]]] $cell" \
+            "vin_$tag in_$tag 0 pwl(0 $start 1 $start)"
+        for {set o 0} {$o < [llength $outputs]} {incr o} {
+            lappend lines "cl_${tag}_$o out_${tag}_$o 0 1f"
+        }
+    }
+    return $lines
+}
+
+# Write the lines that hold one instance per input state, for leakage
+proc hadra::char::leakage_lines {model ports vdd} {
+    set cell [dict get $model module]
+    set inputs [dict get $model inputs]
+    set lines {}
+    set k 0
+    foreach state [hadra::function::states $inputs] {
+        set nodes {}
+        foreach port $ports {
+            if {$port in {VPWR VPB}} {
+                lappend nodes leak_supply_$k
+            } elseif {$port in {VGND VNB}} {
+                lappend nodes 0
+            } elseif {$port in $inputs} {
+                lappend nodes [expr {[dict get $state $port] ? "leak_high_$k" : "0"}]
+            } else {
+                lappend nodes leak_${k}_$port
+            }
+        }
+        lappend lines "vleak_$k leak_supply_$k 0 $vdd" "vlh_$k leak_high_$k 0 $vdd" \
+            "xleak_$k [join $nodes] $cell"
+        incr k
+    }
+    return $lines
+}
+
+# Format seconds for ngspice
+proc hadra::char::seconds {ns} {
+    return [format %.6e [expr {$ns * 1e-9}]]
+}
+
+# Write the control lines of one transient
+#
+# point is a dict of slew_ns, load_ff and window_ns, and name the suffix
+# of its measures. The input edge starts a fiftieth of the window in.
+proc hadra::char::transient_lines {model instances vdd point name} {
+    variable ramp_per_slew
+    variable steps_per_window
+    set outputs [dict get $model outputs]
+    set window [dict get $point window_ns]
+    set ramp [expr {[dict get $point slew_ns] * $ramp_per_slew}]
+    set edge [expr {$window / 50.0}]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set lines {}
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set start [expr {[dict get $instance start] * $vdd}]
+        set end [expr {$vdd - $start}]
+        lappend lines [format "alter @vin_%s\[pwl\] = \[ 0 %g %s %g %s %g %s %g \]" $tag $start \
+            [seconds $edge] $start [seconds [expr {$edge + $ramp}]] $end [seconds [expr {2 * $window}]] $end]
+        for {set o 0} {$o < [llength $outputs]} {incr o} {
+            lappend lines "alter cl_${tag}_$o = [format %.6e [expr {[dict get $point load_ff] * 1e-15}]]"
+        }
+    }
+    set step [seconds [expr {$window / $steps_per_window}]]
+    lappend lines "tran $step [seconds $window] 0 $step"
+
+    set stop [seconds [expr {0.9999 * $window}]]
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set edge_name [dict get $instance edge]
+        set output [lsearch -exact $outputs [lindex [dict get $instance arc] 1]]
+        set out "v(out_${tag}_$output)"
+        set input_edge [expr {[dict get $instance start] ? "fall" : "rise"}]
+        lassign [expr {$edge_name eq "rise" ? [list $low $high] : [list $high $low]}] first second
+        lappend lines \
+            "meas tran d_${tag}_$name trig v(in_$tag) val=$half $input_edge=1 targ $out val=$half $edge_name=1" \
+            "meas tran s_${tag}_$name trig $out val=$first $edge_name=1 targ $out val=$second $edge_name=1" \
+            "meas tran q_${tag}_$name integ i(vdd_$tag) from=0 to=$stop" \
+            "meas tran ie_${tag}_$name find i(vdd_$tag) at=$stop" \
+            "meas tran qi_${tag}_$name integ i(vin_$tag) from=0 to=$stop" \
+            "meas tran ii_${tag}_$name find i(vin_$tag) at=$stop" \
+            "meas tran vb_${tag}_$name find $out at=[seconds [expr {0.99 * $edge}]]" \
+            "meas tran ve_${tag}_$name find $out at=$stop"
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# Write a whole deck
+#
+# points is a list of {name point}; leakage adds the operating point of
+# every input state ahead of the transients.
+proc hadra::char::deck {path model ports instances vdd header netlist options points leakage} {
+    set cell [dict get $model module]
+    set lines [list "* characterisation of $cell" ".include $header" ".include $options" \
+        ".include $netlist" ".option method=gear chgtol=1e-16 trtol=0.15" "vhigh high 0 $vdd"]
+    lappend lines {*}[instance_lines $model $ports $instances $vdd]
+    if {$leakage} {
+        lappend lines {*}[leakage_lines $model $ports $vdd]
+    }
+    lappend lines .control
+    if {$leakage} {
+        lappend lines op
+        set count [llength [hadra::function::states [dict get $model inputs]]]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend lines "let leak_$k = -$vdd * (i(vleak_$k) + i(vlh_$k))" "print leak_$k"
+        }
+        lappend lines "destroy all"
+    }
+    foreach {name point} $points {
+        lappend lines {*}[transient_lines $model $instances $vdd $point $name]
+    }
+    lappend lines quit .endc .end
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Results
+
+# Reduce the measures of one transient to figures of each instance
+#
+# Returns a dict of tag to a dict of delay_ns, slew_ns, energy_j (from
+# the supply, less the standing current) and input_c (charge through the
+# input source over the swing, in F). An output that is off its rail
+# before the edge or at the end of the window fails the run.
+proc hadra::char::reduce {values instances vdd point name} {
+    variable settle_band
+    set window [expr {0.9999 * [dict get $point window_ns] * 1e-9}]
+    set band [expr {$settle_band * $vdd}]
+    set figures [dict create]
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set what "arc [hadra::function::arc_name [dict get $instance arc]] ([dict get $instance edge])"
+        foreach key {d s q ie qi ii vb ve} {
+            set $key [hadra::spice::value $values ${key}_${tag}_$name char]
+        }
+        set rising [expr {[dict get $instance edge] eq "rise"}]
+        foreach {level volts when} [list [expr {!$rising}] $vb "before the edge" $rising $ve "at the end of the window"] {
+            if {abs($volts - $level * $vdd) > $band} {
+                error [format "char: %s at %s has its output at %.3f V %s, not within %.3f V of its rail" \
+                    $what $name $volts $when $band]
+            }
+        }
+        if {$d <= 0 || $s <= 0} {
+            error "char: $what at $name has a delay or slew that is not above zero"
+        }
+        dict set figures $tag [dict create delay_ns [expr {$d * 1e9}] slew_ns [expr {$s * 1e9}] \
+            energy_j [expr {-$vdd * ($q - $ie * $window)}] \
+            input_c [expr {abs($qi - $ii * $window) / $vdd}]]
+    }
+    return $figures
+}
+
+# Read the leakage of every input state, in W
+proc hadra::char::leakage {values model} {
+    set found {}
+    set k 0
+    foreach state [hadra::function::states [dict get $model inputs]] {
+        set watts [hadra::spice::value $values leak_$k char]
+        if {$watts < 0} {
+            error "char: input state $k draws [format %.3g $watts] W, below zero"
+        }
+        lappend found $state $watts
+        incr k
+    }
+    return $found
+}
+
+# Phases
+
+# Read a file written by save
+proc hadra::char::load {path} {
+    if {![file isfile $path]} {
+        error "char: $path not found"
+    }
+    set channel [open $path r]
+    set data [read $channel]
+    close $channel
+    if {[catch {dict size $data}]} {
+        error "char: $path is not a result file"
+    }
+    return $data
+}
+
+# Write a result dict to a file
+proc hadra::char::save {path data} {
+    set channel [open $path w]
+    puts $channel $data
+    close $channel
+}
+
+# Return the corner of a name
+proc hadra::char::corner {name} {
+    variable root
+    foreach corner [read_corners [file join $root signoff hadra.limits.toml]] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "char: no corner $name in the specification"
+}
+
+# Set up one cell at one corner in its folder
+#
+# Returns a dict of model, ports, vdd, header, netlist and options.
+proc hadra::char::setup {cell corner folder} {
+    variable root
+    set model [hadra::function::read_model [file join $root cells $cell $cell.v]]
+    set netlist [file join $root build extracted $cell.spice]
+    set ports [hadra::spice::ports $netlist $cell char]
+    set header [file join $folder $cell.header.spice]
+    hadra::corner::header $header [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]
+    return [dict create model $model ports $ports vdd [dict get $corner vdd] header $header \
+        netlist $netlist options [file join $root char options.spice]]
+}
+
+# Run one deck and return its values
+proc hadra::char::simulate {setup path instances points leakage} {
+    dict with setup {
+        deck $path $model $ports $instances $vdd $header $netlist $options $points $leakage
+    }
+    return [hadra::spice::values [hadra::spice::run $path char]]
+}
+
+# Return the slowest delay plus slew over every instance of a transient
+proc hadra::char::slowest_edge {figures} {
+    set slowest 0.0
+    dict for {tag figure} $figures {
+        set slowest [expr {max($slowest, [dict get $figure delay_ns] + [dict get $figure slew_ns])}]
+    }
+    return $slowest
+}
+
+# Return the window for another try, or nothing when this one fits
+#
+# A window fits from window_factor to twice window_factor times the
+# slowest delay plus slew.
+proc hadra::char::next_window {window_ns slowest_ns} {
+    variable window_factor
+    foreach {name value} [list window $window_ns "slowest edge" $slowest_ns] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "char: $name '$value' is not a positive number"
+        }
+    }
+    if {$window_ns < $window_factor * $slowest_ns || $window_ns > 2 * $window_factor * $slowest_ns} {
+        return [expr {$window_factor * $slowest_ns}]
+    }
+    return ""
+}
+
+# Probe one cell: leakage, input capacitance and output slews
+#
+# The first transient finds the window with an edge a ten-thousandth of
+# it; the second drives every input with the fastest output slew seen and
+# loads each output with the least and the probe load.
+proc hadra::char::probe {cell corner folder} {
+    variable first_window_ns
+    variable window_tries
+    variable least_load_ff
+    variable probe_load_ff
+    set setup [setup $cell $corner $folder]
+    set model [dict get $setup model]
+    set instances [hadra::function::edges $model [hadra::function::arcs $model] char]
+    set processes 0
+    set transients 0
+
+    # find the window
+    set window $first_window_ns
+    for {set try 1} {1} {incr try} {
+        set point [dict create slew_ns [expr {$window / 1e4}] load_ff $least_load_ff window_ns $window]
+        set values [simulate $setup [file join $folder $cell.probe$try.sp] $instances [list find $point] [expr {$try == 1}]]
+        incr processes
+        incr transients
+        if {$try == 1} {
+            set leakage [leakage $values $model]
+        }
+        set figures [reduce $values $instances [dict get $setup vdd] $point find]
+        set next [next_window $window [slowest_edge $figures]]
+        if {$next eq ""} {
+            break
+        }
+        if {$try == $window_tries} {
+            error "char: $cell at [dict get $corner name] fits no window after $try tries"
+        }
+        set window $next
+    }
+
+    # drive with the fastest output slew at two loads
+    set fastest ""
+    dict for {tag figure} $figures {
+        if {$fastest eq "" || [dict get $figure slew_ns] < $fastest} {
+            set fastest [dict get $figure slew_ns]
+        }
+    }
+    set least [dict create slew_ns $fastest load_ff $least_load_ff window_ns $window]
+    set heavy [dict create slew_ns $fastest load_ff $probe_load_ff \
+        window_ns [expr {$window * $probe_load_ff / $least_load_ff}]]
+    set values [simulate $setup [file join $folder $cell.probe.sp] $instances [list least $least heavy $heavy] 0]
+    incr processes
+    incr transients 2
+    set near [reduce $values $instances [dict get $setup vdd] $least least]
+    set far [reduce $values $instances [dict get $setup vdd] $heavy heavy]
+
+    # reduce to slews, delays and input capacitance
+    set span [expr {$probe_load_ff - $least_load_ff}]
+    set slews [dict create]
+    set delays [dict create]
+    set charge [dict create]
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set key [list [dict get $instance arc] [dict get $instance edge]]
+        foreach kind {slew delay} {
+            set one [dict get $near $tag ${kind}_ns]
+            set two [dict get $far $tag ${kind}_ns]
+            dict set ${kind}s $key [list $one [expr {max(0.0, ($two - $one) / $span)}]]
+        }
+        dict lappend charge [lindex [dict get $instance arc] 0] [dict get $near $tag input_c]
+    }
+    set input_ff [dict create]
+    dict for {pin values} $charge {
+        dict set input_ff $pin [expr {1e15 * [tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+    return [dict create leakage $leakage input_ff $input_ff slews $slews delays $delays \
+        processes $processes transients $transients]
+}
+
+# Return the estimated delay plus slew of an edge at a load
+proc hadra::char::estimate {probe key load_ff} {
+    variable least_load_ff
+    set total 0.0
+    foreach kind {delays slews} {
+        lassign [dict get $probe $kind $key] least slope
+        set total [expr {$total + $least + $slope * ($load_ff - $least_load_ff)}]
+    }
+    return $total
+}
+
+# Return the window of one grid point
+#
+# The window holds the edge's start (a fiftieth of it), the input ramp and
+# window_factor times the slowest estimated delay plus slew.
+proc hadra::char::point_window {probe keys slew_ns load_ff} {
+    variable window_factor
+    variable ramp_per_slew
+    set slowest 0.0
+    foreach key $keys {
+        set slowest [expr {max($slowest, [estimate $probe $key $load_ff])}]
+    }
+    return [expr {($slew_ns * $ramp_per_slew + $window_factor * $slowest) / 0.98}]
+}
+
+# Choose the side state of each arc group and edge
+#
+# Where a group has more than one side state, one transient at the middle
+# grid point measures them all and the slowest is kept. Returns the
+# chosen dict and the count of processes and transients.
+proc hadra::char::choose {cell corner folder grid probe} {
+    variable points
+    set setup [setup $cell $corner $folder]
+    set model [dict get $setup model]
+    set arcs [hadra::function::arcs $model]
+    set groups [arc_groups $arcs]
+    set plural 0
+    dict for {key arcs_of_group} $groups {
+        if {[llength $arcs_of_group] > 1} {
+            set plural 1
+        }
+    }
+    set delays [dict create]
+    if {!$plural} {
+        foreach arc $arcs {
+            dict set delays $arc [dict create rise 1.0 fall 1.0]
+        }
+        return [list [slowest $groups $delays] 0 0]
+    }
+
+    # scan every side state at the middle point
+    set middle [expr {$points / 2}]
+    set slew [lindex [dict get $grid slews_ns] $middle]
+    set load [lindex [dict get $grid loads_ff] $middle]
+    set instances [hadra::function::edges $model $arcs char]
+    set keys [lmap instance $instances {list [dict get $instance arc] [dict get $instance edge]}]
+    set point [dict create slew_ns $slew load_ff $load window_ns [point_window $probe $keys $slew $load]]
+    set values [simulate $setup [file join $folder $cell.scan.sp] $instances [list scan $point] 0]
+    set figures [reduce $values $instances [dict get $setup vdd] $point scan]
+    foreach instance $instances {
+        dict set delays [dict get $instance arc] [dict get $instance edge] \
+            [dict get $figures [dict get $instance tag] delay_ns]
+    }
+    return [list [slowest $groups $delays] 1 1]
+}
+
+# Measure the full tables of one cell at one corner
+#
+# Returns a dict of grid, chosen (group and edge to arc), figures (arc and
+# edge to a list of rows of {delay_ns slew_ns energy_j input_c}, one row
+# for each slew and one entry for each load), processes and transients.
+proc hadra::char::measure {cell corner folder grid probe} {
+    set setup [setup $cell $corner $folder]
+    set model [dict get $setup model]
+    lassign [choose $cell $corner $folder $grid $probe] chosen processes transients
+
+    # build one instance for each chosen arc and edge
+    set arcs {}
+    dict for {key arc} $chosen {
+        if {$arc ni $arcs} {
+            lappend arcs $arc
+        }
+    }
+    set instances {}
+    set keys {}
+    foreach instance [hadra::function::edges $model $arcs char] {
+        set key [list [dict get $instance arc] [dict get $instance edge]]
+        lassign [dict get $instance arc] pin output sides sense
+        if {[dict get $chosen [list $pin $output $sense [dict get $instance edge]]] eq [dict get $instance arc]} {
+            lappend instances $instance
+            lappend keys $key
+        }
+    }
+
+    # step through the grid in one process
+    set points {}
+    set slews [dict get $grid slews_ns]
+    set loads [dict get $grid loads_ff]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set slew [lindex $slews $i]
+            set load [lindex $loads $j]
+            lappend points p${i}_$j [dict create slew_ns $slew load_ff $load \
+                window_ns [point_window $probe $keys $slew $load]]
+        }
+    }
+    set values [simulate $setup [file join $folder $cell.tables.sp] $instances $points 0]
+    incr processes
+    incr transients [expr {[llength $points] / 2}]
+
+    # gather the figures into tables
+    set figures [dict create]
+    foreach {name point} $points {
+        set reduced [reduce $values $instances [dict get $setup vdd] $point $name]
+        foreach instance $instances key $keys {
+            set figure [dict get $reduced [dict get $instance tag]]
+            dict lappend figures $key [list [dict get $figure delay_ns] [dict get $figure slew_ns] \
+                [dict get $figure energy_j] [dict get $figure input_c]]
+        }
+    }
+    set tables [dict create]
+    dict for {key flat} $figures {
+        set rows {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            lappend rows [lrange $flat [expr {$i * [llength $loads]}] [expr {($i + 1) * [llength $loads] - 1}]]
+        }
+        dict set tables $key $rows
+    }
+    return [dict create grid $grid chosen $chosen tables $tables processes $processes transients $transients]
+}
+
+# Liberty entries
+
+# Read a cell's area from its LEF
+proc hadra::char::area {lef cell} {
+    if {![file isfile $lef]} {
+        error "char: $lef not found"
+    }
+    set channel [open $lef r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*MACRO\\s+$cell\\s*$" $text]} {
+        error "char: $lef has no macro $cell"
+    }
+    if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "char: $lef has no SIZE line"
+    }
+    return [expr {$width * $height}]
+}
+
+# Return the mean of each entry over several tables, taking one field
+proc hadra::char::mean_table {tables field scale} {
+    set rows {}
+    set count [llength $tables]
+    set first [lindex $tables 0]
+    for {set i 0} {$i < [llength $first]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength [lindex $first $i]]} {incr j} {
+            set total 0.0
+            foreach table $tables {
+                set total [expr {$total + [lindex $table $i $j $field]}]
+            }
+            lappend row [expr {$scale * $total / $count}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Build the Liberty entry of one cell from its probe and tables
+proc hadra::char::cell_entry {cell model area probe measured vdd} {
+    set grid [dict get $measured grid]
+    set loads [dict get $grid loads_ff]
+    set tables [dict get $measured tables]
+    set groups [arc_groups [hadra::function::arcs $model]]
+
+    # timing of each input, output and sense
+    set outputs [dict create]
+    foreach output [dict get $model outputs] {
+        set timing {}
+        set power [dict create]
+        dict for {key arc} [dict get $measured chosen] {
+            lassign $key pin out sense edge
+            if {$out ne $output || $edge ne "rise"} {
+                continue
+            }
+            set fall_arc [dict get $measured chosen [list $pin $out $sense fall]]
+            set rise_rows [dict get $tables [list $arc rise]]
+            set fall_rows [dict get $tables [list $fall_arc fall]]
+            lappend timing [dict create related $pin sense ${sense}_unate \
+                cell_rise [mean_table [list $rise_rows] 0 1.0] \
+                rise_transition [mean_table [list $rise_rows] 1 1.0] \
+                cell_fall [mean_table [list $fall_rows] 0 1.0] \
+                fall_transition [mean_table [list $fall_rows] 1 1.0]]
+            dict set power [list $pin $sense] [list $rise_rows $fall_rows]
+        }
+
+        # internal energy of each input and sense, when a side state of
+        # that sense holds
+        set entries {}
+        dict for {key pair} $power {
+            lassign $key pin sense
+            set states [lmap arc [dict get $groups [list $pin $output $sense]] {
+                hadra::liberty::when [lindex $arc 2]
+            }]
+            set entry [dict create related $pin when [join [lmap state $states {
+                expr {[llength $states] > 1 ? "($state)" : $state}
+            }] |]]
+            foreach edge {rise fall} rows $pair {
+                set internal {}
+                foreach row $rows {
+                    set new {}
+                    foreach figure $row load $loads {
+                        lassign $figure delay slew energy charge
+                        lappend new [expr {1e12 * [internal_energy $edge $energy [expr {$load * 1e-15}] $vdd]}]
+                    }
+                    lappend internal $new
+                }
+                dict set entry $edge $internal
+            }
+            lappend entries $entry
+        }
+        dict set outputs $output [dict create \
+            function [hadra::liberty::function [dict get $model expressions $output]] \
+            max_pf [expr {[lindex $loads end] / 1000.0}] timing $timing power $entries]
+    }
+
+    # input capacitance at the least slew and load
+    set inputs [dict create]
+    foreach pin [dict get $model inputs] {
+        foreach edge {rise fall} {
+            set values {}
+            dict for {key rows} $tables {
+                lassign $key arc output_edge
+                lassign $arc arc_pin output sides sense
+                set input_edge [expr {($output_edge eq "rise") == ($sense eq "positive") ? "rise" : "fall"}]
+                if {$arc_pin eq $pin && $input_edge eq $edge} {
+                    lappend values [lindex $rows 0 0 3]
+                }
+            }
+            if {![llength $values]} {
+                error "char: no $edge edge of input $pin of $cell was measured"
+            }
+            dict set inputs $pin ${edge}_pf [expr {1e12 * [tcl::mathop::+ {*}$values] / [llength $values]}]
+        }
+    }
+    return [dict create name $cell area $area leakage [dict get $probe leakage] \
+        inputs $inputs outputs $outputs]
+}
+
+# Parallel jobs
+
+# Run commands, at most jobs at once, and return their outputs
+#
+# Each command is a list of words for a child process. A child that exits
+# non-zero fails the whole run with its output, after the others end.
+proc hadra::char::parallel {commands jobs} {
+    variable running
+    variable outputs
+    variable failures
+    set running 0
+    set outputs [dict create]
+    set failures {}
+    set queue [lrange [lmap command $commands {list [incr index] $command}] 0 end]
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $jobs} {
+            lassign [lindex $queue 0] index command
+            set queue [lrange $queue 1 end]
+            set channel [open |[list {*}$command 2>@1] r]
+            fconfigure $channel -blocking 0
+            dict set outputs $index ""
+            fileevent $channel readable [list hadra::char::child_output $channel $index $command]
+            incr running
+        }
+        vwait hadra::char::running
+    }
+    if {[llength $failures]} {
+        error "char: [llength $failures] jobs failed:\n[join $failures \n]"
+    }
+    return [lmap index [lsort -integer [dict keys $outputs]] {dict get $outputs $index}]
+}
+
+# Collect a child's output, and its exit when it ends
+proc hadra::char::child_output {channel index command} {
+    variable running
+    variable outputs
+    variable failures
+    set text [read $channel]
+    if {$text ne ""} {
+        puts -nonewline $text
+        flush stdout
+        dict append outputs $index $text
+    }
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend failures "[lrange $command 2 end]: [string trim $message]"
+        }
+        incr running -1
+    }
+}
+
+# Main
+
+# Run one phase of one cell at one corner in a child
+proc hadra::char::job {phase cell corner_name folder} {
+    set corner [corner $corner_name]
+    set start [clock milliseconds]
+    switch -- $phase {
+        probe {
+            set result [probe $cell $corner $folder]
+        }
+        tables {
+            set result [measure $cell $corner $folder [load [file join $folder grid]] \
+                [load [file join $folder $cell.probe]]]
+        }
+        default {
+            error "char: unknown phase $phase"
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    dict set result seconds $seconds
+    save [file join $folder $cell.$phase] $result
+    puts [format "char: %s at %s, %s: %d processes, %d transients, %.1f s" $cell $corner_name $phase \
+        [dict get $result processes] [dict get $result transients] $seconds]
+}
+
+# Characterise every logic cell at every corner and write the Liberty
+proc hadra::char::main {arguments} {
+    variable root
+    set jobs [exec nproc]
+    set out [file join $root build lib]
+    set work [file join $root build char]
+    set cells {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -glob -- $word {
+            -jobs {
+                set arguments [lassign $arguments jobs]
+                if {![string is integer -strict $jobs] || $jobs < 1} {
+                    error "char: -jobs takes a count above zero"
+                }
+            }
+            -* {
+                error "char: usage: tclsh char/characterise.tcl ?-jobs N? ?CELL ...?"
+            }
+            default {
+                lappend cells $word
+            }
+        }
+    }
+    if {![llength $cells]} {
+        set cells [logic_cells]
+    }
+    set corners [read_corners [file join $root signoff hadra.limits.toml]]
+    set start [clock milliseconds]
+    set script [file normalize [info script]]
+    puts "char: [llength $cells] cells at [llength $corners] corners, $jobs jobs"
+
+    # probe every cell, then set each corner's grids
+    set commands {}
+    foreach corner $corners {
+        set folder [file join $work [dict get $corner name]]
+        file delete -force $folder
+        file mkdir $folder
+        foreach cell $cells {
+            lappend commands [list [info nameofexecutable] $script job probe $cell [dict get $corner name] $folder]
+        }
+    }
+    parallel $commands $jobs
+    foreach corner $corners {
+        set folder [file join $work [dict get $corner name]]
+        set probes [dict create]
+        foreach cell $cells {
+            dict set probes $cell [load [file join $folder $cell.probe]]
+        }
+        set grid [grid $probes]
+        save [file join $folder grid] $grid
+        puts "char: [dict get $corner name] slews [dict get $grid slews_ns] ns, loads [dict get $grid loads_ff] fF"
+    }
+
+    # measure the tables
+    set commands {}
+    foreach corner $corners {
+        foreach cell $cells {
+            lappend commands [list [info nameofexecutable] $script job tables $cell [dict get $corner name] \
+                [file join $work [dict get $corner name]]]
+        }
+    }
+    parallel $commands $jobs
+
+    # write one library for each corner
+    file mkdir $out
+    foreach corner $corners {
+        dict with corner {}
+        set folder [file join $work $name]
+        set entries {}
+        foreach cell $cells {
+            set model [hadra::function::read_model [file join $root cells $cell $cell.v]]
+            set probe [load [file join $folder $cell.probe]]
+            set measured [load [file join $folder $cell.tables]]
+            lappend entries [cell_entry $cell $model [area [file join $root build lef $cell.lef] $cell] \
+                $probe $measured $vdd]
+            puts [format "char: %s at %s: %d processes, %d transients, %.1f s of one core" $cell $name \
+                [expr {[dict get $probe processes] + [dict get $measured processes]}] \
+                [expr {[dict get $probe transients] + [dict get $measured transients]}] \
+                [expr {[dict get $probe seconds] + [dict get $measured seconds]}]]
+        }
+        set grid [load [file join $folder grid]]
+        set library_name [hadra::corner::lib_name $process $temp $vdd]
+        set path [file join $out $library_name.lib]
+        hadra::liberty::write $path [dict create name $library_name process $process temp $temp vdd $vdd \
+            slews_ns [dict get $grid slews_ns] loads_ff [dict get $grid loads_ff] \
+            generator char/characterise.tcl cells $entries]
+        puts "char: wrote $path"
+    }
+    puts [format "char: done in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set code [catch {
+        if {[lindex $::argv 0] eq "job"} {
+            hadra::char::job {*}[lrange $::argv 1 end]
+        } else {
+            hadra::char::main $::argv
+        }
+    } message]
+    if {$code} {
+        puts stderr $message
+        exit 1
+    }
+}
