@@ -58,8 +58,13 @@ that does not exist yet, and the folder where it will be built is named.
        a candidate that uses it must hold full rail in DC at fs and sf, at
        25 C and 100 C. Both cells drawn so far use pfet_01v8 only.
      - A loop test that logs the 0.42/0.42 um lvt inverter as infeasible with
-       the fs reason, and the skew bench in ``make check``.
-     - not built yet (sizing/, benches/)
+       the fs reason, and the full-rail test in ``make check``
+       (tests/skew.test). The full-rail test runs every logic cell at ff, sf
+       and fs and reports a planted pfet_01v8_lvt inverter (L = 0.35 um) at
+       0.493 V at fs and 25 C. It finds hadra_xor2_1 with X at 0.089 V at fs
+       and 100 C, a listed miss until the cell is resized. The loop test is
+       not built yet (sizing/).
+     - partly in place
    * - 4
      - Finger folding leaves fingers under the 0.42 um model bin
      - medium
