@@ -11,7 +11,7 @@ CONFIG := signoff/hadra.toml
 # print a stage's wall time and the cores it had
 STAGE_END = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all cells extract test signoff check views clean
+.PHONY: all cells extract test signoff check kit views clean
 
 all: extract
 
@@ -39,6 +39,12 @@ signoff: extract
 	$(STAGE_END)
 
 check: test signoff
+
+# each hadra cell beside the kit's nearest cell at tt and ss, printed and not gated
+kit: extract
+	@start=$$(date +%s); \
+	tclsh benches/kit.tcl || exit 1; \
+	$(STAGE_END)
 
 # copy the rebuilt LEF over the committed views
 views: cells

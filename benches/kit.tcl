@@ -1,0 +1,507 @@
+# Kit bench
+
+foreach part {corner function spice} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] char $part.tcl]
+}
+source [file join [file dirname [file normalize [info script]]] drive.tcl]
+
+namespace eval kit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pairs {
+        hadra_xor2_1 sky130_fd_sc_hd__xor2_1
+        hadra_xor2_2 sky130_fd_sc_hd__xor2_2
+    }
+    variable corners {tt 25 ss -40}
+    variable ramps_ns {tt 50 ss 5000}
+    variable vdd 0.5
+    variable load_ff 4
+    variable settle_band 0.1
+    variable first_window_ns 2.0e6
+    variable steps 2000
+    variable missing "does not switch"
+}
+
+# Return the kit's SPICE netlist of sky130_fd_sc_hd
+proc kit::library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "kit: PDK_ROOT is not set"
+    }
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set path [file join $::env(PDK_ROOT) $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file isfile $path]} {
+        error "kit: netlist $path not found"
+    }
+    return $path
+}
+
+# Copy one subckt of a netlist into a file of its own
+proc kit::copy_subckt {library cell path} {
+    if {![file readable $library]} {
+        error "kit: cannot read netlist $library"
+    }
+    set channel [open $library r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set found {}
+    set inside 0
+    foreach line $lines {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend found $line
+            if {[regexp -nocase {^\.ends\M} [string trim $line]]} {
+                set inside 2
+                break
+            }
+        }
+    }
+    if {$inside == 0} {
+        error "kit: netlist $library has no subckt $cell"
+    }
+    if {$inside == 1} {
+        error "kit: subckt $cell in $library has no .ends"
+    }
+    set channel [open $path w]
+    puts $channel "* $cell, from the kit's SPICE netlist"
+    puts $channel [join $found \n]
+    close $channel
+    return $path
+}
+
+# Return the nodes of one edge instance in port order
+#
+# VPWR and VPB share a supply of the instance's own, so that its charge
+# is the cell's alone. Side inputs at 1 sit on a shared high node.
+proc kit::nodes {ports model instance} {
+    set inputs [dict get $model inputs]
+    set outputs [dict get $model outputs]
+    set tag [dict get $instance tag]
+    lassign [dict get $instance arc] pin output sides sense
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VPWR VPB}} {
+            lappend nodes p$tag
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port eq $pin} {
+            lappend nodes in$tag
+        } elseif {[dict exists $sides $port]} {
+            lappend nodes [expr {[dict get $sides $port] ? "high" : "0"}]
+        } elseif {$port in $inputs} {
+            lappend nodes 0
+        } elseif {$port in $outputs} {
+            lappend nodes out${tag}_[lsearch -exact $outputs $port]
+        } else {
+            error "kit: port $port has no role"
+        }
+    }
+    return $nodes
+}
+
+# Return the nodes of one leakage instance in port order
+proc kit::leakage_nodes {ports model k} {
+    set inputs [dict get $model inputs]
+    set outputs [dict get $model outputs]
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VPWR VPB}} {
+            lappend nodes lp$k
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port in $inputs} {
+            lappend nodes li${k}_[lsearch -exact $inputs $port]
+        } elseif {$port in $outputs} {
+            lappend nodes lo${k}_[lsearch -exact $outputs $port]
+        } else {
+            error "kit: port $port has no role"
+        }
+    }
+    return $nodes
+}
+
+# Check that a netlist has every port of a model and only known ports
+proc kit::check_ports {ports model cell} {
+    foreach name [concat [dict get $model inputs] [dict get $model outputs] {VPWR VGND VPB VNB}] {
+        if {$name ni $ports} {
+            error "kit: $cell has no port $name"
+        }
+    }
+    foreach port $ports {
+        if {$port ni [concat [dict get $model inputs] [dict get $model outputs] {VPWR VGND VPB VNB}]} {
+            error "kit: port $port of $cell has no role"
+        }
+    }
+}
+
+# Format a time in ns as seconds for ngspice
+proc kit::seconds {ns} {
+    return [format %.6e [expr {$ns * 1e-9}]]
+}
+
+# Write the deck of one cell for one window
+#
+# Each edge instance starts from the operating point and sees one input
+# ramp. The leakage instances hold every input state in DC and are read
+# from the operating point before the transient. A delay is measured only
+# where the output passes half the supply, because ngspice reports a
+# measure that finds no crossing as an error.
+proc kit::deck {path cell model ports instances vdd window_ns ramp_ns header netlist options} {
+    variable steps
+    variable load_ff
+    set outputs [dict get $model outputs]
+    set inputs [dict get $model inputs]
+    set full_ramp [expr {$ramp_ns / 0.6}]
+    set edge [drive::edge_ns $window_ns]
+    set stop [expr {$edge + $window_ns}]
+    set end [seconds [expr {$edge + 0.999 * $window_ns}]]
+    set half [expr {$vdd / 2.0}]
+
+    set lines [list "* kit bench $cell" ".include $header" ".include $options" ".include $netlist" \
+        "vhigh high 0 $vdd"]
+
+    # add edge instances
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set loaded [lsearch -exact $outputs [lindex [dict get $instance arc] 1]]
+        set start [expr {[dict get $instance start] * $vdd}]
+        lappend lines "x$tag [join [nodes $ports $model $instance]] $cell" "vp$tag p$tag 0 $vdd"
+        lappend lines [format "vin%s in%s 0 pwl(0 %g %s %g %s %g)" $tag $tag $start \
+            [seconds $edge] $start [seconds [expr {$edge + $full_ramp}]] [expr {$vdd - $start}]]
+        lappend lines "cload$tag out${tag}_$loaded 0 ${load_ff}f"
+    }
+
+    # add leakage instances
+    set states [hadra::function::states $inputs]
+    set k 0
+    foreach state $states {
+        lappend lines "xl$k [join [leakage_nodes $ports $model $k]] $cell" "vlp$k lp$k 0 $vdd"
+        set i 0
+        foreach name $inputs {
+            lappend lines "vli${k}_$i li${k}_$i 0 [expr {[dict get $state $name] * $vdd}]"
+            incr i
+        }
+        incr k
+    }
+
+    # read leakage at the operating point
+    lappend lines .control op
+    for {set k 0} {$k < [llength $states]} {incr k} {
+        lappend lines "let ls$k = i(vlp$k)" "print ls$k"
+        for {set i 0} {$i < [llength $inputs]} {incr i} {
+            lappend lines "let la${k}_$i = i(vli${k}_$i)" "print la${k}_$i"
+        }
+    }
+
+    # measure each edge
+    lappend lines "tran [seconds [expr {$window_ns / $steps}]] [seconds $stop]"
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set out out${tag}_[lsearch -exact $outputs [lindex [dict get $instance arc] 1]]
+        set edge_out [dict get $instance edge]
+        set edge_in [expr {[dict get $instance start] ? "fall" : "rise"}]
+        set interval "from=[seconds $edge] to=[seconds $stop]"
+        lappend lines \
+            "meas tran x$tag [expr {$edge_out eq "rise" ? "max" : "min"}] v($out) $interval" \
+            "meas tran e$tag find v($out) at=$end" \
+            "meas tran q$tag integ i(vp$tag) $interval" \
+            "meas tran s$tag find i(vp$tag) at=$end" \
+            "meas tran c$tag integ i(vin$tag) $interval" \
+            "meas tran g$tag find i(vin$tag) at=$end" \
+            "if x$tag [expr {$edge_out eq "rise" ? ">" : "<"}] $half" \
+            "meas tran d$tag trig v(in$tag) val=$half $edge_in=1 targ v($out) val=$half $edge_out=1" \
+            end
+    }
+    lappend lines .endc .end
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Return the edges that do not switch
+#
+# An edge switches when its output passes half the supply and ends the
+# window within settle_band of the supply from the rail it should reach.
+# Returns a message for each edge that does not.
+proc kit::stuck {values instances vdd} {
+    variable settle_band
+    set band [expr {$settle_band * $vdd}]
+    set half [expr {$vdd / 2.0}]
+    set stuck {}
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set edge [dict get $instance edge]
+        set name "[drive::arc_name [dict get $instance arc]] ($edge)"
+        set extreme [hadra::spice::value $values x$tag kit]
+        set level [hadra::spice::value $values e$tag kit]
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        if {($edge eq "rise" && $extreme <= $half) || ($edge eq "fall" && $extreme >= $half)} {
+            lappend stuck [format "%s never passes %.3f V" $name $half]
+        } elseif {abs($level - $rail) > $band} {
+            lappend stuck [format "%s ends at %.3f V, not within %.3f V of %.2f V" $name $level $band $rail]
+        }
+    }
+    return $stuck
+}
+
+# Return the worst delay in ns, or nothing when an edge never crosses
+proc kit::worst_delay {values instances vdd} {
+    set half [expr {$vdd / 2.0}]
+    set worst ""
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set edge [dict get $instance edge]
+        set extreme [hadra::spice::value $values x$tag kit]
+        if {($edge eq "rise" && $extreme <= $half) || ($edge eq "fall" && $extreme >= $half)} {
+            return ""
+        }
+        set delay [expr {[hadra::spice::value $values d$tag kit] * 1e9}]
+        if {$delay <= 0} {
+            error "kit: [drive::arc_name [dict get $instance arc]] ($edge) has a delay that is not positive"
+        }
+        if {$worst eq "" || $delay > $worst} {
+            set worst $delay
+        }
+    }
+    return $worst
+}
+
+# Return the mean supply energy per output edge in fJ
+#
+# The standing current at the end of the window is taken off over the
+# whole window, so that leakage does not count as switching energy.
+proc kit::energy {values instances vdd window_ns} {
+    set total 0.0
+    set seconds [expr {$window_ns * 1e-9}]
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set charge [hadra::spice::value $values q$tag kit]
+        set standing [hadra::spice::value $values s$tag kit]
+        set total [expr {$total - $vdd * ($charge - $standing * $seconds) * 1e15}]
+    }
+    return [expr {$total / [llength $instances]}]
+}
+
+# Return the mean input capacitance in fF
+#
+# Each edge gives the charge through its input source over the window,
+# less its standing current; the edges of a pin are averaged, and then
+# the pins.
+proc kit::capacitance {values instances vdd window_ns} {
+    set seconds [expr {$window_ns * 1e-9}]
+    set sums [dict create]
+    set counts [dict create]
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        set pin [lindex [dict get $instance arc] 0]
+        set charge [hadra::spice::value $values c$tag kit]
+        set standing [hadra::spice::value $values g$tag kit]
+        if {![dict exists $sums $pin]} {
+            dict set sums $pin 0.0
+        }
+        dict set sums $pin [expr {[dict get $sums $pin] + abs($charge - $standing * $seconds) / $vdd * 1e15}]
+        dict incr counts $pin
+    }
+    set total 0.0
+    dict for {pin sum} $sums {
+        set total [expr {$total + $sum / [dict get $counts $pin]}]
+    }
+    return [expr {$total / [dict size $sums]}]
+}
+
+# Return the mean leakage over every input state in pW
+#
+# The power is that of every source, the inputs held high as well as the
+# supply.
+proc kit::leakage {values inputs vdd} {
+    set states [hadra::function::states $inputs]
+    set total 0.0
+    set k 0
+    foreach state $states {
+        set power [expr {-$vdd * [hadra::spice::value $values ls$k kit]}]
+        set i 0
+        foreach name $inputs {
+            set current [hadra::spice::value $values la${k}_$i kit]
+            set power [expr {$power - [dict get $state $name] * $vdd * $current}]
+            incr i
+        }
+        set total [expr {$total + $power * 1e12}]
+        incr k
+    }
+    return [expr {$total / [llength $states]}]
+}
+
+# Reduce one run to the figures of a cell
+#
+# delay_ns and energy_fj are "does not switch" when an edge is stuck.
+proc kit::figures {values model instances vdd window_ns} {
+    variable missing
+    if {![llength $instances]} {
+        error "kit: no edges to reduce"
+    }
+    set stuck [stuck $values $instances $vdd]
+    set result [dict create stuck $stuck]
+    if {[llength $stuck]} {
+        dict set result delay_ns $missing
+        dict set result energy_fj $missing
+    } else {
+        dict set result delay_ns [worst_delay $values $instances $vdd]
+        dict set result energy_fj [energy $values $instances $vdd $window_ns]
+    }
+    dict set result leakage_pw [leakage $values [dict get $model inputs] $vdd]
+    dict set result capacitance_ff [capacitance $values $instances $vdd $window_ns]
+    return $result
+}
+
+# Run ngspice on one window and return its values
+proc kit::simulate {folder cell model ports instances window_ns ramp_ns header netlist} {
+    variable vdd
+    variable root
+    set deck [file join $folder [format "kit_%.0f.sp" $window_ns]]
+    deck $deck $cell $model $ports $instances $vdd $window_ns $ramp_ns $header $netlist \
+        [file join $root char options.spice]
+
+    # run inside the folder, where BSIM4 writes its parameter warnings
+    set here [pwd]
+    cd $folder
+    try {
+        set output [hadra::spice::run $deck kit]
+    } finally {
+        cd $here
+    }
+    return [hadra::spice::values $output]
+}
+
+# Measure one cell at one corner
+#
+# A first long run gives the delays, and a second runs in a window sized
+# from them when the first does not fit. A cell with an edge that never
+# crosses half the supply in the first run keeps that run.
+proc kit::measure {folder cell model netlist process ramp_ns header} {
+    variable first_window_ns
+    variable vdd
+    set folder [file normalize $folder]
+    set netlist [file normalize $netlist]
+    set header [file normalize $header]
+    file mkdir $folder
+    set ports [hadra::spice::ports $netlist $cell kit]
+    check_ports $ports $model $cell
+    set instances [drive::instances $model [hadra::function::arcs $model]]
+
+    set window $first_window_ns
+    puts "kit: $cell at $process, window $window ns"
+    set values [simulate $folder $cell $model $ports $instances $window $ramp_ns $header $netlist]
+    set slowest [worst_delay $values $instances $vdd]
+    if {$slowest ne ""} {
+        set next [drive::next_window $window $slowest]
+        if {$next ne ""} {
+            set window $next
+            puts [format "kit: %s at %s, again with window %.6g ns for a %.4g ns delay" \
+                $cell $process $window $slowest]
+            set values [simulate $folder $cell $model $ports $instances $window $ramp_ns $header $netlist]
+        }
+    }
+    set result [figures $values $model $instances $vdd $window]
+    foreach message [dict get $result stuck] {
+        puts "kit: $cell at $process: $message"
+    }
+    dict set result window_ns $window
+    return $result
+}
+
+# Round a number to the given significant digits without an exponent
+proc kit::significant {value digits} {
+    if {$value == 0} {
+        return 0
+    }
+    set decimals [expr {max(0, $digits - 1 - int(floor(log10(abs($value)))))}]
+    return [format %.${decimals}f $value]
+}
+
+# Format a figure for the table
+proc kit::show {value} {
+    variable missing
+    if {$value eq $missing} {
+        return $value
+    }
+    return [significant $value 4]
+}
+
+# Return the ratio of two figures, or a dash when either is missing
+proc kit::ratio {hadra kit} {
+    if {![string is double -strict $hadra] || ![string is double -strict $kit] || $kit == 0} {
+        return -
+    }
+    return [significant [expr {$hadra / $kit}] 3]
+}
+
+# Return the table of one pair as Markdown lines
+proc kit::table {hadra_cell kit_cell hadra kit} {
+    set lines [list "| figure | $hadra_cell | $kit_cell | ratio |" "|---|---|---|---|"]
+    foreach {key label} {
+        delay_ns "worst delay (ns)"
+        energy_fj "energy per output transition (fJ)"
+        leakage_pw "leakage (pW)"
+        capacitance_ff "input capacitance (fF)"
+        window_ns "window (ns)"
+    } {
+        set a [dict get $hadra $key]
+        set b [dict get $kit $key]
+        set ratio [expr {$key eq "window_ns" ? "" : [ratio $a $b]}]
+        lappend lines "| $label | [show $a] | [show $b] | $ratio |"
+    }
+    return $lines
+}
+
+# Run the bench on every pair at every corner
+proc kit::main {} {
+    variable root
+    variable pairs
+    variable corners
+    variable ramps_ns
+    variable vdd
+    variable load_ff
+    set start [clock milliseconds]
+    set folder [file join $root build kit]
+    file delete -force $folder
+    set library [library]
+
+    set tables {}
+    foreach {process temp} $corners {
+        set ramp [dict get $ramps_ns $process]
+        lappend tables "" "## $process, $temp C, ramp $ramp ns (20 % to 80 %), load $load_ff fF, $vdd V"
+        foreach {hadra_cell kit_cell} $pairs {
+            set model [hadra::function::read_model [file join $root cells $hadra_cell $hadra_cell.v]]
+            if {[dict get $model module] ne $hadra_cell} {
+                error "kit: the model of $hadra_cell holds module [dict get $model module]"
+            }
+            set netlist [file join $root build extracted $hadra_cell.spice]
+            if {![file isfile $netlist]} {
+                error "kit: $netlist not found; run make extract"
+            }
+            set run [file join $folder $process $hadra_cell]
+            file mkdir $run
+            set header [hadra::corner::header [file join $run header.spice] $process $temp $vdd]
+            set hadra [measure $run $hadra_cell $model $netlist $process $ramp $header]
+
+            set run [file join $folder $process $kit_cell]
+            file mkdir $run
+            set header [hadra::corner::header [file join $run header.spice] $process $temp $vdd]
+            set copy [copy_subckt $library $kit_cell [file join $run $kit_cell.spice]]
+            set kit [measure $run $kit_cell $model $copy $process $ramp $header]
+
+            lappend tables "" {*}[table $hadra_cell $kit_cell $hadra $kit]
+        }
+    }
+    puts [join $tables \n]
+    puts [format "\nkit: %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {kit::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

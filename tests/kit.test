@@ -1,0 +1,180 @@
+# Kit bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
+source [file join $root benches kit.tcl]
+set cases [file join $root tests cases]
+cd $root
+set xor2_model [hadra::function::read_model [file join $root cells hadra_xor2_1 hadra_xor2_1.v]]
+set xor2_instances [drive::instances $xor2_model [hadra::function::arcs $xor2_model]]
+
+# Build the values of a clean run of the XOR2 instances
+#
+# Every edge reaches its rail with a 200 ns delay, draws 2 fC from its
+# supply over a 4000 ns window with 0.1 pA standing and 1.5 fC through
+# its input. Every leakage state draws 10 pA from the supply.
+proc clean_values {} {
+    global xor2_instances
+    set values [dict create]
+    foreach instance $xor2_instances {
+        set tag [dict get $instance tag]
+        set rail [expr {[dict get $instance edge] eq "rise" ? 0.5 : 0.0}]
+        dict set values x$tag $rail
+        dict set values e$tag $rail
+        dict set values d$tag 2.0e-07
+        dict set values q$tag [expr {-2.0e-15 - 1.0e-13 * 4.0e-6}]
+        dict set values s$tag -1.0e-13
+        dict set values c$tag [expr {[dict get $instance start] ? 1.5e-15 : -1.5e-15}]
+        dict set values g$tag 0.0
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        dict set values ls$k -1.0e-11
+        dict set values la${k}_0 0.0
+        dict set values la${k}_1 0.0
+    }
+    return $values
+}
+
+# Reduce values to rounded figures
+proc reduce {values} {
+    global xor2_model xor2_instances
+    set figures [kit::figures $values $xor2_model $xor2_instances 0.5 4000]
+    dict map {name value} [dict remove $figures stuck] {
+        if {[string is double -strict $value]} {
+            format %.4f $value
+        } else {
+            set value
+        }
+    }
+}
+
+# figures of a clean run
+test kit-1.1 {a clean run gives its figures} -body {
+    reduce [clean_values]
+} -result {delay_ns 200.0000 energy_fj 1.0000 leakage_pw 5.0000 capacitance_ff 3.0000}
+
+test kit-1.2 {an input held high counts in the leakage} -body {
+    dict get [reduce [dict replace [clean_values] la3_0 -2.0e-11]] leakage_pw
+} -result 7.5000
+
+# does not switch
+test kit-2.1 {0.049 V short of the high rail at the end of a rise is a number} -body {
+    dict get [reduce [dict replace [clean_values] e0_rise 0.451]] delay_ns
+} -result 200.0000
+
+test kit-2.2 {0.051 V short of the high rail at the end of a rise does not switch} -body {
+    set values [dict replace [clean_values] e0_rise 0.449]
+    list [reduce $values] [dict get [kit::figures $values $xor2_model $xor2_instances 0.5 4000] stuck]
+} -result {{delay_ns {does not switch} energy_fj {does not switch} leakage_pw 5.0000 capacitance_ff 3.0000}\
+    {{A to X with B=0 (rise) ends at 0.449 V, not within 0.050 V of 0.50 V}}}
+
+test kit-2.3 {0.049 V above the low rail at the end of a fall is a number} -body {
+    dict get [reduce [dict replace [clean_values] e3_fall 0.049]] energy_fj
+} -result 1.0000
+
+test kit-2.4 {0.051 V above the low rail at the end of a fall does not switch} -body {
+    dict get [reduce [dict replace [clean_values] e3_fall 0.051]] energy_fj
+} -result {does not switch}
+
+test kit-2.5 {an output that never passes half the supply does not switch} -body {
+    set values [dict remove [dict replace [clean_values] x1_fall 0.25] d1_fall]
+    list [dict get [reduce $values] delay_ns] \
+        [dict get [kit::figures $values $xor2_model $xor2_instances 0.5 4000] stuck]
+} -result {{does not switch} {{A to X with B=1 (fall) never passes 0.250 V}}}
+
+test kit-2.6 {a rise that never passes half the supply has no worst delay} -body {
+    kit::worst_delay [dict replace [clean_values] x2_rise 0.25] $xor2_instances 0.5
+} -result {}
+
+# worst delay
+test kit-3.1 {the worst delay is taken when the first edge is slower} -body {
+    kit::worst_delay [dict replace [clean_values] d0_rise 3.5e-07 d3_fall 3.0e-07] $xor2_instances 0.5
+} -result 350.0
+
+test kit-3.2 {the worst delay is taken when the last edge is slower} -body {
+    kit::worst_delay [dict replace [clean_values] d0_rise 3.0e-07 d3_fall 3.5e-07] $xor2_instances 0.5
+} -result 350.0
+
+test kit-3.3 {a delay that is not positive fails} -body {
+    kit::worst_delay [dict replace [clean_values] d2_fall 0.0] $xor2_instances 0.5
+} -returnCodes error -result {kit: B to X with A=0 (fall) has a delay that is not positive}
+
+# missing and garbled measures
+test kit-4.1 {a missing delay fails where the output crosses} -body {
+    reduce [dict remove [clean_values] d1_rise]
+} -returnCodes error -result {kit: measure d1_rise is missing from the ngspice output}
+
+test kit-4.2 {a missing end level fails} -body {
+    reduce [dict remove [clean_values] e2_rise]
+} -returnCodes error -result {kit: measure e2_rise is missing from the ngspice output}
+
+test kit-4.3 {a missing leakage current fails} -body {
+    reduce [dict remove [clean_values] la2_1]
+} -returnCodes error -result {kit: measure la2_1 is missing from the ngspice output}
+
+test kit-4.4 {a garbled charge in the ngspice output fails} -body {
+    set text [join [lmap {name value} [clean_values] {
+        expr {$name eq "q0_fall" ? "q0_fall = -2.0e-1x5" : "$name = $value"}
+    }] \n]
+    reduce [hadra::spice::values $text]
+} -returnCodes error -result {kit: measure q0_fall is missing from the ngspice output}
+
+test kit-4.5 {no edges fail} -body {
+    kit::figures [clean_values] $xor2_model {} 0.5 4000
+} -returnCodes error -result {kit: no edges to reduce}
+
+# table
+test kit-5.1 {a stuck figure has no ratio} -body {
+    set hadra {delay_ns 187.3 energy_fj 1.057 leakage_pw 0.0002216 capacitance_ff 2.589 window_ns 410998}
+    set kit {delay_ns {does not switch} energy_fj {does not switch} leakage_pw 0.02203 capacitance_ff 1.962 window_ns 2000000}
+    lrange [kit::table hadra_xor2_1 sky130_fd_sc_hd__xor2_1 $hadra $kit] 2 end
+} -result {{| worst delay (ns) | 187.3 | does not switch | - |}\
+    {| energy per output transition (fJ) | 1.057 | does not switch | - |}\
+    {| leakage (pW) | 0.0002216 | 0.02203 | 0.0101 |}\
+    {| input capacitance (fF) | 2.589 | 1.962 | 1.32 |}\
+    {| window (ns) | 410998 | 2000000 |  |}}
+
+# kit netlist
+test kit-6.1 {one subckt is copied from a kit netlist} -setup {
+    set folder [scratch kit-copy]
+    file mkdir $folder
+} -body {
+    set path [kit::copy_subckt [file join $cases kit_library.spice] kit_inv_1 [file join $folder inv.spice]]
+    hadra::spice::ports $path kit_inv_1 kit
+} -cleanup {
+    file delete -force $folder
+} -result {A VGND VNB VPB VPWR Y}
+
+test kit-6.2 {a cell missing from the kit netlist fails} -body {
+    kit::copy_subckt [file join $cases kit_library.spice] kit_inv_2 [scratch kit-absent]
+} -returnCodes error -match glob -result {kit: netlist */kit_library.spice has no subckt kit_inv_2}
+
+test kit-6.3 {a subckt without .ends fails} -body {
+    kit::copy_subckt [file join $cases kit_library.spice] kit_inv_1_open [scratch kit-open]
+} -returnCodes error -match glob -result {kit: subckt kit_inv_1_open in */kit_library.spice has no .ends}
+
+test kit-6.4 {a kit that is not installed fails} -setup {
+    set saved [array get env PDK]
+    set env(PDK) nokit
+} -body {
+    kit::library
+} -cleanup {
+    unset env(PDK)
+    array set env $saved
+} -returnCodes error -match glob -result {kit: netlist */nokit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice not found}
+
+test kit-6.5 {ports are connected by name in the kit's order} -body {
+    kit::nodes {VGND X A VPWR B VNB VPB} $xor2_model [lindex $xor2_instances 2]
+} -result {0 out1_rise_0 in1_rise p1_rise high 0 p1_rise}
+
+test kit-6.6 {a port without a role fails} -body {
+    kit::check_ports {A B VGND VNB VPB VPWR X SLEEP} $xor2_model kit_xor2
+} -returnCodes error -result {kit: port SLEEP of kit_xor2 has no role}
+
+test kit-6.7 {a missing port fails} -body {
+    kit::check_ports {A VGND VNB VPB VPWR X} $xor2_model kit_xor2
+} -returnCodes error -result {kit: kit_xor2 has no port B}
+
+cleanupTests

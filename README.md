@@ -62,12 +62,15 @@ To build every cell, run `make` from the repository root. It paints each cell in
 
 To check the library, run `make check`. It builds and extracts every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes about 45 s on 8 cores and a minute on 2 (runs/ci_times.md).
 
+The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. hadra_xor2_1 fails it today at fs and 100 C, where X sits at 0.089 V with A and B high, and the case is listed in tests/misses.txt.
+
 | target | what it does |
 |---|---|
 | `make cells` | paints every cell and writes its GDS, .mag and LEF |
 | `make extract` | `make cells`, then extracts and matches every cell with `signoff extract` |
 | `make test` | `make extract`, then the tcltest suite |
 | `make signoff` | `make extract`, then `signoff run signoff/hadra.toml` |
+| `make kit` | `make extract`, then each hadra cell beside the kit's nearest cell at 0.5 V at tt and ss, printed and not gated (runs/kit_xor2.md) |
 | `make views` | `make cells`, then copies build/lef/*.lef over the committed LEF in lef/ |
 | `make clean` | removes build/ |
 
@@ -88,4 +91,4 @@ The LEF in lef/ is rebuilt by every build and compared with the committed copy b
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:liberty` or `hadra:spec:xor2_1_vmin`). Liberty and the characteriser, the Verilog specify delays, the supply, skew and kit benches, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:liberty` or `hadra:spec:xor2_1_vmin`). Liberty and the characteriser, the Verilog specify delays, the supply bench, the kit bench's column from the kit cells' extracted layout, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
