@@ -11,9 +11,9 @@ CONFIG := signoff/hadra.toml
 # print a stage's wall time and the cores it had
 STAGE_END = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all cells extract test signoff check kit views clean
+.PHONY: all cells extract lib test signoff check kit views clean
 
-all: extract
+all: lib
 
 # paint every cell and write its GDS, .mag and LEF
 cells:
@@ -27,13 +27,19 @@ extract: cells
 	signoff extract $(CONFIG) $(CELLS) || exit 1; \
 	$(STAGE_END)
 
-# the benches' tests simulate the extracted cells
-test: extract
+# characterise every logic cell at every corner of the specification
+lib: extract
+	@start=$$(date +%s); \
+	tclsh char/characterise.tcl || exit 1; \
+	$(STAGE_END)
+
+# the benches' tests simulate the extracted cells and read the Liberty
+test: lib
 	@start=$$(date +%s); \
 	tclsh tests/all.tcl || exit 1; \
 	$(STAGE_END)
 
-signoff: extract
+signoff: lib
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) || exit 1; \
 	$(STAGE_END)
@@ -46,9 +52,12 @@ kit: extract
 	tclsh benches/kit.tcl || exit 1; \
 	$(STAGE_END)
 
-# copy the rebuilt LEF over the committed views
-views: cells
+# copy the rebuilt LEF and Liberty over the committed views, and write the
+# specify delays of each model from the committed typical Liberty
+views: lib
 	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; done
+	@mkdir -p lib && cp $(BUILD)/lib/hadra__*.lib lib/
+	@tclsh char/specify.tcl lib/hadra__tt_025C_0v50.lib
 
 clean:
 	rm -rf $(BUILD)

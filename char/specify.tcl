@@ -101,12 +101,16 @@ proc hadra::specify::insert {text block} {
 
 # Write the specify block of every cell in a library into its model
 proc hadra::specify::main {arguments} {
-    if {[llength $arguments] < 2} {
-        error "specify: usage: tclsh char/specify.tcl LIBERTY CELL ..."
+    if {[llength $arguments] < 1} {
+        error "specify: usage: tclsh char/specify.tcl LIBERTY ?CELL ...?"
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
     set library [hadra::liberty::read [lindex $arguments 0]]
-    foreach cell [lrange $arguments 1 end] {
+    set cells [lrange $arguments 1 end]
+    if {![llength $cells]} {
+        set cells [lmap cell [hadra::liberty::children $library cell] {lindex [dict get $cell names] 0}]
+    }
+    foreach cell $cells {
         set path [file join $root cells $cell $cell.v]
         if {![file isfile $path]} {
             error "specify: $path not found"
