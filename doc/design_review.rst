@@ -165,7 +165,9 @@ that does not exist yet, and the folder where it will be built is named.
        corner, and every bench window is sized from measured delays.
      - The supply bench prints vmin_v with the DC figure beside it, and a
        transient 10 mV below vmin must fail.
-     - not built yet (benches/)
+     - in place in benches/supply.tcl and tests/supply.test; its step
+       waits for the Liberty, so the figures in runs/supply_xor2.md come
+       from stand-in tables
    * - 12
      - The 2 % re-simulation compared two different extractions
      - medium

@@ -88,4 +88,4 @@ The LEF in lef/ is rebuilt by every build and compared with the committed copy b
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:liberty` or `hadra:spec:xor2_1_vmin`). Liberty and the characteriser, the Verilog specify delays, the supply, skew and kit benches, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:liberty` or `hadra:spec:xor2_1_vmin`). Liberty and the characteriser, the Verilog specify delays, the skew and kit benches, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. The supply bench (runs/supply_xor2.md) is built, but it takes its step from the Liberty in build/lib, so its rows stay open until the characteriser writes it. doc/design_review.rst shows how each finding of the design review is handled.

@@ -1,0 +1,55 @@
+# Supply margin of hadra_xor2_1 and hadra_xor2_2
+
+benches/supply.tcl finds the lowest supply at which a cell still works and the noise margin of its inputs at the corner's own supply. Sign-off runs it once per corner for each cell, as the benches supply_xor2_1 and supply_xor2_2 of signoff/hadra.toml, on the netlists that it extracts. The arcs and input vectors come from the cell's Verilog model, so a cell with more inputs needs no change to the bench.
+
+The bench prints the following figures.
+
+| figure | meaning |
+|---|---|
+| vmin_v | lowest supply on a 10 mV grid from 0.10 V to 0.50 V at which the Gray-code walk passes, found by bisection |
+| nm_v | least of nm_low_v and nm_high_v |
+| nm_low_v, nm_high_v | least VIL - VOL and VOH - VIH over every arc, at the corner's supply |
+| dc_vmin_v | lowest supply on the same grid from which the operating point of every input vector holds every output within 10 % of its rail, for information |
+| step_ns | time that each vector of the walk is held |
+
+The walk is one transient that steps the inputs through every vector in Gray-code order and back to the first, so every vector is reached by an edge. The inputs swing between 0 and the reduced supply with a straight ramp at the smallest input slew of the cell's Liberty tables, scaled to rail to rail by the library's slew thresholds and derating. Each output is loaded with the middle load of those tables. Each vector is held 100 times the slowest delay that the Liberty of the corner at 0.5 V gives at that slew and load, and the walk passes when every output lies within 10 % of its correct rail just before the next step. A walk that fails at 0.50 V fails the run.
+
+The noise margins come from DC transfer curves at the corner's supply, one for each arc, with the input swept from 0 to the supply in 1 mV steps and the side inputs at the levels that let it switch the output. VIL is the lowest input at which |dVout/dVin| reaches 1 and VIH the highest at which it falls back below 1. VOL and VOH are the lower and higher of the outputs at those two inputs.
+
+## Results
+
+| cell | corner | vmin_v (V) | nm_v (V) | nm_low_v (V) | nm_high_v (V) | dc_vmin_v (V) | step_ns |
+|---|---|---|---|---|---|---|---|
+| hadra_xor2_1 | tt, 25 C | 0.31 | 0.1522 | 0.2494 | 0.1522 | 0.21 | 17690 |
+| hadra_xor2_1 | ss, -40 C | 0.36 | 0.1854 | 0.2393 | 0.1854 | 0.12 | 1.749e+06 |
+| hadra_xor2_2 | tt, 25 C | 0.27 | 0.1920 | 0.2886 | 0.1920 | 0.18 | 27110 |
+| hadra_xor2_2 | ss, -40 C | 0.34 | 0.2115 | 0.2728 | 0.2115 | 0.11 | 2.691e+06 |
+
+With the stand-in Liberty described below, both cells meet the specification (vmin_v at most 0.40 V at ss, nm_v at least 0.10 V at tt and ss). The high-level margin is the smaller one in every case. For hadra_xor2_1 it is set by B with A at 1 at both corners, and for hadra_xor2_2 by B with A at 0 at tt and by A with B at 1 at ss.
+
+## Liberty
+
+The characteriser that writes build/lib was not on this branch, so vmin_v and step_ns above come from stand-in Liberty files, tests/cases/supply_standin_tt.lib and tests/cases/supply_standin_ss.lib. Their delays have the size that the drive bench measured (runs/drive_xor2.md), with smallest slews of 10 ns at tt and 100 ns at ss and a middle load of 4 fF. The files were copied to the names that `hadra::corner::lib_name` gives, build/lib/hadra__tt_025C_0v50.lib and build/lib/hadra__ss_n040C_0v50.lib. nm_v, nm_low_v, nm_high_v and dc_vmin_v do not read the Liberty. When the real Liberty is built, vmin_v and step_ns must be run again.
+
+Without a Liberty in build/lib the bench fails, and the rows xor2_1_vmin, xor2_1_noise, xor2_2_vmin and xor2_2_noise stand in signoff/pending.
+
+## Cross-check
+
+tests/supply.test runs the bench's transfer-curve routine on a minimum inverter (tests/cases/supply_inverter.spice) beside a separate deck, tests/cases/supply_check_inverter.sp, which prints the transfer curve as a table. The test finds where the slope of the printed curve crosses -1 by forward differences and holds each point and margin within 5 mV of the bench's.
+
+| corner | figure | bench (V) | deck (V) |
+|---|---|---|---|
+| tt | VIL | 0.2688 | 0.2695 |
+| tt | VIH | 0.3397 | 0.3395 |
+| tt | NM_L | 0.2498 | 0.2508 |
+| tt | NM_H | 0.1417 | 0.1417 |
+| ss | VIL | 0.2557 | 0.2565 |
+| ss | VIH | 0.3160 | 0.3155 |
+| ss | NM_L | 0.2425 | 0.2432 |
+| ss | NM_H | 0.1709 | 0.1711 |
+
+It also runs the bench at ss on each extracted cell with the stand-in Liberty, and then the walk at vmin_v and 10 mV under it. The walk passes at 0.36 V and fails at 0.35 V for hadra_xor2_1, and passes at 0.34 V and fails at 0.33 V for hadra_xor2_2.
+
+## Commands
+
+The results come from `signoff run signoff/hadra.toml --only spec -j 3` after `make extract`, with the stand-in files in build/lib, in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 5.2 s to 7.2 s, with six or seven transients in eight or nine ngspice runs. The cross-check comes from the supply-12.1 to supply-13.2 lines of `tclsh tests/all.tcl`.
