@@ -91,4 +91,4 @@ The LEF in lef/ is rebuilt by every build and compared with the committed copy b
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:liberty` or `hadra:spec:xor2_1_vmin`). Liberty and the characteriser, the Verilog specify delays, the supply bench, the kit bench's column from the kit cells' extracted layout, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
