@@ -231,16 +231,7 @@ proc supply::least {margins} {
 
 # Name an arc in messages
 proc supply::arc_name {arc} {
-    lassign $arc pin output sides sense
-    set name "$pin to $output"
-    if {[dict size $sides]} {
-        set levels {}
-        dict for {side level} $sides {
-            lappend levels $side=$level
-        }
-        append name " with " [join $levels " "]
-    }
-    return $name
+    return [hadra::function::arc_name $arc]
 }
 
 # Return the nodes of one instance in port order

@@ -846,8 +846,8 @@ test supply-12.2 {the inverter's points and margins agree with the printed curve
 
 # cross-check of vmin
 #
-# The bench runs on each extracted cell at ss with the stand-in Liberty;
-# the walk must then pass at vmin_v and fail 10 mV under it.
+# The bench runs on each extracted cell at ss with the Liberty that make lib
+# wrote; the walk must then pass at vmin_v and fail 10 mV under it.
 
 # Run the bench and two walks on one cell at ss
 proc vmin_walks {cell} {
@@ -856,7 +856,10 @@ proc vmin_walks {cell} {
     if {![file isfile $netlist]} {
         error "$netlist not found; run make extract"
     }
-    set lib [file join $cases supply_standin_ss.lib]
+    set lib [file join $root build lib [hadra::corner::lib_name ss -40 0.5].lib]
+    if {![file isfile $lib]} {
+        error "$lib not found; run make lib"
+    }
     set folder [scratch supply-vmin-$cell]
     file mkdir [file join $folder bench]
     try {
