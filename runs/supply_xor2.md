@@ -20,18 +20,14 @@ The noise margins come from DC transfer curves at the corner's supply, one for e
 
 | cell | corner | vmin_v (V) | nm_v (V) | nm_low_v (V) | nm_high_v (V) | dc_vmin_v (V) | step_ns |
 |---|---|---|---|---|---|---|---|
-| hadra_xor2_1 | tt, 25 C | 0.31 | 0.1522 | 0.2494 | 0.1522 | 0.21 | 17690 |
-| hadra_xor2_1 | ss, -40 C | 0.36 | 0.1854 | 0.2393 | 0.1854 | 0.12 | 1.749e+06 |
-| hadra_xor2_2 | tt, 25 C | 0.27 | 0.1920 | 0.2886 | 0.1920 | 0.18 | 27110 |
-| hadra_xor2_2 | ss, -40 C | 0.34 | 0.2115 | 0.2728 | 0.2115 | 0.11 | 2.691e+06 |
+| hadra_xor2_1 | tt, 25 C | 0.31 | 0.1522 | 0.2494 | 0.1522 | 0.21 | 18114 |
+| hadra_xor2_1 | ss, -40 C | 0.37 | 0.1854 | 0.2393 | 0.1854 | 0.12 | 1.95088e+06 |
+| hadra_xor2_2 | tt, 25 C | 0.27 | 0.1920 | 0.2886 | 0.1920 | 0.18 | 27247.4 |
+| hadra_xor2_2 | ss, -40 C | 0.34 | 0.2115 | 0.2728 | 0.2115 | 0.11 | 2.88944e+06 |
 
-With the stand-in Liberty described below, both cells meet the specification (vmin_v at most 0.40 V at ss, nm_v at least 0.10 V at tt and ss). The high-level margin is the smaller one in every case. For hadra_xor2_1 it is set by B with A at 1 at both corners, and for hadra_xor2_2 by B with A at 0 at tt and by A with B at 1 at ss.
+Both cells meet the specification (vmin_v at most 0.40 V at ss, nm_v at least 0.10 V at tt and ss). The high-level margin is the smaller one in every case. For hadra_xor2_1 it is set by B with A at 1 at both corners, and for hadra_xor2_2 by B with A at 0 at tt and by A with B at 1 at ss. The walk of hadra_xor2_1 at ss fails at 0.36 V on the step to A = B = 1, where X falls through the series pair of nfet_01v8_lvt and sits at 0.038 V at the end of the step, 2 mV outside the band.
 
-## Liberty
-
-The characteriser that writes build/lib was not on this branch, so vmin_v and step_ns above come from stand-in Liberty files, tests/cases/supply_standin_tt.lib and tests/cases/supply_standin_ss.lib. Their delays have the size that the drive bench measured (runs/drive_xor2.md), with smallest slews of 10 ns at tt and 100 ns at ss and a middle load of 4 fF. The files were copied to the names that `hadra::corner::lib_name` gives, build/lib/hadra__tt_025C_0v50.lib and build/lib/hadra__ss_n040C_0v50.lib. nm_v, nm_low_v, nm_high_v and dc_vmin_v do not read the Liberty. When the real Liberty is built, vmin_v and step_ns must be run again.
-
-Without a Liberty in build/lib the bench fails, and the rows xor2_1_vmin, xor2_1_noise, xor2_2_vmin and xor2_2_noise stand in signoff/pending.
+The step comes from the Liberty that `make lib` wrote into build/lib (hadra__tt_025C_0v50.lib and hadra__ss_n40C_0v50.lib, equal to the committed copies in lib/). nm_v, nm_low_v, nm_high_v and dc_vmin_v do not read the Liberty. Without a Liberty in build/lib the bench fails.
 
 ## Cross-check
 
@@ -48,8 +44,10 @@ tests/supply.test runs the bench's transfer-curve routine on a minimum inverter 
 | ss | NM_L | 0.2425 | 0.2432 |
 | ss | NM_H | 0.1709 | 0.1711 |
 
-It also runs the bench at ss on each extracted cell with the stand-in Liberty, and then the walk at vmin_v and 10 mV under it. The walk passes at 0.36 V and fails at 0.35 V for hadra_xor2_1, and passes at 0.34 V and fails at 0.33 V for hadra_xor2_2.
+It also runs the bench at ss on each extracted cell with the Liberty in build/lib, and then the walk at vmin_v and 10 mV under it. The walk passes at 0.37 V and fails at 0.36 V for hadra_xor2_1, and passes at 0.34 V and fails at 0.33 V for hadra_xor2_2.
+
+The unit tests of the Liberty reading in tests/supply.test use two small stand-in files, tests/cases/supply_standin_tt.lib and tests/cases/supply_standin_ss.lib, so that they do not depend on a build.
 
 ## Commands
 
-The results come from `signoff run signoff/hadra.toml --only spec -j 3` after `make extract`, with the stand-in files in build/lib, in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 5.2 s to 7.2 s, with six or seven transients in eight or nine ngspice runs. The cross-check comes from the supply-12.1 to supply-13.2 lines of `tclsh tests/all.tcl`.
+The results come from the `signoff run signoff/hadra.toml` of `make check` on 2026-12-20, in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 4.3 s to 5.9 s, with six or seven transients in eight or nine ngspice runs. The cross-check comes from the supply-12.1 to supply-13.2 lines of `tclsh tests/all.tcl`.
