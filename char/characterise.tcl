@@ -374,7 +374,12 @@ proc hadra::char::transient_lines {model instances vdd point name} {
 # Write a whole deck
 #
 # points is a list of {name point}; leakage adds the operating point of
-# every input state ahead of the transients.
+# every input state ahead of the transients. The transients take gear
+# integration with a truncation tolerance of 0.15, because with ngspice's
+# default of 7 the output slews of hadra_xor2_2 came out 6 to 11 % long.
+# A reltol tighter than the default made the ss operating points fail
+# to converge and fall back on a transient that left outputs off their
+# rails.
 proc hadra::char::deck {path model ports instances vdd header netlist options points leakage} {
     set cell [dict get $model module]
     set lines [list "* characterisation of $cell" ".include $header" ".include $options" \
