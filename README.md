@@ -56,11 +56,37 @@ The last line that `signoff run` prints is its verdict.
 | SIGNOFF FAIL | a check failed that is not listed as pending |
 | SIGNOFF ERROR | the configuration could not be read |
 
+## Liberty
+
+The library is characterised at two corners, both at 0.5 V, by the project's own characteriser, char/characterise.tcl. It simulates the netlist that `signoff extract` writes, which is the netlist that sign-off simulates again, with the kit's combined models and gmin = 1e-18 S from char/options.spice.
+
+| corner | process | temperature | file |
+|---|---|---|---|
+| typical | tt | 25 C | lib/hadra__tt_025C_0v50.lib |
+| slow | ss | -40 C | lib/hadra__ss_n40C_0v50.lib |
+
+Units are 1 ns, 1 pF, 1 V and 1 pW, because leakage at 0.5 V is far below the kit's 1 nW unit. Delays are taken at 50 % of the swing and slews from 20 % to 80 %, with a straight input ramp. Each table is 5 input slews by 5 loads. The loads run from 1 fF to a fanout of eight of the largest input capacitance with 1 fF of wire for each fanout, and the slews from the fastest output slew that a cell gives at 1 fF to the slowest at the largest load, so the slow corner's slews reach tens of microseconds.
+
+Each input, output and sense has its own timing group. An XOR2 therefore has a positive and a negative arc from each input, each measured in the one side state that gives it. Where several side states give the same arc, the slowest at the middle grid point is measured. Internal energy is given for each input and sense, with the side state as its `when`; the load's C V2 is taken off the output rise only, where VPWR charges it. Leakage is given for every input state with its `when`, and the cell's figure is their mean. Pin capacitance is the charge drawn through the input source over the swing, at the least slew and load.
+
+The specify delays of each Verilog model are written by char/specify.tcl from the typical Liberty at the middle slew and load, the longest where two arcs share a path.
+
+The characteriser runs one ngspice process for each cell, corner and step (a probe of leakage, input capacitance and slews, then the tables), and steps through the transients inside it. It prints its processes, transients and time for each cell and corner; both cells at both corners take about 1.2 core-minutes (runs/ci_times.md).
+
+## Benches
+
+| bench | what it gives | where it gates |
+|---|---|---|
+| benches/drive.tcl | delay against load of each output edge, worst arc (runs/drive_xor2.md) | sign-off goals: the slope of hadra_xor2_2 at most half that of hadra_xor2_1 |
+| benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md) | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
+| benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
+| benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V (runs/kit_xor2.md) | printed, not gated |
+
 ## Building and checking
 
-To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, and then runs `signoff extract signoff/hadra.toml` on every cell.
+To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds and extracts every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes about 45 s on 8 cores and a minute on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes about 45 s on 8 cores and a minute on 2 (runs/ci_times.md).
 
 The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. hadra_xor2_1 fails it today at fs and 100 C, where X sits at 0.089 V with A and B high, and the case is listed in tests/misses.txt.
 
@@ -68,10 +94,11 @@ The suite includes the full-rail test, tests/skew.test. It holds the output of e
 |---|---|
 | `make cells` | paints every cell and writes its GDS, .mag and LEF |
 | `make extract` | `make cells`, then extracts and matches every cell with `signoff extract` |
-| `make test` | `make extract`, then the tcltest suite |
-| `make signoff` | `make extract`, then `signoff run signoff/hadra.toml` |
+| `make lib` | `make extract`, then characterises every logic cell at every corner and writes build/lib/*.lib |
+| `make test` | `make lib`, then the tcltest suite |
+| `make signoff` | `make lib`, then `signoff run signoff/hadra.toml` |
 | `make kit` | `make extract`, then each hadra cell beside the kit's nearest cell at 0.5 V at tt and ss, printed and not gated (runs/kit_xor2.md) |
-| `make views` | `make cells`, then copies build/lef/*.lef over the committed LEF in lef/ |
+| `make views` | `make lib`, then copies build/lef/*.lef and build/lib/*.lib over the committed LEF and Liberty, and writes the specify delays of each Verilog model from lib/hadra__tt_025C_0v50.lib |
 | `make clean` | removes build/ |
 
 While you work on one check, `signoff run signoff/hadra.toml --only lvs` runs that check alone and ends with SIGNOFF PARTIAL. Each run writes its report and tool logs to build/signoff/hadra/.
@@ -83,11 +110,14 @@ While you work on one check, `signoff run signoff/hadra.toml --only lvs` runs th
 | build/gds/, build/mag/ | layout of each cell | never |
 | build/lef/ | LEF written by Magic `lef write` | never |
 | build/extracted/ | extracted netlists from `signoff extract` | never |
+| build/char/ | characterisation decks, logs and results | never |
+| build/lib/ | Liberty written by char/characterise.tcl | never |
 | build/log/ | paint logs | never |
 | build/signoff/ | sign-off reports and tool logs | never |
 | lef/ | hadra_site.lef and the LEF of each cell | yes |
+| lib/ | Liberty of each corner | yes |
 
-The LEF in lef/ is rebuilt by every build and compared with the committed copy by sign-off. After a deliberate change to a cell, run `make views` and commit the new LEF with the change.
+The LEF in lef/ and the Liberty in lib/ are rebuilt by every build and compared with the committed copies by sign-off, the Liberty figures within 1 %. After a deliberate change to a cell, run `make views` and commit the new LEF, Liberty and Verilog models with the change.
 
 ## Open items
 
