@@ -43,7 +43,12 @@ proc hadra::char::read_corners {path} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+        if {[string index $line 0] eq "\["} {
+            # refuse a table line with unmatched brackets, which would
+            # otherwise drop the corner under it without a word
+            if {![regexp {^(\[\[[\w.]+\]\]|\[[\w.]+\])$} $line]} {
+                error "char: $path:$number: cannot read '$line'"
+            }
             if {$corner ne ""} {
                 lappend corners [finish_corner $corner $path]
             }
