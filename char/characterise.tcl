@@ -143,8 +143,8 @@ proc hadra::char::slowest {groups delays} {
                     error "char: no $edge delay for arc [hadra::function::arc_name $arc]"
                 }
                 set delay [dict get $delays $arc $edge]
-                if {![string is double -strict $delay] || $delay <= 0} {
-                    error "char: arc [hadra::function::arc_name $arc] has a $edge delay '$delay', not above zero"
+                if {![string is double -strict $delay] || [regexp -nocase {nan|inf} $delay] || $delay <= 0} {
+                    error "char: arc [hadra::function::arc_name $arc] has a $edge delay '$delay', not a number above zero"
                 }
                 if {$best eq "" || $delay > $longest} {
                     set best $arc
