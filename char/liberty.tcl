@@ -4,11 +4,12 @@ namespace eval hadra::liberty {}
 
 # Read a Liberty file into a group tree
 #
-# A group is a dict of kind, names, attributes (simple attributes, name
-# to value, with quotes taken off), complex (name to a list of the
+# A group is a dict of kind, names, line, attributes (simple attributes,
+# name to value, with quotes taken off), complex (name to a list of the
 # argument strings of each statement, as index_1 ("1, 2") gives "1, 2")
-# and groups (a list of child groups). Anything that does not parse
-# fails with the line.
+# and groups (a list of child groups); the library group also holds its
+# source. A simple attribute takes one word or string. Anything that does
+# not parse fails with the line.
 proc hadra::liberty::read {path} {
     if {![file isfile $path]} {
         error "liberty: $path not found"
@@ -34,7 +35,7 @@ proc hadra::liberty::parse {text source} {
     if {$position < [llength $tokens]} {
         fail "text after the library group"
     }
-    return $group
+    return [dict replace $group source $source]
 }
 
 # Split Liberty text into tokens of {type text line}
@@ -83,12 +84,14 @@ proc hadra::liberty::tokenise {text source} {
     return $tokens
 }
 
-# Fail at the current token
-proc hadra::liberty::fail {what} {
+# Fail at a token, the current one unless another is given
+proc hadra::liberty::fail {what {token ""}} {
     variable tokens
     variable position
     variable where
-    set token [lindex $tokens [expr {min($position, [llength $tokens] - 1)}]]
+    if {$token eq ""} {
+        set token [lindex $tokens [expr {min($position, [llength $tokens] - 1)}]]
+    }
     error "liberty: $where:[lindex $token 2]: $what, at '[lindex $token 1]'"
 }
 
@@ -116,22 +119,23 @@ proc hadra::liberty::peek {} {
 
 # Parse one statement: a group, a simple or a complex attribute
 #
-# Returns {group DICT} for a group, or {attribute NAME VALUE}.
+# Returns {group DICT} for a group, or {attribute NAME VALUE FORM TOKEN}
+# with the attribute's first token.
 proc hadra::liberty::parse_statement {} {
-    set name [lindex [take word] 1]
+    set first [take word]
+    set name [lindex $first 1]
     if {[peek] eq ":"} {
         take :
-        set words {}
-        while {[peek] ni {; "" \}}} {
-            lappend words [lindex [take] 1]
-        }
-        if {![llength $words]} {
+        if {[peek] ni {word string}} {
             fail "attribute $name has no value"
         }
+        set value [lindex [take] 1]
         if {[peek] eq ";"} {
             take ;
+        } elseif {[peek] in {word string}} {
+            fail "attribute $name holds more than one word"
         }
-        return [list attribute $name [join $words " "] simple]
+        return [list attribute $name $value simple $first]
     }
     take (
     set arguments {}
@@ -148,7 +152,7 @@ proc hadra::liberty::parse_statement {} {
         if {[peek] eq ";"} {
             take ;
         }
-        return [list attribute $name [join $arguments ", "] complex]
+        return [list attribute $name [join $arguments ", "] complex $first]
     }
 
     # read the group's body
@@ -162,18 +166,18 @@ proc hadra::liberty::parse_statement {} {
             lappend groups [lindex $statement 1]
             continue
         }
-        lassign $statement - key value form
+        lassign $statement - key value form token
         if {$form eq "complex"} {
             dict lappend complex $key $value
         } elseif {[dict exists $attributes $key]} {
-            fail "attribute $key is given twice"
+            fail "attribute $key is given twice" $token
         } else {
             dict set attributes $key $value
         }
     }
     take "\}"
-    return [list group [dict create kind $name names $arguments attributes $attributes \
-        complex $complex groups $groups]]
+    return [list group [dict create kind $name names $arguments line [lindex $first 2] \
+        attributes $attributes complex $complex groups $groups]]
 }
 
 # Return the child groups of a kind, with a name when one is given
@@ -232,23 +236,29 @@ proc hadra::liberty::numbers {text what} {
     return $values
 }
 
+# Name the file and line of a group in messages
+proc hadra::liberty::place {library group} {
+    return "[dict get $library source]:[dict get $group line]"
+}
+
 # Read a two-axis table group into {index_1 index_2 values}
 #
 # values is a list of rows, one for each index_1 entry. The index comes
 # from the table or else from its template in the library.
 proc hadra::liberty::table {library group} {
+    set place [place $library $group]
     set template [lindex [dict get $group names] 0]
     set axes {}
     foreach axis {index_1 index_2} {
         if {[dict exists [dict get $group complex] $axis]} {
-            lappend axes [numbers [complex $group $axis] "[dict get $group kind] $axis"]
+            lappend axes [numbers [complex $group $axis] "$place: [dict get $group kind] $axis"]
         } else {
             set found {}
             foreach kind {lu_table_template power_lut_template} {
                 lappend found {*}[children $library $kind $template]
             }
             if {[llength $found] != 1} {
-                error "liberty: [dict get $group kind] has no $axis and no single template $template"
+                error "liberty: $place: [dict get $group kind] has no $axis and no single template $template"
             }
             lappend axes [numbers [complex [lindex $found 0] $axis] "template $template $axis"]
         }
@@ -257,15 +267,15 @@ proc hadra::liberty::table {library group} {
     foreach index $axes {
         for {set k 1} {$k < [llength $index]} {incr k} {
             if {[lindex $index $k] <= [lindex $index $k-1]} {
-                error "liberty: [dict get $group kind] has an index that does not rise"
+                error "liberty: $place: [dict get $group kind] has an index that does not rise"
             }
         }
     }
     set rows {}
     set text [complex $group values]
-    set flat [numbers $text "[dict get $group kind] values"]
+    set flat [numbers $text "$place: [dict get $group kind] values"]
     if {[llength $flat] != [llength $first] * [llength $second]} {
-        error "liberty: [dict get $group kind] holds [llength $flat] values for a\
+        error "liberty: $place: [dict get $group kind] holds [llength $flat] values for a\
             [llength $first] by [llength $second] table"
     }
     for {set row 0} {$row < [llength $first]} {incr row} {
