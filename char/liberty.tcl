@@ -295,7 +295,10 @@ proc hadra::liberty::table_at {table first second} {
         set low [lindex $index 0]
         set high [lindex $index end]
         set slack [expr {1e-9 * ($high - $low)}]
-        if {![string is double -strict $value] || $value < $low - $slack || $value > $high + $slack} {
+        if {![string is double -strict $value] || [regexp -nocase {nan} $value]} {
+            error "liberty: $axis value '$value' is not a number"
+        }
+        if {$value < $low - $slack || $value > $high + $slack} {
             error "liberty: $axis value $value lies outside the table's range $low to $high"
         }
         set k 0
