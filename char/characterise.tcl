@@ -43,7 +43,12 @@ proc hadra::char::read_corners {path} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+        if {[string index $line 0] eq "\["} {
+            # refuse a table line with unmatched brackets, which would
+            # otherwise drop the corner under it without a word
+            if {![regexp {^(\[\[[\w.]+\]\]|\[[\w.]+\])$} $line]} {
+                error "char: $path:$number: cannot read '$line'"
+            }
             if {$corner ne ""} {
                 lappend corners [finish_corner $corner $path]
             }
@@ -138,8 +143,8 @@ proc hadra::char::slowest {groups delays} {
                     error "char: no $edge delay for arc [hadra::function::arc_name $arc]"
                 }
                 set delay [dict get $delays $arc $edge]
-                if {![string is double -strict $delay] || $delay <= 0} {
-                    error "char: arc [hadra::function::arc_name $arc] has a $edge delay '$delay', not above zero"
+                if {![string is double -strict $delay] || [regexp -nocase {nan|inf} $delay] || $delay <= 0} {
+                    error "char: arc [hadra::function::arc_name $arc] has a $edge delay '$delay', not a number above zero"
                 }
                 if {$best eq "" || $delay > $longest} {
                     set best $arc
