@@ -14,7 +14,7 @@ namespace eval hadra::char {
     variable first_window_ns 2.0e6
     variable window_factor 20.0
     variable window_tries 3
-    variable steps_per_window 500
+    variable steps_per_window 1000
     variable settle_band 0.1
     variable ramp_per_slew [expr {1.0 / 0.6}]
 }

@@ -105,9 +105,13 @@ that does not exist yet, and the folder where it will be built is named.
        comparison of sign-off fails on every output.
      - The characteriser subtracts C V\ :sup:`2` only on the output rise,
        where VPWR charges the load.
-     - A characteriser test on that buffer (rise plus fall within 5 % of
-       0.58 fJ), and the arcs check of sign-off.
-     - not built yet (char/)
+     - tests/char.test, char-9.x: a minimum buffer into 20 fF at tt, its
+       internal energy on each edge from the characteriser's own deck
+       against a separate deck that integrates the supply current
+       (tests/cases/char_buffer_energy.sp), each edge within 5 %, and rise
+       plus fall within 5 % of 0.58 fJ. The energy check of sign-off's arcs
+       passes on both cells at both corners.
+     - in place
    * - 7
      - gmin distorts leakage at the slow corner
      - medium
@@ -119,10 +123,13 @@ that does not exist yet, and the folder where it will be built is named.
        [spice] include of sign-off, so both read the same value and there is
        no second copy to keep equal.
      - The header of every sign-off deck includes char/options.spice (seen
-       in build/signoff/hadra/spec/drive_xor2_1/tt/header.spice). The
-       comparison of ss leakage at 1e-18 S and 1e-21 S (within 5 %) is not
-       built yet (char/).
-     - partly in place
+       in build/signoff/hadra/spec/drive_xor2_1/tt/header.spice).
+       tests/char.test, char-10.x: the leakage of a minimum inverter at ss
+       and -40 C from the characteriser's leakage deck agrees within 5 % at
+       1e-18 S and 1e-21 S in both input states, and moves by more than
+       5 % at 1e-15 S, which shows that the copied option takes effect.
+       The leakage check of sign-off's arcs passes at both corners.
+     - in place
    * - 8
      - One ngspice process per measurement exceeds the budget
      - high
@@ -130,12 +137,17 @@ that does not exist yet, and the folder where it will be built is named.
        0.4 s per transient, so running each of about 9,200 transients in its
        own process would take about 14 core-hours.
      - The characteriser runs one ngspice process per cell, corner and
-       worker and steps through its transients with alterparam. The slowest
-       side state is picked by a scan at one grid point, and energy comes
-       from the delay transients.
-     - The characteriser prints processes, transients and wall time per
-       cell, and hadra_rq3_1 must finish both corners within its budget.
-     - not built yet (char/)
+       step (a probe, then the tables) and steps through its transients
+       inside it, altering each input source and load between runs. The
+       slowest side state is picked by a scan at the middle grid point
+       where an arc has more than one, and energy comes from the delay
+       transients.
+     - ``make lib`` prints processes, transients and core time for each
+       cell and corner: 4 processes and 29 transients each, 2.1
+       core-minutes for both xor2 cells at both corners (runs/ci_times.md).
+       tests/char.test, char-1.x, holds the slowest-state choice. The
+       budget of hadra_rq3_1 waits for that cell.
+     - partly in place
    * - 9
      - CI was budgeted for 8 cores only
      - high
@@ -168,11 +180,11 @@ that does not exist yet, and the folder where it will be built is named.
      - vmin is found with a Gray-code transient that holds each input vector
        for 100 times the cell's slowest delay in its own Liberty at that
        corner, and every bench window is sized from measured delays.
-     - The supply bench prints vmin_v with the DC figure beside it, and a
-       transient 10 mV below vmin must fail.
-     - in place in benches/supply.tcl and tests/supply.test; its step
-       waits for the Liberty, so the figures in runs/supply_xor2.md come
-       from stand-in tables
+     - benches/supply.tcl prints vmin_v with dc_vmin_v beside it, each step
+       taken from the characterised Liberty. tests/supply.test, supply-13.x,
+       walks each cell at ss at vmin_v, which passes, and 10 mV under it,
+       which must fail (runs/supply_xor2.md).
+     - in place
    * - 12
      - The 2 % re-simulation compared two different extractions
      - medium
@@ -254,9 +266,10 @@ that does not exist yet, and the folder where it will be built is named.
        accept a hadra_xor2_2 candidate only if its load slope is at most
        half that of hadra_xor2_1 on both output edges.
      - The goals xor2_2_rise_slope_ratio and xor2_2_fall_slope_ratio of
-       sign-off, at tt and at ss, through benches/drive.tcl. The same ratio
-       in the Liberty and in the loop's acceptance is not built yet
-       (char/, sizing/).
+       sign-off, at tt and at ss, through benches/drive.tcl.
+       tests/liberty.test, liberty-4.1, holds the same ratio in the
+       committed Liberty of both corners. The loop's acceptance is not
+       built yet (sizing/).
      - partly in place
 
 Found while drawing

@@ -40,13 +40,13 @@ library (hadra__ss_n40C_0v50) {
     lu_table_template (hadra_delay) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("2090, 5110, 12500, 30700, 75400");
+        index_1 ("2080, 5110, 12500, 30700, 75400");
         index_2 ("0.001, 0.00233, 0.00544, 0.0127, 0.0296");
     }
     power_lut_template (hadra_energy) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("2090, 5110, 12500, 30700, 75400");
+        index_1 ("2080, 5110, 12500, 30700, 75400");
         index_2 ("0.001, 0.00233, 0.00544, 0.0127, 0.0296");
     }
     cell (hadra_xor2_1) {
@@ -88,18 +88,18 @@ library (hadra__ss_n40C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00263212;
-            rise_capacitance : 0.0026315;
-            fall_capacitance : 0.00263273;
+            capacitance : 0.00263249;
+            rise_capacitance : 0.00263192;
+            fall_capacitance : 0.00263306;
             max_transition : 75400;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00270043;
-            rise_capacitance : 0.00269401;
-            fall_capacitance : 0.00270685;
+            capacitance : 0.00270052;
+            rise_capacitance : 0.00269428;
+            fall_capacitance : 0.00270676;
             max_transition : 75400;
         }
         pin (X) {
@@ -112,72 +112,72 @@ library (hadra__ss_n40C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000360845, 0.000362084, 0.000364609, 0.00037246, 0.000375205", \
-                        "0.000355296, 0.000356339, 0.000359054, 0.00036588, 0.000370547", \
-                        "0.000347112, 0.00034636, 0.000349826, 0.000354766, 0.000359505", \
-                        "0.000343115, 0.00034306, 0.000345937, 0.000347554, 0.000347851", \
-                        "0.000336445, 0.000339137, 0.00034297, 0.000347036, 0.000348509");
+                    values ("0.000360876, 0.00036291, 0.000367217, 0.000372768, 0.000378854", \
+                        "0.000355288, 0.000357481, 0.000361764, 0.000367486, 0.000374168", \
+                        "0.000350752, 0.000351684, 0.000353864, 0.000359616, 0.000364796", \
+                        "0.000345297, 0.000346578, 0.000351557, 0.000356314, 0.000356725", \
+                        "0.000338951, 0.000341005, 0.00034616, 0.000352456, 0.000356879");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00100819, 0.00101063, 0.00101328, 0.00101307, 0.00100819", \
-                        "0.00100644, 0.0010086, 0.00101134, 0.00101196, 0.00100813", \
-                        "0.00100363, 0.00100562, 0.00100777, 0.0010077, 0.00100467", \
-                        "0.00100054, 0.00100223, 0.00100314, 0.00100218, 0.000998694", \
-                        "0.000995925, 0.000997576, 0.00099989, 0.00100095, 0.000997753");
+                    values ("0.00100877, 0.00101077, 0.00101342, 0.00101348, 0.00100952", \
+                        "0.0010073, 0.00100928, 0.00101188, 0.00101213, 0.00100875", \
+                        "0.00100473, 0.00100663, 0.0010086, 0.00100954, 0.0010062", \
+                        "0.00100148, 0.0010035, 0.00100563, 0.00100602, 0.00100176", \
+                        "0.000996358, 0.000998097, 0.00100093, 0.00100306, 0.00100318");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.000729104, 0.000729462, 0.000729433, 0.000735134, 0.000735586", \
-                        "0.000727798, 0.000727982, 0.000728406, 0.000733246, 0.000735467", \
-                        "0.000726783, 0.000727161, 0.000727141, 0.000730512, 0.000732743", \
-                        "0.000723705, 0.000723764, 0.000724504, 0.00072767, 0.000727228", \
-                        "0.000721622, 0.000722868, 0.000724313, 0.00072634, 0.000725177");
+                    values ("0.000729052, 0.000729816, 0.000732002, 0.000736442, 0.000740468", \
+                        "0.0007289, 0.000729174, 0.000731252, 0.000735237, 0.000739333", \
+                        "0.000727491, 0.000728259, 0.000730869, 0.000734844, 0.000737597", \
+                        "0.000724799, 0.000725407, 0.000728404, 0.000732035, 0.000734357", \
+                        "0.000722126, 0.000723951, 0.000727189, 0.000731622, 0.000733491");
                 }
                 fall_power (hadra_energy) {
-                    values ("-1.26293e-05, -1.04178e-05, -1.66536e-06, 1.01725e-05, 2.36903e-05", \
-                        "-1.44371e-05, -1.16344e-05, -2.93233e-06, 9.18923e-06, 2.25476e-05", \
-                        "-1.72854e-05, -1.43669e-05, -4.76707e-06, 7.90305e-06, 2.15352e-05", \
-                        "-2.0391e-05, -1.75611e-05, -8.03124e-06, 5.38192e-06, 2.02525e-05", \
-                        "-2.46184e-05, -2.18248e-05, -1.11095e-05, 2.49327e-06, 1.81993e-05");
+                    values ("-1.2744e-05, -1.01363e-05, -1.61301e-06, 9.90422e-06, 2.35006e-05", \
+                        "-1.46519e-05, -1.16033e-05, -2.84707e-06, 9.00038e-06, 2.28103e-05", \
+                        "-1.72167e-05, -1.41113e-05, -4.78389e-06, 7.74493e-06, 2.19866e-05", \
+                        "-2.00531e-05, -1.72063e-05, -7.43366e-06, 5.51623e-06, 2.02499e-05", \
+                        "-2.43275e-05, -2.14465e-05, -1.06593e-05, 2.80432e-06, 1.78595e-05");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000319132, 0.000316366, 0.000312848, 0.000312243, 0.000303617", \
-                        "0.000312377, 0.00031022, 0.000307754, 0.000307507, 0.000303203", \
-                        "0.000301969, 0.000298436, 0.000297816, 0.000296857, 0.00029376", \
-                        "0.000295437, 0.000293694, 0.000293213, 0.000289484, 0.000282385", \
-                        "0.000285911, 0.000286996, 0.000288788, 0.000288782, 0.000284614");
+                    values ("0.0003191, 0.000317285, 0.000315387, 0.000312474, 0.000307214", \
+                        "0.000312275, 0.000311271, 0.000310494, 0.000309259, 0.000306823", \
+                        "0.000306001, 0.00030449, 0.000301921, 0.000301495, 0.000299451", \
+                        "0.000297879, 0.000297554, 0.000299167, 0.000299013, 0.000292363", \
+                        "0.000288506, 0.000289194, 0.000291821, 0.000294189, 0.000292143");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00102596, 0.00102724, 0.00102517, 0.0010169, 0.00100387", \
-                        "0.00102207, 0.00102322, 0.00102226, 0.00101633, 0.00100491", \
-                        "0.00101651, 0.00101724, 0.00101623, 0.00101104, 0.00100147", \
-                        "0.00100954, 0.0010102, 0.00101063, 0.00100768, 0.000995652", \
-                        "0.00100032, 0.00100168, 0.00100312, 0.00100397, 0.00100131");
+                    values ("0.00102695, 0.0010274, 0.0010253, 0.00101718, 0.00100503", \
+                        "0.00102385, 0.0010244, 0.00102332, 0.00101636, 0.00100494", \
+                        "0.00101791, 0.00101853, 0.00101881, 0.00101542, 0.00100394", \
+                        "0.00101013, 0.00101109, 0.00101207, 0.00101146, 0.00100482", \
+                        "0.00100142, 0.00100245, 0.00100372, 0.00100541, 0.00100539");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00071697, 0.000718456, 0.000719583, 0.000726643, 0.000728775", \
-                        "0.000714699, 0.000716321, 0.000718284, 0.000724944, 0.000728838", \
-                        "0.00071228, 0.000714096, 0.000715909, 0.000721427, 0.00072588", \
-                        "0.000708627, 0.000709827, 0.000712311, 0.000717691, 0.00071916", \
-                        "0.000705798, 0.000707939, 0.000710892, 0.000715503, 0.000716514");
+                    values ("0.000716886, 0.000718685, 0.000722125, 0.000728028, 0.000733408", \
+                        "0.000715716, 0.000717356, 0.000720997, 0.000726843, 0.000732439", \
+                        "0.000713191, 0.000715329, 0.000719652, 0.000725691, 0.000730347", \
+                        "0.000709842, 0.000711386, 0.000716172, 0.000722155, 0.000726448", \
+                        "0.000706225, 0.000708846, 0.000713785, 0.000720567, 0.000724915");
                 }
                 fall_power (hadra_energy) {
-                    values ("8.95996e-06, 1.14549e-05, 2.06278e-05, 3.27441e-05, 4.63332e-05", \
-                        "4.90914e-06, 8.52024e-06, 1.82672e-05, 3.12424e-05, 4.51276e-05", \
-                        "-5.3489e-07, 3.18652e-06, 1.42782e-05, 2.83801e-05, 4.32532e-05", \
-                        "-4.41104e-06, -5.13807e-07, 9.89455e-06, 2.41867e-05, 4.05236e-05", \
-                        "-1.02724e-05, -6.3285e-06, 4.81476e-06, 1.96601e-05, 3.68645e-05");
+                    values ("8.71127e-06, 1.16996e-05, 2.06745e-05, 3.249e-05, 4.61183e-05", \
+                        "4.92638e-06, 8.74099e-06, 1.84244e-05, 3.10655e-05, 4.53371e-05", \
+                        "8.07537e-07, 4.6986e-06, 1.49176e-05, 2.86849e-05, 4.37985e-05", \
+                        "-4.10502e-06, -5.63473e-08, 1.08557e-05, 2.51841e-05, 4.09188e-05", \
+                        "-1.02449e-05, -6.35599e-06, 5.16654e-06, 2.02679e-05, 3.70465e-05");
                 }
             }
             timing () {
@@ -185,32 +185,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("10404.8, 12839.8, 18519.8, 31746, 62495.4", \
-                        "12575.3, 15005.9, 20686.4, 33914.2, 64675.4", \
-                        "17921.7, 20346.8, 26020.5, 39228, 69994.2", \
-                        "31201.2, 33633.6, 39305.7, 52505.2, 83205.1", \
-                        "62345.8, 64756, 70394.8, 83559, 114258");
+                    values ("10396, 12831.6, 18512.3, 31737.5, 62485.1", \
+                        "12575.7, 15010.9, 20689.3, 33914.1, 64670.9", \
+                        "17946.2, 20378, 26041.7, 39254.7, 69999.7", \
+                        "31236.6, 33662.7, 39331.1, 52551.7, 83267.6", \
+                        "62374.1, 64777.4, 70413.2, 83615.1, 114308");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6062.33, 9274.71, 16759, 34238.8, 74913.4", \
-                        "6062.76, 9275.94, 16759.7, 34231.6, 74923.4", \
-                        "6060.72, 9273.26, 16758.9, 34239, 74905.5", \
-                        "6056.16, 9271.69, 16758.6, 34240.5, 74912.3", \
-                        "6078.6, 9255.54, 16755.8, 34230.9, 74913.3");
+                    values ("6060.47, 9275.18, 16758.6, 34231, 74897.8", \
+                        "6061.35, 9274.84, 16759.5, 34230.9, 74895.3", \
+                        "6060.23, 9273.37, 16758.6, 34229.7, 74896.9", \
+                        "6056.65, 9270.85, 16758.6, 34231.4, 74896.9", \
+                        "6071.94, 9256.07, 16755.7, 34228.7, 74892.2");
                 }
                 cell_fall (hadra_delay) {
-                    values ("16753.9, 17645.1, 19508.8, 23671, 33208.8", \
-                        "18719, 19600.2, 21462.2, 25609.9, 35165.5", \
-                        "23547.6, 24424, 26264.9, 30393.6, 39884.4", \
-                        "35213.8, 36097.4, 37938.6, 42044.9, 51461.7", \
-                        "63094.5, 63995.2, 65863.3, 69975.7, 79444.1");
+                    values ("16747.8, 17633.7, 19498.9, 23650.9, 33205.4", \
+                        "18735.1, 19619.5, 21473.1, 25618.8, 35167", \
+                        "23570.6, 24455, 26298.5, 30422.4, 39917.9", \
+                        "35229, 36119.4, 37979.2, 42104.3, 51583.2", \
+                        "63103.4, 64004.6, 65888.1, 70039.3, 79547.2");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3089.28, 4078.69, 6531.68, 12564.7, 26803.7", \
-                        "3087.72, 4078.53, 6522.75, 12558.7, 26752.1", \
-                        "3084.59, 4075.2, 6512.59, 12516.3, 26791.7", \
-                        "3089.9, 4077.45, 6532.26, 12521.7, 26768.7", \
-                        "3190.2, 4163.44, 6563.86, 12529.8, 26749");
+                    values ("3076.36, 4076.63, 6531.57, 12531.2, 26774.5", \
+                        "3074.2, 4083.41, 6530.58, 12537.5, 26768.2", \
+                        "3077.02, 4074.55, 6522.46, 12527.2, 26766.9", \
+                        "3077.71, 4082.7, 6533.46, 12535.1, 26769.1", \
+                        "3185.45, 4156.61, 6561.93, 12537.9, 26769.2");
                 }
             }
             timing () {
@@ -218,32 +218,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("9541.27, 11998.2, 17704.4, 30981.7, 61782.2", \
-                        "11508, 13962.6, 19665.4, 32941.8, 63752.1", \
-                        "16384.9, 18837.7, 24528.3, 37746.9, 68544.1", \
-                        "28259, 30721.2, 36423.8, 49653, 80325.9", \
-                        "55151.8, 58696.6, 64996.3, 78319.1, 109110");
+                    values ("9533.48, 11990, 17698, 30967.5, 61773.3", \
+                        "11522.6, 13979.4, 19680.3, 32935.1, 63740.1", \
+                        "16406.1, 18865.9, 24567.3, 37809.8, 68566.4", \
+                        "28273.6, 30740.4, 36455, 49714.2, 80460.6", \
+                        "55168.9, 58711.4, 65020.2, 78375, 109181");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6329.62, 9544.68, 17053.7, 34569.4, 75298.2", \
-                        "6328.41, 9545.04, 17054, 34574.6, 75301.9", \
-                        "6326.7, 9544.58, 17054.2, 34567, 75297.2", \
-                        "6392.92, 9547.79, 17054.3, 34576.2, 75298.4", \
-                        "10321.4, 12720.8, 18522.3, 34621.3, 75303");
+                    values ("6326.23, 9544.38, 17053.5, 34564.5, 75279.7", \
+                        "6326.25, 9544.96, 17053.6, 34563.9, 75282", \
+                        "6325.3, 9544.1, 17053.6, 34563.1, 75277.8", \
+                        "6386.45, 9547.41, 17054, 34565.5, 75279.7", \
+                        "10307, 12697.7, 18512.1, 34610.2, 75278");
                 }
                 cell_fall (hadra_delay) {
-                    values ("7704.51, 9985.67, 15186, 27116.8, 54600.8", \
-                        "9893.71, 12174.4, 17377, 29312.8, 56797.2", \
-                        "15225.6, 17501.4, 22697.8, 34609.4, 62097.1", \
-                        "28177.8, 30452.1, 35648.5, 47560.1, 74978.8", \
-                        "59454.5, 62136.4, 67320.2, 79230.9, 106717");
+                    values ("7697.38, 9975.35, 15178.6, 27106.4, 54588", \
+                        "9899.62, 12178.2, 17381, 29306.3, 56790", \
+                        "15246.3, 17526.7, 22721.6, 34634.6, 62101", \
+                        "28205.8, 30479, 35677.7, 47600.7, 75041", \
+                        "59475.9, 62150.8, 67343.9, 79280.9, 106735");
                 }
                 fall_transition (hadra_delay) {
-                    values ("6101.72, 8966.55, 15638.8, 31132.1, 67112.5", \
-                        "6098.63, 8965.22, 15639.3, 31134.8, 67111.8", \
-                        "6093.89, 8964.96, 15637.6, 31135.9, 67106", \
-                        "6076.2, 8947.03, 15635.7, 31135.9, 67112.4", \
-                        "8598.38, 10561.8, 16076.5, 31140.1, 67117.7");
+                    values ("6091.62, 8965, 15637, 31131, 67075.6", \
+                        "6090.1, 8965.57, 15637.2, 31131, 67082.2", \
+                        "6091.74, 8965.01, 15636.9, 31134.4, 67079.9", \
+                        "6060.03, 8946.54, 15635.5, 31135.2, 67078.8", \
+                        "8576.99, 10546.1, 16068.1, 31128.2, 67082.7");
                 }
             }
             timing () {
@@ -251,32 +251,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("10522.5, 12937.4, 18584.3, 31761.5, 62424.4", \
-                        "12694.8, 15115.1, 20774.4, 33974, 64680", \
-                        "18036.2, 20454.6, 26122.4, 39314.1, 70044.2", \
-                        "31282.2, 33725.9, 39403.2, 52588.7, 83243.7", \
-                        "62017.2, 64449, 70117.5, 83284.3, 113960");
+                    values ("10511.5, 12930, 18576.5, 31751, 62414.8", \
+                        "12693.1, 15119.4, 20777.6, 33972.7, 64675.9", \
+                        "18068.2, 20499.1, 26146.3, 39339.5, 70053", \
+                        "31327.2, 33763.8, 39435.4, 52652.5, 83330.7", \
+                        "62046.7, 64476.1, 70137.1, 83345.8, 114016");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6330.1, 9546.12, 17054.2, 34573.4, 75295.3", \
-                        "6327.6, 9545.18, 17054.4, 34567, 75303.4", \
-                        "6327.85, 9544.76, 17055, 34573.4, 75284.5", \
-                        "6321.39, 9544.46, 17055.1, 34575.2, 75291.7", \
-                        "6336.26, 9534.28, 17058.9, 34564, 75301.2");
+                    values ("6325.82, 9546.72, 17053.8, 34564.1, 75281.5", \
+                        "6324.43, 9547.4, 17053.4, 34563.2, 75278.2", \
+                        "6325.05, 9546.46, 17054.1, 34564.5, 75279.9", \
+                        "6323.38, 9545.7, 17055, 34566.5, 75280.4", \
+                        "6330.51, 9534.09, 17056.6, 34563.5, 75278.9");
                 }
                 cell_fall (hadra_delay) {
-                    values ("15452.2, 16332.1, 18172.9, 22331.2, 31858.2", \
-                        "17067.1, 17939, 19773.4, 23921, 33470.8", \
-                        "21195.9, 22066.3, 23868, 27913.9, 37445", \
-                        "31718, 32596.7, 34443.1, 38529.9, 47868.8", \
-                        "57403, 58375.1, 60307.7, 64449.5, 73914.4");
+                    values ("15450.6, 16335.2, 18181, 22297, 31825.8", \
+                        "17105.1, 17986.6, 19817.5, 23901.7, 33422", \
+                        "21224.4, 22105.1, 23951.7, 28041.1, 37473.7", \
+                        "31722, 32605.7, 34473.5, 38603, 48081.9", \
+                        "57405.2, 58384.7, 60326, 64487.7, 73982");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3103.62, 4084.72, 6554.16, 12523, 26813.8", \
-                        "3099.8, 4078.88, 6561.52, 12520.9, 26821.7", \
-                        "3104.18, 4082.62, 6534.87, 12556.5, 26818.5", \
-                        "3115.33, 4093.9, 6541.2, 12576.6, 26812.3", \
-                        "3751.7, 4599.94, 6872.52, 12727.1, 26788.2");
+                    values ("3079.35, 4078.08, 6542.08, 12534.2, 26762.4", \
+                        "3080.75, 4078.28, 6542.89, 12534.7, 26763.8", \
+                        "3086.75, 4076.42, 6540.57, 12538.1, 26775.8", \
+                        "3101.26, 4087.32, 6538, 12529.7, 26775", \
+                        "3673.67, 4575.35, 6861.42, 12679.2, 26807.1");
                 }
             }
             timing () {
@@ -284,32 +284,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("9229.49, 11660.6, 17331.7, 30560, 61309.5", \
-                        "11184.2, 13617.9, 19291.3, 32524.6, 63285.9", \
-                        "16042.7, 18478.6, 24142.8, 37322.8, 68081.7", \
-                        "27903.7, 30346.3, 36020.4, 49215.4, 79853.8", \
-                        "54431.5, 58121.1, 64555.7, 77853.7, 108611");
+                    values ("9220.23, 11653, 17324.9, 30548.2, 61301.4", \
+                        "11197.7, 13633.8, 19305, 32518.2, 63272.9", \
+                        "16066.3, 18506.2, 24179.9, 37383.9, 68100.5", \
+                        "27917, 30364.7, 36050.8, 49274.2, 79982.2", \
+                        "54444.2, 58135.2, 64578.7, 77908.4, 108679");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6066.78, 9270.86, 16755.4, 34229.1, 74915.9", \
-                        "6065.97, 9271.41, 16756, 34240.1, 74917.1", \
-                        "6069.03, 9271.77, 16756.9, 34237.5, 74917.2", \
-                        "6168.55, 9283.62, 16759.4, 34243.1, 74912.8", \
-                        "10383.3, 12755.1, 18408.1, 34303.7, 74927");
+                    values ("6066.54, 9270.28, 16756.8, 34228.3, 74892.4", \
+                        "6066.87, 9271.37, 16756.3, 34229.2, 74897.8", \
+                        "6066.11, 9271.16, 16756.5, 34230.6, 74891.5", \
+                        "6167.95, 9283.04, 16759.4, 34229.8, 74898.9", \
+                        "10366.2, 12747.5, 18391.5, 34297.9, 74893.6");
                 }
                 cell_fall (hadra_delay) {
-                    values ("7226.53, 9510.31, 14716.6, 26649.3, 54137.4", \
-                        "9168.1, 11453.7, 16664.2, 28607.3, 56103.6", \
-                        "14007.1, 16283.3, 21474.4, 33368.3, 60866.1", \
-                        "26187.2, 28401.4, 33548, 45403.8, 72728.2", \
-                        "54674.8, 57899.4, 63473.5, 75162.6, 102494");
+                    values ("7219.89, 9501.96, 14710.3, 26642.8, 54127.4", \
+                        "9183.37, 11468.7, 16674.8, 28602.2, 56091.5", \
+                        "14046, 16330.7, 21527.2, 33429.3, 60877", \
+                        "26204.9, 28425.2, 33596.6, 45495.8, 72877.6", \
+                        "54694.7, 57915.5, 63497.8, 75226.2, 102579");
                 }
                 fall_transition (hadra_delay) {
-                    values ("6096.11, 8965.12, 15642.1, 31134.1, 67111.9", \
-                        "6098.7, 8964.77, 15640.6, 31133.1, 67106.8", \
-                        "6084.36, 8961.46, 15638.6, 31134.2, 67112.6", \
-                        "6515.37, 9079, 15625.2, 31134.7, 67105.5", \
-                        "11499.2, 13091.8, 17539.9, 31284.1, 67106.6");
+                    values ("6089.9, 8964.18, 15637.4, 31132.5, 67077.1", \
+                        "6090.76, 8964.17, 15637.5, 31132.5, 67078.3", \
+                        "6079.66, 8963.25, 15637.1, 31132.6, 67078.1", \
+                        "6481.47, 9064.12, 15626.1, 31130.4, 67080.2", \
+                        "11466, 13055.8, 17521.2, 31277.1, 67081.5");
                 }
             }
         }
@@ -353,18 +353,18 @@ library (hadra__ss_n40C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00224481;
-            rise_capacitance : 0.00226285;
-            fall_capacitance : 0.00222677;
+            capacitance : 0.00224737;
+            rise_capacitance : 0.00226584;
+            fall_capacitance : 0.00222891;
             max_transition : 75400;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00239995;
-            rise_capacitance : 0.00241123;
-            fall_capacitance : 0.00238867;
+            capacitance : 0.00240267;
+            rise_capacitance : 0.00241473;
+            fall_capacitance : 0.00239061;
             max_transition : 75400;
         }
         pin (X) {
@@ -377,72 +377,72 @@ library (hadra__ss_n40C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000726336, 0.00073074, 0.000736916, 0.000742686, 0.000739518", \
-                        "0.000723146, 0.000727761, 0.000733186, 0.000739512, 0.000737149", \
-                        "0.000717292, 0.000721251, 0.000726871, 0.000731553, 0.000731213", \
-                        "0.000713379, 0.000714885, 0.000721357, 0.000727106, 0.000726004", \
-                        "0.000707413, 0.000711073, 0.000713961, 0.000720597, 0.000721431");
+                    values ("0.00072738, 0.000731109, 0.000736374, 0.00074258, 0.000743797", \
+                        "0.000724332, 0.000728278, 0.000732843, 0.00073964, 0.000740978", \
+                        "0.000720723, 0.000723381, 0.000728387, 0.00073412, 0.000735287", \
+                        "0.000715605, 0.000716645, 0.0007233, 0.000729729, 0.000731377", \
+                        "0.000708253, 0.000711325, 0.000714621, 0.000721523, 0.000724426");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00113907, 0.00114383, 0.00114989, 0.00115619, 0.00116186", \
-                        "0.0011376, 0.00114252, 0.00114813, 0.0011545, 0.00116039", \
-                        "0.00113523, 0.00113972, 0.00114544, 0.00115103, 0.00115634", \
-                        "0.00113206, 0.00113627, 0.00114094, 0.00114597, 0.00114999", \
-                        "0.00112859, 0.00113131, 0.00113496, 0.0011399, 0.00114427");
+                    values ("0.00113993, 0.00114403, 0.00115013, 0.00115638, 0.00116223", \
+                        "0.00113872, 0.00114257, 0.00114866, 0.00115505, 0.00116059", \
+                        "0.00113616, 0.00114038, 0.00114625, 0.00115211, 0.00115759", \
+                        "0.00113372, 0.00113778, 0.00114288, 0.00114799, 0.00115245", \
+                        "0.00112917, 0.00113191, 0.00113574, 0.00114096, 0.00114623");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00169942, 0.00170269, 0.00170658, 0.00171121, 0.00170089", \
-                        "0.00169465, 0.00169853, 0.00170113, 0.00170512, 0.0016971", \
-                        "0.00168899, 0.00169252, 0.00169553, 0.00169619, 0.00168882", \
-                        "0.00168507, 0.00168873, 0.00169038, 0.00169162, 0.00168437", \
-                        "0.00167941, 0.00168247, 0.00168747, 0.00169267, 0.00168818");
+                    values ("0.0017011, 0.00170353, 0.00170709, 0.00171282, 0.00171785", \
+                        "0.00169782, 0.00170012, 0.00170299, 0.00170865, 0.00171278", \
+                        "0.00169305, 0.00169582, 0.00169812, 0.00170138, 0.001707", \
+                        "0.00168712, 0.00169057, 0.00169225, 0.00169327, 0.00170053", \
+                        "0.00168068, 0.0016836, 0.00168842, 0.00169454, 0.00169529");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00104455, 0.00104787, 0.00105388, 0.00106138, 0.00106998", \
-                        "0.00104555, 0.00104851, 0.00105433, 0.00106178, 0.00107033", \
-                        "0.0010429, 0.00104511, 0.00105072, 0.001058, 0.00106639", \
-                        "0.0010334, 0.00103659, 0.00104135, 0.00104864, 0.0010549", \
-                        "0.00102123, 0.00102625, 0.00103267, 0.00103958, 0.00104707");
+                    values ("0.00104251, 0.00104718, 0.00105424, 0.00106127, 0.00106981", \
+                        "0.0010431, 0.00104752, 0.00105473, 0.00106137, 0.00107026", \
+                        "0.00104085, 0.00104459, 0.00105165, 0.00105803, 0.00106631", \
+                        "0.00103335, 0.00103877, 0.00104218, 0.0010498, 0.00105804", \
+                        "0.00102246, 0.00102683, 0.00103312, 0.00104044, 0.00104805");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000597232, 0.000600676, 0.000606875, 0.000612337, 0.00061062", \
-                        "0.000593756, 0.000596791, 0.00060321, 0.00060829, 0.000607435", \
-                        "0.00058698, 0.000591193, 0.00059566, 0.000599021, 0.000600307", \
-                        "0.000581953, 0.000583102, 0.000587504, 0.000592959, 0.000593441", \
-                        "0.000573957, 0.000576942, 0.000582577, 0.000586688, 0.000587539");
+                    values ("0.000597813, 0.000601157, 0.000606219, 0.000612212, 0.000613378", \
+                        "0.000594511, 0.000598125, 0.000602687, 0.000608436, 0.000609871", \
+                        "0.000590346, 0.000593788, 0.000596962, 0.000601679, 0.000603182", \
+                        "0.000584216, 0.000585291, 0.000589253, 0.000595539, 0.000597957", \
+                        "0.000574622, 0.00057721, 0.000583051, 0.000587304, 0.00058957");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00116931, 0.00117425, 0.0011803, 0.00118648, 0.00119178", \
-                        "0.0011667, 0.00117192, 0.00117722, 0.0011834, 0.00118902", \
-                        "0.00116404, 0.00116821, 0.00117322, 0.0011772, 0.00118202", \
-                        "0.00116108, 0.0011634, 0.00116762, 0.00117185, 0.00117566", \
-                        "0.00115311, 0.00115628, 0.0011602, 0.0011647, 0.00116951");
+                    values ("0.00117052, 0.00117453, 0.00118058, 0.0011867, 0.00119204", \
+                        "0.0011687, 0.00117236, 0.00117811, 0.00118413, 0.00118882", \
+                        "0.0011664, 0.00116967, 0.00117492, 0.00117988, 0.00118437", \
+                        "0.00116275, 0.00116474, 0.00116897, 0.00117354, 0.00117807", \
+                        "0.00115395, 0.00115661, 0.00116033, 0.00116516, 0.0011707");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00176376, 0.0017676, 0.00177112, 0.00177731, 0.00177077", \
-                        "0.00175628, 0.00176013, 0.00176369, 0.00176902, 0.00176405", \
-                        "0.00174569, 0.00174969, 0.00175308, 0.00175538, 0.00175048", \
-                        "0.00173708, 0.00174042, 0.00174428, 0.00174522, 0.00174018", \
-                        "0.00172594, 0.00172941, 0.00173601, 0.0017392, 0.00173491");
+                    values ("0.00176547, 0.00176847, 0.00177184, 0.00177963, 0.00178658", \
+                        "0.00175947, 0.00176192, 0.00176522, 0.00177297, 0.00177903", \
+                        "0.00175, 0.00175324, 0.00175612, 0.00176162, 0.00176817", \
+                        "0.00173995, 0.00174299, 0.00174655, 0.00174858, 0.00175756", \
+                        "0.00172741, 0.00173111, 0.00173744, 0.00174117, 0.00174397");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.001063, 0.00106665, 0.00107296, 0.00108052, 0.00108911", \
-                        "0.00105575, 0.0010598, 0.00106588, 0.00107323, 0.00108183", \
-                        "0.00104243, 0.00104621, 0.00105249, 0.00105818, 0.00106738", \
-                        "0.00103228, 0.00103564, 0.00104095, 0.00104775, 0.00105438", \
-                        "0.00101763, 0.00102155, 0.00102709, 0.00103379, 0.00104056");
+                    values ("0.0010614, 0.00106605, 0.00107314, 0.00108042, 0.00108889", \
+                        "0.0010547, 0.00105895, 0.00106609, 0.00107328, 0.00108187", \
+                        "0.00104351, 0.00104775, 0.00105486, 0.00106073, 0.00106845", \
+                        "0.00103272, 0.00103653, 0.0010432, 0.00104982, 0.00105761", \
+                        "0.00101815, 0.00102226, 0.00102788, 0.00103435, 0.0010414");
                 }
             }
             timing () {
@@ -450,32 +450,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("18647.6, 19512, 21056.9, 24048.2, 30683.5", \
-                        "20597.3, 21464.3, 23009.2, 25999, 32639.3", \
-                        "25415.7, 26283.2, 27817, 30782.8, 37411", \
-                        "37517, 38369.2, 39907.9, 42878.2, 49451.3", \
-                        "67507.8, 68365.7, 69903.3, 72886.8, 79498.8");
+                    values ("18650.1, 19510, 21050.4, 24041.8, 30676.2", \
+                        "20621.9, 21479.6, 23018, 26009.2, 32638", \
+                        "25487.2, 26342.3, 27875.8, 30849.6, 37456", \
+                        "37558.4, 38409.8, 39952.3, 42935.8, 49553.5", \
+                        "67527.8, 68383.7, 69923.8, 72913.4, 79540.5");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3637.93, 4169.02, 5552.09, 9359.69, 19122", \
-                        "3632.91, 4158.05, 5552.36, 9361, 19119.8", \
-                        "3627.58, 4166.08, 5549.15, 9361.62, 19121.4", \
-                        "3619.69, 4155.12, 5554.3, 9361.31, 19125.3", \
-                        "3614.24, 4145.22, 5551.5, 9354.68, 19117");
+                    values ("3596.43, 4156.97, 5552.39, 9359.99, 19127.6", \
+                        "3595.63, 4157.04, 5553.46, 9359.4, 19126.9", \
+                        "3590, 4159.06, 5554.46, 9358.85, 19125.9", \
+                        "3595.26, 4151.26, 5553.53, 9362.16, 19127.3", \
+                        "3605.36, 4145.15, 5551.57, 9354.7, 19118.9");
                 }
                 cell_fall (hadra_delay) {
-                    values ("21789.2, 22513, 23805.4, 26187.8, 31123.4", \
-                        "23752, 24478.2, 25765.5, 28145, 33089.1", \
-                        "28575.8, 29299.1, 30582.5, 32944.9, 37865.8", \
-                        "40270.4, 40986.1, 42269.8, 44636.5, 49519.9", \
-                        "68530.5, 69232.8, 70511.4, 72887.5, 77795.9");
+                    values ("21792.4, 22509, 23798.9, 26181.3, 31116.5", \
+                        "23777.1, 24491.9, 25778.8, 28158.7, 33089", \
+                        "28615.4, 29331.5, 30617.4, 32990.1, 37911.3", \
+                        "40305.5, 41021.2, 42307.9, 44682, 49604.2", \
+                        "68544.9, 69251.8, 70533.3, 72917.2, 77846.8");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3104.72, 3593.2, 4720.02, 7466.99, 14338.5", \
-                        "3103.82, 3587.85, 4720.09, 7465.46, 14335", \
-                        "3100.35, 3587.41, 4714.63, 7467.92, 14321.2", \
-                        "3100.6, 3588.86, 4721.32, 7468.66, 14318.2", \
-                        "3109.2, 3594.46, 4725.38, 7471.58, 14319.2");
+                    values ("3091.93, 3588.69, 4720.16, 7466.33, 14320.3", \
+                        "3090.09, 3591.02, 4720.76, 7469.59, 14320.8", \
+                        "3094.54, 3590.64, 4720.2, 7468.01, 14322.6", \
+                        "3095.46, 3584.76, 4721.28, 7467.19, 14319.7", \
+                        "3105.82, 3595.84, 4726.16, 7472.16, 14319.2");
                 }
             }
             timing () {
@@ -483,32 +483,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("25644.7, 26487.1, 28003.6, 30977.6, 37569.1", \
-                        "27568.5, 28409.5, 29921.6, 32890.7, 39487", \
-                        "32336.8, 33181.3, 34681.6, 37630.9, 44210.1", \
-                        "44215, 45053.1, 46558.5, 49510.9, 56058", \
-                        "70961.3, 71813.8, 73304.6, 76254.4, 82815.2");
+                    values ("25658, 26493.8, 28004.5, 30971.9, 37552.8", \
+                        "27606.8, 28441.2, 29945.4, 32911.2, 39486.7", \
+                        "32391, 33226, 34728.9, 37691, 44255.4", \
+                        "44241, 45078.7, 46585.8, 49550.8, 56124.5", \
+                        "70976.9, 71815.6, 73325, 76298.5, 82874.2");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3490.8, 4040.37, 5448.49, 9266.83, 19002", \
-                        "3493.5, 4034.5, 5443.62, 9266.36, 19001.4", \
-                        "3488.36, 4035.69, 5443.9, 9264.08, 19003.9", \
-                        "3481.47, 4034.54, 5443.86, 9265.55, 19008.8", \
-                        "3484.05, 4038.2, 5447.6, 9264.52, 19009.2");
+                    values ("3486.18, 4040.1, 5449.15, 9267.39, 19011.5", \
+                        "3485.48, 4037.76, 5444.29, 9266.18, 19012", \
+                        "3480.04, 4034.93, 5443.26, 9267.63, 19012", \
+                        "3480.29, 4033.73, 5443.94, 9265.94, 19012", \
+                        "3482.58, 4035.05, 5448.11, 9264.71, 19011");
                 }
                 cell_fall (hadra_delay) {
-                    values ("23017.7, 23509.2, 24521.8, 26658.2, 31495.9", \
-                        "25221, 25709.2, 26714.8, 28854.6, 33688.9", \
-                        "30557.7, 31037.9, 32035.3, 34161.8, 38996.7", \
-                        "43461.8, 43961.2, 44944.5, 47077, 51860", \
-                        "74816.5, 75332.1, 76348, 78472.9, 83291.6");
+                    values ("22966.5, 23483.1, 24509.6, 26650, 31487.9", \
+                        "25177.5, 25689, 26716.2, 28854.7, 33688.3", \
+                        "30536.6, 31041.6, 32063, 34194.4, 39018", \
+                        "43470.5, 43988.8, 44978.3, 47116.9, 51943.7", \
+                        "74844.9, 75355.4, 76372.4, 78502.1, 83348.2");
                 }
                 fall_transition (hadra_delay) {
-                    values ("2084.98, 2565.57, 3745.25, 6680.79, 13802.7", \
-                        "2082.88, 2562.01, 3744.22, 6680.39, 13786.9", \
-                        "2081.66, 2559.16, 3745.77, 6680.82, 13783.7", \
-                        "2077.02, 2559.59, 3735.15, 6680.92, 13784.6", \
-                        "2078.65, 2553.74, 3736.68, 6678.56, 13775.5");
+                    values ("2084.53, 2566.33, 3745.43, 6680.64, 13791.6", \
+                        "2081.89, 2561.03, 3743.12, 6678.45, 13792", \
+                        "2081.84, 2558.33, 3743.7, 6681.69, 13786.4", \
+                        "2078.25, 2560.27, 3735.33, 6678.85, 13787", \
+                        "2078.57, 2554.13, 3737.03, 6678.71, 13780.1");
                 }
             }
             timing () {
@@ -516,32 +516,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("17602.5, 18457.9, 19975.5, 22933.5, 29519.5", \
-                        "19579.5, 20429.2, 21948, 24903.7, 31496.8", \
-                        "24393, 25240.3, 26748.6, 29678.9, 36261.9", \
-                        "36488.1, 37319.9, 38834.1, 41770, 48295.4", \
-                        "66476.7, 67326.1, 68850.9, 71799.8, 78362.3");
+                    values ("17607.8, 18453, 19969, 22926.9, 29512.3", \
+                        "19598.7, 20441.2, 21955.1, 24911.5, 31494.5", \
+                        "24456.2, 25299.1, 26807.2, 29745.3, 36305.9", \
+                        "36521.9, 37361.6, 38878.2, 41825.6, 48395.8", \
+                        "66497.4, 67343.6, 68870.5, 71825.3, 78406.9");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3571.21, 4095.79, 5474.27, 9265.16, 19012.6", \
-                        "3571.92, 4090.82, 5475.28, 9265.99, 19011.4", \
-                        "3567.18, 4078.38, 5470.45, 9268.8, 19009.8", \
-                        "3548.56, 4086.79, 5480.4, 9268.05, 19011.1", \
-                        "3580.7, 4101.61, 5499.04, 9276.09, 19013");
+                    values ("3519.48, 4070.88, 5473.82, 9265.49, 19014.7", \
+                        "3527.58, 4077.89, 5474.58, 9266.58, 19014.5", \
+                        "3527.54, 4075.41, 5475.69, 9267.5, 19013.9", \
+                        "3538.59, 4080.25, 5479.85, 9269.31, 19012.9", \
+                        "3570.52, 4099, 5499.25, 9276.37, 19014.6");
                 }
                 cell_fall (hadra_delay) {
-                    values ("20178.2, 20901.7, 22194.8, 24575.9, 29506.3", \
-                        "21798.2, 22521.3, 23805, 26177.5, 31124.6", \
-                        "25919.6, 26632.5, 27905.9, 30250.8, 35146.4", \
-                        "36340.3, 37045.3, 38325.4, 40685.1, 45577", \
-                        "62722.1, 63460.9, 64765.5, 67144.7, 72063");
+                    values ("20187.3, 20901.6, 22190.1, 24570.6, 29499.5", \
+                        "21849.8, 22560.4, 23840.4, 26211.7, 31126.7", \
+                        "25976.8, 26689.8, 27968.6, 30333.8, 35239.4", \
+                        "36362, 37072.5, 38354.8, 40723.5, 45645.9", \
+                        "62730.1, 63469, 64773.9, 67157.2, 72085.5");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3132.29, 3612.65, 4727.42, 7469.66, 14327.3", \
-                        "3143.77, 3605.13, 4725.73, 7470.53, 14316.2", \
-                        "3143.04, 3617.35, 4726.06, 7469.1, 14334.8", \
-                        "3153.03, 3629.17, 4734.32, 7471.49, 14325.7", \
-                        "3414.24, 3792.85, 4852.58, 7522.23, 14347");
+                    values ("3110.48, 3604.82, 4727.2, 7469.39, 14318", \
+                        "3113.23, 3601.58, 4725.33, 7467.74, 14320.3", \
+                        "3116.49, 3612.98, 4731.76, 7470.42, 14313.9", \
+                        "3148.11, 3618.69, 4731.68, 7472.64, 14320.9", \
+                        "3370.73, 3812.57, 4845.5, 7524.57, 14334");
                 }
             }
             timing () {
@@ -549,32 +549,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("26497.7, 27356.6, 28894.4, 31903.9, 38554.4", \
-                        "28401.5, 29258.6, 30792.2, 33795.4, 40448", \
-                        "33144.3, 34006, 35528.5, 38508.3, 45133.1", \
-                        "45006.7, 45859.6, 47389.9, 50372.8, 56963.5", \
-                        "71530, 72398.9, 73920.3, 76900.9, 83503.7");
+                    values ("26511.2, 27364.1, 28896.1, 31898.5, 38528.5", \
+                        "28441.3, 29292.8, 30818.6, 33819.5, 40442.5", \
+                        "33202.4, 34053.8, 35579.7, 38574.2, 45185.8", \
+                        "45033.5, 45886.8, 47418.9, 50414.5, 57035.6", \
+                        "71542.5, 72399.9, 73939.3, 76942.4, 83577");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3569.02, 4118.9, 5533.97, 9359.27, 19115.5", \
-                        "3567.04, 4116.45, 5529.92, 9360.26, 19115.3", \
-                        "3562.29, 4115.35, 5527.76, 9360.32, 19117.1", \
-                        "3559.17, 4113.51, 5526.73, 9357.75, 19122.9", \
-                        "3569.85, 4119.98, 5538.01, 9361.07, 19125.4");
+                    values ("3567.33, 4119.26, 5529.68, 9359.51, 19124.4", \
+                        "3565.47, 4117.71, 5530.21, 9360.8, 19125.5", \
+                        "3561.53, 4114.89, 5528.03, 9357.1, 19125.3", \
+                        "3558.85, 4113.19, 5526.73, 9356.6, 19125.6", \
+                        "3568.87, 4120.78, 5537.87, 9360.99, 19127.8");
                 }
                 cell_fall (hadra_delay) {
-                    values ("22749.7, 23247.2, 24263.1, 26404.5, 31239.4", \
-                        "24645.7, 25148.6, 26157.4, 28298.9, 33140.7", \
-                        "29416.3, 29917.2, 30922.6, 33034.4, 37862.7", \
-                        "41548.3, 42047.4, 43047.3, 45172.6, 49950.5", \
-                        "71461.5, 71962.8, 72970, 75101, 79926.8");
+                    values ("22709.3, 23226.2, 24252.8, 26398.1, 31231.8", \
+                        "24631.8, 25142.3, 26167.5, 28310.2, 33140.9", \
+                        "29442.3, 29954.4, 30976.8, 33102.5, 37911.2", \
+                        "41552, 42063.1, 43084.1, 45219.4, 50042.3", \
+                        "71462.2, 71981.1, 72993, 75133, 79965.1");
                 }
                 fall_transition (hadra_delay) {
-                    values ("2088.64, 2568.9, 3748.65, 6680.12, 13810.5", \
-                        "2089.32, 2565.33, 3748.2, 6679.55, 13809.7", \
-                        "2090.54, 2566.36, 3748.91, 6678.53, 13785.1", \
-                        "2085.7, 2561.14, 3743.13, 6680.51, 13788.5", \
-                        "2087.35, 2565.53, 3738.19, 6679.86, 13784.1");
+                    values ("2087.72, 2568.84, 3748.78, 6680.79, 13786.7", \
+                        "2085.12, 2569.17, 3748.55, 6681.37, 13786.3", \
+                        "2087.19, 2565.22, 3749.15, 6679.27, 13786.2", \
+                        "2087.26, 2560.87, 3742.06, 6679.12, 13790.2", \
+                        "2087.99, 2563.21, 3737.77, 6679.78, 13787.6");
                 }
             }
         }

@@ -88,18 +88,18 @@ library (hadra__tt_025C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00284493;
-            rise_capacitance : 0.00284953;
-            fall_capacitance : 0.00284033;
+            capacitance : 0.0028467;
+            rise_capacitance : 0.00285129;
+            fall_capacitance : 0.00284212;
             max_transition : 671;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00285265;
-            rise_capacitance : 0.00285177;
-            fall_capacitance : 0.00285352;
+            capacitance : 0.00285447;
+            rise_capacitance : 0.00285359;
+            fall_capacitance : 0.00285534;
             max_transition : 671;
         }
         pin (X) {
@@ -112,72 +112,72 @@ library (hadra__tt_025C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000384897, 0.00038775, 0.000393818, 0.000400591, 0.000404311", \
-                        "0.000377987, 0.000380499, 0.000386795, 0.000394111, 0.000398506", \
-                        "0.000368138, 0.0003705, 0.000377107, 0.00038497, 0.000390596", \
-                        "0.000359331, 0.000361911, 0.000369145, 0.000377311, 0.0003838", \
-                        "0.000359498, 0.000361825, 0.000369567, 0.000377268, 0.000383488");
+                    values ("0.000384638, 0.00038803, 0.000394198, 0.000400981, 0.000404611", \
+                        "0.000377867, 0.00038062, 0.000387185, 0.000394516, 0.000398906", \
+                        "0.000368274, 0.00037099, 0.000377433, 0.00038542, 0.000390747", \
+                        "0.000359651, 0.000362487, 0.000369685, 0.000377811, 0.000383751", \
+                        "0.000359888, 0.00036216, 0.000369597, 0.000377533, 0.000383839");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00105956, 0.00106463, 0.00106967, 0.00107079, 0.00106719", \
-                        "0.00105649, 0.00106152, 0.0010667, 0.00106857, 0.00106556", \
-                        "0.00105196, 0.00105642, 0.00106152, 0.00106475, 0.00106357", \
-                        "0.00104429, 0.00104805, 0.00105274, 0.00105741, 0.00105971", \
-                        "0.00103632, 0.00103905, 0.00104337, 0.00104852, 0.0010533");
+                    values ("0.00105988, 0.00106465, 0.00106969, 0.00107088, 0.00106743", \
+                        "0.00105672, 0.00106152, 0.0010667, 0.00106865, 0.00106569", \
+                        "0.00105229, 0.00105657, 0.00106166, 0.00106472, 0.00106362", \
+                        "0.0010448, 0.00104855, 0.00105308, 0.00105761, 0.00105986", \
+                        "0.00103663, 0.00103938, 0.00104372, 0.00104889, 0.00105351");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.000796194, 0.000797693, 0.000800934, 0.000807224, 0.000814691", \
-                        "0.000794291, 0.000796115, 0.000799884, 0.000806435, 0.000814252", \
-                        "0.000791328, 0.000793117, 0.000797658, 0.000804984, 0.000813398", \
-                        "0.000787909, 0.00078957, 0.000794732, 0.000802394, 0.000811895", \
-                        "0.000785674, 0.000787407, 0.00079201, 0.000800132, 0.000809376");
+                    values ("0.00079649, 0.000797828, 0.00080118, 0.00080747, 0.000814993", \
+                        "0.000794632, 0.000796191, 0.000800049, 0.000806675, 0.000814453", \
+                        "0.000791723, 0.000793473, 0.000798084, 0.00080507, 0.000813299", \
+                        "0.000788549, 0.00079017, 0.000795018, 0.000802879, 0.000811547", \
+                        "0.000785924, 0.000787827, 0.000792636, 0.000800483, 0.000809726");
                 }
                 fall_power (hadra_energy) {
-                    values ("3.75978e-05, 4.17385e-05, 5.57736e-05, 7.19167e-05, 8.34195e-05", \
-                        "3.14285e-05, 3.59626e-05, 5.06442e-05, 6.73698e-05, 7.90755e-05", \
-                        "2.46218e-05, 2.94404e-05, 4.47384e-05, 6.24418e-05, 7.503e-05", \
-                        "1.74807e-05, 2.23623e-05, 3.80543e-05, 5.67266e-05, 7.03115e-05", \
-                        "1.01265e-05, 1.48811e-05, 3.11841e-05, 4.99583e-05, 6.39326e-05");
+                    values ("3.73682e-05, 4.17569e-05, 5.58003e-05, 7.20377e-05, 8.32727e-05", \
+                        "3.13398e-05, 3.60425e-05, 5.07037e-05, 6.74836e-05, 7.90662e-05", \
+                        "2.44764e-05, 2.94642e-05, 4.47095e-05, 6.26086e-05, 7.50115e-05", \
+                        "1.72101e-05, 2.21551e-05, 3.79986e-05, 5.67287e-05, 7.02372e-05", \
+                        "1.02121e-05, 1.48858e-05, 3.08527e-05, 4.99194e-05, 6.38955e-05");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000330873, 0.000327941, 0.000324845, 0.000320095, 0.000313088", \
-                        "0.000319039, 0.000316919, 0.000315641, 0.000313764, 0.000309547", \
-                        "0.000303438, 0.00030257, 0.000303391, 0.000304008, 0.00030314", \
-                        "0.000288927, 0.000289371, 0.000292563, 0.000295948, 0.000298281", \
-                        "0.000285203, 0.000285225, 0.00029048, 0.000295469, 0.000300206");
+                    values ("0.000330619, 0.000328242, 0.000325246, 0.000320471, 0.000313239", \
+                        "0.000318924, 0.000317005, 0.000316052, 0.000314159, 0.000309849", \
+                        "0.000303734, 0.000303101, 0.000303742, 0.000304473, 0.000303192", \
+                        "0.000289382, 0.000290032, 0.000293219, 0.0002964, 0.000298034", \
+                        "0.000285608, 0.000285481, 0.000290436, 0.000295755, 0.000300408");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00106383, 0.00106708, 0.00106685, 0.00105937, 0.00104824", \
-                        "0.0010582, 0.00106129, 0.00106228, 0.00105755, 0.00104794", \
-                        "0.0010493, 0.00105174, 0.00105403, 0.00105362, 0.00104757", \
-                        "0.00103918, 0.00104163, 0.00104463, 0.00104692, 0.00104632", \
-                        "0.00103919, 0.00104114, 0.00104393, 0.00104752, 0.00105001");
+                    values ("0.00106408, 0.0010671, 0.00106688, 0.00105943, 0.00104841", \
+                        "0.00105849, 0.00106133, 0.00106226, 0.00105761, 0.00104806", \
+                        "0.00104994, 0.00105228, 0.00105439, 0.00105351, 0.00104767", \
+                        "0.00103964, 0.00104204, 0.00104507, 0.00104747, 0.00104641", \
+                        "0.0010395, 0.00104159, 0.00104438, 0.00104781, 0.00105051");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.000768688, 0.000771719, 0.000776587, 0.000782914, 0.000787162", \
-                        "0.000765143, 0.000768982, 0.00077489, 0.00078195, 0.000786806", \
-                        "0.000760631, 0.000764356, 0.000771326, 0.000779772, 0.000785697", \
-                        "0.000756371, 0.000759466, 0.000766738, 0.000775725, 0.000783351", \
-                        "0.000753908, 0.000756692, 0.000762851, 0.000771928, 0.000779339");
+                    values ("0.000768963, 0.000771804, 0.000776778, 0.000783104, 0.000787412", \
+                        "0.000765499, 0.000768998, 0.000775, 0.000782141, 0.000787057", \
+                        "0.000761072, 0.000764676, 0.000771686, 0.000779802, 0.000785648", \
+                        "0.000757072, 0.000760091, 0.000767033, 0.000776141, 0.000783002", \
+                        "0.000754233, 0.000757187, 0.000763561, 0.000772233, 0.000779639");
                 }
                 fall_power (hadra_energy) {
-                    values ("6.19516e-05, 6.59902e-05, 7.76493e-05, 8.99719e-05, 9.76304e-05", \
-                        "5.51633e-05, 6.02299e-05, 7.34105e-05, 8.72554e-05, 9.57894e-05", \
-                        "4.64345e-05, 5.19991e-05, 6.66165e-05, 8.2546e-05, 9.29543e-05", \
-                        "3.87872e-05, 4.37054e-05, 5.82709e-05, 7.54761e-05, 8.78689e-05", \
-                        "3.46274e-05, 3.83578e-05, 5.17583e-05, 6.75159e-05, 7.98317e-05");
+                    values ("6.16853e-05, 6.60025e-05, 7.76718e-05, 9.00894e-05, 9.75049e-05", \
+                        "5.51226e-05, 6.02039e-05, 7.34437e-05, 8.73668e-05, 9.57854e-05", \
+                        "4.65928e-05, 5.21549e-05, 6.65994e-05, 8.26971e-05, 9.29461e-05", \
+                        "3.88398e-05, 4.38435e-05, 5.83523e-05, 7.55086e-05, 8.78082e-05", \
+                        "3.47298e-05, 3.8397e-05, 5.16743e-05, 6.74999e-05, 7.97916e-05");
                 }
             }
             timing () {
@@ -185,32 +185,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("98.9335, 120.267, 170.001, 287.161, 561.142", \
-                        "119.423, 140.742, 190.465, 307.646, 581.745", \
-                        "167.381, 188.665, 238.379, 355.593, 629.787", \
-                        "280.072, 301.329, 350.998, 468.217, 742.474", \
-                        "518.457, 538.931, 587.903, 704.672, 978.702");
+                    values ("98.9372, 120.265, 170.001, 287.131, 561.135", \
+                        "119.433, 140.734, 190.464, 307.634, 581.735", \
+                        "167.419, 188.687, 238.384, 355.592, 629.777", \
+                        "280.143, 301.374, 351.024, 468.228, 742.464", \
+                        "518.532, 539.013, 587.973, 704.656, 978.71");
                 }
                 rise_transition (hadra_delay) {
-                    values ("51.0659, 79.2551, 144.967, 300.259, 664.321", \
-                        "51.0738, 79.2559, 144.961, 300.261, 664.323", \
-                        "51.0537, 79.2265, 144.956, 300.261, 664.311", \
-                        "50.9611, 79.1594, 144.931, 300.235, 664.28", \
-                        "54.5664, 79.9639, 144.85, 300.245, 664.308");
+                    values ("51.0704, 79.2533, 144.966, 300.256, 664.257", \
+                        "51.0717, 79.2504, 144.961, 300.25, 664.307", \
+                        "51.0535, 79.2231, 144.957, 300.261, 664.308", \
+                        "50.9608, 79.1574, 144.93, 300.233, 664.29", \
+                        "54.5679, 79.9683, 144.838, 300.222, 664.245");
                 }
                 cell_fall (hadra_delay) {
-                    values ("149.858, 160.03, 181.14, 228.105, 336.845", \
-                        "167.599, 177.776, 198.908, 245.919, 354.335", \
-                        "207.642, 217.805, 238.916, 285.972, 394.809", \
-                        "298.516, 308.68, 329.772, 376.799, 485.535", \
-                        "484.332, 496.007, 518.581, 566.284, 675.268");
+                    values ("149.845, 160.029, 181.13, 228.014, 336.531", \
+                        "167.631, 177.797, 198.896, 245.778, 354.465", \
+                        "207.712, 217.88, 238.961, 285.871, 394.594", \
+                        "298.597, 308.767, 329.858, 376.854, 485.619", \
+                        "484.417, 496.121, 518.701, 566.389, 675.132");
                 }
                 fall_transition (hadra_delay) {
-                    values ("31.0101, 41.5019, 67.2767, 131.527, 285.646", \
-                        "30.9836, 41.4835, 67.2641, 131.482, 285.415", \
-                        "30.998, 41.4991, 67.2667, 131.464, 285.464", \
-                        "31.0953, 41.5393, 67.3077, 131.463, 285.4", \
-                        "38.8615, 48.1297, 71.7244, 133.28, 285.622");
+                    values ("31.0041, 41.4751, 67.275, 131.546, 285.451", \
+                        "30.9701, 41.5022, 67.2651, 131.513, 285.504", \
+                        "31.0056, 41.4891, 67.2708, 131.504, 285.38", \
+                        "31.082, 41.5476, 67.3062, 131.467, 285.456", \
+                        "38.8471, 48.1423, 71.7565, 133.267, 285.689");
                 }
             }
             timing () {
@@ -218,32 +218,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("85.1114, 106.637, 156.611, 274.15, 548.615", \
-                        "103.006, 124.582, 174.61, 292.202, 566.69", \
-                        "144.321, 165.915, 215.986, 333.656, 608.193", \
-                        "237.014, 259.295, 309.621, 427.399, 702.146", \
-                        "394.833, 440.154, 515.664, 640.113, 915.979");
+                    values ("85.1093, 106.641, 156.611, 274.113, 548.604", \
+                        "103.045, 124.596, 174.61, 292.148, 566.675", \
+                        "144.391, 165.98, 216.036, 333.603, 608.173", \
+                        "237.1, 259.37, 309.698, 427.5, 702.138", \
+                        "394.914, 440.225, 515.764, 640.175, 916.093");
                 }
                 rise_transition (hadra_delay) {
-                    values ("54.7524, 82.9975, 149.031, 304.9, 669.644", \
-                        "54.7501, 82.9821, 149.027, 304.894, 669.626", \
-                        "54.7783, 82.9901, 149.026, 304.896, 669.665", \
-                        "64.6986, 87.9928, 149.4, 304.894, 669.668", \
-                        "137.766, 160.335, 199.953, 318.466, 669.704");
+                    values ("54.7629, 82.9965, 149.028, 304.891, 669.673", \
+                        "54.7421, 82.9938, 149.026, 304.887, 669.626", \
+                        "54.7764, 82.9877, 149.026, 304.887, 669.657", \
+                        "64.5681, 87.9819, 149.396, 304.89, 669.637", \
+                        "137.696, 160.227, 199.816, 318.445, 669.677");
                 }
                 cell_fall (hadra_delay) {
-                    values ("78.3505, 100.281, 150.028, 264.853, 530.13", \
-                        "98.8765, 120.865, 170.691, 285.597, 550.914", \
-                        "145.73, 167.744, 217.647, 332.676, 598.073", \
-                        "254.451, 276.242, 326.139, 441.258, 706.838", \
-                        "493.876, 523.957, 577.034, 692.204, 958.138");
+                    values ("78.3483, 100.28, 150.028, 264.834, 530.121", \
+                        "98.8856, 120.861, 170.69, 285.567, 550.9", \
+                        "145.77, 167.778, 217.656, 332.638, 598.057", \
+                        "254.522, 276.291, 326.175, 441.269, 706.824", \
+                        "493.933, 524.027, 577.085, 692.214, 958.155");
                 }
                 fall_transition (hadra_delay) {
-                    values ("58.2847, 85.6135, 148.792, 296.598, 640.515", \
-                        "58.2846, 85.6068, 148.788, 296.596, 640.514", \
-                        "58.277, 85.6143, 148.779, 296.59, 640.512", \
-                        "59.6912, 85.545, 148.738, 296.596, 640.534", \
-                        "99.3056, 116.74, 162.624, 296.99, 640.598");
+                    values ("58.2832, 85.6069, 148.785, 296.581, 640.509", \
+                        "58.2824, 85.6139, 148.787, 296.583, 640.489", \
+                        "58.2772, 85.6199, 148.777, 296.58, 640.497", \
+                        "59.6441, 85.543, 148.737, 296.588, 640.522", \
+                        "99.2601, 116.682, 162.587, 297.025, 640.565");
                 }
             }
             timing () {
@@ -251,32 +251,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("99.7133, 120.785, 169.983, 286.262, 559.067", \
-                        "119.978, 141.147, 190.515, 307.076, 580.249", \
-                        "167.579, 188.856, 238.413, 355.232, 628.737", \
-                        "278.642, 300.024, 349.726, 466.809, 740.631", \
-                        "508.366, 528.874, 578.158, 694.986, 968.849");
+                    values ("99.7197, 120.782, 169.983, 286.224, 559.054", \
+                        "119.981, 141.133, 190.514, 307.063, 580.236", \
+                        "167.626, 188.877, 238.418, 355.228, 628.728", \
+                        "278.742, 300.085, 349.768, 466.812, 740.613", \
+                        "508.454, 528.979, 578.247, 694.981, 968.855");
                 }
                 rise_transition (hadra_delay) {
-                    values ("54.5486, 82.9543, 149.027, 304.903, 669.676", \
-                        "54.5375, 82.9417, 149.029, 304.898, 669.699", \
-                        "54.5189, 82.9378, 149.028, 304.896, 669.675", \
-                        "54.422, 82.8878, 149.029, 304.894, 669.644", \
-                        "57.7022, 83.4106, 148.696, 304.826, 669.698");
+                    values ("54.5396, 82.9411, 149.026, 304.894, 669.621", \
+                        "54.5308, 82.9452, 149.028, 304.889, 669.677", \
+                        "54.521, 82.9335, 149.026, 304.899, 669.662", \
+                        "54.4175, 82.8872, 149.027, 304.891, 669.663", \
+                        "57.6827, 83.3964, 148.707, 304.84, 669.674");
                 }
                 cell_fall (hadra_delay) {
-                    values ("136.954, 147.062, 167.947, 214.526, 323.101", \
-                        "150.421, 160.525, 181.467, 228.161, 336.81", \
-                        "183.422, 193.505, 214.459, 261.29, 370.023", \
-                        "265.734, 275.897, 296.884, 343.742, 452.685", \
-                        "422.349, 435.13, 458.659, 507.058, 616.329");
+                    values ("136.946, 147.07, 167.948, 214.488, 322.778", \
+                        "150.503, 160.59, 181.469, 228.143, 336.504", \
+                        "183.539, 193.625, 214.552, 261.291, 369.818", \
+                        "265.803, 275.958, 296.988, 343.89, 452.552", \
+                        "422.38, 435.203, 458.812, 507.149, 616.571");
                 }
                 fall_transition (hadra_delay) {
-                    values ("31.0514, 41.6058, 67.4612, 131.802, 286.091", \
-                        "31.0575, 41.6055, 67.4368, 131.774, 285.907", \
-                        "31.167, 41.6499, 67.4914, 131.909, 285.661", \
-                        "31.7692, 42.0343, 67.5353, 131.819, 286.223", \
-                        "46.1366, 54.2653, 76.1601, 136.596, 288.006");
+                    values ("31.0237, 41.5805, 67.404, 131.615, 285.54", \
+                        "31.0641, 41.6063, 67.4046, 131.614, 285.421", \
+                        "31.2178, 41.6957, 67.3857, 131.613, 285.433", \
+                        "31.795, 42.0332, 67.5474, 131.648, 285.596", \
+                        "45.877, 53.9174, 76.1213, 136.597, 287.384");
                 }
             }
             timing () {
@@ -284,32 +284,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("80.9347, 102.252, 151.888, 268.956, 543", \
-                        "98.6377, 120.046, 169.804, 287.005, 561.071", \
-                        "139.733, 161.156, 210.993, 328.359, 602.508", \
-                        "231.235, 254.144, 304.305, 421.816, 696.274", \
-                        "379.267, 428.455, 508.004, 634.104, 909.784");
+                    values ("80.9302, 102.248, 151.888, 268.949, 542.985", \
+                        "98.6729, 120.057, 169.804, 286.967, 561.062", \
+                        "139.8, 161.217, 211.037, 328.296, 602.502", \
+                        "231.322, 254.219, 304.379, 421.915, 696.266", \
+                        "379.363, 428.545, 508.108, 634.163, 909.896");
                 }
                 rise_transition (hadra_delay) {
-                    values ("51.3225, 79.2811, 144.934, 300.236, 664.282", \
-                        "51.3252, 79.2941, 144.929, 300.228, 664.287", \
-                        "51.4036, 79.2988, 144.925, 300.229, 664.289", \
-                        "63.8222, 85.8193, 145.591, 300.239, 664.268", \
-                        "140.543, 162.344, 200.321, 315.322, 664.345");
+                    values ("51.3179, 79.2908, 144.929, 300.231, 664.273", \
+                        "51.3394, 79.2875, 144.931, 300.224, 664.279", \
+                        "51.4289, 79.3024, 144.923, 300.223, 664.281", \
+                        "63.78, 85.8069, 145.583, 300.236, 664.263", \
+                        "140.41, 162.233, 200.192, 315.282, 664.332");
                 }
                 cell_fall (hadra_delay) {
-                    values ("72.6411, 94.6535, 144.488, 259.389, 524.69", \
-                        "90.4457, 112.558, 162.539, 277.576, 543", \
-                        "132.802, 154.873, 204.96, 320.175, 585.768", \
-                        "235.478, 256.549, 305.922, 420.963, 686.64", \
-                        "449.791, 484.389, 543.884, 656.966, 921.782");
+                    values ("72.6355, 94.6532, 144.488, 259.358, 524.681", \
+                        "90.4568, 112.547, 162.538, 277.561, 542.986", \
+                        "132.873, 154.934, 204.973, 320.157, 585.756", \
+                        "235.575, 256.625, 305.98, 420.986, 686.626", \
+                        "449.881, 484.478, 543.953, 656.985, 921.805");
                 }
                 fall_transition (hadra_delay) {
-                    values ("58.2905, 85.6159, 148.794, 296.6, 640.501", \
-                        "58.2779, 85.6085, 148.787, 296.593, 640.513", \
-                        "58.0544, 85.571, 148.79, 296.591, 640.524", \
-                        "67.3381, 89.7281, 148.805, 296.59, 640.515", \
-                        "128.192, 144.711, 180.704, 302.294, 640.492");
+                    values ("58.2838, 85.6159, 148.789, 296.581, 640.506", \
+                        "58.2874, 85.6022, 148.785, 296.579, 640.5", \
+                        "58.0417, 85.5707, 148.785, 296.578, 640.51", \
+                        "67.2752, 89.7259, 148.799, 296.581, 640.506", \
+                        "128.094, 144.59, 180.63, 302.294, 640.485");
                 }
             }
         }
@@ -353,18 +353,18 @@ library (hadra__tt_025C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00240219;
-            rise_capacitance : 0.00242053;
-            fall_capacitance : 0.00238386;
+            capacitance : 0.00240414;
+            rise_capacitance : 0.00242248;
+            fall_capacitance : 0.0023858;
             max_transition : 671;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00249668;
-            rise_capacitance : 0.00250822;
-            fall_capacitance : 0.00248514;
+            capacitance : 0.00249858;
+            rise_capacitance : 0.00251015;
+            fall_capacitance : 0.00248702;
             max_transition : 671;
         }
         pin (X) {
@@ -377,72 +377,72 @@ library (hadra__tt_025C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000778822, 0.000783682, 0.000791108, 0.00080029, 0.000808238", \
-                        "0.000774055, 0.000778893, 0.000786241, 0.000795053, 0.000803148", \
-                        "0.000767465, 0.000771956, 0.000778753, 0.000787034, 0.000794657", \
-                        "0.00076115, 0.000764708, 0.000770618, 0.000777986, 0.000785148", \
-                        "0.000762246, 0.000764174, 0.000768166, 0.000775419, 0.000784745");
+                    values ("0.000778531, 0.000783776, 0.000790927, 0.000800304, 0.000808636", \
+                        "0.000773929, 0.000778672, 0.000786069, 0.000795197, 0.000803596", \
+                        "0.000767189, 0.00077192, 0.000778952, 0.000786928, 0.000794955", \
+                        "0.000761374, 0.000765031, 0.000770992, 0.00077837, 0.000785197", \
+                        "0.000762345, 0.000764128, 0.000768325, 0.000775532, 0.000784943");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00118931, 0.00119617, 0.0012067, 0.00122048, 0.00123344", \
-                        "0.00118637, 0.00119315, 0.00120367, 0.00121735, 0.00123011", \
-                        "0.00118117, 0.00118813, 0.00119836, 0.00121118, 0.00122337", \
-                        "0.00117423, 0.00117979, 0.00118844, 0.00119884, 0.00120982", \
-                        "0.00116351, 0.00116731, 0.00117362, 0.00118239, 0.00119226");
+                    values ("0.00118962, 0.00119622, 0.00120668, 0.00122047, 0.00123344", \
+                        "0.00118644, 0.00119321, 0.00120365, 0.0012172, 0.00123013", \
+                        "0.0011815, 0.00118829, 0.00119833, 0.00121125, 0.00122343", \
+                        "0.00117459, 0.00118023, 0.00118885, 0.00119907, 0.00121002", \
+                        "0.00116382, 0.0011676, 0.001174, 0.00118285, 0.00119283");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00179239, 0.00179691, 0.00180254, 0.00181429, 0.00182383", \
-                        "0.00178887, 0.00179311, 0.00179885, 0.00181049, 0.00182059", \
-                        "0.00178113, 0.00178569, 0.00179183, 0.00180294, 0.00181363", \
-                        "0.00177386, 0.00177839, 0.00178532, 0.00179444, 0.001806", \
-                        "0.00177374, 0.00177832, 0.00178614, 0.00179506, 0.00180557");
+                    values ("0.00179293, 0.00179716, 0.00180268, 0.00181444, 0.00182513", \
+                        "0.00178916, 0.00179338, 0.00179874, 0.00181054, 0.00182159", \
+                        "0.00178203, 0.0017863, 0.00179206, 0.00180339, 0.00181443", \
+                        "0.00177476, 0.00177922, 0.00178594, 0.00179514, 0.0018072", \
+                        "0.00177412, 0.00177864, 0.00178667, 0.0017955, 0.00180601");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00108962, 0.00109683, 0.00110863, 0.00112271, 0.0011367", \
-                        "0.00108773, 0.001095, 0.00110666, 0.00112068, 0.0011349", \
-                        "0.00108188, 0.00108911, 0.00110041, 0.00111492, 0.00112875", \
-                        "0.00106868, 0.00107645, 0.00108769, 0.00110222, 0.00111585", \
-                        "0.00105131, 0.0010583, 0.00107022, 0.0010838, 0.00109834");
+                    values ("0.0010894, 0.00109687, 0.00110871, 0.00112272, 0.00113672", \
+                        "0.00108755, 0.00109482, 0.00110668, 0.00112095, 0.00113497", \
+                        "0.00108155, 0.00108901, 0.0011005, 0.00111482, 0.00112875", \
+                        "0.00106862, 0.00107623, 0.00108753, 0.00110209, 0.0011158", \
+                        "0.00105119, 0.0010582, 0.00106995, 0.00108359, 0.00109822");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000619146, 0.00062492, 0.000633371, 0.000642827, 0.000650369", \
-                        "0.000612724, 0.000618586, 0.000626302, 0.000635029, 0.00064323", \
-                        "0.000603446, 0.000608429, 0.000615584, 0.000623705, 0.000631561", \
-                        "0.000594468, 0.000598112, 0.000604103, 0.000611081, 0.000619265", \
-                        "0.000595079, 0.000596437, 0.000599378, 0.000607973, 0.000616908");
+                    values ("0.000618845, 0.000624909, 0.000632999, 0.000642835, 0.000650816", \
+                        "0.000612527, 0.000618349, 0.0006264, 0.000635197, 0.000643828", \
+                        "0.000603099, 0.000608388, 0.000615782, 0.000623599, 0.000631958", \
+                        "0.000594647, 0.000598425, 0.000604716, 0.000611759, 0.000619112", \
+                        "0.000594993, 0.000596366, 0.000599472, 0.000608082, 0.000617056");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00120551, 0.00121215, 0.00122235, 0.00123543, 0.00124689", \
-                        "0.00120259, 0.00120918, 0.00121916, 0.00123176, 0.00124292", \
-                        "0.00119726, 0.00120374, 0.00121258, 0.00122341, 0.00123393", \
-                        "0.00119002, 0.00119477, 0.00120189, 0.00121108, 0.00122088", \
-                        "0.00118919, 0.00119211, 0.00119725, 0.00120476, 0.00121385");
+                    values ("0.00120578, 0.00121221, 0.00122229, 0.00123543, 0.00124691", \
+                        "0.0012026, 0.00120916, 0.0012191, 0.00123157, 0.00124293", \
+                        "0.0011977, 0.00120396, 0.00121263, 0.00122354, 0.00123394", \
+                        "0.00119049, 0.00119525, 0.00120242, 0.00121149, 0.00122143", \
+                        "0.00118953, 0.00119255, 0.00119764, 0.00120532, 0.00121446");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00186386, 0.0018684, 0.00187447, 0.00188316, 0.00189463", \
-                        "0.0018554, 0.00185999, 0.00186592, 0.00187431, 0.00188664", \
-                        "0.00184062, 0.00184508, 0.00185081, 0.00185934, 0.0018725", \
-                        "0.00182558, 0.00182963, 0.001836, 0.00184417, 0.0018581", \
-                        "0.00182103, 0.00182554, 0.00183351, 0.00184183, 0.00185197");
+                    values ("0.00186472, 0.00186888, 0.00187472, 0.00188356, 0.00189628", \
+                        "0.00185607, 0.00186039, 0.00186625, 0.00187461, 0.00188809", \
+                        "0.00184173, 0.00184591, 0.0018512, 0.00185999, 0.00187345", \
+                        "0.00182674, 0.0018307, 0.00183681, 0.00184507, 0.00185925", \
+                        "0.00182141, 0.00182601, 0.00183403, 0.00184237, 0.00185257");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00111842, 0.00112572, 0.00113771, 0.00115215, 0.0011669", \
-                        "0.00110697, 0.00111424, 0.00112619, 0.00114044, 0.00115524", \
-                        "0.0010893, 0.00109651, 0.00110814, 0.00112266, 0.00113696", \
-                        "0.00107083, 0.00107813, 0.00108939, 0.00110381, 0.00111816", \
-                        "0.00105535, 0.00106305, 0.00107396, 0.00108748, 0.00110225");
+                    values ("0.00111817, 0.00112574, 0.00113779, 0.00115215, 0.00116692", \
+                        "0.00110678, 0.00111402, 0.00112612, 0.00114061, 0.00115529", \
+                        "0.00108895, 0.00109647, 0.00110832, 0.0011225, 0.00113699", \
+                        "0.00107106, 0.00107836, 0.0010896, 0.00110392, 0.00111813", \
+                        "0.00105537, 0.00106297, 0.00107397, 0.0010876, 0.00110247");
                 }
             }
             timing () {
@@ -450,32 +450,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("169.547, 179.528, 196.07, 225.32, 286.728", \
-                        "187.642, 197.628, 214.164, 243.41, 304.825", \
-                        "230.069, 240.043, 256.552, 285.806, 347.186", \
-                        "331.205, 341.138, 357.64, 386.865, 448.256", \
-                        "568.576, 579.043, 595.907, 625.288, 686.586");
+                    values ("169.546, 179.532, 196.052, 225.32, 286.728", \
+                        "187.631, 197.62, 214.152, 243.409, 304.829", \
+                        "230.074, 240.065, 256.587, 285.807, 347.211", \
+                        "331.292, 341.229, 357.747, 386.942, 448.298", \
+                        "568.662, 579.116, 595.984, 625.375, 686.692");
                 }
                 rise_transition (hadra_delay) {
-                    values ("39.3871, 44.0006, 55.2769, 87.3583, 174.559", \
-                        "39.419, 44.0012, 55.2865, 87.3799, 174.546", \
-                        "39.3955, 44.0127, 55.2856, 87.3852, 174.539", \
-                        "39.4707, 43.9841, 55.3079, 87.3903, 174.557", \
-                        "44.0323, 47.1295, 56.8262, 87.9602, 174.515");
+                    values ("39.3824, 43.9639, 55.2338, 87.3583, 174.567", \
+                        "39.4179, 43.992, 55.2697, 87.3796, 174.59", \
+                        "39.3607, 44.0134, 55.2865, 87.3812, 174.575", \
+                        "39.4682, 44.0576, 55.2878, 87.4065, 174.555", \
+                        "44.0635, 47.179, 56.8176, 87.9571, 174.517");
                 }
                 cell_fall (hadra_delay) {
-                    values ("189.96, 198.242, 212.921, 240.106, 296.312", \
-                        "207.8, 216.08, 230.762, 257.95, 314.162", \
-                        "247.926, 256.202, 270.877, 298.057, 354.254", \
-                        "339.468, 347.688, 362.347, 389.455, 445.614", \
-                        "540.792, 549.764, 565.145, 592.655, 648.785");
+                    values ("189.96, 198.247, 212.915, 240.107, 296.312", \
+                        "207.794, 216.071, 230.753, 257.945, 314.167", \
+                        "247.972, 256.256, 270.936, 298.096, 354.263", \
+                        "339.57, 347.793, 362.465, 389.57, 445.701", \
+                        "540.883, 549.858, 565.239, 592.776, 648.962");
                 }
                 fall_transition (hadra_delay) {
-                    values ("30.979, 36.138, 47.9564, 77.164, 150.912", \
-                        "30.9925, 36.1427, 47.9438, 77.1521, 150.929", \
-                        "30.9531, 36.0805, 47.9346, 77.159, 150.889", \
-                        "30.9485, 36.1365, 47.9537, 77.1749, 150.877", \
-                        "35.3903, 39.7441, 50.3974, 78.2697, 151.11");
+                    values ("30.9822, 36.0873, 47.9346, 77.164, 150.911", \
+                        "30.9932, 36.1146, 47.9218, 77.1521, 150.859", \
+                        "30.958, 36.0813, 47.927, 77.1513, 150.91", \
+                        "30.9521, 36.1368, 47.9677, 77.1861, 150.871", \
+                        "35.3691, 39.7454, 50.3783, 78.2644, 151.094");
                 }
             }
             timing () {
@@ -483,32 +483,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("236.416, 245.996, 262.01, 290.9, 351.674", \
-                        "254.149, 263.731, 279.746, 308.583, 369.33", \
-                        "295.352, 304.921, 320.931, 349.754, 410.579", \
-                        "392.523, 402.1, 418.091, 446.833, 507.535", \
-                        "576.596, 586.178, 602.189, 630.904, 691.586");
+                    values ("236.406, 245.994, 262.014, 290.898, 351.569", \
+                        "254.133, 263.714, 279.724, 308.592, 369.324", \
+                        "295.388, 304.983, 320.99, 349.795, 410.509", \
+                        "392.602, 402.174, 418.169, 446.926, 507.641", \
+                        "576.721, 586.292, 602.309, 631.055, 691.782");
                 }
                 rise_transition (hadra_delay) {
-                    values ("37.6401, 42.2286, 53.6107, 86.0117, 172.83", \
-                        "37.643, 42.2286, 53.6017, 85.9756, 172.829", \
-                        "37.6315, 42.2206, 53.6014, 85.9509, 172.855", \
-                        "37.622, 42.2053, 53.5964, 85.882, 172.876", \
-                        "37.674, 42.253, 53.6404, 85.8989, 172.914");
+                    values ("37.6457, 42.2343, 53.6057, 86.0117, 172.869", \
+                        "37.6437, 42.226, 53.6083, 85.9758, 172.883", \
+                        "37.6351, 42.2201, 53.602, 85.9717, 172.886", \
+                        "37.6274, 42.2061, 53.6055, 85.9126, 172.895", \
+                        "37.6728, 42.2553, 53.6416, 85.8919, 172.914");
                 }
                 cell_fall (hadra_delay) {
-                    values ("222.92, 229.129, 241.097, 265.771, 321.082", \
-                        "243.676, 249.881, 261.818, 286.516, 341.834", \
-                        "290.718, 296.943, 308.81, 333.583, 388.852", \
-                        "398.732, 404.981, 416.845, 441.555, 496.9", \
-                        "641.509, 647.676, 659.693, 684.236, 739.549");
+                    values ("222.928, 229.13, 241.104, 265.771, 321.077", \
+                        "243.664, 249.868, 261.817, 286.524, 341.804", \
+                        "290.727, 296.961, 308.83, 333.589, 388.878", \
+                        "398.788, 405.024, 416.894, 441.592, 496.886", \
+                        "641.572, 647.741, 659.746, 684.308, 739.618");
                 }
                 fall_transition (hadra_delay) {
-                    values ("22.6052, 27.4253, 39.5472, 70.5882, 147.129", \
-                        "22.5899, 27.4194, 39.4908, 70.5914, 147.142", \
-                        "22.5886, 27.4041, 39.4819, 70.5847, 147.14", \
-                        "22.623, 27.4161, 39.4613, 70.57, 147.113", \
-                        "22.6357, 27.4489, 39.5275, 70.5888, 147.125");
+                    values ("22.605, 27.4285, 39.5438, 70.5882, 147.145", \
+                        "22.5887, 27.4071, 39.4952, 70.5914, 147.133", \
+                        "22.5926, 27.4036, 39.4798, 70.5775, 147.126", \
+                        "22.6476, 27.4151, 39.4658, 70.5604, 147.122", \
+                        "22.6409, 27.4515, 39.5277, 70.5925, 147.118");
                 }
             }
             timing () {
@@ -516,32 +516,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("156.094, 165.726, 181.828, 210.513, 271.221", \
-                        "174.216, 183.853, 199.938, 228.617, 289.332", \
-                        "216.404, 226.02, 242.081, 270.769, 331.46", \
-                        "317.367, 326.984, 343.02, 371.681, 432.39", \
-                        "552.663, 563.479, 580.396, 609.489, 670.121");
+                    values ("156.093, 165.73, 181.805, 210.513, 271.221", \
+                        "174.196, 183.838, 199.925, 228.617, 289.327", \
+                        "216.414, 226.035, 242.107, 270.761, 331.46", \
+                        "317.455, 327.075, 343.132, 371.761, 432.419", \
+                        "552.754, 563.557, 580.473, 609.577, 670.226");
                 }
                 rise_transition (hadra_delay) {
-                    values ("37.8124, 42.4255, 53.789, 85.9423, 172.983", \
-                        "37.8517, 42.3981, 53.7932, 85.9428, 172.972", \
-                        "37.8127, 42.4254, 53.7989, 85.903, 172.959", \
-                        "37.949, 42.5565, 53.9261, 85.9703, 172.942", \
-                        "46.1892, 48.6435, 57.2528, 87.2136, 173.138");
+                    values ("37.8139, 42.4095, 53.7821, 85.9423, 172.968", \
+                        "37.853, 42.3979, 53.7965, 85.9426, 172.957", \
+                        "37.8497, 42.4252, 53.7807, 85.9369, 172.928", \
+                        "37.9465, 42.5882, 53.9344, 85.9877, 172.956", \
+                        "46.1559, 48.6312, 57.2335, 87.2017, 173.131");
                 }
                 cell_fall (hadra_delay) {
-                    values ("174.623, 182.879, 197.565, 224.721, 280.916", \
-                        "188.27, 196.537, 211.22, 238.361, 294.543", \
-                        "220.92, 229.168, 243.818, 270.906, 327.089", \
-                        "301.57, 309.787, 324.409, 351.466, 407.57", \
-                        "480.68, 491.313, 508.508, 537.598, 594.442");
+                    values ("174.623, 182.891, 197.549, 224.721, 280.916", \
+                        "188.268, 196.522, 211.204, 238.343, 294.555", \
+                        "221.028, 229.27, 243.92, 270.981, 327.107", \
+                        "301.672, 309.905, 324.533, 351.609, 407.719", \
+                        "480.797, 491.4, 508.597, 537.712, 594.592");
                 }
                 fall_transition (hadra_delay) {
-                    values ("31.0067, 36.1923, 47.9414, 77.1454, 150.946", \
-                        "31.0314, 36.2229, 47.9838, 77.164, 151.119", \
-                        "31.1037, 36.2419, 47.9898, 77.1679, 151.045", \
-                        "31.204, 36.3232, 48.0735, 77.2394, 150.9", \
-                        "44.1491, 47.8104, 56.77, 82.6562, 152.896");
+                    values ("31.008, 36.2064, 47.9747, 77.1453, 150.874", \
+                        "31.0331, 36.2141, 47.9958, 77.1642, 150.899", \
+                        "31.1032, 36.2431, 47.9717, 77.164, 150.894", \
+                        "31.2163, 36.3518, 48.1261, 77.2276, 150.925", \
+                        "44.1831, 47.675, 56.8185, 82.6429, 152.892");
                 }
             }
             timing () {
@@ -549,32 +549,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("246.048, 255.991, 272.474, 301.912, 363.355", \
-                        "263.462, 273.406, 289.892, 319.264, 380.874", \
-                        "304.165, 314.092, 330.576, 359.934, 421.373", \
-                        "400.534, 410.467, 426.936, 456.207, 517.635", \
-                        "578.068, 588.081, 604.658, 634.004, 695.461");
+                    values ("246.037, 255.989, 272.476, 301.91, 363.327", \
+                        "263.441, 273.383, 289.865, 319.277, 380.745", \
+                        "304.202, 314.157, 330.641, 359.977, 421.424", \
+                        "400.613, 410.547, 427.021, 456.307, 517.748", \
+                        "578.213, 588.225, 604.799, 634.171, 695.667");
                 }
                 rise_transition (hadra_delay) {
-                    values ("39.3066, 43.8381, 55.1222, 87.475, 174.496", \
-                        "39.3015, 43.8315, 55.1165, 87.4647, 174.493", \
-                        "39.2879, 43.828, 55.1151, 87.4471, 174.508", \
-                        "39.2874, 43.8191, 55.1037, 87.3724, 174.533", \
-                        "39.6058, 44.1682, 55.4069, 87.608, 174.698");
+                    values ("39.3075, 43.8375, 55.1187, 87.475, 174.531", \
+                        "39.3013, 43.8321, 55.1146, 87.4643, 174.529", \
+                        "39.2884, 43.8282, 55.1155, 87.4307, 174.529", \
+                        "39.2789, 43.8199, 55.1051, 87.3707, 174.543", \
+                        "39.6074, 44.1704, 55.4018, 87.6158, 174.695");
                 }
                 cell_fall (hadra_delay) {
-                    values ("219.157, 225.38, 237.369, 262.059, 317.349", \
-                        "236.599, 242.814, 254.793, 279.465, 334.802", \
-                        "278.476, 284.712, 296.622, 321.371, 376.637", \
-                        "380.001, 386.243, 398.127, 422.847, 478.121", \
-                        "608.986, 615.318, 627.222, 651.765, 707.125");
+                    values ("219.165, 225.381, 237.378, 262.059, 317.348", \
+                        "236.584, 242.794, 254.78, 279.466, 334.802", \
+                        "278.484, 284.737, 296.655, 321.375, 376.668", \
+                        "380.085, 386.328, 398.206, 422.895, 478.192", \
+                        "609.078, 615.405, 627.305, 651.877, 707.264");
                 }
                 fall_transition (hadra_delay) {
-                    values ("22.6443, 27.4567, 39.5732, 70.6199, 147.206", \
-                        "22.6421, 27.4583, 39.5375, 70.6071, 147.207", \
-                        "22.6325, 27.4538, 39.5077, 70.6096, 147.202", \
-                        "22.6512, 27.4409, 39.5053, 70.6061, 147.204", \
-                        "22.711, 27.5229, 39.5811, 70.6347, 147.178");
+                    values ("22.642, 27.4709, 39.5682, 70.6198, 147.224", \
+                        "22.641, 27.4559, 39.5576, 70.607, 147.193", \
+                        "22.6348, 27.4527, 39.511, 70.6175, 147.207", \
+                        "22.6641, 27.4416, 39.5052, 70.6225, 147.219", \
+                        "22.7164, 27.522, 39.5792, 70.6371, 147.181");
                 }
             }
         }

@@ -161,12 +161,15 @@ test specify-3.2 {the model reader refuses a garbled delay} -setup {
     file mkdir $folder
     set path [file join $folder garbled.v]
     set channel [open $path w]
-    puts $channel [string map {238.3790 238.3x90} $xor2_text]
+    if {![regsub {(\(A => X\) = \()(\d+)\.(\d)} $xor2_text {\1\2.\3x} garbled]} {
+        error "no (A => X) delay to garble in the model of hadra_xor2_1"
+    }
+    puts $channel $garbled
     close $channel
 } -body {
     model_delays $path
 } -cleanup {
     file delete -force $folder
-} -returnCodes error -match glob -result {*garbled.v: '238.3x90' is not a delay in '(A => X) = (238.3x90, 238.9160);'}
+} -returnCodes error -match regexp -result {garbled\.v: '\d+\.\dx\d*' is not a delay in '\(A => X\) = \(\d+\.\dx\d*, \d+\.\d+\);'}
 
 cleanupTests
