@@ -498,16 +498,23 @@ proc hadra::char::corner {name} {
 
 # Set up one cell at one corner in its folder
 #
-# Returns a dict of model, ports, vdd, header, netlist and options.
+# Returns a dict of model, ports, vdd, header, netlist, options and the
+# corner's name, from the cell's Verilog model and its extracted netlist.
 proc hadra::char::setup {cell corner folder} {
     variable root
-    set model [hadra::function::read_model [file join $root cells $cell $cell.v]]
-    set netlist [file join $root build extracted $cell.spice]
+    return [setup_from [hadra::function::read_model [file join $root cells $cell $cell.v]] \
+        [file join $root build extracted $cell.spice] $corner $folder]
+}
+
+# Set up a model and its netlist at one corner in a folder
+proc hadra::char::setup_from {model netlist corner folder} {
+    variable root
+    set cell [dict get $model module]
     set ports [hadra::spice::ports $netlist $cell char]
     set header [file join $folder $cell.header.spice]
     hadra::corner::header $header [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]
     return [dict create model $model ports $ports vdd [dict get $corner vdd] header $header \
-        netlist $netlist options [file join $root char options.spice]]
+        netlist $netlist options [file join $root char options.spice] corner [dict get $corner name]]
 }
 
 # Run one deck and return its values
@@ -549,13 +556,13 @@ proc hadra::char::next_window {window_ns slowest_ns} {
 # The first transient finds the window with an edge a ten-thousandth of
 # it; the second drives every input with the fastest output slew seen and
 # loads each output with the least and the probe load.
-proc hadra::char::probe {cell corner folder} {
+proc hadra::char::probe {setup folder} {
     variable first_window_ns
     variable window_tries
     variable least_load_ff
     variable probe_load_ff
-    set setup [setup $cell $corner $folder]
     set model [dict get $setup model]
+    set cell [dict get $model module]
     set instances [hadra::function::edges $model [hadra::function::arcs $model] char]
     set processes 0
     set transients 0
@@ -576,7 +583,7 @@ proc hadra::char::probe {cell corner folder} {
             break
         }
         if {$try == $window_tries} {
-            error "char: $cell at [dict get $corner name] fits no window after $try tries"
+            error "char: $cell at [dict get $setup corner] fits no window after $try tries"
         }
         set window $next
     }
@@ -650,10 +657,10 @@ proc hadra::char::point_window {probe keys slew_ns load_ff} {
 # Where a group has more than one side state, one transient at the middle
 # grid point measures them all and the slowest is kept. Returns the
 # chosen dict and the count of processes and transients.
-proc hadra::char::choose {cell corner folder grid probe} {
+proc hadra::char::choose {setup folder grid probe} {
     variable points
-    set setup [setup $cell $corner $folder]
     set model [dict get $setup model]
+    set cell [dict get $model module]
     set arcs [hadra::function::arcs $model]
     set groups [arc_groups $arcs]
     set plural 0
@@ -691,10 +698,10 @@ proc hadra::char::choose {cell corner folder grid probe} {
 # Returns a dict of grid, chosen (group and edge to arc), figures (arc and
 # edge to a list of rows of {delay_ns slew_ns energy_j input_c}, one row
 # for each slew and one entry for each load), processes and transients.
-proc hadra::char::measure {cell corner folder grid probe} {
-    set setup [setup $cell $corner $folder]
+proc hadra::char::measure {setup folder grid probe} {
     set model [dict get $setup model]
-    lassign [choose $cell $corner $folder $grid $probe] chosen processes transients
+    set cell [dict get $model module]
+    lassign [choose $setup $folder $grid $probe] chosen processes transients
 
     # build one instance for each chosen arc and edge
     set arcs {}
@@ -930,10 +937,10 @@ proc hadra::char::job {phase cell corner_name folder} {
     set start [clock milliseconds]
     switch -- $phase {
         probe {
-            set result [probe $cell $corner $folder]
+            set result [probe [setup $cell $corner $folder] $folder]
         }
         tables {
-            set result [measure $cell $corner $folder [load [file join $folder grid]] \
+            set result [measure [setup $cell $corner $folder] $folder [load [file join $folder grid]] \
                 [load [file join $folder $cell.probe]]]
         }
         default {

@@ -566,4 +566,74 @@ test char-10.3 {gmin 1e-15 S moves the input-low leakage by more than 5 %, so th
     expr {abs([leakage_share 0 1e-18 1e-15]) > 5}
 } -result 1
 
+# side-state scan on an AND-OR
+#
+# H = A2 & B2 | A1 & B1 gives each input three side states of one sense.
+# The scan's delays are read from its ngspice log here, apart from the
+# characteriser's reduction, and the slowest of each group and edge must
+# be the state that choose keeps.
+
+# Read the scan's delays from its log, as tag to seconds
+proc scan_delays {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set delays [dict create]
+    foreach {- tag value} [regexp -all -inline -line {^d_(\d+_(?:rise|fall))_scan\s*=\s*(\S+)} $text] {
+        if {![string is double -strict $value]} {
+            error "$path: scan delay $tag is '$value'"
+        }
+        dict set delays $tag $value
+    }
+    return $delays
+}
+
+test char-11.1 {the scan keeps the slowest side state of each AND-OR group and edge} -setup {
+    set folder [scratch char-scan]
+    file mkdir $folder
+} -body {
+    set model [hadra::function::read_model [file join $cases function_lingh.v]]
+    dict set model module drive_andor
+    set setup [hadra::char::setup_from $model [file join $cases drive_andor.spice] \
+        [hadra::char::corner tt] $folder]
+
+    # give every edge 150 ns and 100 ns of slew at 1 fF, each growing
+    # 15 and 20 ns/fF, which sizes a window near 8 us at the middle point
+    set arcs [hadra::function::arcs $model]
+    set probe [dict create delays {} slews {}]
+    foreach arc $arcs {
+        foreach edge {rise fall} {
+            dict set probe delays [list $arc $edge] {150.0 15.0}
+            dict set probe slews [list $arc $edge] {100.0 20.0}
+        }
+    }
+    set grid {slews_ns {30.0 60.0 100.0 300.0 600.0} loads_ff {1.0 2.0 5.0 13.0 30.0}}
+    lassign [hadra::char::choose $setup $folder $grid $probe] chosen processes transients
+    set measured [scan_delays [file join $folder drive_andor.scan.sp.log]]
+
+    # find the slowest state of each group and edge from the log
+    set wrong {}
+    dict for {group states} [hadra::char::arc_groups $arcs] {
+        foreach edge {rise fall} {
+            set best ""
+            foreach arc $states {
+                set delay [dict get $measured [lsearch -exact $arcs $arc]_$edge]
+                if {$best eq "" || $delay > $longest} {
+                    set best $arc
+                    set longest $delay
+                }
+            }
+            set kept [dict get $chosen [list {*}$group $edge]]
+            puts [format "    %s %s: %d states, kept %s, slowest %s at %.4g ns" $group $edge \
+                [llength $states] [lindex $kept 2] [lindex $best 2] [expr {$longest * 1e9}]]
+            if {$kept ne $best} {
+                lappend wrong "$group $edge"
+            }
+        }
+    }
+    list [dict size $measured] [dict size $chosen] $processes $transients $wrong
+} -cleanup {
+    file delete -force $folder
+} -result {24 8 1 1 {}}
+
 cleanupTests
