@@ -26,35 +26,17 @@ proc drive::instances {model arcs} {
 #
 # Every output has a node of its own, and only the arc's output is loaded.
 proc drive::nodes {ports model instance} {
-    set cell [dict get $model module]
-    set inputs [dict get $model inputs]
-    set outputs [dict get $model outputs]
-    foreach name [concat $inputs $outputs] {
-        if {$name ni $ports} {
-            error "drive: the netlist of $cell has no port $name"
-        }
-    }
     set tag [dict get $instance tag]
     lassign [dict get $instance arc] pin output sides sense
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes vpwr
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port eq $pin} {
-            lappend nodes in$tag
-        } elseif {[dict exists $sides $port]} {
-            lappend nodes [expr {[dict get $sides $port] ? "vpwr" : "0"}]
-        } elseif {$port in $inputs} {
-            lappend nodes 0
-        } elseif {$port in $outputs} {
-            lappend nodes out${tag}_[lsearch -exact $outputs $port]
-        } else {
-            error "drive: port $port of $cell has no role"
-        }
+    set inputs [dict create]
+    foreach name [dict get $model inputs] {
+        dict set inputs $name 0
     }
-    return $nodes
+    dict for {side level} $sides {
+        dict set inputs $side [expr {$level ? "vpwr" : "0"}]
+    }
+    dict set inputs $pin in$tag
+    return [hadra::spice::nodes $ports $model vpwr $inputs out$tag drive]
 }
 
 # Read the port order of a cell from its netlist

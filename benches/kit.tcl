@@ -75,50 +75,28 @@ proc kit::copy_subckt {library cell path} {
 # VPWR and VPB share a supply of the instance's own, so that its charge
 # is the cell's alone. Side inputs at 1 sit on a shared high node.
 proc kit::nodes {ports model instance} {
-    set inputs [dict get $model inputs]
-    set outputs [dict get $model outputs]
     set tag [dict get $instance tag]
     lassign [dict get $instance arc] pin output sides sense
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes p$tag
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port eq $pin} {
-            lappend nodes in$tag
-        } elseif {[dict exists $sides $port]} {
-            lappend nodes [expr {[dict get $sides $port] ? "high" : "0"}]
-        } elseif {$port in $inputs} {
-            lappend nodes 0
-        } elseif {$port in $outputs} {
-            lappend nodes out${tag}_[lsearch -exact $outputs $port]
-        } else {
-            error "kit: port $port has no role"
-        }
+    set inputs [dict create]
+    foreach name [dict get $model inputs] {
+        dict set inputs $name 0
     }
-    return $nodes
+    dict for {side level} $sides {
+        dict set inputs $side [expr {$level ? "high" : "0"}]
+    }
+    dict set inputs $pin in$tag
+    return [hadra::spice::nodes $ports $model p$tag $inputs out$tag kit]
 }
 
 # Return the nodes of one leakage instance in port order
 proc kit::leakage_nodes {ports model k} {
-    set inputs [dict get $model inputs]
-    set outputs [dict get $model outputs]
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes lp$k
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port in $inputs} {
-            lappend nodes li${k}_[lsearch -exact $inputs $port]
-        } elseif {$port in $outputs} {
-            lappend nodes lo${k}_[lsearch -exact $outputs $port]
-        } else {
-            error "kit: port $port has no role"
-        }
+    set inputs [dict create]
+    set index 0
+    foreach name [dict get $model inputs] {
+        dict set inputs $name li${k}_$index
+        incr index
     }
-    return $nodes
+    return [hadra::spice::nodes $ports $model lp$k $inputs lo$k kit]
 }
 
 # Check that a netlist has every port of a model and only known ports

@@ -71,30 +71,15 @@ proc skew::value_name {temp_index instance_index output_index} {
 
 # Return the nodes of one instance in port order
 proc skew::nodes {ports model instance} {
-    set cell [dict get $instance cell]
     set k [dict get $instance index]
-    set inputs [dict get $model inputs]
-    set outputs [dict get $model outputs]
-    set nodes {}
-    foreach name [concat $inputs $outputs] {
-        if {$name ni $ports} {
-            error "skew: the netlist of $cell has no port $name"
-        }
+    set inputs [dict create]
+    set index 0
+    foreach name [dict get $model inputs] {
+        dict set inputs $name i${k}_$index
+        incr index
     }
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes p$k
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port in $inputs} {
-            lappend nodes i${k}_[lsearch -exact $inputs $port]
-        } elseif {$port in $outputs} {
-            lappend nodes o${k}_[lsearch -exact $outputs $port]
-        } else {
-            error "skew: port $port of $cell has no role"
-        }
-    }
-    return $nodes
+    return [hadra::spice::nodes $ports [dict replace $model module [dict get $instance cell]] \
+        p$k $inputs o$k skew]
 }
 
 # Write the deck of one process corner

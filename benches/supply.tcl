@@ -239,28 +239,7 @@ proc supply::arc_name {arc} {
 # inputs holds the node of every input. Output o of instance tag is on
 # node out<tag>_<o>.
 proc supply::nodes {ports model inputs tag} {
-    set cell [dict get $model module]
-    set outputs [dict get $model outputs]
-    foreach name [concat [dict get $model inputs] $outputs] {
-        if {$name ni $ports} {
-            error "supply: the netlist of $cell has no port $name"
-        }
-    }
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes vpwr
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {[dict exists $inputs $port]} {
-            lappend nodes [dict get $inputs $port]
-        } elseif {$port in $outputs} {
-            lappend nodes out${tag}_[lsearch -exact $outputs $port]
-        } else {
-            error "supply: port $port of $cell has no role"
-        }
-    }
-    return $nodes
+    return [hadra::spice::nodes $ports $model vpwr $inputs out$tag supply]
 }
 
 # Format a time in ns as seconds for ngspice

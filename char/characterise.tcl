@@ -245,25 +245,12 @@ proc hadra::char::internal_energy {edge energy load vdd} {
 # apart. Side inputs at 1 hang on a shared high node and the inputs that
 # are not named on 0.
 proc hadra::char::nodes {ports model tag pin levels} {
-    set inputs [dict get $model inputs]
-    set outputs [dict get $model outputs]
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes supply_$tag
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port eq $pin} {
-            lappend nodes in_$tag
-        } elseif {$port in $inputs} {
-            lappend nodes [expr {[dict get $levels $port] ? "high" : "0"}]
-        } elseif {$port in $outputs} {
-            lappend nodes out_${tag}_[lsearch -exact $outputs $port]
-        } else {
-            error "char: port $port of [dict get $model module] has no role"
-        }
+    set inputs [dict create]
+    dict for {name level} $levels {
+        dict set inputs $name [expr {$level ? "high" : "0"}]
     }
-    return $nodes
+    dict set inputs $pin in_$tag
+    return [hadra::spice::nodes $ports $model supply_$tag $inputs out_$tag char]
 }
 
 # Return the input levels before an edge of one instance
@@ -298,22 +285,14 @@ proc hadra::char::instance_lines {model ports instances vdd} {
 # Write the lines that hold one instance per input state, for leakage
 proc hadra::char::leakage_lines {model ports vdd} {
     set cell [dict get $model module]
-    set inputs [dict get $model inputs]
     set lines {}
     set k 0
-    foreach state [hadra::function::states $inputs] {
-        set nodes {}
-        foreach port $ports {
-            if {$port in {VPWR VPB}} {
-                lappend nodes leak_supply_$k
-            } elseif {$port in {VGND VNB}} {
-                lappend nodes 0
-            } elseif {$port in $inputs} {
-                lappend nodes [expr {[dict get $state $port] ? "leak_high_$k" : "0"}]
-            } else {
-                lappend nodes leak_${k}_$port
-            }
+    foreach state [hadra::function::states [dict get $model inputs]] {
+        set inputs [dict create]
+        dict for {name level} $state {
+            dict set inputs $name [expr {$level ? "leak_high_$k" : "0"}]
         }
+        set nodes [hadra::spice::nodes $ports $model leak_supply_$k $inputs leak_out_$k char]
         lappend lines "vleak_$k leak_supply_$k 0 $vdd" "vlh_$k leak_high_$k 0 $vdd" \
             "xleak_$k [join $nodes] $cell"
         incr k

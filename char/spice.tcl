@@ -77,3 +77,34 @@ proc hadra::spice::ports {netlist cell who} {
     }
     error "$who: netlist $netlist has no subckt $cell"
 }
+
+# Return the nodes of one cell instance in port order
+#
+# VPWR and VPB take the supply node and VGND and VNB ground. inputs is a
+# dict of each input to its node, and output k of the model takes the
+# node STEM_k. Every input and output of the model must be a port, and
+# every port must have a role.
+proc hadra::spice::nodes {ports model supply inputs stem who} {
+    set cell [dict get $model module]
+    set outputs [dict get $model outputs]
+    foreach name [concat [dict get $model inputs] $outputs] {
+        if {$name ni $ports} {
+            error "$who: the netlist of $cell has no port $name"
+        }
+    }
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VPWR VPB}} {
+            lappend nodes $supply
+        } elseif {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {[dict exists $inputs $port]} {
+            lappend nodes [dict get $inputs $port]
+        } elseif {$port in $outputs} {
+            lappend nodes ${stem}_[lsearch -exact $outputs $port]
+        } else {
+            error "$who: port $port of $cell has no role"
+        }
+    }
+    return $nodes
+}

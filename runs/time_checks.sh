@@ -2,7 +2,7 @@
 # Sign-off check times per cell
 set -u
 cells=${*:-$(cd cells && ls -d */ | tr -d /)}
-checks=drc,abutment,lvs,pex,lef,original,logic
+checks=drc,abutment,lvs,pex,lef,original,logic,arcs
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
