@@ -25,7 +25,8 @@ proc drive::instances {model arcs} {
 # Return the nodes of one instance in port order
 #
 # Every output has a node of its own, and only the arc's output is loaded.
-proc drive::nodes {ports model instance} {
+# supply is the node of VPWR and VPB and high that of side inputs at 1.
+proc drive::nodes {ports model instance {supply vpwr} {high vpwr} {who drive}} {
     set tag [dict get $instance tag]
     lassign [dict get $instance arc] pin output sides sense
     set inputs [dict create]
@@ -33,10 +34,10 @@ proc drive::nodes {ports model instance} {
         dict set inputs $name 0
     }
     dict for {side level} $sides {
-        dict set inputs $side [expr {$level ? "vpwr" : "0"}]
+        dict set inputs $side [expr {$level ? $high : "0"}]
     }
     dict set inputs $pin in$tag
-    return [hadra::spice::nodes $ports $model vpwr $inputs out$tag drive]
+    return [hadra::spice::nodes $ports $model $supply $inputs out$tag $who]
 }
 
 # Read the port order of a cell from its netlist

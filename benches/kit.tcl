@@ -75,17 +75,7 @@ proc kit::copy_subckt {library cell path} {
 # VPWR and VPB share a supply of the instance's own, so that its charge
 # is the cell's alone. Side inputs at 1 sit on a shared high node.
 proc kit::nodes {ports model instance} {
-    set tag [dict get $instance tag]
-    lassign [dict get $instance arc] pin output sides sense
-    set inputs [dict create]
-    foreach name [dict get $model inputs] {
-        dict set inputs $name 0
-    }
-    dict for {side level} $sides {
-        dict set inputs $side [expr {$level ? "high" : "0"}]
-    }
-    dict set inputs $pin in$tag
-    return [hadra::spice::nodes $ports $model p$tag $inputs out$tag kit]
+    return [drive::nodes $ports $model $instance p[dict get $instance tag] high kit]
 }
 
 # Return the nodes of one leakage instance in port order
