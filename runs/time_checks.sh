@@ -15,7 +15,7 @@ for cell in $cells; do
     list="\"$cell\""
     [ "$cell" = hadra_tap_1 ] || list="$list, \"hadra_tap_1\""
     sed -e '/^# committed LEF/,$d' \
-        -e "s/^name = .*/name = \"timing-$cell\"/" \
+        -e "0,/^name = .*/s//name = \"timing-$cell\"/" \
         -e "s/^cells = .*/cells = [$list]/" signoff/hadra.toml >"$config"
     echo "time_checks: $cell" >&2
     signoff run "$config" --only $checks >"$work/$cell.log" 2>&1
