@@ -136,15 +136,16 @@ that does not exist yet, and the folder where it will be built is named.
      - Loading the kit's models takes 5 to 7 s per process against 0.1 to
        0.4 s per transient, so running each of about 9,200 transients in its
        own process would take about 14 core-hours.
-     - The characteriser runs one ngspice process per cell, corner and
-       step (a probe, then the tables) and steps through its transients
-       inside it, altering each input source and load between runs. The
+     - The characteriser runs four ngspice processes per cell and corner
+       (three that probe, one for the tables) and steps through its
+       transients inside each, altering each input source and load between
+       runs. The
        slowest side state is picked by a scan at the middle grid point
        where an arc has more than one, and energy comes from the delay
        transients.
-     - ``make lib`` prints processes, transients and core time for each
-       cell and corner: 4 processes and 29 transients each, 2.1
-       core-minutes for both xor2 cells at both corners (runs/ci_times.md).
+     - ``make lib`` prints processes, transients and time for each cell
+       and corner: 4 processes and 29 transients each, 1.4 core-minutes
+       for both xor2 cells at both corners on two cores (runs/ci_times.md).
        tests/char.test, char-1.x, holds the slowest-state choice. The
        budget of hadra_rq3_1 waits for that cell.
      - partly in place

@@ -71,7 +71,7 @@ Each input, output and sense has its own timing group. An XOR2 therefore has a p
 
 The specify delays of each Verilog model are written by char/specify.tcl from the typical Liberty at the middle slew and load, the longest where two arcs share a path.
 
-The characteriser runs one ngspice process for each cell, corner and step (a probe of leakage, input capacitance and slews, then the tables), and steps through the transients inside it. It prints its processes, transients and time for each cell and corner; both cells at both corners take about 1.2 core-minutes (runs/ci_times.md).
+For each cell and corner the characteriser runs three ngspice processes that probe leakage, input capacitance and slews, and one that measures every table, stepping through the transients inside each process. It prints its processes, transients and time for each cell and corner; both cells at both corners take 1.4 core-minutes on two cores (runs/ci_times.md).
 
 ## Benches
 
@@ -86,7 +86,7 @@ The characteriser runs one ngspice process for each cell, corner and step (a pro
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds, extracts and characterises every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes about 45 s on 8 cores and a minute on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
 
 The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. hadra_xor2_1 fails it today at fs and 100 C, where X sits at 0.089 V with A and B high, and the case is listed in tests/misses.txt.
 

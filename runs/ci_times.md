@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main, run with an empty HOME; the per-cell tables come from the 8-core clone after its .ci/run.
+These are the times of the build, characterisation, tests and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit cf69b56, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The per-cell tables come from the same commit in the working copy.
 
 ## .ci/run stages
 
@@ -12,37 +12,50 @@ Each stage prints its own time. The figures come from
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
 | install and tool check | 0 | 0 | 0.0 | |
-| paint and LEF (`make cells`) | 1 | 1 | 0.0 | 4, with extraction |
-| extract (`make extract`) | 2 | 2 | 0.1 | (above) |
-| tests (`make test`, 176 tests, no listed miss) | 24 | 27 | 0.9 | 6 |
-| characterisation, two corners | not built | not built | | 20 |
+| paint and LEF (`make cells`) | 2 | 2 | 0.1 | 4, with extraction |
+| extract (`make extract`) | 1 | 2 | 0.1 | (above) |
+| characterisation, two corners (`make lib`) | 35 | 51 | 1.7 | 20 |
+| tests (`make test`, 383 tests, one listed miss) | 48 | 39 | 1.3 | 6 |
 | place and route | not built | not built | | 6 |
-| `signoff run`, faults included | 15 | 28 | 0.9 | 50 |
-| whole .ci/run | 42 | 59 | 2.0 | 120 (60 minutes on 2 cores) |
+| `signoff run`, faults included | 18 | 42 | 1.4 | 50 |
+| whole .ci/run | 104 | 136 | 4.5 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. The sign-off figure of the plan was a first guess; the three cells take 0.9 core-minutes of it, of which the drive benches (spec, two cells at two corners) and the logic check take most. Each figure is a single run.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run.
+
+## Characterisation
+
+`make lib` runs one job for each cell and corner, each a chain of single-threaded ngspice processes, so it uses four cores at most. The characteriser prints the processes, transients and time of each job. On 2 cores:
+
+| cell | corner | processes | transients | time (s) |
+|---|---|---|---|---|
+| hadra_xor2_1 | tt | 4 | 29 | 18.1 |
+| hadra_xor2_2 | tt | 4 | 29 | 26.2 |
+| hadra_xor2_1 | ss | 4 | 29 | 16.4 |
+| hadra_xor2_2 | ss | 4 | 29 | 25.0 |
+
+Together that is 86 s, or 1.4 core-minutes, against the 4 core-minutes allowed for both cells at both corners. On 8 cores the same jobs took 21.3 to 34.8 s each, 111 s in all, because four jobs ran side by side. Each job's probe takes three processes, because its first 2 ms window is more than 40 times the slowest edge at both corners, so the window is found again from that edge before the second load is run.
 
 ## Sign-off checks per cell
 
-Each logic cell ran with hadra_tap_1, which drc and abutment place beside it, so its drc and abutment times include the tap. Checks run side by side, so the times overlap and do not add up. The tap has no output, so logic has nothing to simulate alone and reports an error there. The tables are printed by
+Each logic cell ran with hadra_tap_1, which drc and abutment place beside it, so its drc and abutment times include the tap. Checks run side by side, so the times overlap and do not add up. The tap has no output, so logic and arcs have nothing to judge when it runs alone and report an error there. The tables are printed by
 
     runs/time_checks.sh
     taskset -c 0,1 runs/time_checks.sh
 
 On 8 cores (seconds):
 
-| cell | drc | abutment | lvs | pex | lef | original | logic |
-|---|---|---|---|---|---|---|---|
-| hadra_tap_1 | 5 (pass) | 5 (pass) | 1 (pass) | 1 (pass) | 2 (pass) | 1 (n/a) | 0 (error) |
-| hadra_xor2_1 | 5 (pass) | 6 (pass) | 1 (pass) | 1 (pass) | 2 (pass) | 1 (pass) | 3 (pass) |
-| hadra_xor2_2 | 4 (pass) | 6 (pass) | 1 (pass) | 1 (pass) | 2 (pass) | 1 (pass) | 3 (pass) |
+| cell | drc | abutment | lvs | pex | lef | original | logic | arcs |
+|---|---|---|---|---|---|---|---|---|
+| hadra_tap_1 | 5 (pass) | 5 (pass) | 1 (pass) | 1 (pass) | 2 (pass) | 1 (n/a) | 0 (error) | 0 (error) |
+| hadra_xor2_1 | 5 (pass) | 6 (pass) | 1 (pass) | 1 (pass) | 2 (pass) | 1 (pass) | 2 (pass) | 3 (pass) |
+| hadra_xor2_2 | 6 (pass) | 6 (pass) | 2 (pass) | 2 (pass) | 2 (pass) | 1 (pass) | 2 (pass) | 4 (pass) |
 
 On 2 cores (seconds):
 
-| cell | drc | abutment | lvs | pex | lef | original | logic |
-|---|---|---|---|---|---|---|---|
-| hadra_tap_1 | 5 (pass) | 7 (pass) | 1 (pass) | 1 (pass) | 1 (pass) | 1 (n/a) | 0 (error) |
-| hadra_xor2_1 | 6 (pass) | 7 (pass) | 2 (pass) | 2 (pass) | 2 (pass) | 2 (pass) | 8 (pass) |
-| hadra_xor2_2 | 6 (pass) | 8 (pass) | 2 (pass) | 2 (pass) | 2 (pass) | 2 (pass) | 8 (pass) |
+| cell | drc | abutment | lvs | pex | lef | original | logic | arcs |
+|---|---|---|---|---|---|---|---|---|
+| hadra_tap_1 | 10 (pass) | 6 (pass) | 2 (pass) | 2 (pass) | 3 (pass) | 2 (n/a) | 0 (error) | 0 (error) |
+| hadra_xor2_1 | 10 (pass) | 7 (pass) | 2 (pass) | 1 (pass) | 2 (pass) | 2 (pass) | 8 (pass) | 10 (pass) |
+| hadra_xor2_2 | 6 (pass) | 10 (pass) | 2 (pass) | 2 (pass) | 3 (pass) | 2 (pass) | 10 (pass) | 10 (pass) |
 
-In the whole run the other checks took, on 8 and on 2 cores: spec (the drive benches at tt and ss) 10 and 25 s, faults (the VPWR fault, one copy and one lvs) 3 and 3 s, rebuilt, lock, goals and the open items under 1 s.
+In the whole run of .ci/run the other checks took, on 8 and on 2 cores: spec (the drive and supply benches at tt and ss) 13 and 38 s, liberty 1 and 2 s, faults (the VPWR fault, one copy and one lvs) 3 and 4 s, and rebuilt, lock, goals and the open items under 1 s.
