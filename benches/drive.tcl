@@ -229,7 +229,7 @@ proc drive::main {} {
     set vdd $::env(SIGNOFF_VDD)
     set netlist $::env(SIGNOFF_NETLIST)
     set header $::env(SIGNOFF_HEADER)
-    set folder $::env(SIGNOFF_DIR)
+    set folder [file normalize $::env(SIGNOFF_DIR)]
 
     # read the arcs from the model
     set model [hadra::function::read_model [file join $root cells $cell $cell.v]]

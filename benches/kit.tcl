@@ -331,14 +331,7 @@ proc kit::simulate {folder cell model ports instances window_ns ramp_ns header n
     deck $deck $cell $model $ports $instances $vdd $window_ns $ramp_ns $header $netlist \
         [file join $root char options.spice]
 
-    # run inside the folder, where BSIM4 writes its parameter warnings
-    set here [pwd]
-    cd $folder
-    try {
-        set output [hadra::spice::run $deck kit]
-    } finally {
-        cd $here
-    }
+    set output [hadra::spice::run $deck kit]
     return [hadra::spice::values $output]
 }
 

@@ -216,14 +216,7 @@ proc skew::measure {folder process cells {temps ""}} {
     set deck [file join $folder skew_$process.sp]
     deck $deck $cells $instances $vdd $temps $header $options
 
-    # run inside the folder, where BSIM4 writes its parameter warnings
-    set here [pwd]
-    cd $folder
-    try {
-        set output [hadra::spice::run $deck skew]
-    } finally {
-        cd $here
-    }
+    set output [hadra::spice::run $deck skew]
     set values [read_levels $output [names $instances $temps] "ngspice on $deck"]
     return [rows $values $instances $process $temps]
 }

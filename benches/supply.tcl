@@ -679,7 +679,7 @@ proc supply::main {argv} {
     set cell [dict get $options cell]
     set root [file dirname [file dirname [file normalize [info script]]]]
     set vdd $::env(SIGNOFF_VDD)
-    set folder $::env(SIGNOFF_DIR)
+    set folder [file normalize $::env(SIGNOFF_DIR)]
     set corner $::env(SIGNOFF_CORNER)
     set includes [list $::env(SIGNOFF_HEADER) [file join $root char options.spice] $::env(SIGNOFF_NETLIST)]
     if {![string is double -strict $vdd] || !($vdd > 0)} {

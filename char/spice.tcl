@@ -7,9 +7,18 @@ namespace eval hadra::spice {}
 # The output is kept beside the deck as DECK.log. A non-zero exit, a
 # signal, any Error line and any unknown command fail the run, because
 # ngspice exits 0 after an error inside .control, such as a measure out of
-# its interval. who names the caller in each message.
+# its interval. who names the caller in each message. ngspice runs in the
+# deck's folder, because at some corners BSIM4 writes its parameter
+# warnings to bsim4v5.out in the folder it runs in.
 proc hadra::spice::run {deck who} {
-    set failed [catch {exec ngspice -b $deck 2>@1} output status]
+    set deck [file normalize $deck]
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        set failed [catch {exec ngspice -b $deck 2>@1} output status]
+    } finally {
+        cd $here
+    }
     set channel [open $deck.log w]
     puts $channel $output
     close $channel
