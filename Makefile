@@ -11,7 +11,7 @@ CONFIG := signoff/hadra.toml
 # print a stage's wall time and the cores it had
 STAGE_END = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all cells extract lib test signoff check kit views clean
+.PHONY: all cells extract lib block test signoff check kit views clean
 
 all: lib
 
@@ -33,13 +33,33 @@ lib: extract
 	tclsh char/characterise.tcl || exit 1; \
 	$(STAGE_END)
 
-# the benches' tests simulate the extracted cells and read the Liberty
-test: lib
+# place and route the sampler block and merge its GDS
+PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+BLOCK_LEF := $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef \
+	lef/hadra_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
+BLOCK_GDS := $(PLATFORM)/gds/sky130_fd_sc_hd.gds $(CELLS:%=$(BUILD)/gds/%.gds)
+
+block: cells
+	@start=$$(date +%s); \
+	mkdir -p $(BUILD)/block; \
+	for step in floorplan pdn place route; do \
+		echo "block: $$step"; \
+		openroad -exit -no_init block/$$step.tcl > $(BUILD)/block/$$step.log 2>&1 \
+			|| { tail -n 20 $(BUILD)/block/$$step.log; echo "block: $$step failed"; exit 1; }; \
+		grep '^block:' $(BUILD)/block/$$step.log; \
+	done; \
+	$(PYTHON_EXE) block/gds.py $(PLATFORM)/sky130hd.lyt $(BUILD)/block/6_final.def sampler \
+		$(BUILD)/block/6_final.gds $(BLOCK_LEF) -- $(BLOCK_GDS) || exit 1; \
+	$(STAGE_END)
+
+# the benches' tests simulate the extracted cells and read the Liberty,
+# and the block's tests read its databases
+test: lib block
 	@start=$$(date +%s); \
 	tclsh tests/all.tcl || exit 1; \
 	$(STAGE_END)
 
-signoff: lib
+signoff: lib block
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) || exit 1; \
 	$(STAGE_END)

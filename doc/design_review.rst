@@ -34,9 +34,14 @@ that does not exist yet, and the folder where it will be built is named.
      - The block draws its met1 rails with its own PDN script at fixed
        heights: VGND at the core bottom plus 5.44 k um and VPWR at the core
        bottom plus 2.72 + 5.44 k um.
-     - A block test that reads the net of every met1 rail after PDN, and the
-       routed check of sign-off on the sampler block.
-     - not built yet (block/)
+     - block/pdn.tcl draws the rails and checks them before it writes its
+       database. tests/block.test, block-1.1, reads the net of every met1
+       rail of build/block/2_pdn.odb, and block-1.2 runs the platform's
+       followpins grid on the same floorplan and fails on the VPWR rail at
+       16.32 um. block-1.3 to block-1.6 refuse rails cut at the straps,
+       5 nm high, 0.47 um wide or missing. The routed check of sign-off
+       runs DRC and LVS on the sampler block.
+     - in place
    * - 2
      - The stock resizer stops or inserts 1.8 V buffers
      - high
@@ -44,9 +49,12 @@ that does not exist yet, and the folder where it will be built is named.
        RSZ-0022, and with one kit buffer allowed they put buffers with
        pfet_01v8_hvt pull-ups, dead at 0.5 V, on every port.
      - The block flow runs no resizer step.
-     - A test that lists the masters of the final database and fails on any
-       kit cell other than taps, fill and conb_1.
-     - not built yet (block/)
+     - block/route.tcl lists the masters of the final database and stops
+       on any kit cell other than tapvpwrvgnd_1, fill and conb_1.
+       tests/block.test, block-2.1 to block-2.6, runs that check on
+       build/block/6_final.odb, which must pass, and on copies with a kit
+       decap or buffer added, which must fail.
+     - in place
    * - 3
      - A pfet_01v8_lvt pull-up cannot be overcome at fs
      - high
@@ -223,9 +231,13 @@ that does not exist yet, and the folder where it will be built is named.
        5.44 um rows, where its n-well lands beside the nfets. Kit neighbours
        are judged in the routed block, where the kit's taps and fill abut
        every hadra cell.
-     - The drc and abutment checks of sign-off on every cell. The routed
-       check on the sampler block is not built yet (block/).
-     - partly in place
+     - The drc and abutment checks of sign-off on every cell, and its
+       routed check on the sampler block. There every cell abuts another
+       hadra cell and the kit's taps and fill in both halves of its row,
+       which block/route.tcl checks and tests/block.test, block-3.x, holds.
+       Only one edge of each cell meets a kit tap and only the other meets
+       fill, so the flipped junctions are not judged.
+     - in place
    * - 15
      - lvt devices beside the kit's hvt FETs
      - medium
@@ -237,10 +249,10 @@ that does not exist yet, and the folder where it will be built is named.
        the 0.38 um that KLayout's lvtn.9 asks from the hvtp that a kit tap
        or fill cell draws from 1.25 um above its VGND rail. In a block only
        tap and fill cells sit beside hadra cells.
-     - The drc and abutment checks of sign-off on every cell. The block test
-       that lists masters, which must fail on a decap, and the routed DRC
-       beside kit taps and fill are not built yet (block/).
-     - partly in place
+     - The drc and abutment checks of sign-off on every cell, block-2.3 of
+       tests/block.test, which must fail on a decap, and the routed DRC of
+       sign-off, where every cell abuts the kit's taps and fill.
+     - in place
    * - Case 1
      - The sizing loop treats input capacitance as free
      - not rated
@@ -276,8 +288,8 @@ that does not exist yet, and the folder where it will be built is named.
 Found while drawing
 -------------------
 
-Drawing the first cells showed four more cases, each met on this machine
-by the check named beside it.
+Drawing the first cells and routing the first block showed five more
+cases, each met on this machine by the check named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +353,19 @@ by the check named beside it.
        every layer with the painted GDS; a GDS without its NSDM must be
        told apart.
      - in place
+   * - D5
+     - hadra_tap_1's implants sat 5 nm too near the kit's fill
+     - medium
+     - Routed beside the kit's fill, hadra_tap_1 kept its psdm 0.375 um
+       below the fill's psdm and its nsdm 0.375 um above the fill's nsdm,
+       across the cell edge, under the 0.38 um of nsdm.1 and psdm.1.
+       Sign-off's abutment check sets hadra cells only beside each other,
+       where the frames line up, so it could not see this.
+     - The tap's psdm stops at 0.97 um and its nsdm starts at 1.40 um from
+       each outer edge, 0.385 um from the kit frame's implant edges.
+     - The routed check of sign-off on the sampler block, where
+       hadra_tap_1 abuts kit fill in both halves.
+     - in place
 
 Repairs after the first review of the drawn cells
 -------------------------------------------------
@@ -385,7 +410,7 @@ named beside it.
        passing.
      - tests/all.tcl fails on a listed miss that did not run or now
        passes, and counts it in the closing line.
-     - tests/runner.test on the folders tests/cases/runner_*.
+     - tests/runner.test on the folders ``tests/cases/runner_*``.
    * - R5
      - The view test compared merged regions, which drop text, so a GDS
        with every label stripped compared equal.
@@ -411,7 +436,7 @@ named beside it.
    * - R8
      - Adding a cell meant editing the Makefile, the view test, the timing
        script and a hard-coded two-input table in the drive bench.
-     - Cell lists come from cells/*/, and the drive bench takes its arcs
+     - Cell lists come from ``cells/*/``, and the drive bench takes its arcs
        from the logic function in each cell's Verilog model, read by
        char/function.tcl.
      - tests/function.test (a three-input XOR, an AND-OR and a select

@@ -17,6 +17,12 @@ namespace eval hadra::rules {
     variable nsdm_in       1.01
     variable psdm_in       1.36
 
+    # A tap's implant edges stay 0.385 um from the kit frame's nsdm top
+    # (1.015) and psdm bottom (1.355), since a kit fill or tap cell beside
+    # it sets those edges a corner's distance away (nsdm.1, psdm.1, 0.38 um)
+    variable tap_psdm_top  0.97
+    variable tap_nsdm_in   1.40
+
     # device rows, measured from the rail that each row sits next to. The
     # nfets start 0.37 um from VGND so that their lvtn, 0.18 um round each
     # gate, stops 0.19 um inside the top and bottom edges and keeps the

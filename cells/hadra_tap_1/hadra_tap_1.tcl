@@ -26,9 +26,11 @@ proc draw_cell {sizes} {
     hadra::li 0.145 [expr {$h - 0.65}] 0.315 [expr {$h + 0.65}]
 
     # implants, kept 0.19 um inside the outer edges as the kit's taps keep them
+    set ptop $::hadra::rules::tap_psdm_top
+    set nin $::hadra::rules::tap_nsdm_in
     property MASKHINTS_PSDM [hadra::units_list [list \
-        0 0.19 0.46 0.98 0 [expr {$top - 0.98}] 0.46 [expr {$top - 0.19}]]]
-    property MASKHINTS_NSDM [hadra::units_list [list 0 1.39 0.46 [expr {$top - 1.39}]]]
+        0 0.19 0.46 $ptop 0 [expr {$top - $ptop}] 0.46 [expr {$top - 0.19}]]]
+    property MASKHINTS_NSDM [hadra::units_list [list 0 $nin 0.46 [expr {$top - $nin}]]]
 
     hadra::finish
 }

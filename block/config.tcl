@@ -1,0 +1,71 @@
+# Sampler block settings
+
+set design sampler
+set platform $::env(FLOW_HOME)/platforms/sky130hd
+set build [file normalize build]
+set results [file join $build block]
+
+# kit and hadra views
+set tech_lef $platform/lef/sky130_fd_sc_hd.tlef
+set kit_lef $platform/lef/sky130_fd_sc_hd_merged.lef
+set site_lef lef/hadra_site.lef
+set cells [lsort [lmap folder [glob -types d cells/*] {file tail $folder}]]
+set verilog rtl/sampler.v
+
+# floorplan in um; the core starts on a 5.44 um row pair
+set die_area {0 0 60.72 43.52}
+set core_area {5.52 10.88 55.2 32.64}
+set tap_master sky130_fd_sc_hd__tapvpwrvgnd_1
+set tap_distance 14
+set fill_masters {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+
+# Fixed pairs of hadra cells. Each is set right of a column where kit
+# taps sit in both halves of a double row, from the bottom left, so that
+# its left cell abuts taps in both halves and its right cell abuts fill.
+set pairs {
+    {x0 y0}
+    {y1 t0}
+    {t1 x1}
+}
+
+# power grid
+set rail_width 0.48
+set row_height 2.72
+set strap_width 1.6
+set strap_pitch 13.6
+set strap_offset 6.8
+
+# pins and routing
+set pin_layers {met3 met2}
+set routing_layers {met1 met5}
+set place_density 0.5
+
+# sites kept free each side of a placed hadra cell, for fill
+set padding 1
+
+# Return the thread count of a step, from BLOCK_THREADS or every core
+proc block_threads {} {
+    if {[info exists ::env(BLOCK_THREADS)]} {
+        return $::env(BLOCK_THREADS)
+    }
+    return [exec nproc]
+}
+
+# Read the kit's and the cells' LEF
+proc read_views {} {
+    global tech_lef kit_lef site_lef cells build
+    read_lef $tech_lef
+    read_lef $kit_lef
+    read_lef $site_lef
+    foreach cell $cells {
+        read_lef [file join $build lef $cell.lef]
+    }
+}
+
+# Read the block's checks
+source block/checks.tcl
+
+# Print a step's wall time
+proc step_done {step start} {
+    puts "block: $step took [expr {[clock seconds] - $start}] s"
+}

@@ -1,0 +1,164 @@
+# Sampler block tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
+source [file join $root block checks.tcl]
+set cases [file join $root tests cases block]
+set results [file join $root build block]
+set cells [cell_names $root]
+cd $root
+
+# Run one block check in OpenROAD on a database
+#
+# Reads DB, runs the Tcl in EDIT on it, then the check, and returns PASS
+# or FAIL with the check's message. A crash or a missing OpenROAD returns
+# neither word.
+proc check_block {check db {edit ""}} {
+    global root cells
+    set folder [scratch block-$check]
+    file mkdir $folder
+    set script [file join $folder check.tcl]
+    set channel [open $script w]
+    puts $channel [list source [file join $root block checks.tcl]]
+    puts $channel [list set db $db]
+    puts $channel [list set edit $edit]
+    puts $channel [list set check $check]
+    puts $channel [list set cells $cells]
+    puts $channel {
+        set failed [catch {
+            set block [hadra::block::load $db]
+            eval $edit
+            if {$check eq "rails"} {
+                hadra::block::rails $block
+            } else {
+                hadra::block::$check $block $cells
+            }
+        } message]
+        puts "[expr {$failed ? "FAIL" : "PASS"}]: $message"
+        exit $failed
+    }
+    close $channel
+    set result [run openroad -exit -no_init $script]
+    file delete -force $folder
+    set out [dict get $result stdout]
+    set code [dict get $result code]
+    if {$code == 0 && [regexp {PASS: (.*)} $out -> message]} {
+        return [list PASS [string trim $message]]
+    }
+    if {$code == 1 && [regexp {FAIL: (.*)} $out -> message]} {
+        return [list FAIL [string trim $message]]
+    }
+    return [list CRASH "exit $code: [string range $out end-400 end][dict get $result stderr]"]
+}
+
+# Return the Tcl that runs a PDN case on the floorplan
+proc pdn_case {name} {
+    global cases
+    list source [file join $cases $name.tcl]
+}
+
+puts "block: checks on $results"
+
+# rails
+test block-1.1 {every rail of the flow's grid is on its net} -body {
+    check_block rails [file join $results 2_pdn.odb]
+} -result {PASS 9}
+
+test block-1.2 {followpins put VPWR on VGND rails} -body {
+    check_block rails [file join $results 1_floorplan.odb] [pdn_case followpins]
+} -match glob -result {FAIL {the met1 rail at y = 16.32 um (k = 2) is on VPWR, not VGND*}}
+
+test block-1.3 {rails trimmed at the straps do not span the core} -body {
+    lindex [check_block rails [file join $results 1_floorplan.odb] [pdn_case trimmed]] 0
+} -result FAIL
+
+test block-1.4 {rails 5 nm high are on no rail} -body {
+    check_block rails [file join $results 1_floorplan.odb] [pdn_case shifted]
+} -match glob -result {FAIL {a met1 wire of * um is on no rail*}}
+
+test block-1.5 {rails 0.47 um wide are refused} -body {
+    check_block rails [file join $results 1_floorplan.odb] [pdn_case narrow]
+} -match glob -result {FAIL {the met1 rail of * is not 0.48 um wide*}}
+
+test block-1.6 {a floorplan with no grid has no rail} -body {
+    check_block rails [file join $results 1_floorplan.odb]
+} -match glob -result {FAIL {no met1 rail at y = 10.88 um (k = 0)*}}
+
+test block-1.7 {a missing database fails} -body {
+    check_block rails [file join $results nothing.odb]
+} -match glob -result {FAIL {no database at *nothing.odb}}
+
+# masters
+test block-2.1 {the final block holds only hadra cells, taps and fill} -body {
+    lindex [check_block masters [file join $results 6_final.odb]] 0
+} -result PASS
+
+test block-2.2 {every cell has two instances or more} -body {
+    set counts [lindex [check_block masters [file join $results 6_final.odb]] 1]
+    lmap cell $cells {
+        expr {[dict exists $counts $cell] && [dict get $counts $cell] >= 2}
+    }
+} -result [lrepeat [llength $cells] 1]
+
+test block-2.3 {a kit decap fails} -body {
+    check_block masters [file join $results 6_final.odb] {
+        odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hd__decap_3] planted
+    }
+} -result {FAIL {sky130_fd_sc_hd__decap_3 is not allowed beside hadra cells (instance planted)}}
+
+test block-2.4 {a kit buffer fails} -body {
+    check_block masters [file join $results 6_final.odb] {
+        odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hd__buf_1] planted
+    }
+} -result {FAIL {sky130_fd_sc_hd__buf_1 is not allowed beside hadra cells (instance planted)}}
+
+test block-2.5 {a kit conb_1 passes} -body {
+    lindex [check_block masters [file join $results 6_final.odb] {
+        odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hd__conb_1] planted
+    }] 0
+} -result PASS
+
+test block-2.6 {a missing database fails} -body {
+    check_block masters [file join $results nothing.odb]
+} -match glob -result {FAIL {no database at *nothing.odb}}
+
+# junctions
+test block-3.1 {every cell abuts a hadra cell, taps and fill in both halves} -body {
+    set seen [lindex [check_block junctions [file join $results 6_final.odb]] 1]
+    lsort -unique [dict values $seen]
+} -result {{fill/lower fill/upper hadra tap/lower tap/upper}}
+
+test block-3.2 {a pair's right cell with no fill above fails} -body {
+    check_block junctions [file join $results 6_final.odb] {
+        set pair [$block findInst t0]
+        set box [$pair getBBox]
+        foreach inst [$block getInsts] {
+            set its [$inst getBBox]
+            if {[string match *fill* [[$inst getMaster] getName]]
+                && [$its xMin] == [$box xMax] && [$its yMax] == [$box yMax]} {
+                odb::dbInst_destroy $inst
+            }
+        }
+    }
+} -result {FAIL {hadra_tap_1 abuts no kit fill cell in its upper half}}
+
+test block-3.3 {a missing database fails} -body {
+    check_block junctions [file join $results nothing.odb]
+} -match glob -result {FAIL {no database at *nothing.odb}}
+
+# interval cover
+test block-4.1 {touching intervals cover} -body {
+    hadra::block::covers {{0 10} {10 20}} 0 20
+} -result 1
+
+test block-4.2 {a 1 nm gap does not cover, in either order} -body {
+    list [hadra::block::covers {{0 10} {11 20}} 0 20] [hadra::block::covers {{11 20} {0 10}} 0 20]
+} -result {0 0}
+
+test block-4.3 {a cover 1 nm short of either end fails} -body {
+    list [hadra::block::covers {{1 20}} 0 20] [hadra::block::covers {{0 19}} 0 20]
+} -result {0 0}
+
+cleanupTests

@@ -41,7 +41,8 @@ You need the following tools on PATH:
 - ngspice 45
 - OpenROAD, OpenSTA, Yosys and Icarus Verilog
 - tclsh with tcllib
-- a Python with the klayout module, named by PYTHON_EXE, which the view tests run
+- a Python with the klayout module, named by PYTHON_EXE, which the view tests and the block's GDS merge run
+- OpenROAD-flow-scripts, named by FLOW_HOME, whose sky130hd platform files the block uses
 - `signoff`, the sign-off command
 
 The kit is sky130A, found under the folder that PDK_ROOT names, which must be set.
@@ -82,11 +83,43 @@ For each cell and corner the characteriser runs three ngspice processes that pro
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
 | benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V (runs/kit_xor2.md) | printed, not gated |
 
+## Sampler block
+
+The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of eight inputs through four hadra_xor2_1 and three hadra_xor2_2, and holds two hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
+
+| port | direction | use |
+|---|---|---|
+| a[7:0] | input | data inputs |
+| p | output | parity of a |
+| VPWR, VGND | supply | met4 straps |
+
+| step | script | what it does |
+|---|---|---|
+| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, and three fixed pairs of hadra cells |
+| pdn | block/pdn.tcl | met1 rails at fixed heights, met4 straps, and the rail check |
+| place | block/place.tcl | global and detailed placement, then the kit's fill cells in every gap |
+| route | block/route.tcl | global and detailed routing, and the master and junction checks |
+| gds | block/gds.py | the DEF merged with the kit's and the cells' GDS into build/block/6_final.gds |
+
+The rails are drawn by the block's own grid: VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um. The platform's followpins cannot be used, because they read each hadra_dbl row as VGND below and VPWR above and so put VPWR on every second VGND rail. No resizer step runs, since with the kit's logic cells excluded it stops with RSZ-0022, and with them allowed it puts 1.8 V buffers into a 0.5 V block.
+
+Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan sets three pairs of hadra cells (x0 and y0, y1 and t0, t1 and x1) each to the right of a column where kit taps sit in both halves of a double row, so that each cell of the library abuts another hadra cell, kit taps in both halves, and fill in both halves. The other hadra cells are placed by the placer with one free site on each side, which the fill takes. Only the left edge of each cell meets a kit tap and only the right edge meets fill.
+
+The flow stops when one of its own checks (block/checks.tcl) fails.
+
+| check | database | fails when |
+|---|---|---|
+| rails | build/block/2_pdn.odb | a met1 rail at the core bottom plus 2.72 k um is missing, is not VGND for even k and VPWR for odd k, is not 0.48 um wide or does not span the core, or a met1 power wire lies off these heights |
+| masters | build/block/6_final.odb | an instance is neither a hadra cell nor the kit's tapvpwrvgnd_1, fill or conb_1 |
+| junctions | build/block/6_final.odb | a hadra cell of the library does not abut another hadra cell and the kit's tap and fill in both halves of its row |
+
+tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database.
+
 ## Building and checking
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds, extracts and characterises every cell, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
 
 The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. hadra_xor2_1 fails it today at fs and 100 C, where X sits at 0.089 V with A and B high, and the case is listed in tests/misses.txt.
 
@@ -95,8 +128,9 @@ The suite includes the full-rail test, tests/skew.test. It holds the output of e
 | `make cells` | paints every cell and writes its GDS, .mag and LEF |
 | `make extract` | `make cells`, then extracts and matches every cell with `signoff extract` |
 | `make lib` | `make extract`, then characterises every logic cell at every corner and writes build/lib/*.lib |
-| `make test` | `make lib`, then the tcltest suite |
-| `make signoff` | `make lib`, then `signoff run signoff/hadra.toml` |
+| `make block` | `make cells`, then places and routes the sampler block into build/block/ |
+| `make test` | `make lib` and `make block`, then the tcltest suite |
+| `make signoff` | `make lib` and `make block`, then `signoff run signoff/hadra.toml` |
 | `make kit` | `make extract`, then each hadra cell beside the kit's nearest cell at 0.5 V at tt and ss, printed and not gated (runs/kit_xor2.md) |
 | `make views` | `make lib`, then copies build/lef/*.lef and build/lib/*.lib over the committed LEF and Liberty, and writes the specify delays of each Verilog model from lib/hadra__tt_025C_0v50.lib |
 | `make clean` | removes build/ |
@@ -113,6 +147,7 @@ While you work on one check, `signoff run signoff/hadra.toml --only lvs` runs th
 | build/char/ | characterisation decks, logs and results | never |
 | build/lib/ | Liberty written by char/characterise.tcl | never |
 | build/log/ | paint logs | never |
+| build/block/ | the sampler's databases, DEF, GDS and step logs | never |
 | build/signoff/ | sign-off reports and tool logs | never |
 | lef/ | hadra_site.lef and the LEF of each cell | yes |
 | lib/ | Liberty of each corner | yes |
@@ -121,4 +156,4 @@ The LEF in lef/ and the Liberty in lib/ are rebuilt by every build and compared 
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the routed block, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
