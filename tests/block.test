@@ -148,6 +148,47 @@ test block-3.3 {a missing database fails} -body {
     check_block junctions [file join $results nothing.odb]
 } -match glob -result {FAIL {no database at *nothing.odb}}
 
+# GDS merge
+proc merge {gds {def ""}} {
+    global root results cells
+    set platform [file join $::env(FLOW_HOME) platforms sky130hd]
+    if {$def eq ""} {
+        set def [file join $results 6_final.def]
+    }
+    set lef [list [file join $platform lef sky130_fd_sc_hd.tlef] \
+        [file join $platform lef sky130_fd_sc_hd_merged.lef] [file join $root lef hadra_site.lef]]
+    foreach cell $cells {
+        lappend lef [file join $root build lef $cell.lef]
+    }
+    set folder [scratch block-gds]
+    file mkdir $folder
+    set result [run $::env(PYTHON_EXE) [file join $root block gds.py] \
+        [file join $platform sky130hd.lyt] $def sampler [file join $folder out.gds] {*}$lef -- {*}$gds]
+    file delete -force $folder
+    list [dict get $result code] [lindex [split [string trim [dict get $result stdout][dict get $result stderr]] \n] end]
+}
+
+proc all_gds {} {
+    global root cells
+    set gds [list [file join $::env(FLOW_HOME) platforms sky130hd gds sky130_fd_sc_hd.gds]]
+    foreach cell $cells {
+        lappend gds [file join $root build gds $cell.gds]
+    }
+    return $gds
+}
+
+test block-5.1 {the merge writes every master} -body {
+    merge [all_gds]
+} -match glob -result {0 {gds: wrote *}}
+
+test block-5.2 {a master with no GDS fails the merge} -body {
+    merge [lrange [all_gds] 0 end-1]
+} -match glob -result {1 {gds: no GDS for hadra_xor2_2}}
+
+test block-5.3 {a missing DEF fails the merge} -body {
+    lindex [merge [all_gds] [file join $results nothing.def]] 0
+} -result 1
+
 # interval cover
 test block-4.1 {touching intervals cover} -body {
     hadra::block::covers {{0 10} {10 20}} 0 20
