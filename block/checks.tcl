@@ -148,21 +148,22 @@ proc hadra::block::kind {master cells} {
 # Check the neighbours of every hadra master in the loaded block
 #
 # Each master must abut another hadra cell, and abut the kit's tap and
-# fill cells in the lower and in the upper half of its double row.
-# Returns a dict of master to the junctions found; raises an error that
-# lists every master missing one.
+# fill cells on its own left and right edges, each in the lower and in the
+# upper half of its double row. Returns a dict of master to the junctions
+# found, as KIND/EDGE/HALF; raises an error that lists every master
+# missing one.
 proc hadra::block::junctions {block cells} {
     variable row_height
     set half [expr {round($row_height * [$block getDbUnitsPerMicron])}]
 
     # index instances by left and right edge
-    set left [dict create]
-    set right [dict create]
+    set starts [dict create]
+    set ends [dict create]
     foreach inst [$block getInsts] {
         set box [$inst getBBox]
         set kind [kind [[$inst getMaster] getName] $cells]
-        dict lappend left [$box xMin] [list $kind [$box yMin] [$box yMax]]
-        dict lappend right [$box xMax] [list $kind [$box yMin] [$box yMax]]
+        dict lappend starts [$box xMin] [list $kind [$box yMin] [$box yMax]]
+        dict lappend ends [$box xMax] [list $kind [$box yMin] [$box yMax]]
     }
 
     # Record what each hadra cell touches on either side
@@ -177,7 +178,13 @@ proc hadra::block::junctions {block cells} {
         }
         set box [$inst getBBox]
         set halves [list lower [$box yMin] upper [expr {[$box yMin] + $half}]]
-        foreach {edges x} [list $right [$box xMin] $left [$box xMax]] {
+
+        # Name the edges in the cell's own frame, which MY and R180 mirror
+        set sides {left right}
+        if {[$inst getOrient] in {MY R180}} {
+            set sides {right left}
+        }
+        foreach edges [list $ends $starts] x [list [$box xMin] [$box xMax]] side $sides {
             if {![dict exists $edges $x]} {
                 continue
             }
@@ -192,7 +199,7 @@ proc hadra::block::junctions {block cells} {
                 }
                 foreach {name y} $halves {
                     if {$y0 <= $y && $y1 >= $y + $half} {
-                        dict lappend seen $master $kind/$name
+                        dict lappend seen $master $kind/$side/$name
                     }
                 }
             }
@@ -200,20 +207,20 @@ proc hadra::block::junctions {block cells} {
     }
 
     # judge each master
-    set wanted {
-        hadra      "other hadra cell"
-        tap/lower  "kit tap in its lower half"
-        tap/upper  "kit tap in its upper half"
-        fill/lower "kit fill cell in its lower half"
-        fill/upper "kit fill cell in its upper half"
-    }
     set faults {}
     foreach cell $cells {
         set have [lsort -unique [dict get $seen $cell]]
         dict set seen $cell $have
-        dict for {want text} $wanted {
-            if {$want ni $have} {
-                lappend faults "$cell abuts no $text"
+        if {"hadra" ni $have} {
+            lappend faults "$cell abuts no other hadra cell"
+        }
+        foreach kind {tap fill} {
+            foreach side {left right} {
+                foreach name {lower upper} {
+                    if {"$kind/$side/$name" ni $have} {
+                        lappend faults "$cell abuts no kit $kind on its $side edge in its $name half"
+                    }
+                }
             }
         }
     }

@@ -19,13 +19,15 @@ set tap_master sky130_fd_sc_hd__tapvpwrvgnd_1
 set tap_distance 14
 set fill_masters {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
 
-# Fixed pairs of hadra cells. Each is set right of a column where kit
-# taps sit in both halves of a double row, from the bottom left, so that
-# its left cell abuts taps in both halves and its right cell abuts fill.
-set pairs {
-    {x0 y0}
-    {y1 t0}
-    {t1 x1}
+# Fixed pairs of hadra cells, two at each column where kit taps sit in
+# both halves of a double row, taken from the bottom left: the first pair
+# ends at the column's left side and the second starts at its right side.
+# Each cell next to the column abuts taps in both halves and each outer
+# cell abuts fill, so every cell meets taps and fill on both of its edges.
+set columns {
+    {{y0 x0} {x1 y1}}
+    {{t0 y2} {y3 t1}}
+    {{x2 t2} {t3 x3}}
 }
 
 # power grid

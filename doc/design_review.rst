@@ -233,10 +233,9 @@ that does not exist yet, and the folder where it will be built is named.
        every hadra cell.
      - The drc and abutment checks of sign-off on every cell, and its
        routed check on the sampler block. There every cell abuts another
-       hadra cell and the kit's taps and fill in both halves of its row,
-       which block/route.tcl checks and tests/block.test, block-3.x, holds.
-       Only one edge of each cell meets a kit tap and only the other meets
-       fill, so the flipped junctions are not judged.
+       hadra cell, and the kit's taps and fill on both of its edges in both
+       halves of its row, which block/route.tcl checks and
+       tests/block.test, block-3.x, holds.
      - in place
    * - 15
      - lvt devices beside the kit's hvt FETs

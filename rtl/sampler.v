@@ -2,33 +2,46 @@
 
 `default_nettype none
 
-// Parity of eight inputs through one level of hadra_xor2_1 and two of
-// hadra_xor2_2, with two hadra_tap_1 that the floorplan sets beside
+// Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
+// hadra_xor2_2, with four hadra_tap_1 that the floorplan sets beside
 // logic cells
 module sampler (
-    input  wire [7:0] a,
-    output wire       p
+    input  wire [15:0] a,
+    output wire        p
 );
 
-    wire [3:0] first;
-    wire [1:0] second;
+    wire [7:0] first;
+    wire [3:0] second;
+    wire [1:0] third;
 
     // first level
-    hadra_xor2_1 x0 (.X(first[0]), .A(a[0]), .B(a[1]));
-    hadra_xor2_1 x1 (.X(first[1]), .A(a[2]), .B(a[3]));
-    hadra_xor2_1 x2 (.X(first[2]), .A(a[4]), .B(a[5]));
-    hadra_xor2_1 x3 (.X(first[3]), .A(a[6]), .B(a[7]));
+    hadra_xor2_1 x0 (.X(first[0]), .A(a[0]),  .B(a[1]));
+    hadra_xor2_1 x1 (.X(first[1]), .A(a[2]),  .B(a[3]));
+    hadra_xor2_1 x2 (.X(first[2]), .A(a[4]),  .B(a[5]));
+    hadra_xor2_1 x3 (.X(first[3]), .A(a[6]),  .B(a[7]));
+    hadra_xor2_1 x4 (.X(first[4]), .A(a[8]),  .B(a[9]));
+    hadra_xor2_1 x5 (.X(first[5]), .A(a[10]), .B(a[11]));
+    hadra_xor2_1 x6 (.X(first[6]), .A(a[12]), .B(a[13]));
+    hadra_xor2_1 x7 (.X(first[7]), .A(a[14]), .B(a[15]));
 
     // second level
     hadra_xor2_2 y0 (.X(second[0]), .A(first[0]), .B(first[1]));
     hadra_xor2_2 y1 (.X(second[1]), .A(first[2]), .B(first[3]));
+    hadra_xor2_2 y2 (.X(second[2]), .A(first[4]), .B(first[5]));
+    hadra_xor2_2 y3 (.X(second[3]), .A(first[6]), .B(first[7]));
+
+    // third level
+    hadra_xor2_1 u0 (.X(third[0]), .A(second[0]), .B(second[1]));
+    hadra_xor2_1 u1 (.X(third[1]), .A(second[2]), .B(second[3]));
 
     // output
-    hadra_xor2_2 z0 (.X(p), .A(second[0]), .B(second[1]));
+    hadra_xor2_2 z0 (.X(p), .A(third[0]), .B(third[1]));
 
     // taps
     hadra_tap_1 t0 ();
     hadra_tap_1 t1 ();
+    hadra_tap_1 t2 ();
+    hadra_tap_1 t3 ();
 
 endmodule
 

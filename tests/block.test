@@ -125,26 +125,39 @@ test block-2.6 {a missing database fails} -body {
 } -match glob -result {FAIL {no database at *nothing.odb}}
 
 # junctions
-test block-3.1 {every cell abuts a hadra cell, taps and fill in both halves} -body {
+test block-3.1 {every cell abuts a hadra cell, and taps and fill on both edges in both halves} -body {
     set seen [lindex [check_block junctions [file join $results 6_final.odb]] 1]
     lsort -unique [dict values $seen]
-} -result {{fill/lower fill/upper hadra tap/lower tap/upper}}
+} -result {{fill/left/lower fill/left/upper fill/right/lower fill/right/upper hadra tap/left/lower tap/left/upper tap/right/lower tap/right/upper}}
 
-test block-3.2 {a pair's right cell with no fill above fails} -body {
+test block-3.2 {a cell with no fill left of its upper half fails} -body {
     check_block junctions [file join $results 6_final.odb] {
-        set pair [$block findInst t0]
-        set box [$pair getBBox]
+        set box [[$block findInst t0] getBBox]
         foreach inst [$block getInsts] {
             set its [$inst getBBox]
             if {[string match *fill* [[$inst getMaster] getName]]
-                && [$its xMin] == [$box xMax] && [$its yMax] == [$box yMax]} {
+                && [$its xMax] == [$box xMin] && [$its yMax] == [$box yMax]} {
                 odb::dbInst_destroy $inst
             }
         }
     }
-} -result {FAIL {hadra_tap_1 abuts no kit fill cell in its upper half}}
+} -result {FAIL {hadra_tap_1 abuts no kit fill on its left edge in its upper half}}
 
-test block-3.3 {a missing database fails} -body {
+test block-3.3 {a cell mirrored in x has its edges swapped} -body {
+    check_block junctions [file join $results 6_final.odb] {
+        set inst [$block findInst t0]
+        set before [[$inst getBBox] xMin],[[$inst getBBox] yMin]
+        $inst setPlacementStatus PLACED
+        $inst setOrient R180
+        $inst setLocation {*}[split $before ,]
+        if {"[[$inst getBBox] xMin],[[$inst getBBox] yMin]" ne $before} {
+            error "t0 moved"
+        }
+    }
+} -result {FAIL {hadra_tap_1 abuts no kit fill on its left edge in its lower half
+hadra_tap_1 abuts no kit fill on its left edge in its upper half}}
+
+test block-3.4 {a missing database fails} -body {
     check_block junctions [file join $results nothing.odb]
 } -match glob -result {FAIL {no database at *nothing.odb}}
 
@@ -187,6 +200,35 @@ test block-5.2 {a master with no GDS fails the merge} -body {
 
 test block-5.3 {a missing DEF fails the merge} -body {
     lindex [merge [all_gds] [file join $results nothing.def]] 0
+} -result 1
+
+# sampler function
+proc parity {netlist} {
+    global root cases
+    set folder [scratch block-parity]
+    file mkdir $folder
+    set models [glob [file join $root cells * *.v]]
+    set result [run iverilog -o [file join $folder tb.vvp] [file join $cases sampler_tb.v] $netlist {*}$models]
+    if {[dict get $result code] == 0} {
+        set result [run vvp -n [file join $folder tb.vvp]]
+    }
+    file delete -force $folder
+    if {[dict get $result code] != 0} {
+        return "exit [dict get $result code]: [dict get $result stderr]"
+    }
+    lindex [regexp -inline {sampler_tb: \d+ vectors, \d+ wrong} [dict get $result stdout]] 0
+}
+
+test block-6.1 {the sampler gives the parity of every input vector} -body {
+    parity [file join $root rtl sampler.v]
+} -result {sampler_tb: 65536 vectors, 0 wrong}
+
+test block-6.2 {a sampler with one input wired twice is told apart} -body {
+    parity [file join $cases sampler_wrong.v]
+} -result {sampler_tb: 65536 vectors, 32768 wrong}
+
+test block-6.3 {a missing netlist fails} -body {
+    string match "exit *" [parity [file join $cases nothing.v]]
 } -result 1
 
 # interval cover

@@ -85,25 +85,25 @@ For each cell and corner the characteriser runs three ngspice processes that pro
 
 ## Sampler block
 
-The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of eight inputs through four hadra_xor2_1 and three hadra_xor2_2, and holds two hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
+The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and holds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
 
 | port | direction | use |
 |---|---|---|
-| a[7:0] | input | data inputs |
+| a[15:0] | input | data inputs |
 | p | output | parity of a |
 | VPWR, VGND | supply | met4 straps |
 
 | step | script | what it does |
 |---|---|---|
-| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, and three fixed pairs of hadra cells |
+| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, and six fixed pairs of hadra cells |
 | pdn | block/pdn.tcl | met1 rails at fixed heights, met4 straps, and the rail check |
-| place | block/place.tcl | global and detailed placement, then the kit's fill cells in every gap |
+| place | block/place.tcl | global and detailed placement of the other hadra cells, then the kit's fill cells in every gap |
 | route | block/route.tcl | global and detailed routing, and the master and junction checks |
 | gds | block/gds.py | the DEF merged with the kit's and the cells' GDS into build/block/6_final.gds |
 
 The rails are drawn by the block's own grid: VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um. The platform's followpins cannot be used, because they read each hadra_dbl row as VGND below and VPWR above and so put VPWR on every second VGND rail. No resizer step runs, since with the kit's logic cells excluded it stops with RSZ-0022, and with them allowed it puts 1.8 V buffers into a 0.5 V block.
 
-Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan sets three pairs of hadra cells (x0 and y0, y1 and t0, t1 and x1) each to the right of a column where kit taps sit in both halves of a double row, so that each cell of the library abuts another hadra cell, kit taps in both halves, and fill in both halves. The other hadra cells are placed by the placer with one free site on each side, which the fill takes. Only the left edge of each cell meets a kit tap and only the right edge meets fill.
+Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds three columns where kit taps sit in both halves of a double row and sets a pair of hadra cells on each side of each column (block/config.tcl). The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
 
 The flow stops when one of its own checks (block/checks.tcl) fails.
 
@@ -111,9 +111,9 @@ The flow stops when one of its own checks (block/checks.tcl) fails.
 |---|---|---|
 | rails | build/block/2_pdn.odb | a met1 rail at the core bottom plus 2.72 k um is missing, is not VGND for even k and VPWR for odd k, is not 0.48 um wide or does not span the core, or a met1 power wire lies off these heights |
 | masters | build/block/6_final.odb | an instance is neither a hadra cell nor the kit's tapvpwrvgnd_1, fill or conb_1 |
-| junctions | build/block/6_final.odb | a hadra cell of the library does not abut another hadra cell and the kit's tap and fill in both halves of its row |
+| junctions | build/block/6_final.odb | a hadra cell of the library does not abut another hadra cell, or does not abut the kit's tap and fill on both edges in both halves of its row |
 
-tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database.
+tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a.
 
 ## Building and checking
 
