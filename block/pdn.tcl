@@ -15,6 +15,8 @@ set_voltage_domain -name CORE -power VPWR -ground VGND
 # Draw each met1 rail at a fixed height, VGND every 5.44 um from the core
 # bottom and VPWR halfway between. Followpins would read each hadra_dbl row
 # as VGND below and VPWR above, and so put VPWR on every second VGND rail.
+# The rails run to the die's sides, since pdngen otherwise cuts them at the
+# outermost met4 straps, short of the core's sides.
 define_pdn_grid -name core -voltage_domains CORE -pins met4
 add_pdn_stripe -grid core -layer met1 -width $rail_width -pitch [expr {2 * $row_height}] \
     -offset 0 -nets VGND -extend_to_boundary
