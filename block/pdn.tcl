@@ -4,13 +4,7 @@ source block/config.tcl
 set start [clock seconds]
 read_db $results/1_floorplan.odb
 
-# connect supply pins
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
+source block/supplies.tcl
 
 # Draw each met1 rail at a fixed height, VGND every 5.44 um from the core
 # bottom and VPWR halfway between. Followpins would read each hadra_dbl row

@@ -223,9 +223,21 @@ test block-6.1 {the sampler gives the parity of every input vector} -body {
     parity [file join $root rtl sampler.v]
 } -result {sampler_tb: 65536 vectors, 0 wrong}
 
-test block-6.2 {a sampler with one input wired twice is told apart} -body {
-    parity [file join $cases sampler_wrong.v]
-} -result {sampler_tb: 65536 vectors, 32768 wrong}
+test block-6.2 {a sampler with one input wired twice is told apart} -setup {
+    set channel [open [file join $root rtl sampler.v] r]
+    set text [read $channel]
+    close $channel
+    set wrong [string map {{.B(a[15])} {.B(a[14])}} $text]
+    set path [file join [scratch block-wrong] sampler.v]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $wrong
+    close $channel
+} -body {
+    list [expr {$wrong ne $text}] [parity $path]
+} -cleanup {
+    file delete -force [file dirname $path]
+} -result {1 {sampler_tb: 65536 vectors, 32768 wrong}}
 
 test block-6.3 {a missing netlist fails} -body {
     string match "exit *" [parity [file join $cases nothing.v]]

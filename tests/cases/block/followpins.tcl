@@ -2,12 +2,7 @@
 
 # Draw the met1 rails as the sky130hd platform's grid does, with followpins,
 # on the floorplan's hadra_dbl rows; the rail at 16.32 um lands on VPWR.
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
+source [file join [file dirname [info script]] .. .. .. block supplies.tcl]
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57

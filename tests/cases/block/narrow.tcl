@@ -1,12 +1,7 @@
 # Sampler rails one grid step narrow
 
 # Draw the flow's rails 0.47 um wide, 10 nm under the cells' rails.
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
+source [file join [file dirname [info script]] .. .. .. block supplies.tcl]
 define_pdn_grid -name core -voltage_domains CORE -pins met4
 add_pdn_stripe -grid core -layer met1 -width 0.47 -pitch 5.44 -offset 0 -nets VGND -extend_to_boundary
 add_pdn_stripe -grid core -layer met1 -width 0.47 -pitch 5.44 -offset 2.72 -nets VPWR -extend_to_boundary

@@ -2,12 +2,7 @@
 
 # Draw the rails at the right heights but let pdngen trim them at the
 # outer met4 straps, so that they stop short of the core's sides.
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
+source [file join [file dirname [info script]] .. .. .. block supplies.tcl]
 define_pdn_grid -name core -voltage_domains CORE -pins met4
 add_pdn_stripe -grid core -layer met1 -width 0.48 -pitch 5.44 -offset 0 -nets VGND
 add_pdn_stripe -grid core -layer met1 -width 0.48 -pitch 5.44 -offset 2.72 -nets VPWR

@@ -1,0 +1,9 @@
+# Sampler supply nets
+
+# connect supply pins
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
