@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build, characterisation, tests and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit cf69b56, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The per-cell tables come from the same commit in the working copy.
+These are the times of the build, characterisation, sampler block, tests and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit 01c7e35, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The characterisation and per-cell tables below come from commit cf69b56 in the working copy and were not measured again.
 
 ## .ci/run stages
 
@@ -11,16 +11,16 @@ Each stage prints its own time. The figures come from
 
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
-| install and tool check | 0 | 0 | 0.0 | |
-| paint and LEF (`make cells`) | 2 | 2 | 0.1 | 4, with extraction |
+| install and tool check | 0 | 1 | 0.0 | |
+| paint and LEF (`make cells`) | 1 | 1 | 0.0 | 4, with extraction |
 | extract (`make extract`) | 1 | 2 | 0.1 | (above) |
-| characterisation, two corners (`make lib`) | 35 | 51 | 1.7 | 20 |
-| tests (`make test`, 383 tests, one listed miss) | 48 | 39 | 1.3 | 6 |
-| place and route | not built | not built | | 6 |
-| `signoff run`, faults included | 18 | 42 | 1.4 | 50 |
-| whole .ci/run | 104 | 136 | 4.5 | 120 (60 minutes on 2 cores) |
+| characterisation, two corners (`make lib`) | 23 | 51 | 1.7 | 20 |
+| place and route of the sampler (`make block`) | 2 | 3 | 0.1 | 6 |
+| tests (`make test`, 409 tests, one listed miss) | 35 | 51 | 1.7 | 6 |
+| `signoff run`, faults included | 15 | 37 | 1.2 | 50 |
+| whole .ci/run | 77 | 145 | 4.8 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The sampler's four OpenROAD steps and its GDS merge took 2 to 3 s together; sign-off's routed check of its GDS took 10 s on 8 cores and 22 s on 2, side by side with the other checks.
 
 ## Characterisation
 
