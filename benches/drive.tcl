@@ -232,10 +232,7 @@ proc drive::main {} {
     set folder [file normalize $::env(SIGNOFF_DIR)]
 
     # read the arcs from the model
-    set model [hadra::function::read_model [file join $root cells $cell $cell.v]]
-    if {[dict get $model module] ne $cell} {
-        error "drive: the model of $cell holds module [dict get $model module]"
-    }
+    set model [hadra::function::cell_model $root $cell drive]
     set arcs [hadra::function::arcs $model]
     if {![llength $arcs]} {
         error "drive: the model of $cell has no arcs"

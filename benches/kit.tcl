@@ -434,10 +434,7 @@ proc kit::main {} {
         set ramp [dict get $ramps_ns $process]
         lappend tables "" "## $process, $temp C, ramp $ramp ns (20 % to 80 %), load $load_ff fF, $vdd V"
         foreach {hadra_cell kit_cell} $pairs {
-            set model [hadra::function::read_model [file join $root cells $hadra_cell $hadra_cell.v]]
-            if {[dict get $model module] ne $hadra_cell} {
-                error "kit: the model of $hadra_cell holds module [dict get $model module]"
-            }
+            set model [hadra::function::cell_model $root $hadra_cell kit]
             set netlist [file join $root build extracted $hadra_cell.spice]
             if {![file isfile $netlist]} {
                 error "kit: $netlist not found; run make extract"

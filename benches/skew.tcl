@@ -29,10 +29,7 @@ proc skew::vector_name {levels} {
 proc skew::cells {root names} {
     set cells {}
     foreach name $names {
-        set model [hadra::function::read_model [file join $root cells $name $name.v]]
-        if {[dict get $model module] ne $name} {
-            error "skew: the model of $name holds module [dict get $model module]"
-        }
+        set model [hadra::function::cell_model $root $name skew]
         if {![llength [dict get $model outputs]]} {
             continue
         }

@@ -24,16 +24,10 @@ proc supply::gray_vectors {inputs} {
     if {!$count} {
         error "supply: no inputs to walk"
     }
+    set states [hadra::function::states $inputs]
     set vectors {}
-    for {set k 0} {$k < (1 << $count)} {incr k} {
-        set code [expr {$k ^ ($k >> 1)}]
-        set vector [dict create]
-        set bit [expr {$count - 1}]
-        foreach name $inputs {
-            dict set vector $name [expr {($code >> $bit) & 1}]
-            incr bit -1
-        }
-        lappend vectors $vector
+    for {set k 0} {$k < [llength $states]} {incr k} {
+        lappend vectors [lindex $states [expr {$k ^ ($k >> 1)}]]
     }
     return $vectors
 }
@@ -693,10 +687,7 @@ proc supply::main {argv} {
     file mkdir $folder
 
     # read the model and the step
-    set model [hadra::function::read_model [file join $root cells $cell $cell.v]]
-    if {[dict get $model module] ne $cell} {
-        error "supply: the model of $cell holds module [dict get $model module]"
-    }
+    set model [hadra::function::cell_model $root $cell supply]
     set arcs [hadra::function::arcs $model]
     if {![llength $arcs]} {
         error "supply: the model of $cell has no arcs"

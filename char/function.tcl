@@ -333,6 +333,18 @@ proc hadra::function::states {inputs} {
     return $states
 }
 
+# Read the model of a library cell
+#
+# Reads cells/CELL/CELL.v under root and refuses a model whose module is
+# not CELL. WHO names the caller in the error.
+proc hadra::function::cell_model {root cell who} {
+    set model [read_model [file join $root cells $cell $cell.v]]
+    if {[dict get $model module] ne $cell} {
+        error "$who: the model of $cell holds module [dict get $model module]"
+    }
+    return $model
+}
+
 # Return the arcs of one output
 #
 # Each arc is {pin output sides sense}: the input that toggles, the output,
