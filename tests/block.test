@@ -13,8 +13,9 @@ cd $root
 # Run one block check in OpenROAD on a database
 #
 # Reads DB, runs the Tcl in EDIT on it, then the check, and returns PASS
-# or FAIL with the check's message. A crash or a missing OpenROAD returns
-# neither word.
+# or FAIL with the check's message. An error in EDIT returns EDIT with its
+# message, so that a broken case is never taken for the check's refusal.
+# A crash or a missing OpenROAD returns none of these words.
 proc check_block {check db {edit ""}} {
     global root cells
     set folder [scratch block-$check]
@@ -29,13 +30,20 @@ proc check_block {check db {edit ""}} {
     puts $channel {
         set failed [catch {
             set block [hadra::block::load $db]
-            eval $edit
-            if {$check eq "rails"} {
-                hadra::block::rails $block
-            } else {
-                hadra::block::$check $block $cells
-            }
         } message]
+        if {!$failed && [catch {eval $edit} message]} {
+            puts "EDIT: $message"
+            exit 2
+        }
+        if {!$failed} {
+            set failed [catch {
+                if {$check eq "rails"} {
+                    hadra::block::rails $block
+                } else {
+                    hadra::block::$check $block $cells
+                }
+            } message]
+        }
         puts "[expr {$failed ? "FAIL" : "PASS"}]: $message"
         exit $failed
     }
@@ -49,6 +57,9 @@ proc check_block {check db {edit ""}} {
     }
     if {$code == 1 && [regexp {FAIL: (.*)} $out -> message]} {
         return [list FAIL [string trim $message]]
+    }
+    if {$code == 2 && [regexp {EDIT: (.*)} $out -> message]} {
+        return [list EDIT [string trim $message]]
     }
     return [list CRASH "exit $code: [string range $out end-400 end][dict get $result stderr]"]
 }
@@ -71,8 +82,8 @@ test block-1.2 {followpins put VPWR on VGND rails} -body {
 } -match glob -result {FAIL {the met1 rail at y = 16.32 um (k = 2) is on VPWR, not VGND*}}
 
 test block-1.3 {rails trimmed at the straps do not span the core} -body {
-    lindex [check_block rails [file join $results 1_floorplan.odb] [pdn_case trimmed]] 0
-} -result FAIL
+    check_block rails [file join $results 1_floorplan.odb] [pdn_case trimmed]
+} -match glob -result {FAIL {the met1 rail at y = * does not span the core*}}
 
 test block-1.4 {rails 5 nm high are on no rail} -body {
     check_block rails [file join $results 1_floorplan.odb] [pdn_case shifted]
@@ -89,6 +100,10 @@ test block-1.6 {a floorplan with no grid has no rail} -body {
 test block-1.7 {a missing database fails} -body {
     check_block rails [file join $results nothing.odb]
 } -match glob -result {FAIL {no database at *nothing.odb}}
+
+test block-1.8 {an error in a case's own script is no refusal by the check} -body {
+    check_block rails [file join $results 1_floorplan.odb] [pdn_case broken]
+} -result {EDIT STA-0562}
 
 # masters
 test block-2.1 {the final block holds only hadra cells, taps and fill} -body {
