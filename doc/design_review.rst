@@ -322,10 +322,14 @@ cases, each met on this machine by the check named beside it.
      - With no Liberty, sign-off's logic check holds each vector 6 ns,
        while hadra_xor2_2 takes 25.5 us into 4 fF at ss, so 24 of 48 steps
        differed at each corner.
-     - step_ns is set to 540 us in signoff/hadra.toml, 20 times the
-       slowest delay that the drive bench measured at ss (26.9 us), until
-       the Liberty gives the delays.
-     - The logic check of sign-off at tt and ss.
+     - The logic check takes its step from the corner's Liberty, which
+       each [[corner]] of signoff/hadra.toml names in build/lib. The
+       stand-in step_ns of 540 us was removed from signoff/hadra.toml
+       when the characterised Liberty landed. In the sign-off run of
+       ``make check`` at 3668223, the ten-step logic transients at ss
+       lasted 0.93 ms (hadra_xor2_1) and 1.29 ms (hadra_xor2_2).
+     - The logic check of sign-off at tt and ss, with the Liberty of
+       build/lib.
      - in place
    * - D3
      - Magic reads the properties of a new cell in lambda
