@@ -31,23 +31,32 @@ Every logic cell has the following ports.
 
 hadra_tap_1 has only VPWR and VGND. Signal pins lie on li1 at crossings of the li1 routing tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). A cell must be placed on a row pair whose lower row has VGND at its bottom edge.
 
-Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl, The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
+Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl. The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
 
-## Requirements
+## Setting up
 
-You need the following tools on PATH:
+You need the following tools on PATH.
 
-- Magic, Netgen and KLayout
-- ngspice 45
-- OpenROAD, OpenSTA, Yosys and Icarus Verilog
-- tclsh with tcllib
-- a Python with the klayout module, named by PYTHON_EXE, which the view tests and the block's GDS merge run
-- OpenROAD-flow-scripts, named by FLOW_HOME, whose sky130hd platform files the block uses
-- `signoff`, the sign-off command
+| tool | used for |
+|---|---|
+| Magic, Netgen and KLayout | painting, extraction and the view tests |
+| ngspice 45 | every bench and the characteriser |
+| OpenROAD, OpenSTA, Yosys and Icarus Verilog | the sampler block and the view tests |
+| tclsh with tcllib | the build scripts, the characteriser and the tests |
+| `signoff` | sign-off, which the project needs and does not contain |
 
-The kit is sky130A, found under the folder that PDK_ROOT names, which must be set.
+Set the following variables before you build.
 
-The last line that `signoff run` prints is its verdict.
+| variable | value |
+|---|---|
+| PDK_ROOT | the folder that holds the kit, sky130A |
+| PDK | sky130A, the default when it is unset |
+| FLOW_HOME | an OpenROAD-flow-scripts tree, whose sky130hd platform files the block uses |
+| PYTHON_EXE | a Python with the klayout module, which the view tests and the block's GDS merge run |
+
+.ci/run installs tclsh, tcllib, make and git from Debian where they are missing, and stops if any other tool, the kit or a variable is absent.
+
+`signoff run signoff/hadra.toml` judges what the build made. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 | verdict | meaning |
 |---|---|
@@ -56,6 +65,23 @@ The last line that `signoff run` prints is its verdict.
 | SIGNOFF PARTIAL | a run with `--only` left checks out |
 | SIGNOFF FAIL | a check failed that is not listed as pending |
 | SIGNOFF ERROR | the configuration could not be read |
+
+Two commands cover the normal work. `make` builds the library: it paints, extracts and characterises every cell into build/. `make check` builds the library and the sampler block, runs the test suite and then `signoff run`. Today `make check` ends with SIGNOFF OPEN and exits 0, because signoff/pending still holds rows for the cells, benches and faults that are not built yet (see Open items). The test suite passes with the listed misses of tests/misses.txt, which it prints.
+
+## Using the cells in a block
+
+Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
+
+| corner | Liberty |
+|---|---|
+| tt, 25 C, 0.50 V | lib/hadra__tt_025C_0v50.lib |
+| ss, -40 C, 0.50 V | lib/hadra__ss_n40C_0v50.lib |
+
+hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. OpenROAD times a placed database that holds it with no warning, since the LEF gives its master. A netlist read by OpenSTA alone should leave the taps out, because OpenSTA makes a black box of each one with warning 198 (rtl/sampler.v holds four).
+
+Yosys cannot map a design onto the library yet. `abc -liberty lib/hadra__tt_025C_0v50.lib` stops with "Library with only 1 cell classes cannot be used", because abc needs an inverter, a buffer and a NAND2-type gate at least, and the library holds only the XOR2 function so far. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
+
+The sampler's flow in block/ reads no Liberty. It places and routes by the LEF alone and runs no timing, so a path's delay must be taken from OpenSTA with the Liberty of the corner.
 
 ## Liberty
 
@@ -72,7 +98,7 @@ Each input, output and sense has its own timing group. An XOR2 therefore has a p
 
 The specify delays of each Verilog model are written by char/specify.tcl from the typical Liberty at the middle slew and load, the longest where two arcs share a path.
 
-For each cell and corner the characteriser runs three ngspice processes that probe leakage, input capacitance and slews, and one that measures every table, stepping through the transients inside each process. It prints its processes, transients and time for each cell and corner; both cells at both corners take 1.4 core-minutes on two cores (runs/ci_times.md).
+For each cell and corner the characteriser first probes the cell. It runs one ngspice process for each window it tries until the slowest edge fits, the first of which also measures the leakage of every input state, and then one process that measures input capacitance and output slews at two loads. One more process measures every table, stepping through the transients inside it, and a scan of the side states adds one where an arc has several. It prints its processes, transients and time for each cell and corner; both cells at both corners take 1.4 core-minutes on two cores (runs/ci_times.md).
 
 ## Benches
 
