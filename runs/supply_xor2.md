@@ -44,10 +44,17 @@ tests/supply.test runs the bench's transfer-curve routine on a minimum inverter 
 | ss | NM_L | 0.2425 | 0.2432 |
 | ss | NM_H | 0.1709 | 0.1711 |
 
-It also runs the bench at ss on each extracted cell with the Liberty in build/lib, and then the walk at vmin_v and 10 mV under it. The walk passes at 0.37 V and fails at 0.36 V for hadra_xor2_1, and passes at 0.34 V and fails at 0.33 V for hadra_xor2_2.
+vmin is checked with a second simulation for hadra_xor2_1 at ss. The test runs the bench with the Liberty in build/lib for vmin_v and step_ns, and then a deck written apart from the bench, tests/cases/supply_check_walk.sp, which walks A and B through 00, 01, 11 and 10 and back to 00 and judges X at the end of each step against 10 % of the supply. It takes the netlist, the step and the load from the test, and walks 10 mV under vmin_v and every 10 mV from vmin_v to 0.50 V in one ngspice process. The test reads the step (100 times the slowest delay at the first slew and the middle load, 1.94989e+06 ns) and the load (5.44 fF) from the Liberty with char/liberty.tcl, and the step equals the bench's.
+
+| supply (V) | X at the end of steps 00, 01, 11, 10, 00 (V) | walk |
+|---|---|---|
+| 0.36 | 0.0000, 0.3600, 0.0382, 0.3600, 0.0000 | fails |
+| 0.37 | 0.0000, 0.3700, 0.0017, 0.3700, 0.0000 | passes |
+
+The walk passes at every 10 mV from 0.37 V to 0.50 V. A stand-in cell whose X sits at given levels holds the deck's band: 0.0499 and 0.4501 V pass at 0.50 V, and 0.0501, -0.0501, 0.4499 and 0.5501 V each fail. hadra_xor2_2 is not walked by the deck.
 
 The unit tests of the Liberty reading in tests/supply.test use two small stand-in files, tests/cases/supply_standin_tt.lib and tests/cases/supply_standin_ss.lib, so that they do not depend on a build.
 
 ## Commands
 
-The results come from the `signoff run signoff/hadra.toml` of `make check` on 2026-12-20, in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 4.3 s to 5.9 s, with six or seven transients in eight or nine ngspice runs. The cross-check comes from the supply-12.1 to supply-13.2 lines of `tclsh tests/all.tcl`.
+The results come from the `signoff run signoff/hadra.toml` of `make check` on 2026-12-20, in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 4.3 s to 5.9 s, with six or seven transients in eight or nine ngspice runs. The cross-checks come from the supply-12.1 to supply-13.11 lines of `tclsh tests/supply.test`, run after `make lib`. The tests of vmin take 8 s in 16 ngspice runs: the bench's eight, one run of the deck with 15 transients and seven short runs on the stand-in.
