@@ -191,8 +191,11 @@ that does not exist yet, and the folder where it will be built is named.
        corner, and every bench window is sized from measured delays.
      - benches/supply.tcl prints vmin_v with dc_vmin_v beside it, each step
        taken from the characterised Liberty. tests/supply.test, supply-13.x,
-       walks each cell at ss at vmin_v, which passes, and 10 mV under it,
-       which must fail (runs/supply_xor2.md).
+       runs a deck of its own (tests/cases/supply_check_walk.sp) that does
+       not use the bench. It walks hadra_xor2_1 at ss with the bench's step
+       and load, and must fail 10 mV under vmin_v and pass at every 10 mV
+       from vmin_v to 0.50 V (runs/supply_xor2.md). hadra_xor2_2 has no
+       such second simulation yet.
      - in place
    * - 12
      - The 2 % re-simulation compared two different extractions

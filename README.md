@@ -109,6 +109,8 @@ For each cell and corner the characteriser first probes the cell. It runs one ng
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
 | benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V (runs/kit_xor2.md) | printed, not gated |
 
+The vmin of hadra_xor2_1 at ss is compared with a second simulation that does not use the bench. tests/cases/supply_check_walk.sp walks A and B through 00, 01, 11 and 10 with the bench's step and load from the ss Liberty, and it must fail 10 mV under vmin_v and pass at every 10 mV from vmin_v to 0.50 V (tests/supply.test, supply-13.x).
+
 ## Sampler block
 
 The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and holds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
