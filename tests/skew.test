@@ -142,32 +142,57 @@ test skew-4.1 {the logic cells are found and the tap is left out} -body {
     lmap entry $library {dict get $entry cell}
 } -result {hadra_xor2_1 hadra_xor2_2}
 
-# Measure the library at one corner and return the misses
-proc library_misses {process} {
-    global library
+# Measure the library at one corner
+#
+# Keeps the rows of the corner in corners, or the error that its
+# measurement raised, so that every cell test of a corner that could not
+# be measured fails with that error.
+set corners [dict create]
+proc measure_corner {process} {
+    global library corners
     set folder [scratch skew-$process]
     set start [clock milliseconds]
     try {
-        set judgement [skew::judge [skew::measure $folder $process $library] $skew::vdd]
+        set rows [skew::measure $folder $process $library]
+        set judgement [skew::judge $rows $skew::vdd]
+    } on error message {
+        puts "    skew $process: $message"
+        dict set corners $process [dict create error $message]
+        return
     } finally {
         file delete -force $folder
     }
     puts [format "    skew %s: worst %s, %.1f s" $process [skew::worst_text $judgement] \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
-    return [dict get $judgement misses]
+    dict set corners $process [dict create rows $rows]
 }
 
-test skew-4.2 {every logic cell holds full rail at ff} -body {
-    library_misses ff
-} -result {}
+# Return the misses of one cell at a measured corner
+proc cell_misses {process cell} {
+    global corners
+    set corner [dict get $corners $process]
+    if {[dict exists $corner error]} {
+        error [dict get $corner error]
+    }
+    set rows [lmap row [dict get $corner rows] {
+        if {[dict get $row cell] ne $cell} continue
+        set row
+    }]
+    if {![llength $rows]} {
+        error "skew: no levels of $cell at $process"
+    }
+    return [dict get [skew::judge $rows $skew::vdd] misses]
+}
 
-test skew-4.3 {every logic cell holds full rail at sf} -body {
-    library_misses sf
-} -result {}
-
-test skew-4.4 {every logic cell holds full rail at fs} -body {
-    library_misses fs
-} -result {}
+# test each cell at each corner, from one ngspice process per corner
+foreach {number process} {4.2 ff 4.3 sf 4.4 fs} {
+    measure_corner $process
+    foreach entry $library {
+        set cell [dict get $entry cell]
+        test skew-$number.$cell "$cell holds full rail at $process" \
+            -body [list cell_misses $process $cell] -result {}
+    }
+}
 
 puts [format "    skew: three corners in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
