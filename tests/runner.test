@@ -111,4 +111,72 @@ test runner-missing-folder {a folder that does not exist fails} -body {
     dict get $result code
 } -result 1
 
+# Return the pattern that a misses file gives a test
+proc listed_pattern {path name} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set block ""
+    foreach line $lines {
+        regexp {^test:\s*(\S+)} $line -> block
+        if {$block eq $name && [regexp {^match:\s*(.*)$} $line -> pattern]} {
+            puts "  pattern of $name: $pattern"
+            return $pattern
+        }
+    }
+    error "$path gives no pattern for $name"
+}
+
+test runner-pattern {the full-rail miss matches only hadra_xor2_1 near 0.089 V with A=1 B=1 at fs and 100 C} -body {
+    set pattern [listed_pattern tests/misses.txt skew-4.4.hadra_xor2_1]
+    set tail "not within 0.050 V of 0.00 V"
+    lmap result [list \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.080 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.099 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.079 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.100 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.250 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 25 C, $tail"] \
+        [list "hadra_xor2_1 with A=0 B=0 holds X at 0.089 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_2 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail"] \
+        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail" \
+            "hadra_xor2_1 with A=1 B=1 holds X at 0.060 V at fs, 25 C, $tail"] \
+    ] {
+        string match $pattern $result
+    }
+} -result {1 1 1 0 0 0 0 0 0 0}
+
+# the real full-rail tests with an ngspice that crashes on the fs deck
+test runner-crash {a crash of ngspice on the library's fs deck fails the suite, and is no miss} -setup {
+    set folder [scratch runner-crash]
+    file mkdir $folder
+    set real [lindex [auto_execok ngspice] 0]
+    if {$real eq ""} {
+        error "ngspice not found"
+    }
+
+    # write an ngspice that exits 139 on the library's fs deck only
+    set channel [open [file join $folder ngspice] w]
+    puts $channel "#!/bin/sh"
+    puts $channel "for arg in \"\$@\"; do"
+    puts $channel "    case \$arg in"
+    puts $channel "        */skew_fs.sp) grep -q extracted/hadra_ \"\$arg\" && exit 139 ;;"
+    puts $channel "    esac"
+    puts $channel "done"
+    puts $channel "exec $real \"\$@\""
+    close $channel
+    file attributes [file join $folder ngspice] -permissions 0755
+    set path $env(PATH)
+    set env(PATH) $folder:$path
+} -body {
+    lassign [run_runner tests skew.test] code lines output
+    list $code [lsearch -all -inline -regexp $lines {^(FAIL|miss|\d+ passed)}] \
+        [regexp -line {^    skew fs: skew: ngspice exited with status 139 on \S*/skew_fs.sp} $output]
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -result {1 {{FAIL skew-4.4.hadra_xor2_1: listed as a miss, but raised an error}\
+    {FAIL skew-4.4.hadra_xor2_2: raised an error} {22 passed, 2 failed}} 1}
+
 cleanupTests
