@@ -206,9 +206,9 @@ proc hadra::frame {name nsites {kind logic}} {
     if {$kind eq "tap"} {
         set xl 0.05
     }
-    label_port VGND metal1 $xl 0.0 inout ground 3
-    label_port VGND metal1 $xl $cell_h inout ground 3
-    label_port VPWR metal1 $xl $half_h inout power 6
+    label_port VGND metal1 $xl 0.0 inout ground 3 abutment
+    label_port VGND metal1 $xl $cell_h inout ground 3 abutment
+    label_port VPWR metal1 $xl $half_h inout power 6 abutment
     if {$kind eq "tap"} {
         property LEFclass "CORE WELLTAP"
         return
@@ -239,12 +239,18 @@ proc hadra::units_list {values} {
 }
 
 # Place a port label on a point
-proc hadra::label_port {name layer x y class use index} {
+#
+# A rail port takes shape abutment, which LEF writes as SHAPE ABUTMENT,
+# as the kit's cells mark their rails.
+proc hadra::label_port {name layer x y class use index {shape ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     port make $index
     port class $class
     port use $use
+    if {$shape ne ""} {
+        port shape $shape
+    }
 }
 
 # Refuse a point that is not an li1 track crossing
@@ -449,6 +455,21 @@ proc hadra::finish {} {
     box values 0 0 0 0
 }
 
+# Take the NOWIREEXTENSIONATPIN line out of a LEF file
+#
+# Magic 8.3 writes NOWIREEXTENSIONATPIN ON into the header of every LEF,
+# and lef write has no option that leaves it out. LEF 5.6 made the
+# statement obsolete, so OpenROAD warns on every file that holds it.
+proc hadra::drop_wire_extension {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*NOWIREEXTENSIONATPIN\s}]
+    set channel [open $path w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+}
+
 # Write the GDS, the .mag and the LEF of the current cell
 proc hadra::write {gds_dir mag_dir lef_dir} {
     variable cell
@@ -457,7 +478,9 @@ proc hadra::write {gds_dir mag_dir lef_dir} {
     }
     set gds [file normalize [file join $gds_dir $cell.gds]]
     gds write $gds
-    lef write [file join $lef_dir $cell.lef]
+    set lef [file join $lef_dir $cell.lef]
+    lef write $lef
+    drop_wire_extension $lef
 
     # Save the .mag as a read-only view of the GDS. Magic 8.3 keeps mask
     # hints for GDS output but writes none into a .mag, so a .mag saved
