@@ -1,5 +1,6 @@
 // hadra sampler block
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 // Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
