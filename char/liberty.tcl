@@ -475,9 +475,23 @@ proc hadra::liberty::write {path library} {
     close $channel
 }
 
+# Return the footprint of a cell, its name without the drive suffix
+#
+# Cells of one function and different drive share it, as hadra_xor2_1 and
+# hadra_xor2_2 share hadra_xor2, so that a resizer may swap them. A name
+# without a drive suffix is refused.
+proc hadra::liberty::footprint {name} {
+    if {![regexp {^([A-Za-z][A-Za-z0-9_]*[A-Za-z0-9])_[0-9]+$} $name -> base]} {
+        error "liberty: cell name '$name' has no drive suffix, so it has no footprint"
+    }
+    return $base
+}
+
 # Return the lines of one cell
 proc hadra::liberty::cell_lines {cell max_slew} {
-    set lines [list "    cell ([dict get $cell name]) \{" "        area : [format %.6g [dict get $cell area]];"]
+    set name [dict get $cell name]
+    set lines [list "    cell ($name) \{" "        area : [format %.6g [dict get $cell area]];" \
+        "        cell_footprint : \"[footprint $name]\";"]
     set total 0.0
     foreach {state watts} [dict get $cell leakage] {
         lappend lines "        leakage_power () \{" \

@@ -51,6 +51,7 @@ library (hadra__tt_025C_0v50) {
     }
     cell (hadra_xor2_1) {
         area : 12.512;
+        cell_footprint : "hadra_xor2";
         leakage_power () {
             when : "!A&!B";
             value : 4.43434;
@@ -316,6 +317,7 @@ library (hadra__tt_025C_0v50) {
     }
     cell (hadra_xor2_2) {
         area : 17.5168;
+        cell_footprint : "hadra_xor2";
         leakage_power () {
             when : "!A&!B";
             value : 8.68315;
