@@ -168,4 +168,65 @@ test liberty-4.2 {the slope is the largest over the arcs, in either order} -body
     }
 } -result {{rise 3666.7 fall 5000.0} {rise 3666.7 fall 5000.0}}
 
+
+# footprints
+test liberty-5.1 {cells of one function share a footprint whatever their drive} -body {
+    lmap name {hadra_xor2_1 hadra_xor2_2 hadra_xor2_12 hadra_a_b_0} {hadra::liberty::footprint $name}
+} -result {hadra_xor2 hadra_xor2 hadra_xor2 hadra_a_b}
+
+test liberty-5.2 {a cell name without a drive suffix has no footprint} -body {
+    set results {}
+    foreach name {hadra_xor2 hadra_xor2_ hadra_xor2_x1 hadra_xor2_1a hadra__1 {}} {
+        lappend results [list [catch {hadra::liberty::footprint $name} message] $message]
+    }
+    join $results \n
+} -result [join {
+    {1 {liberty: cell name 'hadra_xor2' has no drive suffix, so it has no footprint}}
+    {1 {liberty: cell name 'hadra_xor2_' has no drive suffix, so it has no footprint}}
+    {1 {liberty: cell name 'hadra_xor2_x1' has no drive suffix, so it has no footprint}}
+    {1 {liberty: cell name 'hadra_xor2_1a' has no drive suffix, so it has no footprint}}
+    {1 {liberty: cell name 'hadra__1' has no drive suffix, so it has no footprint}}
+    {1 {liberty: cell name '' has no drive suffix, so it has no footprint}}
+} \n]
+
+# Write a library of bare cells and return its path
+proc bare_library {folder names} {
+    file mkdir $folder
+    set cells [lmap name $names {
+        dict create name $name area 12.512 leakage [list [dict create A 0] 1e-12] inputs {} outputs {}
+    }]
+    set path [file join $folder bare.lib]
+    hadra::liberty::write $path [dict create name hadra__tt_025C_0v50 process tt temp 25 vdd 0.5 \
+        slews_ns {1 2} loads_ff {1 2} generator tests/liberty.test cells $cells]
+    return $path
+}
+
+test liberty-5.3 {the writer gives each cell its footprint, which the reader takes back} -setup {
+    set folder [scratch liberty-footprint]
+} -body {
+    set library [hadra::liberty::read [bare_library $folder {hadra_xor2_1 hadra_xor2_2 hadra_tap_1}]]
+    lmap cell [hadra::liberty::children $library cell] {
+        list [lindex [dict get $cell names] 0] [hadra::liberty::attribute $cell cell_footprint]
+    }
+} -cleanup {
+    file delete -force $folder
+} -result {{hadra_xor2_1 hadra_xor2} {hadra_xor2_2 hadra_xor2} {hadra_tap_1 hadra_tap}}
+
+test liberty-5.4 {the writer refuses a cell without a drive suffix} -setup {
+    set folder [scratch liberty-no-drive]
+} -body {
+    bare_library $folder {hadra_xor2_1 hadra_xor2}
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {liberty: cell name 'hadra_xor2' has no drive suffix, so it has no footprint}
+
+test liberty-5.5 {both committed libraries give hadra_xor2_1 and hadra_xor2_2 the footprint hadra_xor2} -body {
+    lmap name {hadra__tt_025C_0v50 hadra__ss_n40C_0v50} {
+        set library [hadra::liberty::read [file join $root lib $name.lib]]
+        lmap cell {hadra_xor2_1 hadra_xor2_2} {
+            hadra::liberty::attribute [hadra::liberty::child $library cell $cell] cell_footprint
+        }
+    }
+} -result {{hadra_xor2 hadra_xor2} {hadra_xor2 hadra_xor2}}
+
 cleanupTests
