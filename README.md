@@ -31,6 +31,8 @@ Every logic cell has the following ports.
 
 hadra_tap_1 has only VPWR and VGND. Signal pins lie on li1 at crossings of the li1 routing tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). A cell must be placed on a row pair whose lower row has VGND at its bottom edge.
 
+Every cell LEF gives its supply rails SHAPE ABUTMENT, as the kit's LEF does. Magic 8.3 writes NOWIREEXTENSIONATPIN into every LEF, a statement that LEF 5.6 made obsolete, so the painter takes that line out after `lef write`. Each cell of the Liberty carries a cell_footprint, the cell's name without its drive suffix (hadra_xor2 for hadra_xor2_1 and hadra_xor2_2), so that a resizer may swap cells of one function. A cell's name must therefore end in _N.
+
 Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl. The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
 
 ## Setting up
@@ -70,7 +72,7 @@ Two commands cover the normal work. `make` builds the library: it paints, extrac
 
 ## Using the cells in a block
 
-Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
+OpenROAD reads these LEF files with no warning, and Icarus compiles rtl/sampler.v with the cell models under `-Wall` with no output (tests/views.test). Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
 
 | corner | Liberty |
 |---|---|
@@ -147,9 +149,9 @@ tests/block.test runs each check on the built databases and on cases that must f
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
 
-The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. hadra_xor2_1 fails it today at fs and 100 C, where X sits at 0.089 V with A and B high, and the case is listed in tests/misses.txt.
+The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. hadra_xor2_1 fails skew-4.4.hadra_xor2_1 today at fs and 100 C, where X sits at 0.089 V with A and B high. The miss is listed in tests/misses.txt with a pattern that allows 0.080 to 0.099 V only.
 
 | target | what it does |
 |---|---|
