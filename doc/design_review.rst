@@ -454,3 +454,70 @@ named beside it.
      - paint-2.x (gate edges 0.52 and 0.515 um from either side, 0.37
        and 0.365 um from the top and bottom) and paint-3.x (slots just
        at and just under one cut).
+
+Repairs after the second review
+-------------------------------
+
+A second review of the Liberty, the benches and the sampler block as they
+landed found the faults below, some by trying the views as a new user
+would. Each was mended at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Repair
+     - Covered by
+   * - S1
+     - A listed miss counted whenever its test failed. With a stand-in
+       ngspice that exits 139 on the fs deck, the full-rail test file
+       passed with its one listed miss. A skipped test passed the suite.
+     - tests/misses.txt records a pattern for each miss, and a listed test
+       counts as its miss only when it fails by a wrong result that
+       matches it. An error, a setup or cleanup failure and a skipped test
+       fail the suite. The full-rail test is one test a cell and corner.
+     - runner-crash (the real tests/skew.test with the stand-in ngspice),
+       runner-other, runner-error, runner-setup-cleanup, runner-skipped and
+       runner-pattern in tests/runner.test.
+   * - S2
+     - block-1.3 caught the case, its edit script and the check together,
+       so a typo in the case's script passed as the check's refusal.
+     - An error in a case's own script is reported as EDIT, which no test
+       takes for the check's FAIL, and block-1.3 matches the rail message.
+     - block-1.3 and block-1.8 (tests/cases/block/broken.tcl) in
+       tests/block.test.
+   * - S3
+     - On a cell with two outputs, the C V2 of every output that rose was
+       counted as internal energy of the arc's own output, so the stand-in
+       X = A, Y = A gave 5.37 fJ for each output's rise against 0.37 fJ
+       for the whole cell.
+     - Every output is read around each edge, the C V2 of every output
+       that rose is taken off once, and the rest is attributed to the
+       outputs that switched.
+     - char-14.x, char-15.x and char-16.x in tests/char.test, each against
+       a check deck of its own in tests/cases/.
+   * - S4
+     - The vmin cross-check ran the bench's own walk again at the two
+       supplies that its bisection had already judged.
+     - A deck of its own, tests/cases/supply_check_walk.sp, walks
+       hadra_xor2_1 at ss with the step and load from the Liberty.
+     - supply-13.x in tests/supply.test (row 11).
+   * - S5
+     - Row D2 said that step_ns was set in signoff/hadra.toml, where it had
+       been removed.
+     - Row D2 now says that the logic check takes its step from the
+       Liberty.
+     - Row D2.
+   * - S6
+     - OpenROAD warned on every cell LEF (NOWIREEXTENSIONATPIN), Icarus
+       warned on rtl/sampler.v (no timescale), the Liberty had no
+       cell_footprint and the LEF rails had no SHAPE ABUTMENT.
+     - The painter drops the obsolete line after Magic's ``lef write`` and
+       gives the rails ``port shape abutment``, the Liberty writer derives
+       a footprint from the cell name, and the sampler has the models'
+       timescale.
+     - views-lef-read, views-lef-wire-extension, views-lef-shape,
+       views-verilog-sampler and views-verilog-mixed in tests/views.test,
+       and liberty-5.x in tests/liberty.test.
