@@ -72,7 +72,7 @@ Two commands cover the normal work. `make` builds the library: it paints, extrac
 
 ## Using the cells in a block
 
-OpenROAD reads these LEF files with no warning, and Icarus compiles rtl/sampler.v with the cell models under `-Wall` with no output (tests/views.test). Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
+Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. OpenROAD reads these files with no warning, and Icarus compiles rtl/sampler.v with the cell models under `-Wall` with no output (tests/views.test). The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
 
 | corner | Liberty |
 |---|---|
@@ -83,7 +83,7 @@ hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps 
 
 Yosys cannot map a design onto the library yet. `abc -liberty lib/hadra__tt_025C_0v50.lib` stops with "Library with only 1 cell classes cannot be used", because abc needs an inverter, a buffer and a NAND2-type gate at least, and the library holds only the XOR2 function so far. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
 
-The sampler's flow in block/ reads no Liberty. It places and routes by the LEF alone and runs no timing, so a path's delay must be taken from OpenSTA with the Liberty of the corner.
+The sampler's flow in block/ reads no Liberty. It places and routes by the LEF alone and runs no timing, so read the Liberty of a corner into OpenROAD or OpenSTA to time a path.
 
 ## Liberty
 
