@@ -30,6 +30,11 @@ set columns {
     {{x2 t2} {t3 x3}}
 }
 
+# hadra taps, which have no logic and so are added by the floorplan
+# rather than read from the netlist
+set taps {t0 t1 t2 t3}
+set tap_cell hadra_tap_1
+
 # power grid
 set rail_width 0.48
 set row_height 2.72

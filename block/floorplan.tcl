@@ -20,8 +20,15 @@ place_pins -hor_layers [lindex $pin_layers 0] -ver_layers [lindex $pin_layers 1]
 # place kit taps
 tapcell -distance $tap_distance -tapcell_master $tap_master
 
-# Find the columns where kit taps sit in both halves of a double row
+# add the hadra taps
 set block [ord::get_db_block]
+foreach name $taps {
+    if {[odb::dbInst_create $block [[ord::get_db] findMaster $tap_cell] $name] eq "NULL"} {
+        error "cannot add $tap_cell $name"
+    }
+}
+
+# Find the columns where kit taps sit in both halves of a double row
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 set half [expr {round($row_height * $dbu)}]

@@ -4,8 +4,9 @@
 `default_nettype none
 
 // Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
-// hadra_xor2_2, with four hadra_tap_1 that the floorplan sets beside
-// logic cells
+// hadra_xor2_2. The floorplan adds four hadra_tap_1 (block/config.tcl),
+// which have no logic, so that the netlist reads into OpenSTA and Yosys
+// with the Liberty alone.
 module sampler (
     input  wire [15:0] a,
     output wire        p
@@ -37,12 +38,6 @@ module sampler (
 
     // output
     hadra_xor2_2 z0 (.X(p), .A(third[0]), .B(third[1]));
-
-    // taps
-    hadra_tap_1 t0 ();
-    hadra_tap_1 t1 ();
-    hadra_tap_1 t2 ();
-    hadra_tap_1 t3 ();
 
 endmodule
 

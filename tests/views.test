@@ -304,4 +304,50 @@ test views-verilog-missing "a missing Verilog file fails" -body {
     list [lindex $problems 0] [lindex $problems 1]
 } -match glob -result {{exit *} {rtl/none.v: No such file or directory}}
 
+# Link a netlist in OpenSTA with both Liberty files and return its
+# warnings and errors
+proc link_sta {netlist} {
+    set folder [scratch views-sta]
+    file mkdir $folder
+    set script [file join $folder link.tcl]
+    set channel [open $script w]
+    foreach lib [lsort [glob lib/hadra__*.lib]] {
+        puts $channel [list read_liberty $lib]
+    }
+    puts $channel [list read_verilog $netlist]
+    puts $channel {link_design sampler}
+    puts $channel {puts "views: link done"}
+    close $channel
+    set result [run sta -no_init -exit $script]
+    file delete -force $folder
+
+    set problems {}
+    if {[dict get $result code] != 0} {
+        lappend problems "exit [dict get $result code]"
+    }
+    set lines [split [dict get $result stdout][dict get $result stderr] \n]
+    foreach line $lines {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+    if {"views: link done" ni $lines} {
+        lappend problems "the link did not finish"
+    }
+    return $problems
+}
+
+test views-sta-sampler "OpenSTA links the sampler with both Liberty files and no warning" -body {
+    puts "    views: linking rtl/sampler.v with [join [lsort [glob lib/hadra__*.lib]] {, }]"
+    link_sta rtl/sampler.v
+} -result {}
+
+test views-sta-tap "a netlist that names hadra_tap_1, which has no Liberty cell, warns and fails" -body {
+    link_sta tests/cases/views_sampler_tap.v
+} -match glob -result {{*Warning*module hadra_tap_1 not found*}}
+
+test views-sta-missing "a missing netlist fails" -body {
+    lindex [link_sta rtl/none.v] 0
+} -match glob -result {exit [1-9]*}
+
 cleanupTests

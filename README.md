@@ -72,14 +72,14 @@ Two commands cover the normal work. `make` builds the library: it paints, extrac
 
 ## Using the cells in a block
 
-Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. OpenROAD reads these files with no warning, and Icarus compiles rtl/sampler.v with the cell models under `-Wall` with no output (tests/views.test). The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
+Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. OpenROAD reads these files with no warning. OpenSTA links rtl/sampler.v with both Liberty files, and Icarus compiles it with the cell models under `-Wall`, each with no warning (tests/views.test). The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
 
 | corner | Liberty |
 |---|---|
 | tt, 25 C, 0.50 V | lib/hadra__tt_025C_0v50.lib |
 | ss, -40 C, 0.50 V | lib/hadra__ss_n40C_0v50.lib |
 
-hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. OpenROAD times a placed database that holds it with no warning, since the LEF gives its master. A netlist read by OpenSTA alone should leave the taps out, because OpenSTA makes a black box of each one with warning 198 (rtl/sampler.v holds four).
+hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. Leave it out of the netlist and add it in the floorplan, as block/floorplan.tcl does for the sampler. OpenSTA makes a black box of a tap that a netlist names, with warning 198, and Yosys stops on it when it reads the Liberty alone. OpenROAD times a placed database that holds taps with no warning, since the LEF gives their master.
 
 Yosys cannot map a design onto the library yet. `abc -liberty lib/hadra__tt_025C_0v50.lib` stops with "Library with only 1 cell classes cannot be used", because abc needs an inverter, a buffer and a NAND2-type gate at least, and the library holds only the XOR2 function so far. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
 
@@ -115,7 +115,7 @@ The vmin of hadra_xor2_1 at ss is compared with a second simulation that does no
 
 ## Sampler block
 
-The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and holds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
+The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
 
 | port | direction | use |
 |---|---|---|
@@ -125,7 +125,7 @@ The sampler block shows the cells placed and routed with the kit's taps and fill
 
 | step | script | what it does |
 |---|---|---|
-| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, and six fixed pairs of hadra cells |
+| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1 and six fixed pairs of hadra cells |
 | pdn | block/pdn.tcl | met1 rails at fixed heights, met4 straps, and the rail check |
 | place | block/place.tcl | global and detailed placement of the other hadra cells, then the kit's fill cells in every gap |
 | route | block/route.tcl | global and detailed routing, and the master and junction checks |
