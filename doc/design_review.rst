@@ -513,11 +513,15 @@ would. Each was mended at its cause.
    * - S6
      - OpenROAD warned on every cell LEF (NOWIREEXTENSIONATPIN), Icarus
        warned on rtl/sampler.v (no timescale), the Liberty had no
-       cell_footprint and the LEF rails had no SHAPE ABUTMENT.
+       cell_footprint and the LEF rails had no SHAPE ABUTMENT. OpenSTA
+       made a black box of each hadra_tap_1 in rtl/sampler.v, with
+       warning 198, because the tap has no Liberty cell.
      - The painter drops the obsolete line after Magic's ``lef write`` and
        gives the rails ``port shape abutment``, the Liberty writer derives
        a footprint from the cell name, and the sampler has the models'
-       timescale.
+       timescale. The floorplan adds the taps, so the netlist holds logic
+       cells only.
      - views-lef-read, views-lef-wire-extension, views-lef-shape,
-       views-verilog-sampler and views-verilog-mixed in tests/views.test,
-       and liberty-5.x in tests/liberty.test.
+       views-verilog-sampler, views-verilog-mixed, views-sta-sampler and
+       views-sta-tap in tests/views.test, and liberty-5.x in
+       tests/liberty.test.
