@@ -221,20 +221,39 @@ proc hadra::char::grid {probes} {
 
 # Energy
 
-# Return the internal energy of one output edge
+# Return one output's share of the internal energy of an input edge
 #
-# The supply charges the load only on the output rise, so the load's
-# C V2 comes off that edge alone. energy is in J, load in F.
-proc hadra::char::internal_energy {edge energy load vdd} {
-    switch -- $edge {
-        rise {
-            return [expr {$energy - $load * $vdd * $vdd}]
+# before and after give the level of every output of the instance around
+# the edge. The supply charges the load of each output that rises, so the
+# C V2 of each of those loads comes off. What is left is split equally
+# among the outputs that switch, because a tool adds the internal energy
+# of every output that switches on the edge and must count it once.
+# energy is in J, load in F.
+proc hadra::char::internal_energy {energy load vdd before after} {
+    if {![string is double -strict $energy] || [regexp -nocase {nan|inf} $energy]} {
+        error "char: supply energy '$energy' is not a number"
+    }
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        error "char: outputs before the edge ([dict keys $before]) are not those after it ([dict keys $after])"
+    }
+    set rose 0
+    set switched 0
+    dict for {output level} $before {
+        set next [dict get $after $output]
+        foreach value [list $level $next] {
+            if {$value ni {0 1}} {
+                error "char: output $output has the level '$value', not 0 or 1"
+            }
         }
-        fall {
-            return $energy
+        if {$level != $next} {
+            incr switched
+            incr rose $next
         }
     }
-    error "char: edge '$edge' is neither rise nor fall"
+    if {!$switched} {
+        error "char: no output switches on the edge"
+    }
+    return [expr {($energy - $rose * $load * $vdd * $vdd) / $switched}]
 }
 
 # Decks
@@ -347,9 +366,16 @@ proc hadra::char::transient_lines {model instances vdd point name} {
             "meas tran q_${tag}_$name integ i(vdd_$tag) from=0 to=$stop" \
             "meas tran ie_${tag}_$name find i(vdd_$tag) at=$stop" \
             "meas tran qi_${tag}_$name integ i(vin_$tag) from=0 to=$stop" \
-            "meas tran ii_${tag}_$name find i(vin_$tag) at=$stop" \
-            "meas tran vb_${tag}_$name find $out at=[seconds [expr {0.99 * $edge}]]" \
-            "meas tran ve_${tag}_$name find $out at=$stop"
+            "meas tran ii_${tag}_$name find i(vin_$tag) at=$stop"
+
+        # read every output before the edge and at the end
+        set k 0
+        foreach other [dict keys [dict get $instance before]] {
+            set node "v(out_${tag}_[lsearch -exact $outputs $other])"
+            lappend lines "meas tran vb_${tag}_${k}_$name find $node at=[seconds [expr {0.99 * $edge}]]" \
+                "meas tran ve_${tag}_${k}_$name find $node at=$stop"
+            incr k
+        }
     }
     lappend lines "destroy all"
     return $lines
@@ -395,32 +421,45 @@ proc hadra::char::deck {path model ports instances vdd header netlist options po
 # Reduce the measures of one transient to figures of each instance
 #
 # Returns a dict of tag to a dict of delay_ns, slew_ns, energy_j (from
-# the supply, less the standing current) and input_c (charge through the
-# input source over the swing, in F). An output that is off its rail
-# before the edge or at the end of the window fails the run.
+# the supply, less the standing current), internal_j (the share of the
+# arc's output in the internal energy of the edge, from internal_energy)
+# and input_c (charge through the input source over the swing, in F).
+# Any output off the rail that the cell's function gives it before the
+# edge or at the end of the window fails the run.
 proc hadra::char::reduce {values instances vdd point name} {
     variable settle_band
     set window [expr {0.9999 * [dict get $point window_ns] * 1e-9}]
     set band [expr {$settle_band * $vdd}]
+    set load [expr {[dict get $point load_ff] * 1e-15}]
     set figures [dict create]
     foreach instance $instances {
         set tag [dict get $instance tag]
         set what "arc [hadra::function::arc_name [dict get $instance arc]] ([dict get $instance edge])"
-        foreach key {d s q ie qi ii vb ve} {
+        foreach key {d s q ie qi ii} {
             set $key [hadra::spice::value $values ${key}_${tag}_$name char]
         }
-        set rising [expr {[dict get $instance edge] eq "rise"}]
-        foreach {level volts when} [list [expr {!$rising}] $vb "before the edge" $rising $ve "at the end of the window"] {
-            if {abs($volts - $level * $vdd) > $band} {
-                error [format "char: %s at %s has its output at %.3f V %s, not within %.3f V of its rail" \
-                    $what $name $volts $when $band]
+
+        # check every output on its rail around the edge
+        set before [dict get $instance before]
+        set after [dict get $instance after]
+        set k 0
+        foreach output [dict keys $before] {
+            foreach {key level when} [list vb [dict get $before $output] "before the edge" \
+                    ve [dict get $after $output] "at the end of the window"] {
+                set volts [hadra::spice::value $values ${key}_${tag}_${k}_$name char]
+                if {abs($volts - $level * $vdd) > $band} {
+                    error [format "char: %s at %s has %s at %.3f V %s, not within %.3f V of its rail" \
+                        $what $name $output $volts $when $band]
+                }
             }
+            incr k
         }
         if {$d <= 0 || $s <= 0} {
             error "char: $what at $name has a delay or slew that is not above zero"
         }
+        set energy [expr {-$vdd * ($q - $ie * $window)}]
         dict set figures $tag [dict create delay_ns [expr {$d * 1e9}] slew_ns [expr {$s * 1e9}] \
-            energy_j [expr {-$vdd * ($q - $ie * $window)}] \
+            energy_j $energy internal_j [internal_energy $energy $load $vdd $before $after] \
             input_c [expr {abs($qi - $ii * $window) / $vdd}]]
     }
     return $figures
@@ -672,17 +711,10 @@ proc hadra::char::choose {setup folder grid probe} {
     return [list [slowest $groups $delays] 1 1]
 }
 
-# Measure the full tables of one cell at one corner
+# Build one instance for each chosen arc and edge
 #
-# Returns a dict of grid, chosen (group and edge to arc), figures (arc and
-# edge to a list of rows of {delay_ns slew_ns energy_j input_c}, one row
-# for each slew and one entry for each load), processes and transients.
-proc hadra::char::measure {setup folder grid probe} {
-    set model [dict get $setup model]
-    set cell [dict get $model module]
-    lassign [choose $setup $folder $grid $probe] chosen processes transients
-
-    # build one instance for each chosen arc and edge
+# Returns the list of instances and the list of their keys, {arc edge}.
+proc hadra::char::chosen_instances {model chosen} {
     set arcs {}
     dict for {key arc} $chosen {
         if {$arc ni $arcs} {
@@ -692,13 +724,29 @@ proc hadra::char::measure {setup folder grid probe} {
     set instances {}
     set keys {}
     foreach instance [hadra::function::edges $model $arcs char] {
-        set key [list [dict get $instance arc] [dict get $instance edge]]
         lassign [dict get $instance arc] pin output sides sense
-        if {[dict get $chosen [list $pin $output $sense [dict get $instance edge]]] eq [dict get $instance arc]} {
+        set key [list $pin $output $sense [dict get $instance edge]]
+        if {![dict exists $chosen $key]} {
+            error "char: no side state is chosen for $pin to $output, $sense, [dict get $instance edge]"
+        }
+        if {[dict get $chosen $key] eq [dict get $instance arc]} {
             lappend instances $instance
-            lappend keys $key
+            lappend keys [list [dict get $instance arc] [dict get $instance edge]]
         }
     }
+    return [list $instances $keys]
+}
+
+# Measure the full tables of one cell at one corner
+#
+# Returns a dict of grid, chosen (group and edge to arc), tables (arc and
+# edge to a list of rows of {delay_ns slew_ns internal_j input_c}, one row
+# for each slew and one entry for each load), processes and transients.
+proc hadra::char::measure {setup folder grid probe} {
+    set model [dict get $setup model]
+    set cell [dict get $model module]
+    lassign [choose $setup $folder $grid $probe] chosen processes transients
+    lassign [chosen_instances $model $chosen] instances keys
 
     # step through the grid in one process
     set points {}
@@ -723,7 +771,7 @@ proc hadra::char::measure {setup folder grid probe} {
         foreach instance $instances key $keys {
             set figure [dict get $reduced [dict get $instance tag]]
             dict lappend figures $key [list [dict get $figure delay_ns] [dict get $figure slew_ns] \
-                [dict get $figure energy_j] [dict get $figure input_c]]
+                [dict get $figure internal_j] [dict get $figure input_c]]
         }
     }
     set tables [dict create]
@@ -776,7 +824,7 @@ proc hadra::char::mean_table {tables field scale} {
 }
 
 # Build the Liberty entry of one cell from its probe and tables
-proc hadra::char::cell_entry {cell model area probe measured vdd} {
+proc hadra::char::cell_entry {cell model area probe measured} {
     set grid [dict get $measured grid]
     set loads [dict get $grid loads_ff]
     set tables [dict get $measured tables]
@@ -793,6 +841,11 @@ proc hadra::char::cell_entry {cell model area probe measured vdd} {
                 continue
             }
             set fall_arc [dict get $measured chosen [list $pin $out $sense fall]]
+            foreach {edge_arc edge} [list $arc rise $fall_arc fall] {
+                if {![dict exists $tables [list $edge_arc $edge]]} {
+                    error "char: no $edge table for arc [hadra::function::arc_name $edge_arc] of $cell"
+                }
+            }
             set rise_rows [dict get $tables [list $arc rise]]
             set fall_rows [dict get $tables [list $fall_arc fall]]
             lappend timing [dict create related $pin sense ${sense}_unate \
@@ -815,16 +868,7 @@ proc hadra::char::cell_entry {cell model area probe measured vdd} {
                 expr {[llength $states] > 1 ? "($state)" : $state}
             }] |]]
             foreach edge {rise fall} rows $pair {
-                set internal {}
-                foreach row $rows {
-                    set new {}
-                    foreach figure $row load $loads {
-                        lassign $figure delay slew energy charge
-                        lappend new [expr {1e12 * [internal_energy $edge $energy [expr {$load * 1e-15}] $vdd]}]
-                    }
-                    lappend internal $new
-                }
-                dict set entry $edge $internal
+                dict set entry $edge [mean_table [list $rows] 2 1e12]
             }
             lappend entries $entry
         }
@@ -1008,7 +1052,7 @@ proc hadra::char::main {arguments} {
             set probe [load [file join $folder $cell.probe]]
             set measured [load [file join $folder $cell.tables]]
             lappend entries [cell_entry $cell $model [area [file join $root build lef $cell.lef] $cell] \
-                $probe $measured $vdd]
+                $probe $measured]
             puts [format "char: %s at %s: %d processes, %d transients, %.1f s of one core" $cell $name \
                 [expr {[dict get $probe processes] + [dict get $measured processes]}] \
                 [expr {[dict get $probe transients] + [dict get $measured transients]}] \

@@ -76,31 +76,70 @@ test char-1.6 {arc_groups keeps each input, output and sense apart} -body {
 } -result {{A X positive} {{A X {B 0} positive}} {A X negative} {{A X {B 1} negative}}\
     {B X positive} {{B X {A 0} positive}} {B X negative} {{B X {A 1} negative}}}
 
+# chosen_instances
+#
+# X = A holds for either level of B, so both side states of A give
+# instances, and the chosen dict picks one for each edge.
+set follow_model [dict create module follow inputs {A B} outputs X power {} expressions {X {pin A}}]
+
+# List the tag, side state and edge of each chosen instance
+proc chosen_of {rise fall} {
+    global follow_model
+    set chosen [dict create {A X positive rise} $rise {A X positive fall} $fall]
+    lassign [hadra::char::chosen_instances $follow_model $chosen] instances keys
+    list [lmap instance $instances {
+        list [dict get $instance tag] [lindex [dict get $instance arc] 2] [dict get $instance edge]
+    }] [lmap key $keys {list [lindex $key 0 2] [lindex $key 1]}]
+}
+
+test char-1.7 {each edge takes the instance of its own chosen side state, in either order} -body {
+    list [chosen_of $arc_low $arc_high] [chosen_of $arc_high $arc_low]
+} -result {{{{0_rise {B 0} rise} {1_fall {B 1} fall}} {{{B 0} rise} {{B 1} fall}}}\
+    {{{0_rise {B 1} rise} {1_fall {B 0} fall}} {{{B 1} rise} {{B 0} fall}}}}
+
+test char-1.8 {one side state chosen for both edges gives both instances of it} -body {
+    chosen_of $arc_high $arc_high
+} -result {{{0_rise {B 1} rise} {0_fall {B 1} fall}} {{{B 1} rise} {{B 1} fall}}}
+
+test char-1.9 {a chosen dict without an edge fails} -body {
+    hadra::char::chosen_instances $follow_model [dict create {A X positive rise} $arc_low]
+} -returnCodes error -result {char: no side state is chosen for A to X, positive, fall}
+
 # reduce and leakage
 set one_arc [hadra::function::edges $xor2_model [list $arc_low] test]
 set point [dict create slew_ns 50.0 load_ff 5.0 window_ns 10000.0]
 
 # Build the measure lines of one transient as ngspice prints them
 #
-# levels overrides the output levels, as a dict of vb_TAG or ve_TAG to
-# volts; drop leaves a measure out and replace gives one a raw value.
-proc measure_text {{levels {}} {drop ""} {replace {}}} {
+# Each output of each instance sits on the rail that the function gives
+# it. levels overrides an output level, as a dict of vb_TAG_K or ve_TAG_K
+# to volts; drop leaves a measure out and replace gives one a raw value.
+proc measure_text {{levels {}} {drop ""} {replace {}} {instances ""}} {
+    global one_arc
+    if {$instances eq ""} {
+        set instances $one_arc
+    }
     set lines {}
-    foreach tag {0_rise 0_fall} rising {1 0} {
+    foreach instance $instances {
+        set tag [dict get $instance tag]
         set measures [dict create \
-            d "2.011168e-07 targ=  2.021168e-04 trig=  2.000000e-04" \
-            s "1.500000e-07 targ=  2.022000e-04 trig=  2.020500e-04" \
-            q "-1.20000e-14 from=  0.00000e+00 to=  9.99900e-06" \
-            ie -1.000000e-11 \
-            qi "-1.50000e-15 from=  0.00000e+00 to=  9.99900e-06" \
-            ii 0.000000e+00 \
-            vb [lindex {4.999900e-01 1.000000e-05} $rising] \
-            ve [lindex {1.000000e-05 4.999900e-01} $rising]]
-        dict for {key value} $measures {
-            set name ${key}_${tag}_p
-            if {[dict exists $levels ${key}_$tag]} {
-                set value [dict get $levels ${key}_$tag]
+            d_$tag "2.011168e-07 targ=  2.021168e-04 trig=  2.000000e-04" \
+            s_$tag "1.500000e-07 targ=  2.022000e-04 trig=  2.020500e-04" \
+            q_$tag "-1.20000e-14 from=  0.00000e+00 to=  9.99900e-06" \
+            ie_$tag -1.000000e-11 \
+            qi_$tag "-1.50000e-15 from=  0.00000e+00 to=  9.99900e-06" \
+            ii_$tag 0.000000e+00]
+        set k 0
+        foreach output [dict keys [dict get $instance before]] {
+            foreach key {vb ve} side {before after} {
+                set stem ${key}_${tag}_$k
+                dict set measures $stem [expr {[dict exists $levels $stem] ? [dict get $levels $stem] \
+                    : [lindex {1.000000e-05 4.999900e-01} [dict get $instance $side $output]]}]
             }
+            incr k
+        }
+        dict for {stem value} $measures {
+            set name ${stem}_p
             if {[dict exists $replace $name]} {
                 set value [dict get $replace $name]
             }
@@ -112,22 +151,25 @@ proc measure_text {{levels {}} {drop ""} {replace {}}} {
     return [join $lines \n]
 }
 
-# Reduce measure text of the one arc at the point
-proc reduce_text {text} {
+# Reduce measure text of the one arc, or of other instances, at the point
+proc reduce_text {text {instances ""}} {
     global one_arc point
-    hadra::char::reduce [hadra::spice::values $text] $one_arc 0.5 $point p
+    if {$instances eq ""} {
+        set instances $one_arc
+    }
+    hadra::char::reduce [hadra::spice::values $text] $instances 0.5 $point p
 }
 
-test char-2.1 {clean measures reduce to delay, slew, energy and input capacitance} -body {
+test char-2.1 {clean measures reduce to delay, slew, energy, internal energy and input capacitance} -body {
     dict map {tag figures} [reduce_text [measure_text]] {
         dict map {name value} $figures {format %.6g $value}
     }
-} -result {0_rise {delay_ns 201.117 slew_ns 150 energy_j 5.95e-15 input_c 3e-15}\
-    0_fall {delay_ns 201.117 slew_ns 150 energy_j 5.95e-15 input_c 3e-15}}
+} -result {0_rise {delay_ns 201.117 slew_ns 150 energy_j 5.95e-15 internal_j 4.7e-15 input_c 3e-15}\
+    0_fall {delay_ns 201.117 slew_ns 150 energy_j 5.95e-15 internal_j 5.95e-15 input_c 3e-15}}
 
 test char-2.2 {a missing measure fails} -body {
-    reduce_text [measure_text {} ve_0_fall_p]
-} -returnCodes error -result {char: measure ve_0_fall_p is missing from the ngspice output}
+    reduce_text [measure_text {} ve_0_fall_0_p]
+} -returnCodes error -result {char: measure ve_0_fall_0_p is missing from the ngspice output}
 
 test char-2.3 {an output cut inside a value in the middle of the measures fails} -body {
     set text [measure_text]
@@ -151,26 +193,26 @@ test char-2.5 {a garbled or nan charge fails} -body {
     {1 {char: measure q_0_fall_p is missing from the ngspice output}}}
 
 test char-2.6 {an output 0.049 V off its rail passes on every check} -body {
-    set levels {vb_0_rise 0.049 ve_0_rise 0.451 vb_0_fall 0.451 ve_0_fall 0.049}
+    set levels {vb_0_rise_0 0.049 ve_0_rise_0 0.451 vb_0_fall_0 0.451 ve_0_fall_0 0.049}
     dict keys [reduce_text [measure_text $levels]]
 } -result {0_rise 0_fall}
 
 test char-2.7 {an output 0.051 V off its rail fails before the edge and at the end} -body {
     set results {}
-    foreach {name volts} {vb_0_rise 0.051 ve_0_rise 0.449 vb_0_fall 0.449 ve_0_fall 0.051} {
+    foreach {name volts} {vb_0_rise_0 0.051 ve_0_rise_0 0.449 vb_0_fall_0 0.449 ve_0_fall_0 0.051} {
         lappend results [list [catch {reduce_text [measure_text [list $name $volts]]} message] $message]
     }
     join $results \n
 } -result [join {
-    {1 {char: arc A to X with B=0 (rise) at p has its output at 0.051 V before the edge, not within 0.050 V of its rail}}
-    {1 {char: arc A to X with B=0 (rise) at p has its output at 0.449 V at the end of the window, not within 0.050 V of its rail}}
-    {1 {char: arc A to X with B=0 (fall) at p has its output at 0.449 V before the edge, not within 0.050 V of its rail}}
-    {1 {char: arc A to X with B=0 (fall) at p has its output at 0.051 V at the end of the window, not within 0.050 V of its rail}}
+    {1 {char: arc A to X with B=0 (rise) at p has X at 0.051 V before the edge, not within 0.050 V of its rail}}
+    {1 {char: arc A to X with B=0 (rise) at p has X at 0.449 V at the end of the window, not within 0.050 V of its rail}}
+    {1 {char: arc A to X with B=0 (fall) at p has X at 0.449 V before the edge, not within 0.050 V of its rail}}
+    {1 {char: arc A to X with B=0 (fall) at p has X at 0.051 V at the end of the window, not within 0.050 V of its rail}}
 } \n]
 
 test char-2.8 {an output on the wrong rail fails} -body {
-    reduce_text [measure_text {vb_0_rise 0.5 ve_0_rise 0.0}]
-} -returnCodes error -result {char: arc A to X with B=0 (rise) at p has its output at 0.500 V before the edge, not within 0.050 V of its rail}
+    reduce_text [measure_text {vb_0_rise_0 0.5 ve_0_rise_0 0.0}]
+} -returnCodes error -result {char: arc A to X with B=0 (rise) at p has X at 0.500 V before the edge, not within 0.050 V of its rail}
 
 test char-2.9 {a zero delay or slew fails} -body {
     lmap name {d_0_rise_p s_0_fall_p} {
@@ -178,6 +220,79 @@ test char-2.9 {a zero delay or slew fails} -body {
     }
 } -result {{1 {char: arc A to X with B=0 (rise) at p has a delay or slew that is not above zero}}\
     {1 {char: arc A to X with B=0 (fall) at p has a delay or slew that is not above zero}}}
+
+# reduce with two outputs
+#
+# char_pair gives X = A and Y = A, char_and_or X = A & B and Y = A | B,
+# and the inverse pair below X = A and Y = !A. Every transient draws the
+# same 5.95 fJ from the supply, with 5 fF on each output.
+set pair_model [hadra::function::read_model [file join $cases char_pair.v]]
+set pair_instances [hadra::function::edges $pair_model [hadra::function::arcs $pair_model] test]
+set inverse_model [dict create module char_inverse inputs A outputs {X Y} power {} \
+    expressions {X {pin A} Y {not {pin A}}}]
+set inverse_instances [hadra::function::edges $inverse_model [hadra::function::arcs $inverse_model] test]
+set and_or_model [hadra::function::read_model [file join $cases char_and_or.v]]
+set and_or_instances [hadra::function::edges $and_or_model [hadra::function::arcs $and_or_model] test]
+
+# Reduce clean measures of some instances to each tag's internal energy
+proc internal_of {instances} {
+    dict map {tag figures} [reduce_text [measure_text {} "" {} $instances] $instances] {
+        format %.6g [dict get $figures internal_j]
+    }
+}
+
+test char-2.10 {two outputs that rise together give up both C V2 and share the rest} -body {
+    internal_of $pair_instances
+} -result {0_rise 1.725e-15 0_fall 2.975e-15 1_rise 1.725e-15 1_fall 2.975e-15}
+
+test char-2.11 {one output rising as the other falls gives up one C V2, shared} -body {
+    internal_of $inverse_instances
+} -result {0_rise 2.35e-15 0_fall 2.35e-15 1_rise 2.35e-15 1_fall 2.35e-15}
+
+test char-2.12 {an output held high or low takes no share} -body {
+    puts "    arcs: [lmap instance $and_or_instances {
+        list [dict get $instance tag] [hadra::function::arc_name [dict get $instance arc]]
+    }]"
+    internal_of $and_or_instances
+} -result {0_rise 4.7e-15 0_fall 5.95e-15 1_rise 4.7e-15 1_fall 5.95e-15\
+    2_rise 4.7e-15 2_fall 5.95e-15 3_rise 4.7e-15 3_fall 5.95e-15}
+
+test char-2.13 {the other output 0.049 V off its rail passes, before the edge and at the end} -body {
+    set levels {vb_0_rise_1 0.049 ve_0_rise_1 0.451 vb_1_fall_0 0.451 ve_1_fall_0 0.049}
+    dict keys [reduce_text [measure_text $levels "" {} $pair_instances] $pair_instances]
+} -result {0_rise 0_fall 1_rise 1_fall}
+
+test char-2.14 {the other output 0.051 V off its rail fails, on either arc} -body {
+    set results {}
+    foreach {name volts} {vb_0_rise_1 0.051 ve_0_rise_1 0.449 vb_1_fall_0 0.449 ve_1_fall_0 0.051} {
+        lappend results [list [catch {
+            reduce_text [measure_text [list $name $volts] "" {} $pair_instances] $pair_instances
+        } message] $message]
+    }
+    join $results \n
+} -result [join {
+    {1 {char: arc A to X (rise) at p has Y at 0.051 V before the edge, not within 0.050 V of its rail}}
+    {1 {char: arc A to X (rise) at p has Y at 0.449 V at the end of the window, not within 0.050 V of its rail}}
+    {1 {char: arc A to Y (fall) at p has X at 0.449 V before the edge, not within 0.050 V of its rail}}
+    {1 {char: arc A to Y (fall) at p has X at 0.051 V at the end of the window, not within 0.050 V of its rail}}
+} \n]
+
+test char-2.15 {an output held on the wrong rail fails} -body {
+    lmap levels {{vb_0_rise_1 0.0 ve_0_rise_1 0.0} {vb_2_fall_0 0.5 ve_2_fall_0 0.5}} {
+        list [catch {
+            reduce_text [measure_text $levels "" {} $and_or_instances] $and_or_instances
+        } message] $message
+    }
+} -result {{1 {char: arc A to X with B=1 (rise) at p has Y at 0.000 V before the edge, not within 0.050 V of its rail}}\
+    {1 {char: arc A to Y with B=0 (fall) at p has X at 0.500 V before the edge, not within 0.050 V of its rail}}}
+
+test char-2.16 {a missing or garbled level of the other output fails} -body {
+    list [list [catch {reduce_text [measure_text {} ve_1_fall_0_p {} $pair_instances] $pair_instances} message] \
+            $message] \
+        [list [catch {reduce_text [measure_text {} "" {vb_0_rise_1_p 1.6e-0x7} $pair_instances] \
+            $pair_instances} message] $message]
+} -result {{1 {char: measure ve_1_fall_0_p is missing from the ngspice output}}\
+    {1 {char: measure vb_0_rise_1_p is missing from the ngspice output}}}
 
 set leakage_lines {leak_0 = 4.434344e-12 leak_1 = 4.421244e-12 leak_2 = 3.013220e-12 leak_3 = 6.058157e-12}
 
@@ -226,23 +341,52 @@ test char-3.5 {a state that draws below zero fails} -body {
 } -returnCodes error -result {char: input state 3 draws -1e-15 W, below zero}
 
 # internal_energy
-test char-4.1 {the rise gives up the load's C V2 and the fall keeps its energy} -body {
-    list [format %.4g [hadra::char::internal_energy rise 5.15e-15 20e-15 0.5]] \
-        [format %.4g [hadra::char::internal_energy fall 0.43e-15 20e-15 0.5]]
+test char-4.1 {one output gives up the load's C V2 on its rise and keeps its energy on its fall} -body {
+    list [format %.4g [hadra::char::internal_energy 5.15e-15 20e-15 0.5 {X 0} {X 1}]] \
+        [format %.4g [hadra::char::internal_energy 0.43e-15 20e-15 0.5 {X 1} {X 0}]]
 } -result {1.5e-16 4.3e-16}
 
 test char-4.2 {the load and supply scale the rise alone} -body {
-    list [format %.4g [hadra::char::internal_energy rise 2.0e-14 10e-15 1.0]] \
-        [format %.4g [hadra::char::internal_energy fall 2.0e-14 10e-15 1.0]]
+    list [format %.4g [hadra::char::internal_energy 2.0e-14 10e-15 1.0 {X 0} {X 1}]] \
+        [format %.4g [hadra::char::internal_energy 2.0e-14 10e-15 1.0 {X 1} {X 0}]]
 } -result {1e-14 2e-14}
 
-test char-4.3 {an edge that is neither rise nor fall fails} -body {
-    lmap edge {Rise up {}} {
-        list [catch {hadra::char::internal_energy $edge 5.15e-15 20e-15 0.5} message] $message
+test char-4.3 {two outputs that rise give up both C V2 and split the rest, and two that fall split all} -body {
+    list [format %.4g [hadra::char::internal_energy 12e-15 20e-15 0.5 {X 0 Y 0} {X 1 Y 1}]] \
+        [format %.4g [hadra::char::internal_energy 12e-15 20e-15 0.5 {X 1 Y 1} {X 0 Y 0}]]
+} -result {1e-15 6e-15}
+
+test char-4.4 {one output rising and one falling give up one C V2, in either order} -body {
+    list [format %.4g [hadra::char::internal_energy 12e-15 20e-15 0.5 {X 0 Y 1} {X 1 Y 0}]] \
+        [format %.4g [hadra::char::internal_energy 12e-15 20e-15 0.5 {X 1 Y 0} {X 0 Y 1}]]
+} -result {3.5e-15 3.5e-15}
+
+test char-4.5 {an output that holds high or low takes no share, in either place} -body {
+    lmap pair {{{X 0 Y 1} {X 1 Y 1}} {{X 0 Y 0} {X 1 Y 0}} {{X 1 Y 0} {X 1 Y 1}} {{X 0 Y 0} {X 0 Y 1}}} {
+        format %.4g [hadra::char::internal_energy 12e-15 20e-15 0.5 {*}$pair]
     }
-} -result {{1 {char: edge 'Rise' is neither rise nor fall}}\
-    {1 {char: edge 'up' is neither rise nor fall}}\
-    {1 {char: edge '' is neither rise nor fall}}}
+} -result {7e-15 7e-15 7e-15 7e-15}
+
+test char-4.6 {no output switching fails} -body {
+    hadra::char::internal_energy 12e-15 20e-15 0.5 {X 1 Y 0} {X 1 Y 0}
+} -returnCodes error -result {char: no output switches on the edge}
+
+test char-4.7 {a level other than 0 or 1, or an output missing on one side, fails} -body {
+    lmap pair {{{X 0 Y 2} {X 1 Y 0}} {{X 0 Y 0} {X high Y 0}} {{X 0 Y 0} {X 1}} {{X 0} {X 1 Y 0}}} {
+        list [catch {hadra::char::internal_energy 12e-15 20e-15 0.5 {*}$pair} message] $message
+    }
+} -result {{1 {char: output Y has the level '2', not 0 or 1}}\
+    {1 {char: output X has the level 'high', not 0 or 1}}\
+    {1 {char: outputs before the edge (X Y) are not those after it (X)}}\
+    {1 {char: outputs before the edge (X) are not those after it (X Y)}}}
+
+test char-4.8 {a garbled or nan supply energy fails} -body {
+    lmap energy {1.2e-1x4 nan {}} {
+        list [catch {hadra::char::internal_energy $energy 20e-15 0.5 {X 0} {X 1}} message] $message
+    }
+} -result {{1 {char: supply energy '1.2e-1x4' is not a number}}\
+    {1 {char: supply energy 'nan' is not a number}}\
+    {1 {char: supply energy '' is not a number}}}
 
 # grid and geometric
 
@@ -370,11 +514,87 @@ test char-8.4 {a garbled temperature or supply fails} -body {
         [list [catch {hadra::corner::lib_name tt 25 0.5x} message] $message]
 } -result {{1 {corner: temperature '2x5' is not a number}} {1 {corner: supply '0.5x' is not a number}}}
 
+# transient_lines
+
+# Return the level measures of one transient, as name and node
+proc level_measures {model} {
+    set instances [hadra::function::edges $model [hadra::function::arcs $model] test]
+    set found {}
+    foreach line [hadra::char::transient_lines $model $instances 0.5 $::point p] {
+        if {[regexp {^meas tran (v[be]_\S+) find (\S+) at=} $line -> name node]} {
+            lappend found "$name $node"
+        }
+    }
+    return $found
+}
+
+test char-12.1 {every output of every instance is read before the edge and at the end} -body {
+    level_measures $pair_model
+} -result {{vb_0_rise_0_p v(out_0_rise_0)} {ve_0_rise_0_p v(out_0_rise_0)}\
+    {vb_0_rise_1_p v(out_0_rise_1)} {ve_0_rise_1_p v(out_0_rise_1)}\
+    {vb_0_fall_0_p v(out_0_fall_0)} {ve_0_fall_0_p v(out_0_fall_0)}\
+    {vb_0_fall_1_p v(out_0_fall_1)} {ve_0_fall_1_p v(out_0_fall_1)}\
+    {vb_1_rise_0_p v(out_1_rise_0)} {ve_1_rise_0_p v(out_1_rise_0)}\
+    {vb_1_rise_1_p v(out_1_rise_1)} {ve_1_rise_1_p v(out_1_rise_1)}\
+    {vb_1_fall_0_p v(out_1_fall_0)} {ve_1_fall_0_p v(out_1_fall_0)}\
+    {vb_1_fall_1_p v(out_1_fall_1)} {ve_1_fall_1_p v(out_1_fall_1)}}
+
+test char-12.2 {functions written in the other order than the ports read the same nodes} -body {
+    # reduce takes the measures in the order of the functions and the
+    # nodes follow the port order, so measure 0 of this model is Y
+    set model [dict create module char_pair inputs A outputs {X Y} power {} expressions {Y {pin A} X {pin A}}]
+    lrange [level_measures $model] 0 3
+} -result {{vb_0_rise_0_p v(out_0_rise_1)} {ve_0_rise_0_p v(out_0_rise_1)}\
+    {vb_0_rise_1_p v(out_0_rise_0)} {ve_0_rise_1_p v(out_0_rise_0)}}
+
+# cell_entry
+
+# Build the measured dict of char_pair at one point from four internal energies in J
+proc pair_measured {x_rise x_fall y_rise y_fall} {
+    set x {A X {} positive}
+    set y {A Y {} positive}
+    dict create grid {slews_ns {50.0} loads_ff {20.0}} \
+        chosen [dict create {A X positive rise} $x {A X positive fall} $x {A Y positive rise} $y \
+            {A Y positive fall} $y] \
+        tables [dict create [list $x rise] [list [list [list 200.0 150.0 $x_rise 1e-15]]] \
+            [list $x fall] [list [list [list 180.0 140.0 $x_fall 1e-15]]] \
+            [list $y rise] [list [list [list 210.0 160.0 $y_rise 1e-15]]] \
+            [list $y fall] [list [list [list 190.0 130.0 $y_fall 1e-15]]]]
+}
+
+# Return each output's internal energy entries of the pair, in fJ
+proc pair_power {measured} {
+    global pair_model
+    set entry [hadra::char::cell_entry char_pair $pair_model 1.0 {leakage {}} $measured]
+    dict map {output group} [dict get $entry outputs] {
+        lmap power [dict get $group power] {
+            list [dict get $power related] [dict get $power when] \
+                [format %.4g [expr {1e3 * [lindex [dict get $power rise] 0 0]}]] \
+                [format %.4g [expr {1e3 * [lindex [dict get $power fall] 0 0]}]]
+        }
+    }
+}
+
+test char-13.1 {each output's entry takes its own arc's internal energy on each edge, in either order} -body {
+    list [pair_power [pair_measured 0.1e-15 0.2e-15 0.3e-15 0.4e-15]] \
+        [pair_power [pair_measured 0.4e-15 0.3e-15 0.2e-15 0.1e-15]]
+} -result {{X {{A {} 0.1 0.2}} Y {{A {} 0.3 0.4}}} {X {{A {} 0.4 0.3}} Y {{A {} 0.2 0.1}}}}
+
+test char-13.2 {a missing table fails} -body {
+    set measured [pair_measured 0.1e-15 0.2e-15 0.3e-15 0.4e-15]
+    dict unset measured tables {{A Y {} positive} fall}
+    pair_power $measured
+} -returnCodes error -result {char: no fall table for arc A to Y of char_pair}
+
+test char-13.3 {a garbled internal energy in a table fails} -body {
+    pair_power [pair_measured 0.1e-15 0.2e-15 1.6e-0x7 0.4e-15]
+} -returnCodes error -match glob -result {*non-numeric*}
+
 # Energy cross-check
 #
 # A minimum buffer (tests/cases/char_buffer.spice) drives 20 fF at tt
 # with a 50 ns slew. The characteriser's own deck and reduce give the
-# supply energy of each output edge, and tests/cases/char_buffer_energy.sp
+# internal energy of each output edge, and tests/cases/char_buffer_energy.sp
 # integrates VPWR and VPB over one rise and one fall of its own.
 set buffer_model [dict create module char_buffer inputs A outputs X power {} expressions {X {pin A}}]
 set energy_point [dict create slew_ns 50.0 load_ff 20.0]
@@ -426,9 +646,8 @@ proc simulate_energy {} {
         puts [format "    characteriser's window %.0f ns" [dict get $point window_ns]]
         set characteriser [dict create]
         foreach instance $instances {
-            set edge [dict get $instance edge]
-            dict set characteriser $edge [expr {1e15 * [hadra::char::internal_energy $edge \
-                [dict get $figures [dict get $instance tag] energy_j] 20e-15 0.5]}]
+            dict set characteriser [dict get $instance edge] \
+                [expr {1e15 * [dict get $figures [dict get $instance tag] internal_j]}]
         }
 
         # run the check deck

@@ -1,0 +1,27 @@
+// an AND and an OR of two inputs
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module char_and_or (
+    output wire X,
+    output wire Y,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+`endif
+);
+
+    assign X = A & B;
+    assign Y = A | B;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
