@@ -191,8 +191,11 @@ that does not exist yet, and the folder where it will be built is named.
        corner, and every bench window is sized from measured delays.
      - benches/supply.tcl prints vmin_v with dc_vmin_v beside it, each step
        taken from the characterised Liberty. tests/supply.test, supply-13.x,
-       walks each cell at ss at vmin_v, which passes, and 10 mV under it,
-       which must fail (runs/supply_xor2.md).
+       runs a deck of its own (tests/cases/supply_check_walk.sp) that does
+       not use the bench. It walks hadra_xor2_1 at ss with the bench's step
+       and load, and must fail 10 mV under vmin_v and pass at every 10 mV
+       from vmin_v to 0.50 V (runs/supply_xor2.md). hadra_xor2_2 has no
+       such second simulation yet.
      - in place
    * - 12
      - The 2 % re-simulation compared two different extractions
@@ -322,10 +325,14 @@ cases, each met on this machine by the check named beside it.
      - With no Liberty, sign-off's logic check holds each vector 6 ns,
        while hadra_xor2_2 takes 25.5 us into 4 fF at ss, so 24 of 48 steps
        differed at each corner.
-     - step_ns is set to 540 us in signoff/hadra.toml, 20 times the
-       slowest delay that the drive bench measured at ss (26.9 us), until
-       the Liberty gives the delays.
-     - The logic check of sign-off at tt and ss.
+     - The logic check takes its step from the corner's Liberty, which
+       each [[corner]] of signoff/hadra.toml names in build/lib. The
+       stand-in step_ns of 540 us was removed from signoff/hadra.toml
+       when the characterised Liberty landed. In the sign-off run of
+       ``make check`` at 3668223, the ten-step logic transients at ss
+       lasted 0.93 ms (hadra_xor2_1) and 1.29 ms (hadra_xor2_2).
+     - The logic check of sign-off at tt and ss, with the Liberty of
+       build/lib.
      - in place
    * - D3
      - Magic reads the properties of a new cell in lambda

@@ -31,23 +31,34 @@ Every logic cell has the following ports.
 
 hadra_tap_1 has only VPWR and VGND. Signal pins lie on li1 at crossings of the li1 routing tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). A cell must be placed on a row pair whose lower row has VGND at its bottom edge.
 
-Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl, The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
+Every cell LEF gives its supply rails SHAPE ABUTMENT, as the kit's LEF does. Magic 8.3 writes NOWIREEXTENSIONATPIN into every LEF, a statement that LEF 5.6 made obsolete, so the painter takes that line out after `lef write`. Each cell of the Liberty carries a cell_footprint, the cell's name without its drive suffix (hadra_xor2 for hadra_xor2_1 and hadra_xor2_2), so that a resizer may swap cells of one function. A cell's name must therefore end in _N.
 
-## Requirements
+Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl. The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
 
-You need the following tools on PATH:
+## Setting up
 
-- Magic, Netgen and KLayout
-- ngspice 45
-- OpenROAD, OpenSTA, Yosys and Icarus Verilog
-- tclsh with tcllib
-- a Python with the klayout module, named by PYTHON_EXE, which the view tests and the block's GDS merge run
-- OpenROAD-flow-scripts, named by FLOW_HOME, whose sky130hd platform files the block uses
-- `signoff`, the sign-off command
+You need the following tools on PATH.
 
-The kit is sky130A, found under the folder that PDK_ROOT names, which must be set.
+| tool | used for |
+|---|---|
+| Magic, Netgen and KLayout | painting, extraction and the view tests |
+| ngspice 45 | every bench and the characteriser |
+| OpenROAD, OpenSTA, Yosys and Icarus Verilog | the sampler block and the view tests |
+| tclsh with tcllib | the build scripts, the characteriser and the tests |
+| `signoff` | sign-off, which the project needs and does not contain |
 
-The last line that `signoff run` prints is its verdict.
+Set the following variables before you build.
+
+| variable | value |
+|---|---|
+| PDK_ROOT | the folder that holds the kit, sky130A |
+| PDK | sky130A, the default when it is unset |
+| FLOW_HOME | an OpenROAD-flow-scripts tree, whose sky130hd platform files the block uses |
+| PYTHON_EXE | a Python with the klayout module, which the view tests and the block's GDS merge run |
+
+.ci/run installs tclsh, tcllib, make and git from Debian where they are missing, and stops if any other tool, the kit or a variable is absent.
+
+`signoff run signoff/hadra.toml` judges what the build made. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 | verdict | meaning |
 |---|---|
@@ -56,6 +67,23 @@ The last line that `signoff run` prints is its verdict.
 | SIGNOFF PARTIAL | a run with `--only` left checks out |
 | SIGNOFF FAIL | a check failed that is not listed as pending |
 | SIGNOFF ERROR | the configuration could not be read |
+
+Two commands cover the normal work. `make` builds the library: it paints, extracts and characterises every cell into build/. `make check` builds the library and the sampler block, runs the test suite and then `signoff run`. Today `make check` ends with SIGNOFF OPEN and exits 0, because signoff/pending still holds rows for the cells, benches and faults that are not built yet (see Open items). The test suite passes with the listed misses of tests/misses.txt, which it prints.
+
+## Using the cells in a block
+
+OpenROAD reads these LEF files with no warning, and Icarus compiles rtl/sampler.v with the cell models under `-Wall` with no output (tests/views.test). Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
+
+| corner | Liberty |
+|---|---|
+| tt, 25 C, 0.50 V | lib/hadra__tt_025C_0v50.lib |
+| ss, -40 C, 0.50 V | lib/hadra__ss_n40C_0v50.lib |
+
+hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. OpenROAD times a placed database that holds it with no warning, since the LEF gives its master. A netlist read by OpenSTA alone should leave the taps out, because OpenSTA makes a black box of each one with warning 198 (rtl/sampler.v holds four).
+
+Yosys cannot map a design onto the library yet. `abc -liberty lib/hadra__tt_025C_0v50.lib` stops with "Library with only 1 cell classes cannot be used", because abc needs an inverter, a buffer and a NAND2-type gate at least, and the library holds only the XOR2 function so far. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
+
+The sampler's flow in block/ reads no Liberty. It places and routes by the LEF alone and runs no timing, so a path's delay must be taken from OpenSTA with the Liberty of the corner.
 
 ## Liberty
 
@@ -72,7 +100,7 @@ Each input, output and sense has its own timing group. An XOR2 therefore has a p
 
 The specify delays of each Verilog model are written by char/specify.tcl from the typical Liberty at the middle slew and load, the longest where two arcs share a path.
 
-For each cell and corner the characteriser runs three ngspice processes that probe leakage, input capacitance and slews, and one that measures every table, stepping through the transients inside each process. It prints its processes, transients and time for each cell and corner; both cells at both corners take 1.4 core-minutes on two cores (runs/ci_times.md).
+For each cell and corner the characteriser first probes the cell. It runs one ngspice process for each window it tries until the slowest edge fits, the first of which also measures the leakage of every input state, and then one process that measures input capacitance and output slews at two loads. One more process measures every table, stepping through the transients inside it, and a scan of the side states adds one where an arc has several. It prints its processes, transients and time for each cell and corner; both cells at both corners take 1.4 core-minutes on two cores (runs/ci_times.md).
 
 ## Benches
 
@@ -82,6 +110,8 @@ For each cell and corner the characteriser runs three ngspice processes that pro
 | benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md) | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
 | benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V (runs/kit_xor2.md) | printed, not gated |
+
+The vmin of hadra_xor2_1 at ss is compared with a second simulation that does not use the bench. tests/cases/supply_check_walk.sp walks A and B through 00, 01, 11 and 10 with the bench's step and load from the ss Liberty, and it must fail 10 mV under vmin_v and pass at every 10 mV from vmin_v to 0.50 V (tests/supply.test, supply-13.x).
 
 ## Sampler block
 
@@ -119,9 +149,9 @@ tests/block.test runs each check on the built databases and on cases that must f
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test named in tests/misses.txt with its reason may fail without failing the suite, but the suite fails when a listed test no longer runs or now passes, so that the list stays true. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole check takes under two minutes on 8 cores and under two and a half on 2 (runs/ci_times.md).
 
-The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. hadra_xor2_1 fails it today at fs and 100 C, where X sits at 0.089 V with A and B high, and the case is listed in tests/misses.txt.
+The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. hadra_xor2_1 fails skew-4.4.hadra_xor2_1 today at fs and 100 C, where X sits at 0.089 V with A and B high. The miss is listed in tests/misses.txt with a pattern that allows 0.080 to 0.099 V only.
 
 | target | what it does |
 |---|---|
