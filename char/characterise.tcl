@@ -221,14 +221,12 @@ proc hadra::char::grid {probes} {
 
 # Energy
 
-# Return one output's share of the internal energy of an input edge
+# Return the internal energy of an input edge over every output
 #
 # before and after give the level of every output of the instance around
 # the edge. The supply charges the load of each output that rises, so the
-# C V2 of each of those loads comes off. What is left is split equally
-# among the outputs that switch, because a tool adds the internal energy
-# of every output that switches on the edge and must count it once.
-# energy is in J, load in F.
+# C V2 of each of those loads comes off. attribute shares what is left
+# among the outputs that switch. energy is in J, load in F.
 proc hadra::char::internal_energy {energy load vdd before after} {
     if {![string is double -strict $energy] || [regexp -nocase {nan|inf} $energy]} {
         error "char: supply energy '$energy' is not a number"
@@ -253,7 +251,86 @@ proc hadra::char::internal_energy {energy load vdd before after} {
     if {!$switched} {
         error "char: no output switches on the edge"
     }
-    return [expr {($energy - $rose * $load * $vdd * $vdd) / $switched}]
+    return [expr {$energy - $rose * $load * $vdd * $vdd}]
+}
+
+# Attribute the internal energy of each input edge to the outputs it moves
+#
+# A tool adds the entries of every output that switches on an input edge,
+# so those entries must add up to the edge's energy in each side state
+# that was measured. tables hold each chosen instance's internal energy
+# over every output (field 2, in J). An instance that moves its own output
+# alone keeps its energy. Where it moves others too, each other output
+# whose chosen instance of the same input, sense and edge moved it alone
+# has that instance's energy taken off, and what is left is shared
+# equally between the instance's own output and the other outputs that
+# were never measured alone. Returns a dict of {arc edge} to rows of
+# entries in J.
+#
+# An entry can come out below zero, where the other outputs cost more
+# alone than this edge draws beyond them. Liberty allows a negative
+# internal energy, and the kit's own libraries hold many.
+proc hadra::char::attribute {model chosen tables} {
+    set cell [dict get $model module]
+    lassign [chosen_instances $model $chosen] instances keys
+
+    # list the outputs that each chosen instance moves
+    set found [dict create]
+    foreach instance $instances key $keys {
+        lassign [dict get $instance arc] pin output sides sense
+        set edge [dict get $instance edge]
+        if {![dict exists $tables $key]} {
+            error "char: no $edge table for arc [hadra::function::arc_name [dict get $instance arc]] of $cell"
+        }
+        set switched [dict create]
+        dict for {name level} [dict get $instance before] {
+            if {$level != [dict get $instance after $name]} {
+                dict set switched $name [expr {$level ? "fall" : "rise"}]
+            }
+        }
+        dict set found [list $pin $output $sense $edge] [dict create key $key switched $switched \
+            rows [lmap row [dict get $tables $key] {lmap figure $row {lindex $figure 2}}]]
+    }
+
+    # take off each other output measured alone, and share the rest
+    set entries [dict create]
+    dict for {group item} $found {
+        lassign $group pin output sense edge
+        set input_rises [expr {($edge eq "rise") == ($sense eq "positive")}]
+        set rows [dict get $item rows]
+        set sharing 1
+        dict for {other other_edge} [dict get $item switched] {
+            if {$other eq $output} {
+                continue
+            }
+            set other_sense [expr {($other_edge eq "rise") == $input_rises ? "positive" : "negative"}]
+            set other_group [list $pin $other $other_sense $other_edge]
+            if {![dict exists $found $other_group]} {
+                error "char: no side state is chosen for $pin to $other, $other_sense, $other_edge"
+            }
+            set alone [dict get $found $other_group]
+            if {[dict keys [dict get $alone switched]] ne [list $other]} {
+                incr sharing
+                continue
+            }
+            set rows [subtract_table $rows [dict get $alone rows] $cell]
+        }
+        dict set entries [dict get $item key] [lmap row $rows {
+            lmap value $row {expr {$value / $sharing}}
+        }]
+    }
+    return $entries
+}
+
+# Subtract one table from another of the same shape
+proc hadra::char::subtract_table {first second cell} {
+    set shape [lmap row $first {llength $row}]
+    if {$shape ne [lmap row $second {llength $row}]} {
+        error "char: energy tables of $cell have the shapes {$shape} and {[lmap row $second {llength $row}]}"
+    }
+    return [lmap row $first other $second {
+        lmap value $row taken $other {expr {$value - $taken}}
+    }]
 }
 
 # Decks
@@ -421,9 +498,9 @@ proc hadra::char::deck {path model ports instances vdd header netlist options po
 # Reduce the measures of one transient to figures of each instance
 #
 # Returns a dict of tag to a dict of delay_ns, slew_ns, energy_j (from
-# the supply, less the standing current), internal_j (the share of the
-# arc's output in the internal energy of the edge, from internal_energy)
-# and input_c (charge through the input source over the swing, in F).
+# the supply, less the standing current), internal_j (the internal energy
+# of the edge over every output, from internal_energy) and input_c
+# (charge through the input source over the swing, in F).
 # Any output off the rail that the cell's function gives it before the
 # edge or at the end of the window fails the run.
 proc hadra::char::reduce {values instances vdd point name} {
@@ -741,7 +818,8 @@ proc hadra::char::chosen_instances {model chosen} {
 #
 # Returns a dict of grid, chosen (group and edge to arc), tables (arc and
 # edge to a list of rows of {delay_ns slew_ns internal_j input_c}, one row
-# for each slew and one entry for each load), processes and transients.
+# for each slew and one entry for each load, with internal_j over every
+# output that switches), processes and transients.
 proc hadra::char::measure {setup folder grid probe} {
     set model [dict get $setup model]
     set cell [dict get $model module]
@@ -829,6 +907,7 @@ proc hadra::char::cell_entry {cell model area probe measured} {
     set loads [dict get $grid loads_ff]
     set tables [dict get $measured tables]
     set groups [arc_groups [hadra::function::arcs $model]]
+    set energies [attribute $model [dict get $measured chosen] $tables]
 
     # timing of each input, output and sense
     set outputs [dict create]
@@ -853,7 +932,7 @@ proc hadra::char::cell_entry {cell model area probe measured} {
                 rise_transition [mean_table [list $rise_rows] 1 1.0] \
                 cell_fall [mean_table [list $fall_rows] 0 1.0] \
                 fall_transition [mean_table [list $fall_rows] 1 1.0]]
-            dict set power [list $pin $sense] [list $rise_rows $fall_rows]
+            dict set power [list $pin $sense] [list [list $arc rise] [list $fall_arc fall]]
         }
 
         # internal energy of each input and sense, when a side state of
@@ -867,8 +946,10 @@ proc hadra::char::cell_entry {cell model area probe measured} {
             set entry [dict create related $pin when [join [lmap state $states {
                 expr {[llength $states] > 1 ? "($state)" : $state}
             }] |]]
-            foreach edge {rise fall} rows $pair {
-                dict set entry $edge [mean_table [list $rows] 2 1e12]
+            foreach edge {rise fall} key $pair {
+                dict set entry $edge [lmap row [dict get $energies $key] {
+                    lmap value $row {expr {1e12 * $value}}
+                }]
             }
             lappend entries $entry
         }
