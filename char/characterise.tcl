@@ -14,7 +14,15 @@ namespace eval hadra::char {
     variable first_window_ns 2.0e6
     variable window_factor 20.0
     variable window_tries 3
-    variable steps_per_window 1000
+
+    # Step a two-thousandth of the window. At a thousandth the X rise of
+    # the AND-OR stand-in in tests/char.test, which draws about 5.04 fJ of
+    # which 5 fJ is its load's C V2, came out 5.5 % under its check deck,
+    # and at a two-thousandth 2.0 % under. It made the lib stage 168 s on
+    # two cores against 98 s, and moved no xor2 delay by more than 0.1 %
+    # or slew by more than 1.0 %.
+    variable steps_per_window 2000
+
     variable settle_band 0.1
     variable ramp_per_slew [expr {1.0 / 0.6}]
 }

@@ -89,18 +89,18 @@ library (hadra__ss_n40C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00263249;
-            rise_capacitance : 0.00263192;
-            fall_capacitance : 0.00263306;
+            capacitance : 0.00263416;
+            rise_capacitance : 0.00263346;
+            fall_capacitance : 0.00263486;
             max_transition : 75400;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00270052;
-            rise_capacitance : 0.00269428;
-            fall_capacitance : 0.00270676;
+            capacitance : 0.00270209;
+            rise_capacitance : 0.00269569;
+            fall_capacitance : 0.00270849;
             max_transition : 75400;
         }
         pin (X) {
@@ -113,72 +113,72 @@ library (hadra__ss_n40C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000360876, 0.00036291, 0.000367217, 0.000372768, 0.000378854", \
-                        "0.000355288, 0.000357481, 0.000361764, 0.000367486, 0.000374168", \
-                        "0.000350752, 0.000351684, 0.000353864, 0.000359616, 0.000364796", \
-                        "0.000345297, 0.000346578, 0.000351557, 0.000356314, 0.000356725", \
-                        "0.000338951, 0.000341005, 0.00034616, 0.000352456, 0.000356879");
+                    values ("0.000360861, 0.000363204, 0.00036806, 0.000373243, 0.000378608", \
+                        "0.000356657, 0.000358475, 0.000362669, 0.000368605, 0.000374452", \
+                        "0.000352161, 0.000354224, 0.000358214, 0.000362003, 0.000366685", \
+                        "0.000346061, 0.00034857, 0.000353243, 0.000358785, 0.000363731", \
+                        "0.000339409, 0.00034202, 0.000348306, 0.000354022, 0.000360564");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00100877, 0.00101077, 0.00101342, 0.00101348, 0.00100952", \
-                        "0.0010073, 0.00100928, 0.00101188, 0.00101213, 0.00100875", \
-                        "0.00100473, 0.00100663, 0.0010086, 0.00100954, 0.0010062", \
-                        "0.00100148, 0.0010035, 0.00100563, 0.00100602, 0.00100176", \
-                        "0.000996358, 0.000998097, 0.00100093, 0.00100306, 0.00100318");
+                    values ("0.00100936, 0.00101116, 0.00101357, 0.00101333, 0.0010103", \
+                        "0.00100767, 0.00100978, 0.00101253, 0.00101249, 0.00100943", \
+                        "0.00100544, 0.00100734, 0.00100975, 0.00101037, 0.00100801", \
+                        "0.00100179, 0.00100355, 0.00100638, 0.00100825, 0.00100645", \
+                        "0.000996561, 0.000998297, 0.00100112, 0.00100407, 0.00100582");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.000729052, 0.000729816, 0.000732002, 0.000736442, 0.000740468", \
-                        "0.0007289, 0.000729174, 0.000731252, 0.000735237, 0.000739333", \
-                        "0.000727491, 0.000728259, 0.000730869, 0.000734844, 0.000737597", \
-                        "0.000724799, 0.000725407, 0.000728404, 0.000732035, 0.000734357", \
-                        "0.000722126, 0.000723951, 0.000727189, 0.000731622, 0.000733491");
+                    values ("0.00072881, 0.000729929, 0.000732732, 0.000736621, 0.000741273", \
+                        "0.000727924, 0.000729503, 0.000732697, 0.00073589, 0.00074012", \
+                        "0.000726935, 0.000728571, 0.000732161, 0.00073605, 0.000740055", \
+                        "0.000724641, 0.000726195, 0.000730012, 0.000734431, 0.00073787", \
+                        "0.000722484, 0.000723909, 0.000728157, 0.000733389, 0.000738062");
                 }
                 fall_power (hadra_energy) {
-                    values ("-1.2744e-05, -1.01363e-05, -1.61301e-06, 9.90422e-06, 2.35006e-05", \
-                        "-1.46519e-05, -1.16033e-05, -2.84707e-06, 9.00038e-06, 2.28103e-05", \
-                        "-1.72167e-05, -1.41113e-05, -4.78389e-06, 7.74493e-06, 2.19866e-05", \
-                        "-2.00531e-05, -1.72063e-05, -7.43366e-06, 5.51623e-06, 2.02499e-05", \
-                        "-2.43275e-05, -2.14465e-05, -1.06593e-05, 2.80432e-06, 1.78595e-05");
+                    values ("-1.28855e-05, -1.03215e-05, -1.25561e-06, 1.00488e-05, 2.31293e-05", \
+                        "-1.43098e-05, -1.18533e-05, -2.75466e-06, 9.25141e-06, 2.25596e-05", \
+                        "-1.70516e-05, -1.40347e-05, -4.45657e-06, 7.79184e-06, 2.16599e-05", \
+                        "-2.0145e-05, -1.70108e-05, -7.03952e-06, 5.83548e-06, 2.01915e-05", \
+                        "-2.45279e-05, -2.1279e-05, -1.04063e-05, 3.14693e-06, 1.82389e-05");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.0003191, 0.000317285, 0.000315387, 0.000312474, 0.000307214", \
-                        "0.000312275, 0.000311271, 0.000310494, 0.000309259, 0.000306823", \
-                        "0.000306001, 0.00030449, 0.000301921, 0.000301495, 0.000299451", \
-                        "0.000297879, 0.000297554, 0.000299167, 0.000299013, 0.000292363", \
-                        "0.000288506, 0.000289194, 0.000291821, 0.000294189, 0.000292143");
+                    values ("0.000318728, 0.000317348, 0.000316261, 0.000312891, 0.000307045", \
+                        "0.00031321, 0.000311819, 0.000311175, 0.000310324, 0.000307244", \
+                        "0.000307507, 0.000307169, 0.000306886, 0.000304077, 0.000301156", \
+                        "0.000298744, 0.000299669, 0.000301103, 0.000301439, 0.00029976", \
+                        "0.000288741, 0.000290097, 0.000293903, 0.000296161, 0.000296934");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00102695, 0.0010274, 0.0010253, 0.00101718, 0.00100503", \
-                        "0.00102385, 0.0010244, 0.00102332, 0.00101636, 0.00100494", \
-                        "0.00101791, 0.00101853, 0.00101881, 0.00101542, 0.00100394", \
-                        "0.00101013, 0.00101109, 0.00101207, 0.00101146, 0.00100482", \
-                        "0.00100142, 0.00100245, 0.00100372, 0.00100541, 0.00100539");
+                    values ("0.00102738, 0.00102793, 0.00102557, 0.00101687, 0.00100588", \
+                        "0.0010241, 0.00102523, 0.00102454, 0.00101756, 0.00100605", \
+                        "0.00101817, 0.00101928, 0.00101976, 0.00101709, 0.00100833", \
+                        "0.00100947, 0.00101108, 0.00101258, 0.0010126, 0.00100912", \
+                        "0.00100088, 0.00100228, 0.00100399, 0.00100588, 0.00100694");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.000716886, 0.000718685, 0.000722125, 0.000728028, 0.000733408", \
-                        "0.000715716, 0.000717356, 0.000720997, 0.000726843, 0.000732439", \
-                        "0.000713191, 0.000715329, 0.000719652, 0.000725691, 0.000730347", \
-                        "0.000709842, 0.000711386, 0.000716172, 0.000722155, 0.000726448", \
-                        "0.000706225, 0.000708846, 0.000713785, 0.000720567, 0.000724915");
+                    values ("0.000716788, 0.000718654, 0.000722804, 0.000728228, 0.000734255", \
+                        "0.00071492, 0.000717494, 0.000722325, 0.000727376, 0.000733285", \
+                        "0.000712921, 0.000715625, 0.000721064, 0.000726943, 0.000732657", \
+                        "0.000709679, 0.000712161, 0.000717852, 0.000724533, 0.000730189", \
+                        "0.000706327, 0.000708661, 0.000714841, 0.000722308, 0.000729338");
                 }
                 fall_power (hadra_energy) {
-                    values ("8.71127e-06, 1.16996e-05, 2.06745e-05, 3.249e-05, 4.61183e-05", \
-                        "4.92638e-06, 8.74099e-06, 1.84244e-05, 3.10655e-05, 4.53371e-05", \
-                        "8.07537e-07, 4.6986e-06, 1.49176e-05, 2.86849e-05, 4.37985e-05", \
-                        "-4.10502e-06, -5.63473e-08, 1.08557e-05, 2.51841e-05, 4.09188e-05", \
-                        "-1.02449e-05, -6.35599e-06, 5.16654e-06, 2.02679e-05, 3.70465e-05");
+                    values ("8.56143e-06, 1.15591e-05, 2.09938e-05, 3.26333e-05, 4.57952e-05", \
+                        "5.6939e-06, 8.82799e-06, 1.86205e-05, 3.13741e-05, 4.51145e-05", \
+                        "1.31956e-06, 5.12613e-06, 1.5769e-05, 2.89874e-05, 4.36772e-05", \
+                        "-4.09477e-06, -1.80811e-07, 1.1124e-05, 2.57198e-05, 4.14366e-05", \
+                        "-1.01732e-05, -6.38913e-06, 5.4393e-06, 2.05702e-05, 3.75935e-05");
                 }
             }
             timing () {
@@ -186,32 +186,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("10396, 12831.6, 18512.3, 31737.5, 62485.1", \
-                        "12575.7, 15010.9, 20689.3, 33914.1, 64670.9", \
-                        "17946.2, 20378, 26041.7, 39254.7, 69999.7", \
-                        "31236.6, 33662.7, 39331.1, 52551.7, 83267.6", \
-                        "62374.1, 64777.4, 70413.2, 83615.1, 114308");
+                    values ("10392.8, 12834.5, 18512.7, 31736.3, 62483.8", \
+                        "12582.6, 15019.9, 20694.5, 33919.2, 64671.4", \
+                        "17958.8, 20396.6, 26069, 39284.2, 70017.9", \
+                        "31233.5, 33673.3, 39349.8, 52568.8, 83320", \
+                        "62371.6, 64778.7, 70441.5, 83641.3, 114377");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6060.47, 9275.18, 16758.6, 34231, 74897.8", \
-                        "6061.35, 9274.84, 16759.5, 34230.9, 74895.3", \
-                        "6060.23, 9273.37, 16758.6, 34229.7, 74896.9", \
-                        "6056.65, 9270.85, 16758.6, 34231.4, 74896.9", \
-                        "6071.94, 9256.07, 16755.7, 34228.7, 74892.2");
+                    values ("6061.18, 9272.37, 16758.8, 34228.9, 74893.1", \
+                        "6061.12, 9272.43, 16758.9, 34228.9, 74892.7", \
+                        "6060.15, 9271.95, 16758.8, 34229.1, 74892.4", \
+                        "6056.78, 9270.33, 16757.5, 34227.9, 74893.1", \
+                        "6062.52, 9254.87, 16752.3, 34225.5, 74891.7");
                 }
                 cell_fall (hadra_delay) {
-                    values ("16747.8, 17633.7, 19498.9, 23650.9, 33205.4", \
-                        "18735.1, 19619.5, 21473.1, 25618.8, 35167", \
-                        "23570.6, 24455, 26298.5, 30422.4, 39917.9", \
-                        "35229, 36119.4, 37979.2, 42104.3, 51583.2", \
-                        "63103.4, 64004.6, 65888.1, 70039.3, 79547.2");
+                    values ("16743.5, 17627.3, 19486.5, 23639.4, 33199.5", \
+                        "18733.3, 19616.2, 21475, 25617.8, 35159.2", \
+                        "23569.7, 24452.1, 26310.2, 30463.2, 39981.5", \
+                        "35226.7, 36108.6, 37973.2, 42138.4, 51671.8", \
+                        "63104.2, 64003.2, 65878.6, 70044.5, 79607.7");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3076.36, 4076.63, 6531.57, 12531.2, 26774.5", \
-                        "3074.2, 4083.41, 6530.58, 12537.5, 26768.2", \
-                        "3077.02, 4074.55, 6522.46, 12527.2, 26766.9", \
-                        "3077.71, 4082.7, 6533.46, 12535.1, 26769.1", \
-                        "3185.45, 4156.61, 6561.93, 12537.9, 26769.2");
+                    values ("3052.47, 4061.01, 6520.75, 12529.6, 26776.5", \
+                        "3054.12, 4061.16, 6520.56, 12528.6, 26780.3", \
+                        "3057.87, 4061.04, 6521.87, 12531.3, 26779.8", \
+                        "3062.33, 4062.57, 6521.23, 12532.5, 26780.1", \
+                        "3169.36, 4140.14, 6558.21, 12548.9, 26781.8");
                 }
             }
             timing () {
@@ -219,32 +219,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("9533.48, 11990, 17698, 30967.5, 61773.3", \
-                        "11522.6, 13979.4, 19680.3, 32935.1, 63740.1", \
-                        "16406.1, 18865.9, 24567.3, 37809.8, 68566.4", \
-                        "28273.6, 30740.4, 36455, 49714.2, 80460.6", \
-                        "55168.9, 58711.4, 65020.2, 78375, 109181");
+                    values ("9537.85, 11996, 17702.7, 30966.1, 61771.9", \
+                        "11530.6, 13990.4, 19697.4, 32951.5, 63741.8", \
+                        "16410, 18873.6, 24588.2, 37845.8, 68615.8", \
+                        "28276.8, 30745.6, 36468.4, 49740.2, 80530.6", \
+                        "55172.2, 58715.6, 65026.3, 78393.4, 109241");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6326.23, 9544.38, 17053.5, 34564.5, 75279.7", \
-                        "6326.25, 9544.96, 17053.6, 34563.9, 75282", \
-                        "6325.3, 9544.1, 17053.6, 34563.1, 75277.8", \
-                        "6386.45, 9547.41, 17054, 34565.5, 75279.7", \
-                        "10307, 12697.7, 18512.1, 34610.2, 75278");
+                    values ("6325.76, 9543.51, 17054, 34561.2, 75275.2", \
+                        "6325.58, 9543.44, 17054, 34561.4, 75275.5", \
+                        "6325.64, 9543.12, 17054.2, 34561.8, 75275", \
+                        "6377.92, 9546.16, 17054.5, 34561.2, 75275.6", \
+                        "10301, 12690, 18501.9, 34605.1, 75274.9");
                 }
                 cell_fall (hadra_delay) {
-                    values ("7697.38, 9975.35, 15178.6, 27106.4, 54588", \
-                        "9899.62, 12178.2, 17381, 29306.3, 56790", \
-                        "15246.3, 17526.7, 22721.6, 34634.6, 62101", \
-                        "28205.8, 30479, 35677.7, 47600.7, 75041", \
-                        "59475.9, 62150.8, 67343.9, 79280.9, 106735");
+                    values ("7697.07, 9976.41, 15179.2, 27105.9, 54586.5", \
+                        "9903.32, 12183.4, 17386, 29309.9, 56788.5", \
+                        "15251.8, 17534.4, 22740.4, 34660.9, 62120.1", \
+                        "28214.2, 30490, 35697.8, 47622.6, 75091.6", \
+                        "59482.5, 62155.7, 67355.8, 79302.9, 106796");
                 }
                 fall_transition (hadra_delay) {
-                    values ("6091.62, 8965, 15637, 31131, 67075.6", \
-                        "6090.1, 8965.57, 15637.2, 31131, 67082.2", \
-                        "6091.74, 8965.01, 15636.9, 31134.4, 67079.9", \
-                        "6060.03, 8946.54, 15635.5, 31135.2, 67078.8", \
-                        "8576.99, 10546.1, 16068.1, 31128.2, 67082.7");
+                    values ("6086.45, 8961.54, 15635.6, 31129.9, 67077", \
+                        "6086.57, 8961.8, 15636.3, 31130, 67076.8", \
+                        "6086.9, 8961.8, 15636.2, 31130.1, 67076.6", \
+                        "6048.07, 8943.08, 15635.7, 31129.6, 67076.9", \
+                        "8568.19, 10533.5, 16062.7, 31125.9, 67075.4");
                 }
             }
             timing () {
@@ -252,32 +252,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("10511.5, 12930, 18576.5, 31751, 62414.8", \
-                        "12693.1, 15119.4, 20777.6, 33972.7, 64675.9", \
-                        "18068.2, 20499.1, 26146.3, 39339.5, 70053", \
-                        "31327.2, 33763.8, 39435.4, 52652.5, 83330.7", \
-                        "62046.7, 64476.1, 70137.1, 83345.8, 114016");
+                    values ("10504.6, 12930.5, 18580.3, 31749.8, 62413.4", \
+                        "12696.5, 15125, 20784.2, 33978.3, 64677.8", \
+                        "18082.4, 20522.6, 26187.7, 39374.7, 70071.5", \
+                        "31325.8, 33778.1, 39463.2, 52673.6, 83399.7", \
+                        "62042.8, 64477.1, 70167.2, 83382.9, 114105");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6325.82, 9546.72, 17053.8, 34564.1, 75281.5", \
-                        "6324.43, 9547.4, 17053.4, 34563.2, 75278.2", \
-                        "6325.05, 9546.46, 17054.1, 34564.5, 75279.9", \
-                        "6323.38, 9545.7, 17055, 34566.5, 75280.4", \
-                        "6330.51, 9534.09, 17056.6, 34563.5, 75278.9");
+                    values ("6321.94, 9543.61, 17054.2, 34561.6, 75275.7", \
+                        "6322.05, 9543.71, 17054.2, 34562.1, 75275.4", \
+                        "6322.03, 9543.77, 17054.4, 34561.8, 75275.2", \
+                        "6321.08, 9544.1, 17054.4, 34561.6, 75275.8", \
+                        "6317.53, 9532.44, 17054.3, 34562.1, 75275.6");
                 }
                 cell_fall (hadra_delay) {
-                    values ("15450.6, 16335.2, 18181, 22297, 31825.8", \
-                        "17105.1, 17986.6, 19817.5, 23901.7, 33422", \
-                        "21224.4, 22105.1, 23951.7, 28041.1, 37473.7", \
-                        "31722, 32605.7, 34473.5, 38603, 48081.9", \
-                        "57405.2, 58384.7, 60326, 64487.7, 73982");
+                    values ("15456.3, 16331.9, 18171.8, 22300.3, 31818.5", \
+                        "17111.4, 17988.5, 19833.7, 23952.6, 33429", \
+                        "21221.1, 22099, 23955.2, 28097.3, 37582.3", \
+                        "31710.8, 32592.2, 34456.9, 38612.9, 48162.1", \
+                        "57395.8, 58367.8, 60316.5, 64512.4, 74034");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3079.35, 4078.08, 6542.08, 12534.2, 26762.4", \
-                        "3080.75, 4078.28, 6542.89, 12534.7, 26763.8", \
-                        "3086.75, 4076.42, 6540.57, 12538.1, 26775.8", \
-                        "3101.26, 4087.32, 6538, 12529.7, 26775", \
-                        "3673.67, 4575.35, 6861.42, 12679.2, 26807.1");
+                    values ("3056.53, 4059.07, 6524.13, 12534.7, 26777.8", \
+                        "3057.69, 4061.14, 6523.64, 12536.4, 26781.1", \
+                        "3064.54, 4064.15, 6524.04, 12534.6, 26780.1", \
+                        "3075.9, 4072.44, 6527.22, 12530, 26782.7", \
+                        "3632.14, 4532.91, 6841.93, 12666, 26809");
                 }
             }
             timing () {
@@ -285,32 +285,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("9220.23, 11653, 17324.9, 30548.2, 61301.4", \
-                        "11197.7, 13633.8, 19305, 32518.2, 63272.9", \
-                        "16066.3, 18506.2, 24179.9, 37383.9, 68100.5", \
-                        "27917, 30364.7, 36050.8, 49274.2, 79982.2", \
-                        "54444.2, 58135.2, 64578.7, 77908.4, 108679");
+                    values ("9223.55, 11657.5, 17327.4, 30545.9, 61299.3", \
+                        "11204.7, 13643.7, 19317.9, 32531.6, 63274", \
+                        "16069.7, 18513.6, 24197.9, 37418.6, 68144.8", \
+                        "27920.4, 30369.5, 36062.8, 49299.2, 80049.3", \
+                        "54446.3, 58137.4, 64584.1, 77927.4, 108738");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6066.54, 9270.28, 16756.8, 34228.3, 74892.4", \
-                        "6066.87, 9271.37, 16756.3, 34229.2, 74897.8", \
-                        "6066.11, 9271.16, 16756.5, 34230.6, 74891.5", \
-                        "6167.95, 9283.04, 16759.4, 34229.8, 74898.9", \
-                        "10366.2, 12747.5, 18391.5, 34297.9, 74893.6");
+                    values ("6068.43, 9269.89, 16756.3, 34227.4, 74892.6", \
+                        "6068.44, 9269.99, 16756.7, 34227.4, 74891.9", \
+                        "6069.23, 9270.57, 16756.8, 34227.4, 74893", \
+                        "6163.68, 9282.36, 16758.2, 34228.9, 74893", \
+                        "10359.8, 12742.5, 18385.4, 34294, 74895.3");
                 }
                 cell_fall (hadra_delay) {
-                    values ("7219.89, 9501.96, 14710.3, 26642.8, 54127.4", \
-                        "9183.37, 11468.7, 16674.8, 28602.2, 56091.5", \
-                        "14046, 16330.7, 21527.2, 33429.3, 60877", \
-                        "26204.9, 28425.2, 33596.6, 45495.8, 72877.6", \
-                        "54694.7, 57915.5, 63497.8, 75226.2, 102579");
+                    values ("7222.45, 9505.61, 14711.2, 26641, 54124.1", \
+                        "9195.34, 11482.4, 16689, 28612.6, 56088.8", \
+                        "14056.2, 16345.6, 21561.1, 33482.4, 60921.5", \
+                        "26209.5, 28431.8, 33611, 45538.7, 72993.8", \
+                        "54699.4, 57922, 63506.7, 75247.1, 102652");
                 }
                 fall_transition (hadra_delay) {
-                    values ("6089.9, 8964.18, 15637.4, 31132.5, 67077.1", \
-                        "6090.76, 8964.17, 15637.5, 31132.5, 67078.3", \
-                        "6079.66, 8963.25, 15637.1, 31132.6, 67078.1", \
-                        "6481.47, 9064.12, 15626.1, 31130.4, 67080.2", \
-                        "11466, 13055.8, 17521.2, 31277.1, 67081.5");
+                    values ("6085.61, 8961.4, 15635.7, 31129.9, 67075.5", \
+                        "6085.7, 8961.58, 15635.7, 31129.9, 67076.3", \
+                        "6076.69, 8959.92, 15635.7, 31130.6, 67076.9", \
+                        "6468.42, 9055.53, 15624.8, 31130.3, 67075.9", \
+                        "11453.6, 13047.3, 17511.1, 31270, 67076.8");
                 }
             }
         }
@@ -355,18 +355,18 @@ library (hadra__ss_n40C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00224737;
-            rise_capacitance : 0.00226584;
-            fall_capacitance : 0.00222891;
+            capacitance : 0.00224749;
+            rise_capacitance : 0.00226647;
+            fall_capacitance : 0.00222851;
             max_transition : 75400;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00240267;
-            rise_capacitance : 0.00241473;
-            fall_capacitance : 0.00239061;
+            capacitance : 0.00240274;
+            rise_capacitance : 0.00241563;
+            fall_capacitance : 0.00238986;
             max_transition : 75400;
         }
         pin (X) {
@@ -379,72 +379,72 @@ library (hadra__ss_n40C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.00072738, 0.000731109, 0.000736374, 0.00074258, 0.000743797", \
-                        "0.000724332, 0.000728278, 0.000732843, 0.00073964, 0.000740978", \
-                        "0.000720723, 0.000723381, 0.000728387, 0.00073412, 0.000735287", \
-                        "0.000715605, 0.000716645, 0.0007233, 0.000729729, 0.000731377", \
-                        "0.000708253, 0.000711325, 0.000714621, 0.000721523, 0.000724426");
+                    values ("0.000727407, 0.000732598, 0.000737368, 0.000742623, 0.000748816", \
+                        "0.00072516, 0.000730549, 0.000734422, 0.000740016, 0.000746402", \
+                        "0.00072224, 0.000725906, 0.000730693, 0.000736189, 0.000741886", \
+                        "0.000716412, 0.000718785, 0.000724378, 0.00073013, 0.000736391", \
+                        "0.000709377, 0.000712744, 0.000716288, 0.000722938, 0.000727906");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00113993, 0.00114403, 0.00115013, 0.00115638, 0.00116223", \
-                        "0.00113872, 0.00114257, 0.00114866, 0.00115505, 0.00116059", \
-                        "0.00113616, 0.00114038, 0.00114625, 0.00115211, 0.00115759", \
-                        "0.00113372, 0.00113778, 0.00114288, 0.00114799, 0.00115245", \
-                        "0.00112917, 0.00113191, 0.00113574, 0.00114096, 0.00114623");
+                    values ("0.00114136, 0.00114504, 0.00115027, 0.00115651, 0.00116233", \
+                        "0.00114038, 0.00114388, 0.0011492, 0.00115538, 0.00116108", \
+                        "0.00113821, 0.00114162, 0.00114692, 0.00115291, 0.00115835", \
+                        "0.00113546, 0.0011387, 0.00114349, 0.00114872, 0.00115388", \
+                        "0.00112942, 0.00113225, 0.00113608, 0.00114124, 0.00114667");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.0017011, 0.00170353, 0.00170709, 0.00171282, 0.00171785", \
-                        "0.00169782, 0.00170012, 0.00170299, 0.00170865, 0.00171278", \
-                        "0.00169305, 0.00169582, 0.00169812, 0.00170138, 0.001707", \
-                        "0.00168712, 0.00169057, 0.00169225, 0.00169327, 0.00170053", \
-                        "0.00168068, 0.0016836, 0.00168842, 0.00169454, 0.00169529");
+                    values ("0.00170165, 0.00170394, 0.00170863, 0.00171566, 0.00172222", \
+                        "0.00169968, 0.00170167, 0.0017064, 0.00171316, 0.00171925", \
+                        "0.00169522, 0.00169811, 0.00170186, 0.00170882, 0.00171499", \
+                        "0.00168818, 0.00169037, 0.00169548, 0.00170218, 0.0017089", \
+                        "0.00168094, 0.00168384, 0.00168922, 0.0016958, 0.00170191");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00104251, 0.00104718, 0.00105424, 0.00106127, 0.00106981", \
-                        "0.0010431, 0.00104752, 0.00105473, 0.00106137, 0.00107026", \
-                        "0.00104085, 0.00104459, 0.00105165, 0.00105803, 0.00106631", \
-                        "0.00103335, 0.00103877, 0.00104218, 0.0010498, 0.00105804", \
-                        "0.00102246, 0.00102683, 0.00103312, 0.00104044, 0.00104805");
+                    values ("0.00104214, 0.00104665, 0.00105292, 0.00106032, 0.00106975", \
+                        "0.001042, 0.00104655, 0.00105283, 0.00106046, 0.00107021", \
+                        "0.00104004, 0.00104329, 0.00105023, 0.00105779, 0.0010669", \
+                        "0.00103341, 0.0010379, 0.00104322, 0.00105115, 0.00105867", \
+                        "0.00102442, 0.00102848, 0.00103424, 0.00104163, 0.00104944");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000597813, 0.000601157, 0.000606219, 0.000612212, 0.000613378", \
-                        "0.000594511, 0.000598125, 0.000602687, 0.000608436, 0.000609871", \
-                        "0.000590346, 0.000593788, 0.000596962, 0.000601679, 0.000603182", \
-                        "0.000584216, 0.000585291, 0.000589253, 0.000595539, 0.000597957", \
-                        "0.000574622, 0.00057721, 0.000583051, 0.000587304, 0.00058957");
+                    values ("0.000597274, 0.000600339, 0.00060719, 0.00061239, 0.000616796", \
+                        "0.000594382, 0.000597807, 0.000604313, 0.000608868, 0.000613732", \
+                        "0.000590684, 0.000595568, 0.000599217, 0.000603897, 0.000608123", \
+                        "0.000584056, 0.000586681, 0.000590322, 0.000596369, 0.00060172", \
+                        "0.000575992, 0.000579463, 0.000585232, 0.000589629, 0.000593059");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00117052, 0.00117453, 0.00118058, 0.0011867, 0.00119204", \
-                        "0.0011687, 0.00117236, 0.00117811, 0.00118413, 0.00118882", \
-                        "0.0011664, 0.00116967, 0.00117492, 0.00117988, 0.00118437", \
-                        "0.00116275, 0.00116474, 0.00116897, 0.00117354, 0.00117807", \
-                        "0.00115395, 0.00115661, 0.00116033, 0.00116516, 0.0011707");
+                    values ("0.00117159, 0.00117544, 0.00118054, 0.00118671, 0.00119211", \
+                        "0.00117021, 0.00117381, 0.0011789, 0.00118475, 0.00118984", \
+                        "0.00116729, 0.00117088, 0.00117561, 0.00118093, 0.00118573", \
+                        "0.00116226, 0.00116516, 0.00116926, 0.00117407, 0.00117886", \
+                        "0.00115456, 0.00115731, 0.00116116, 0.00116579, 0.00117107");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00176547, 0.00176847, 0.00177184, 0.00177963, 0.00178658", \
-                        "0.00175947, 0.00176192, 0.00176522, 0.00177297, 0.00177903", \
-                        "0.00175, 0.00175324, 0.00175612, 0.00176162, 0.00176817", \
-                        "0.00173995, 0.00174299, 0.00174655, 0.00174858, 0.00175756", \
-                        "0.00172741, 0.00173111, 0.00173744, 0.00174117, 0.00174397");
+                    values ("0.00176627, 0.0017693, 0.00177365, 0.00178138, 0.0017894", \
+                        "0.00176113, 0.00176388, 0.00176831, 0.00177562, 0.00178349", \
+                        "0.00175229, 0.00175501, 0.00175974, 0.00176688, 0.0017745", \
+                        "0.00174093, 0.0017443, 0.00174918, 0.00175542, 0.00176397", \
+                        "0.00172793, 0.00173124, 0.00173803, 0.00174363, 0.00175158");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.0010614, 0.00106605, 0.00107314, 0.00108042, 0.00108889", \
-                        "0.0010547, 0.00105895, 0.00106609, 0.00107328, 0.00108187", \
-                        "0.00104351, 0.00104775, 0.00105486, 0.00106073, 0.00106845", \
-                        "0.00103272, 0.00103653, 0.0010432, 0.00104982, 0.00105761", \
-                        "0.00101815, 0.00102226, 0.00102788, 0.00103435, 0.0010414");
+                    values ("0.00106162, 0.00106612, 0.00107224, 0.00107955, 0.00108882", \
+                        "0.00105488, 0.00105946, 0.00106537, 0.0010727, 0.00108213", \
+                        "0.00104443, 0.00104838, 0.00105467, 0.0010619, 0.00107078", \
+                        "0.00103184, 0.00103544, 0.00104183, 0.0010494, 0.00105901", \
+                        "0.00101761, 0.0010218, 0.00102776, 0.00103537, 0.00104427");
                 }
             }
             timing () {
@@ -452,32 +452,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("18650.1, 19510, 21050.4, 24041.8, 30676.2", \
-                        "20621.9, 21479.6, 23018, 26009.2, 32638", \
-                        "25487.2, 26342.3, 27875.8, 30849.6, 37456", \
-                        "37558.4, 38409.8, 39952.3, 42935.8, 49553.5", \
-                        "67527.8, 68383.7, 69923.8, 72913.4, 79540.5");
+                    values ("18654.7, 19510.1, 21047.5, 24037.2, 30675.5", \
+                        "20640.4, 21495.3, 23030.8, 26019.8, 32650", \
+                        "25511.5, 26365.9, 27900.9, 30888.2, 37514", \
+                        "37568.1, 38423.6, 39960.1, 42949.8, 49582.2", \
+                        "67541.3, 68394.6, 69931.6, 72923.1, 79550.2");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3596.43, 4156.97, 5552.39, 9359.99, 19127.6", \
-                        "3595.63, 4157.04, 5553.46, 9359.4, 19126.9", \
-                        "3590, 4159.06, 5554.46, 9358.85, 19125.9", \
-                        "3595.26, 4151.26, 5553.53, 9362.16, 19127.3", \
-                        "3605.36, 4145.15, 5551.57, 9354.7, 19118.9");
+                    values ("3564.41, 4120.73, 5530.26, 9353.3, 19128.6", \
+                        "3563.66, 4120.69, 5531.9, 9355.79, 19127.5", \
+                        "3564.27, 4120.88, 5532.51, 9355.3, 19128.4", \
+                        "3570.41, 4127.05, 5536.8, 9355.8, 19128.8", \
+                        "3592.01, 4137.89, 5538.84, 9351.61, 19121.3");
                 }
                 cell_fall (hadra_delay) {
-                    values ("21792.4, 22509, 23798.9, 26181.3, 31116.5", \
-                        "23777.1, 24491.9, 25778.8, 28158.7, 33089", \
-                        "28615.4, 29331.5, 30617.4, 32990.1, 37911.3", \
-                        "40305.5, 41021.2, 42307.9, 44682, 49604.2", \
-                        "68544.9, 69251.8, 70533.3, 72917.2, 77846.8");
+                    values ("21803.2, 22517.4, 23799.4, 26176.8, 31115.3", \
+                        "23795.8, 24510.2, 25791.5, 28169, 33101.4", \
+                        "28638.3, 29352.5, 30634.2, 33010.5, 37940.9", \
+                        "40322.9, 41035, 42318.2, 44696.4, 49629.5", \
+                        "68542.5, 69254.7, 70535.9, 72920.7, 77858.1");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3091.93, 3588.69, 4720.16, 7466.33, 14320.3", \
-                        "3090.09, 3591.02, 4720.76, 7469.59, 14320.8", \
-                        "3094.54, 3590.64, 4720.2, 7468.01, 14322.6", \
-                        "3095.46, 3584.76, 4721.28, 7467.19, 14319.7", \
-                        "3105.82, 3595.84, 4726.16, 7472.16, 14319.2");
+                    values ("3077.37, 3573.48, 4706.39, 7466.13, 14320.9", \
+                        "3078.34, 3572.96, 4708.04, 7465.25, 14320.2", \
+                        "3077.99, 3572.74, 4708.1, 7466.14, 14321.1", \
+                        "3080.19, 3574.49, 4711.02, 7468.41, 14320.2", \
+                        "3098.8, 3591.76, 4719.15, 7472.69, 14320.8");
                 }
             }
             timing () {
@@ -485,32 +485,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("25658, 26493.8, 28004.5, 30971.9, 37552.8", \
-                        "27606.8, 28441.2, 29945.4, 32911.2, 39486.7", \
-                        "32391, 33226, 34728.9, 37691, 44255.4", \
-                        "44241, 45078.7, 46585.8, 49550.8, 56124.5", \
-                        "70976.9, 71815.6, 73325, 76298.5, 82874.2");
+                    values ("25668.1, 26505.7, 28019.4, 30982.3, 37566.2", \
+                        "27628.1, 28465.9, 29977.3, 32940.6, 39516.1", \
+                        "32414.7, 33252.5, 34762.4, 37728.4, 44302.1", \
+                        "44250.8, 45090.5, 46601.2, 49563.1, 56150", \
+                        "70961.8, 71805.1, 73319.1, 76283.1, 82880.5");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3486.18, 4040.1, 5449.15, 9267.39, 19011.5", \
-                        "3485.48, 4037.76, 5444.29, 9266.18, 19012", \
-                        "3480.04, 4034.93, 5443.26, 9267.63, 19012", \
-                        "3480.29, 4033.73, 5443.94, 9265.94, 19012", \
-                        "3482.58, 4035.05, 5448.11, 9264.71, 19011");
+                    values ("3479.7, 4031.52, 5442.04, 9262.25, 19014.3", \
+                        "3479.78, 4029.85, 5441.56, 9261.03, 19014.7", \
+                        "3478.5, 4030.46, 5440.75, 9261.45, 19014.2", \
+                        "3476.41, 4032.11, 5440.94, 9261.25, 19014.7", \
+                        "3479.82, 4036.15, 5443.26, 9262.02, 19014.6");
                 }
                 cell_fall (hadra_delay) {
-                    values ("22966.5, 23483.1, 24509.6, 26650, 31487.9", \
-                        "25177.5, 25689, 26716.2, 28854.7, 33688.3", \
-                        "30536.6, 31041.6, 32063, 34194.4, 39018", \
-                        "43470.5, 43988.8, 44978.3, 47116.9, 51943.7", \
-                        "74844.9, 75355.4, 76372.4, 78502.1, 83348.2");
+                    values ("22955.4, 23470.1, 24486.3, 26627.8, 31478.4", \
+                        "25166.3, 25679.2, 26696.6, 28839.8, 33686.9", \
+                        "30530.5, 31034.3, 32054.5, 34200, 39038.7", \
+                        "43464.8, 43981.4, 44986.9, 47136.7, 51972.1", \
+                        "74859.1, 75369.8, 76384.1, 78524.4, 83367.9");
                 }
                 fall_transition (hadra_delay) {
-                    values ("2084.53, 2566.33, 3745.43, 6680.64, 13791.6", \
-                        "2081.89, 2561.03, 3743.12, 6678.45, 13792", \
-                        "2081.84, 2558.33, 3743.7, 6681.69, 13786.4", \
-                        "2078.25, 2560.27, 3735.33, 6678.85, 13787", \
-                        "2078.57, 2554.13, 3737.03, 6678.71, 13780.1");
+                    values ("2082.17, 2561.04, 3739.17, 6678.09, 13790.2", \
+                        "2080.56, 2562.36, 3737.26, 6677.9, 13790.5", \
+                        "2081.22, 2555.18, 3737.54, 6679.87, 13788.2", \
+                        "2079.05, 2557.77, 3732.97, 6678.11, 13789.3", \
+                        "2080.34, 2555.38, 3735.15, 6678.26, 13787.6");
                 }
             }
             timing () {
@@ -518,32 +518,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("17607.8, 18453, 19969, 22926.9, 29512.3", \
-                        "19598.7, 20441.2, 21955.1, 24911.5, 31494.5", \
-                        "24456.2, 25299.1, 26807.2, 29745.3, 36305.9", \
-                        "36521.9, 37361.6, 38878.2, 41825.6, 48395.8", \
-                        "66497.4, 67343.6, 68870.5, 71825.3, 78406.9");
+                    values ("17611.8, 18451, 19964.6, 22923, 29511.9", \
+                        "19616.6, 20454.9, 21966.5, 24922, 31504.5", \
+                        "24483.9, 25321.3, 26832.3, 29787.2, 36363.1", \
+                        "36532.3, 37371.3, 38884.2, 41840.6, 48425", \
+                        "66510.3, 67354.9, 68875.2, 71836.5, 78420.1");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3519.48, 4070.88, 5473.82, 9265.49, 19014.7", \
-                        "3527.58, 4077.89, 5474.58, 9266.58, 19014.5", \
-                        "3527.54, 4075.41, 5475.69, 9267.5, 19013.9", \
-                        "3538.59, 4080.25, 5479.85, 9269.31, 19012.9", \
-                        "3570.52, 4099, 5499.25, 9276.37, 19014.6");
+                    values ("3484.24, 4040.04, 5447.78, 9262.82, 19014.3", \
+                        "3483.97, 4039.86, 5446.9, 9261.24, 19013.6", \
+                        "3485.31, 4040.3, 5448.71, 9263.4, 19014.4", \
+                        "3495.91, 4051.32, 5456.33, 9266.13, 19015", \
+                        "3550.89, 4089.52, 5479.52, 9273.92, 19016.7");
                 }
                 cell_fall (hadra_delay) {
-                    values ("20187.3, 20901.6, 22190.1, 24570.6, 29499.5", \
-                        "21849.8, 22560.4, 23840.4, 26211.7, 31126.7", \
-                        "25976.8, 26689.8, 27968.6, 30333.8, 35239.4", \
-                        "36362, 37072.5, 38354.8, 40723.5, 45645.9", \
-                        "62730.1, 63469, 64773.9, 67157.2, 72085.5");
+                    values ("20198, 20910.9, 22191.9, 24567.9, 29501.5", \
+                        "21872.6, 22585.6, 23865.7, 26239.5, 31163.1", \
+                        "25989.8, 26703, 27983.8, 30359.3, 35288.2", \
+                        "36359.8, 37073.2, 38354.3, 40732.2, 45664.7", \
+                        "62727.5, 63467.3, 64772, 67160.9, 72098.4");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3110.48, 3604.82, 4727.2, 7469.39, 14318", \
-                        "3113.23, 3601.58, 4725.33, 7467.74, 14320.3", \
-                        "3116.49, 3612.98, 4731.76, 7470.42, 14313.9", \
-                        "3148.11, 3618.69, 4731.68, 7472.64, 14320.9", \
-                        "3370.73, 3812.57, 4845.5, 7524.57, 14334");
+                    values ("3081.29, 3575.77, 4708.89, 7464.68, 14319.4", \
+                        "3080.05, 3576.35, 4709.5, 7465.39, 14318.4", \
+                        "3081.57, 3576.17, 4707.08, 7466.92, 14317.5", \
+                        "3091.46, 3587.53, 4714.66, 7470.83, 14319.6", \
+                        "3323.19, 3757.69, 4816.23, 7510.92, 14330.2");
                 }
             }
             timing () {
@@ -551,32 +551,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("26511.2, 27364.1, 28896.1, 31898.5, 38528.5", \
-                        "28441.3, 29292.8, 30818.6, 33819.5, 40442.5", \
-                        "33202.4, 34053.8, 35579.7, 38574.2, 45185.8", \
-                        "45033.5, 45886.8, 47418.9, 50414.5, 57035.6", \
-                        "71542.5, 72399.9, 73939.3, 76942.4, 83577");
+                    values ("26521.9, 27375.2, 28912.2, 31908.8, 38540.8", \
+                        "28461.2, 29316, 30850.9, 33848.8, 40471.8", \
+                        "33226.3, 34080.8, 35614.9, 38613.8, 45235.4", \
+                        "45041.9, 45897.7, 47434.1, 50427.8, 57061.7", \
+                        "71520.2, 72382.7, 73926.6, 76923.8, 83572.4");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3567.33, 4119.26, 5529.68, 9359.51, 19124.4", \
-                        "3565.47, 4117.71, 5530.21, 9360.8, 19125.5", \
-                        "3561.53, 4114.89, 5528.03, 9357.1, 19125.3", \
-                        "3558.85, 4113.19, 5526.73, 9356.6, 19125.6", \
-                        "3568.87, 4120.78, 5537.87, 9360.99, 19127.8");
+                    values ("3559.28, 4114.24, 5524.64, 9356.16, 19127.4", \
+                        "3559.16, 4113.58, 5525.05, 9354.22, 19128.5", \
+                        "3558.2, 4112.56, 5524.19, 9354.59, 19127.8", \
+                        "3556.62, 4112.21, 5524.91, 9355.7, 19127", \
+                        "3566.88, 4120.06, 5533.92, 9360.12, 19131.1");
                 }
                 cell_fall (hadra_delay) {
-                    values ("22709.3, 23226.2, 24252.8, 26398.1, 31231.8", \
-                        "24631.8, 25142.3, 26167.5, 28310.2, 33140.9", \
-                        "29442.3, 29954.4, 30976.8, 33102.5, 37911.2", \
-                        "41552, 42063.1, 43084.1, 45219.4, 50042.3", \
-                        "71462.2, 71981.1, 72993, 75133, 79965.1");
+                    values ("22706, 23221, 24234.8, 26377.1, 31222.8", \
+                        "24638.7, 25153.1, 26166.7, 28305.8, 33146.3", \
+                        "29454.8, 29966.9, 30984.6, 33123.6, 37960.7", \
+                        "41539.1, 42047.7, 43066.1, 45214.6, 50060.7", \
+                        "71450.4, 71967, 72981.5, 75125.4, 79973.8");
                 }
                 fall_transition (hadra_delay) {
-                    values ("2087.72, 2568.84, 3748.78, 6680.79, 13786.7", \
-                        "2085.12, 2569.17, 3748.55, 6681.37, 13786.3", \
-                        "2087.19, 2565.22, 3749.15, 6679.27, 13786.2", \
-                        "2087.26, 2560.87, 3742.06, 6679.12, 13790.2", \
-                        "2087.99, 2563.21, 3737.77, 6679.78, 13787.6");
+                    values ("2082.99, 2560.51, 3735.66, 6679.43, 13789.4", \
+                        "2084.25, 2561.44, 3739.12, 6678.73, 13790.2", \
+                        "2081.11, 2563.13, 3737.83, 6678.43, 13789.7", \
+                        "2084.83, 2558.98, 3737.82, 6677.8, 13790", \
+                        "2087.63, 2566.66, 3735.94, 6679.75, 13787.9");
                 }
             }
         }

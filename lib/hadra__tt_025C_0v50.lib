@@ -89,18 +89,18 @@ library (hadra__tt_025C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.0028467;
-            rise_capacitance : 0.00285129;
-            fall_capacitance : 0.00284212;
+            capacitance : 0.00284649;
+            rise_capacitance : 0.0028512;
+            fall_capacitance : 0.00284178;
             max_transition : 671;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00285447;
-            rise_capacitance : 0.00285359;
-            fall_capacitance : 0.00285534;
+            capacitance : 0.00285406;
+            rise_capacitance : 0.0028532;
+            fall_capacitance : 0.00285491;
             max_transition : 671;
         }
         pin (X) {
@@ -113,72 +113,72 @@ library (hadra__tt_025C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000384638, 0.00038803, 0.000394198, 0.000400981, 0.000404611", \
-                        "0.000377867, 0.00038062, 0.000387185, 0.000394516, 0.000398906", \
-                        "0.000368274, 0.00037099, 0.000377433, 0.00038542, 0.000390747", \
-                        "0.000359651, 0.000362487, 0.000369685, 0.000377811, 0.000383751", \
-                        "0.000359888, 0.00036216, 0.000369597, 0.000377533, 0.000383839");
+                    values ("0.000384708, 0.000388213, 0.00039483, 0.000400698, 0.00040306", \
+                        "0.000377978, 0.000381057, 0.000387508, 0.000394208, 0.000397356", \
+                        "0.000369044, 0.000372092, 0.00037836, 0.000385002, 0.000389046", \
+                        "0.000360517, 0.000363389, 0.000370273, 0.000377553, 0.000382", \
+                        "0.000360189, 0.000363107, 0.000370204, 0.0003768, 0.000381538");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00105988, 0.00106465, 0.00106969, 0.00107088, 0.00106743", \
-                        "0.00105672, 0.00106152, 0.0010667, 0.00106865, 0.00106569", \
-                        "0.00105229, 0.00105657, 0.00106166, 0.00106472, 0.00106362", \
-                        "0.0010448, 0.00104855, 0.00105308, 0.00105761, 0.00105986", \
-                        "0.00103663, 0.00103938, 0.00104372, 0.00104889, 0.00105351");
+                    values ("0.00105997, 0.00106486, 0.00106974, 0.00107096, 0.00106742", \
+                        "0.00105692, 0.00106171, 0.001067, 0.00106874, 0.00106572", \
+                        "0.00105272, 0.00105701, 0.00106199, 0.00106501, 0.00106379", \
+                        "0.00104498, 0.00104863, 0.00105357, 0.00105821, 0.00106016", \
+                        "0.00103677, 0.00103966, 0.00104408, 0.00104927, 0.00105398");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00079649, 0.000797828, 0.00080118, 0.00080747, 0.000814993", \
-                        "0.000794632, 0.000796191, 0.000800049, 0.000806675, 0.000814453", \
-                        "0.000791723, 0.000793473, 0.000798084, 0.00080507, 0.000813299", \
-                        "0.000788549, 0.00079017, 0.000795018, 0.000802879, 0.000811547", \
-                        "0.000785924, 0.000787827, 0.000792636, 0.000800483, 0.000809726");
+                    values ("0.000796451, 0.000797854, 0.00080154, 0.000807243, 0.000813492", \
+                        "0.000794678, 0.000796522, 0.000800729, 0.000806439, 0.000812953", \
+                        "0.0007917, 0.000793728, 0.000798683, 0.000805063, 0.000811799", \
+                        "0.000788581, 0.00079064, 0.000795948, 0.000802678, 0.000810097", \
+                        "0.000786166, 0.000788028, 0.000793226, 0.000800422, 0.000807926");
                 }
                 fall_power (hadra_energy) {
-                    values ("3.73682e-05, 4.17569e-05, 5.58003e-05, 7.20377e-05, 8.32727e-05", \
-                        "3.13398e-05, 3.60425e-05, 5.07037e-05, 6.74836e-05, 7.90662e-05", \
-                        "2.44764e-05, 2.94642e-05, 4.47095e-05, 6.26086e-05, 7.50115e-05", \
-                        "1.72101e-05, 2.21551e-05, 3.79986e-05, 5.67287e-05, 7.02372e-05", \
-                        "1.02121e-05, 1.48858e-05, 3.08527e-05, 4.99194e-05, 6.38955e-05");
+                    values ("3.74549e-05, 4.16191e-05, 5.59021e-05, 7.21195e-05, 8.33127e-05", \
+                        "3.13442e-05, 3.59629e-05, 5.0645e-05, 6.75765e-05, 7.91131e-05", \
+                        "2.43389e-05, 2.93188e-05, 4.47282e-05, 6.26126e-05, 7.49624e-05", \
+                        "1.71776e-05, 2.20719e-05, 3.78328e-05, 5.66538e-05, 7.0173e-05", \
+                        "1.03199e-05, 1.50513e-05, 3.09872e-05, 4.96136e-05, 6.3717e-05");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000330619, 0.000328242, 0.000325246, 0.000320471, 0.000313239", \
-                        "0.000318924, 0.000317005, 0.000316052, 0.000314159, 0.000309849", \
-                        "0.000303734, 0.000303101, 0.000303742, 0.000304473, 0.000303192", \
-                        "0.000289382, 0.000290032, 0.000293219, 0.0002964, 0.000298034", \
-                        "0.000285608, 0.000285481, 0.000290436, 0.000295755, 0.000300408");
+                    values ("0.000330245, 0.000328313, 0.000325831, 0.000320194, 0.000311689", \
+                        "0.000318671, 0.00031736, 0.000316277, 0.000313847, 0.000308299", \
+                        "0.00030434, 0.000304356, 0.000304762, 0.000304022, 0.000301542", \
+                        "0.000290229, 0.000291062, 0.000293859, 0.000296113, 0.000296232", \
+                        "0.00028552, 0.000286586, 0.000291046, 0.000294859, 0.000297957");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00106408, 0.0010671, 0.00106688, 0.00105943, 0.00104841", \
-                        "0.00105849, 0.00106133, 0.00106226, 0.00105761, 0.00104806", \
-                        "0.00104994, 0.00105228, 0.00105439, 0.00105351, 0.00104767", \
-                        "0.00103964, 0.00104204, 0.00104507, 0.00104747, 0.00104641", \
-                        "0.0010395, 0.00104159, 0.00104438, 0.00104781, 0.00105051");
+                    values ("0.00106412, 0.0010673, 0.00106682, 0.00105941, 0.00104835", \
+                        "0.00105865, 0.00106159, 0.0010627, 0.00105756, 0.00104802", \
+                        "0.00104988, 0.00105233, 0.00105479, 0.00105395, 0.00104758", \
+                        "0.00103994, 0.00104237, 0.00104547, 0.00104795, 0.00104687", \
+                        "0.00103949, 0.00104143, 0.0010445, 0.00104835, 0.00105091");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.000768963, 0.000771804, 0.000776778, 0.000783104, 0.000787412", \
-                        "0.000765499, 0.000768998, 0.000775, 0.000782141, 0.000787057", \
-                        "0.000761072, 0.000764676, 0.000771686, 0.000779802, 0.000785648", \
-                        "0.000757072, 0.000760091, 0.000767033, 0.000776141, 0.000783002", \
-                        "0.000754233, 0.000757187, 0.000763561, 0.000772233, 0.000779639");
+                    values ("0.000768929, 0.000771752, 0.000777106, 0.000782951, 0.000785961", \
+                        "0.000765549, 0.000769175, 0.000775593, 0.000781958, 0.000785507", \
+                        "0.000761147, 0.000764848, 0.000772239, 0.000779805, 0.000784098", \
+                        "0.000757223, 0.000760609, 0.000768006, 0.000776073, 0.000781552", \
+                        "0.000754388, 0.000757279, 0.000764259, 0.000772416, 0.000777988");
                 }
                 fall_power (hadra_energy) {
-                    values ("6.16853e-05, 6.60025e-05, 7.76718e-05, 9.00894e-05, 9.75049e-05", \
-                        "5.51226e-05, 6.02039e-05, 7.34437e-05, 8.73668e-05, 9.57854e-05", \
-                        "4.65928e-05, 5.21549e-05, 6.65994e-05, 8.26971e-05, 9.29461e-05", \
-                        "3.88398e-05, 4.38435e-05, 5.83523e-05, 7.55086e-05, 8.78082e-05", \
-                        "3.47298e-05, 3.8397e-05, 5.16743e-05, 6.74999e-05, 7.97916e-05");
+                    values ("6.17529e-05, 6.58242e-05, 7.77499e-05, 9.01768e-05, 9.75459e-05", \
+                        "5.52017e-05, 6.02128e-05, 7.33811e-05, 8.74557e-05, 9.58369e-05", \
+                        "4.68119e-05, 5.23284e-05, 6.67745e-05, 8.27347e-05, 9.28898e-05", \
+                        "3.87201e-05, 4.37314e-05, 5.83851e-05, 7.5555e-05, 8.77814e-05", \
+                        "3.47221e-05, 3.85097e-05, 5.17451e-05, 6.74318e-05, 7.96724e-05");
                 }
             }
             timing () {
@@ -186,32 +186,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("98.9372, 120.265, 170.001, 287.131, 561.135", \
-                        "119.433, 140.734, 190.464, 307.634, 581.735", \
-                        "167.419, 188.687, 238.384, 355.592, 629.777", \
-                        "280.143, 301.374, 351.024, 468.228, 742.464", \
-                        "518.532, 539.013, 587.973, 704.656, 978.71");
+                    values ("98.924, 120.275, 169.991, 287.117, 561.126", \
+                        "119.46, 140.765, 190.464, 307.634, 581.728", \
+                        "167.481, 188.753, 238.428, 355.59, 629.767", \
+                        "280.241, 301.45, 351.088, 468.252, 742.462", \
+                        "518.521, 539.082, 588.056, 704.748, 978.692");
                 }
                 rise_transition (hadra_delay) {
-                    values ("51.0704, 79.2533, 144.966, 300.256, 664.257", \
-                        "51.0717, 79.2504, 144.961, 300.25, 664.307", \
-                        "51.0535, 79.2231, 144.957, 300.261, 664.308", \
-                        "50.9608, 79.1574, 144.93, 300.233, 664.29", \
-                        "54.5679, 79.9683, 144.838, 300.222, 664.245");
+                    values ("51.0556, 79.2364, 144.963, 300.249, 664.257", \
+                        "51.0547, 79.2361, 144.96, 300.253, 664.253", \
+                        "51.0361, 79.2227, 144.955, 300.248, 664.245", \
+                        "50.9597, 79.1638, 144.931, 300.226, 664.237", \
+                        "54.4276, 79.9091, 144.837, 300.189, 664.222");
                 }
                 cell_fall (hadra_delay) {
-                    values ("149.845, 160.029, 181.13, 228.014, 336.531", \
-                        "167.631, 177.797, 198.896, 245.778, 354.465", \
-                        "207.712, 217.88, 238.961, 285.871, 394.594", \
-                        "298.597, 308.767, 329.858, 376.854, 485.619", \
-                        "484.417, 496.121, 518.701, 566.389, 675.132");
+                    values ("149.836, 159.992, 181.065, 227.968, 336.567", \
+                        "167.633, 177.788, 198.855, 245.784, 354.407", \
+                        "207.758, 217.892, 238.955, 285.903, 394.547", \
+                        "298.597, 308.726, 329.839, 376.886, 485.67", \
+                        "484.445, 496.162, 518.774, 566.509, 675.227");
                 }
                 fall_transition (hadra_delay) {
-                    values ("31.0041, 41.4751, 67.275, 131.546, 285.451", \
-                        "30.9701, 41.5022, 67.2651, 131.513, 285.504", \
-                        "31.0056, 41.4891, 67.2708, 131.504, 285.38", \
-                        "31.082, 41.5476, 67.3062, 131.467, 285.456", \
-                        "38.8471, 48.1423, 71.7565, 133.267, 285.689");
+                    values ("30.8941, 41.4184, 67.2725, 131.452, 285.346", \
+                        "30.8937, 41.4258, 67.2748, 131.459, 285.312", \
+                        "30.9166, 41.442, 67.2882, 131.46, 285.377", \
+                        "31.058, 41.5362, 67.3221, 131.495, 285.371", \
+                        "38.7391, 48.0003, 71.7057, 133.25, 285.703");
                 }
             }
             timing () {
@@ -219,32 +219,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("85.1093, 106.641, 156.611, 274.113, 548.604", \
-                        "103.045, 124.596, 174.61, 292.148, 566.675", \
-                        "144.391, 165.98, 216.036, 333.603, 608.173", \
-                        "237.1, 259.37, 309.698, 427.5, 702.138", \
-                        "394.914, 440.225, 515.764, 640.175, 916.093");
+                    values ("85.1254, 106.644, 156.604, 274.099, 548.598", \
+                        "103.079, 124.641, 174.637, 292.135, 566.675", \
+                        "144.432, 166.03, 216.098, 333.644, 608.169", \
+                        "237.123, 259.408, 309.766, 427.549, 702.229", \
+                        "394.945, 440.279, 515.799, 640.258, 916.146");
                 }
                 rise_transition (hadra_delay) {
-                    values ("54.7629, 82.9965, 149.028, 304.891, 669.673", \
-                        "54.7421, 82.9938, 149.026, 304.887, 669.626", \
-                        "54.7764, 82.9877, 149.026, 304.887, 669.657", \
-                        "64.5681, 87.9819, 149.396, 304.89, 669.637", \
-                        "137.696, 160.227, 199.816, 318.445, 669.677");
+                    values ("54.737, 82.9779, 149.024, 304.889, 669.613", \
+                        "54.7399, 82.9779, 149.023, 304.886, 669.614", \
+                        "54.7656, 82.9786, 149.022, 304.889, 669.613", \
+                        "64.5158, 87.9295, 149.389, 304.888, 669.608", \
+                        "137.678, 160.175, 199.776, 318.396, 669.588");
                 }
                 cell_fall (hadra_delay) {
-                    values ("78.3483, 100.28, 150.028, 264.834, 530.121", \
-                        "98.8856, 120.861, 170.69, 285.567, 550.9", \
-                        "145.77, 167.778, 217.656, 332.638, 598.057", \
-                        "254.522, 276.291, 326.175, 441.269, 706.824", \
-                        "493.933, 524.027, 577.085, 692.214, 958.155");
+                    values ("78.3503, 100.275, 150.024, 264.822, 530.101", \
+                        "98.9082, 120.879, 170.689, 285.557, 550.892", \
+                        "145.807, 167.814, 217.697, 332.636, 598.054", \
+                        "254.574, 276.352, 326.24, 441.291, 706.847", \
+                        "493.964, 524.056, 577.128, 692.289, 958.154");
                 }
                 fall_transition (hadra_delay) {
-                    values ("58.2832, 85.6069, 148.785, 296.581, 640.509", \
-                        "58.2824, 85.6139, 148.787, 296.583, 640.489", \
-                        "58.2772, 85.6199, 148.777, 296.58, 640.497", \
-                        "59.6441, 85.543, 148.737, 296.588, 640.522", \
-                        "99.2601, 116.682, 162.587, 297.025, 640.565");
+                    values ("58.2578, 85.588, 148.77, 296.574, 640.483", \
+                        "58.2561, 85.591, 148.772, 296.575, 640.484", \
+                        "58.2428, 85.5886, 148.77, 296.572, 640.474", \
+                        "59.6141, 85.5263, 148.732, 296.578, 640.469", \
+                        "99.191, 116.6, 162.518, 296.894, 640.48");
                 }
             }
             timing () {
@@ -252,32 +252,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("99.7197, 120.782, 169.983, 286.224, 559.054", \
-                        "119.981, 141.133, 190.514, 307.063, 580.236", \
-                        "167.626, 188.877, 238.418, 355.228, 628.728", \
-                        "278.742, 300.085, 349.768, 466.812, 740.613", \
-                        "508.454, 528.979, 578.247, 694.981, 968.855");
+                    values ("99.6678, 120.777, 169.973, 286.21, 559.051", \
+                        "119.976, 141.149, 190.506, 307.057, 580.236", \
+                        "167.674, 188.957, 238.474, 355.219, 628.726", \
+                        "278.86, 300.181, 349.847, 466.841, 740.615", \
+                        "508.404, 529.082, 578.333, 695.091, 968.838");
                 }
                 rise_transition (hadra_delay) {
-                    values ("54.5396, 82.9411, 149.026, 304.894, 669.621", \
-                        "54.5308, 82.9452, 149.028, 304.889, 669.677", \
-                        "54.521, 82.9335, 149.026, 304.899, 669.662", \
-                        "54.4175, 82.8872, 149.027, 304.891, 669.663", \
-                        "57.6827, 83.3964, 148.707, 304.84, 669.674");
+                    values ("54.5301, 82.9286, 149.023, 304.89, 669.616", \
+                        "54.5269, 82.9281, 149.024, 304.891, 669.614", \
+                        "54.5121, 82.9274, 149.024, 304.888, 669.618", \
+                        "54.4231, 82.8906, 149.027, 304.885, 669.614", \
+                        "57.5691, 83.3731, 148.69, 304.811, 669.599");
                 }
                 cell_fall (hadra_delay) {
-                    values ("136.946, 147.07, 167.948, 214.488, 322.778", \
-                        "150.503, 160.59, 181.469, 228.143, 336.504", \
-                        "183.539, 193.625, 214.552, 261.291, 369.818", \
-                        "265.803, 275.958, 296.988, 343.89, 452.552", \
-                        "422.38, 435.203, 458.812, 507.149, 616.571");
+                    values ("136.97, 147.051, 167.891, 214.442, 322.715", \
+                        "150.535, 160.613, 181.503, 228.11, 336.456", \
+                        "183.521, 193.595, 214.585, 261.375, 369.766", \
+                        "265.834, 275.981, 297.024, 343.974, 452.603", \
+                        "422.378, 435.14, 458.782, 507.413, 616.633");
                 }
                 fall_transition (hadra_delay) {
-                    values ("31.0237, 41.5805, 67.404, 131.615, 285.54", \
-                        "31.0641, 41.6063, 67.4046, 131.614, 285.421", \
-                        "31.2178, 41.6957, 67.3857, 131.613, 285.433", \
-                        "31.795, 42.0332, 67.5474, 131.648, 285.596", \
-                        "45.877, 53.9174, 76.1213, 136.597, 287.384");
+                    values ("30.9244, 41.4819, 67.3579, 131.535, 285.398", \
+                        "30.9565, 41.5056, 67.3581, 131.535, 285.428", \
+                        "31.0773, 41.5881, 67.3777, 131.524, 285.436", \
+                        "31.6911, 41.965, 67.5118, 131.565, 285.444", \
+                        "45.6001, 53.6226, 75.9216, 136.539, 287.298");
                 }
             }
             timing () {
@@ -285,32 +285,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("80.9302, 102.248, 151.888, 268.949, 542.985", \
-                        "98.6729, 120.057, 169.804, 286.967, 561.062", \
-                        "139.8, 161.217, 211.037, 328.296, 602.502", \
-                        "231.322, 254.219, 304.379, 421.915, 696.266", \
-                        "379.363, 428.545, 508.108, 634.163, 909.896");
+                    values ("80.94, 102.252, 151.881, 268.945, 542.972", \
+                        "98.703, 120.098, 169.824, 286.953, 561.053", \
+                        "139.842, 161.265, 211.095, 328.33, 602.492", \
+                        "231.344, 254.258, 304.445, 421.968, 696.345", \
+                        "379.398, 428.585, 508.146, 634.249, 909.948");
                 }
                 rise_transition (hadra_delay) {
-                    values ("51.3179, 79.2908, 144.929, 300.231, 664.273", \
-                        "51.3394, 79.2875, 144.931, 300.224, 664.279", \
-                        "51.4289, 79.3024, 144.923, 300.223, 664.281", \
-                        "63.78, 85.8069, 145.583, 300.236, 664.263", \
-                        "140.41, 162.233, 200.192, 315.282, 664.332");
+                    values ("51.315, 79.2776, 144.925, 300.229, 664.23", \
+                        "51.3188, 79.277, 144.928, 300.223, 664.229", \
+                        "51.3984, 79.2863, 144.923, 300.226, 664.228", \
+                        "63.7167, 85.7532, 145.573, 300.238, 664.236", \
+                        "140.367, 162.196, 200.155, 315.236, 664.262");
                 }
                 cell_fall (hadra_delay) {
-                    values ("72.6355, 94.6532, 144.488, 259.358, 524.681", \
-                        "90.4568, 112.547, 162.538, 277.561, 542.986", \
-                        "132.873, 154.934, 204.973, 320.157, 585.756", \
-                        "235.575, 256.625, 305.98, 420.986, 686.626", \
-                        "449.881, 484.478, 543.953, 656.985, 921.805");
+                    values ("72.6462, 94.6476, 144.48, 259.346, 524.662", \
+                        "90.5003, 112.593, 162.541, 277.545, 542.979", \
+                        "132.938, 155.014, 205.053, 320.163, 585.743", \
+                        "235.615, 256.676, 306.058, 421.038, 686.654", \
+                        "449.907, 484.529, 544.016, 657.081, 921.817");
                 }
                 fall_transition (hadra_delay) {
-                    values ("58.2838, 85.6159, 148.789, 296.581, 640.506", \
-                        "58.2874, 85.6022, 148.785, 296.579, 640.5", \
-                        "58.0417, 85.5707, 148.785, 296.578, 640.51", \
-                        "67.2752, 89.7259, 148.799, 296.581, 640.506", \
-                        "128.094, 144.59, 180.63, 302.294, 640.485");
+                    values ("58.2584, 85.5909, 148.774, 296.573, 640.467", \
+                        "58.262, 85.5903, 148.773, 296.571, 640.47", \
+                        "58.0298, 85.553, 148.771, 296.572, 640.471", \
+                        "67.1953, 89.6472, 148.792, 296.574, 640.469", \
+                        "128.048, 144.531, 180.556, 302.23, 640.466");
                 }
             }
         }
@@ -355,18 +355,18 @@ library (hadra__tt_025C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00240414;
-            rise_capacitance : 0.00242248;
-            fall_capacitance : 0.0023858;
+            capacitance : 0.00240222;
+            rise_capacitance : 0.00242065;
+            fall_capacitance : 0.0023838;
             max_transition : 671;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00249858;
-            rise_capacitance : 0.00251015;
-            fall_capacitance : 0.00248702;
+            capacitance : 0.00249671;
+            rise_capacitance : 0.00250846;
+            fall_capacitance : 0.00248497;
             max_transition : 671;
         }
         pin (X) {
@@ -379,72 +379,72 @@ library (hadra__tt_025C_0v50) {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000778531, 0.000783776, 0.000790927, 0.000800304, 0.000808636", \
-                        "0.000773929, 0.000778672, 0.000786069, 0.000795197, 0.000803596", \
-                        "0.000767189, 0.00077192, 0.000778952, 0.000786928, 0.000794955", \
-                        "0.000761374, 0.000765031, 0.000770992, 0.00077837, 0.000785197", \
-                        "0.000762345, 0.000764128, 0.000768325, 0.000775532, 0.000784943");
+                    values ("0.000778679, 0.000783325, 0.000791046, 0.000800783, 0.000809089", \
+                        "0.000773887, 0.000778596, 0.000785798, 0.000795351, 0.000803999", \
+                        "0.000767668, 0.000772158, 0.000779, 0.000787542, 0.000795609", \
+                        "0.000761612, 0.000765155, 0.00077131, 0.000778433, 0.0007863", \
+                        "0.000762638, 0.000764536, 0.000768643, 0.000775671, 0.000786147");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00118962, 0.00119622, 0.00120668, 0.00122047, 0.00123344", \
-                        "0.00118644, 0.00119321, 0.00120365, 0.0012172, 0.00123013", \
-                        "0.0011815, 0.00118829, 0.00119833, 0.00121125, 0.00122343", \
-                        "0.00117459, 0.00118023, 0.00118885, 0.00119907, 0.00121002", \
-                        "0.00116382, 0.0011676, 0.001174, 0.00118285, 0.00119283");
+                    values ("0.0011896, 0.00119646, 0.00120692, 0.00122069, 0.00123345", \
+                        "0.00118674, 0.0011934, 0.00120381, 0.00121726, 0.00123018", \
+                        "0.00118206, 0.0011885, 0.0011988, 0.00121132, 0.00122352", \
+                        "0.00117505, 0.00118062, 0.00118921, 0.00119966, 0.00121057", \
+                        "0.00116421, 0.00116787, 0.00117421, 0.00118309, 0.00119318");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00179293, 0.00179716, 0.00180268, 0.00181444, 0.00182513", \
-                        "0.00178916, 0.00179338, 0.00179874, 0.00181054, 0.00182159", \
-                        "0.00178203, 0.0017863, 0.00179206, 0.00180339, 0.00181443", \
-                        "0.00177476, 0.00177922, 0.00178594, 0.00179514, 0.0018072", \
-                        "0.00177412, 0.00177864, 0.00178667, 0.0017955, 0.00180601");
+                    values ("0.00179308, 0.00179759, 0.00180295, 0.00181439, 0.00182663", \
+                        "0.00178966, 0.00179405, 0.00179931, 0.00181084, 0.0018231", \
+                        "0.00178295, 0.001787, 0.00179299, 0.00180429, 0.00181643", \
+                        "0.00177542, 0.00177979, 0.00178658, 0.00179635, 0.00180911", \
+                        "0.00177421, 0.00177895, 0.0017869, 0.00179581, 0.00180777");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.0010894, 0.00109687, 0.00110871, 0.00112272, 0.00113672", \
-                        "0.00108755, 0.00109482, 0.00110668, 0.00112095, 0.00113497", \
-                        "0.00108155, 0.00108901, 0.0011005, 0.00111482, 0.00112875", \
-                        "0.00106862, 0.00107623, 0.00108753, 0.00110209, 0.0011158", \
-                        "0.00105119, 0.0010582, 0.00106995, 0.00108359, 0.00109822");
+                    values ("0.00108956, 0.00109677, 0.00110861, 0.00112261, 0.00113681", \
+                        "0.00108748, 0.00109502, 0.00110653, 0.00112098, 0.00113494", \
+                        "0.00108128, 0.00108897, 0.00110029, 0.00111496, 0.00112866", \
+                        "0.0010683, 0.00107607, 0.00108748, 0.00110181, 0.00111549", \
+                        "0.00105172, 0.00105867, 0.00107023, 0.00108368, 0.00109793");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000618845, 0.000624909, 0.000632999, 0.000642835, 0.000650816", \
-                        "0.000612527, 0.000618349, 0.0006264, 0.000635197, 0.000643828", \
-                        "0.000603099, 0.000608388, 0.000615782, 0.000623599, 0.000631958", \
-                        "0.000594647, 0.000598425, 0.000604716, 0.000611759, 0.000619112", \
-                        "0.000594993, 0.000596366, 0.000599472, 0.000608082, 0.000617056");
+                    values ("0.000618815, 0.000624194, 0.000632769, 0.00064221, 0.000650671", \
+                        "0.000612302, 0.000618019, 0.000625935, 0.000635307, 0.000643432", \
+                        "0.000603475, 0.000608248, 0.000615337, 0.000624549, 0.000632063", \
+                        "0.000594832, 0.000598505, 0.000604646, 0.000612064, 0.000620317", \
+                        "0.000595443, 0.000596861, 0.000599687, 0.000607987, 0.00061781");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00120578, 0.00121221, 0.00122229, 0.00123543, 0.00124691", \
-                        "0.0012026, 0.00120916, 0.0012191, 0.00123157, 0.00124293", \
-                        "0.0011977, 0.00120396, 0.00121263, 0.00122354, 0.00123394", \
-                        "0.00119049, 0.00119525, 0.00120242, 0.00121149, 0.00122143", \
-                        "0.00118953, 0.00119255, 0.00119764, 0.00120532, 0.00121446");
+                    values ("0.00120544, 0.00121219, 0.0012225, 0.00123559, 0.00124681", \
+                        "0.00120256, 0.00120904, 0.00121917, 0.00123165, 0.00124284", \
+                        "0.00119793, 0.00120384, 0.001213, 0.00122378, 0.00123418", \
+                        "0.00119067, 0.00119545, 0.00120269, 0.00121204, 0.00122187", \
+                        "0.00118946, 0.00119249, 0.0011978, 0.00120553, 0.00121479");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00186472, 0.00186888, 0.00187472, 0.00188356, 0.00189628", \
-                        "0.00185607, 0.00186039, 0.00186625, 0.00187461, 0.00188809", \
-                        "0.00184173, 0.00184591, 0.0018512, 0.00185999, 0.00187345", \
-                        "0.00182674, 0.0018307, 0.00183681, 0.00184507, 0.00185925", \
-                        "0.00182141, 0.00182601, 0.00183403, 0.00184237, 0.00185257");
+                    values ("0.00186502, 0.00186932, 0.00187591, 0.00188586, 0.00189743", \
+                        "0.00185672, 0.00186094, 0.00186718, 0.00187701, 0.00188894", \
+                        "0.0018429, 0.00184681, 0.00185243, 0.0018626, 0.00187456", \
+                        "0.00182767, 0.00183147, 0.00183777, 0.00184703, 0.0018602", \
+                        "0.00182145, 0.00182615, 0.00183419, 0.00184268, 0.00185422");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00111817, 0.00112574, 0.00113779, 0.00115215, 0.00116692", \
-                        "0.00110678, 0.00111402, 0.00112612, 0.00114061, 0.00115529", \
-                        "0.00108895, 0.00109647, 0.00110832, 0.0011225, 0.00113699", \
-                        "0.00107106, 0.00107836, 0.0010896, 0.00110392, 0.00111813", \
-                        "0.00105537, 0.00106297, 0.00107397, 0.0010876, 0.00110247");
+                    values ("0.00111838, 0.00112559, 0.00113764, 0.001152, 0.00116698", \
+                        "0.00110679, 0.00111426, 0.00112603, 0.00114057, 0.00115517", \
+                        "0.00108933, 0.001097, 0.0011084, 0.00112291, 0.00113696", \
+                        "0.00107116, 0.00107853, 0.00108987, 0.00110411, 0.00111841", \
+                        "0.00105594, 0.00106353, 0.00107436, 0.00108802, 0.00110244");
                 }
             }
             timing () {
@@ -452,32 +452,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("169.546, 179.532, 196.052, 225.32, 286.728", \
-                        "187.631, 197.62, 214.152, 243.409, 304.829", \
-                        "230.074, 240.065, 256.587, 285.807, 347.211", \
-                        "331.292, 341.229, 357.747, 386.942, 448.298", \
-                        "568.662, 579.116, 595.984, 625.375, 686.692");
+                    values ("169.55, 179.502, 196.03, 225.307, 286.731", \
+                        "187.66, 197.622, 214.13, 243.4, 304.811", \
+                        "230.185, 240.131, 256.637, 285.871, 347.221", \
+                        "331.372, 341.307, 357.809, 387.033, 448.391", \
+                        "568.707, 579.159, 596.029, 625.394, 686.753");
                 }
                 rise_transition (hadra_delay) {
-                    values ("39.3824, 43.9639, 55.2338, 87.3583, 174.567", \
-                        "39.4179, 43.992, 55.2697, 87.3796, 174.59", \
-                        "39.3607, 44.0134, 55.2865, 87.3812, 174.575", \
-                        "39.4682, 44.0576, 55.2878, 87.4065, 174.555", \
-                        "44.0635, 47.179, 56.8176, 87.9571, 174.517");
+                    values ("39.3357, 43.8941, 55.1942, 87.375, 174.575", \
+                        "39.3268, 43.8863, 55.2015, 87.3577, 174.575", \
+                        "39.3187, 43.8762, 55.2062, 87.3657, 174.59", \
+                        "39.4064, 43.9933, 55.2644, 87.4103, 174.588", \
+                        "44.0112, 47.0965, 56.818, 87.8837, 174.532");
                 }
                 cell_fall (hadra_delay) {
-                    values ("189.96, 198.247, 212.915, 240.107, 296.312", \
-                        "207.794, 216.071, 230.753, 257.945, 314.167", \
-                        "247.972, 256.256, 270.936, 298.096, 354.263", \
-                        "339.57, 347.793, 362.465, 389.57, 445.701", \
-                        "540.883, 549.858, 565.239, 592.776, 648.962");
+                    values ("189.989, 198.238, 212.918, 240.1, 296.31", \
+                        "207.858, 216.111, 230.773, 257.948, 314.144", \
+                        "248.082, 256.326, 270.995, 298.146, 354.316", \
+                        "339.65, 347.87, 362.526, 389.651, 445.811", \
+                        "540.971, 549.911, 565.288, 592.813, 649.041");
                 }
                 fall_transition (hadra_delay) {
-                    values ("30.9822, 36.0873, 47.9346, 77.164, 150.911", \
-                        "30.9932, 36.1146, 47.9218, 77.1521, 150.859", \
-                        "30.958, 36.0813, 47.927, 77.1513, 150.91", \
-                        "30.9521, 36.1368, 47.9677, 77.1861, 150.871", \
-                        "35.3691, 39.7454, 50.3783, 78.2644, 151.094");
+                    values ("30.8525, 36.0473, 47.8937, 77.1337, 150.832", \
+                        "30.8934, 36.0351, 47.8956, 77.1328, 150.835", \
+                        "30.8914, 36.0401, 47.8836, 77.144, 150.842", \
+                        "30.9198, 36.1003, 47.9675, 77.1758, 150.858", \
+                        "35.2957, 39.6709, 50.3437, 78.2373, 151.102");
                 }
             }
             timing () {
@@ -485,32 +485,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("236.406, 245.994, 262.014, 290.898, 351.569", \
-                        "254.133, 263.714, 279.724, 308.592, 369.324", \
-                        "295.388, 304.983, 320.99, 349.795, 410.509", \
-                        "392.602, 402.174, 418.169, 446.926, 507.641", \
-                        "576.721, 586.292, 602.309, 631.055, 691.782");
+                    values ("236.447, 246.019, 262.02, 290.783, 351.543", \
+                        "254.204, 263.783, 279.767, 308.522, 369.256", \
+                        "295.491, 305.068, 321.061, 349.805, 410.526", \
+                        "392.661, 402.242, 418.243, 446.962, 507.711", \
+                        "576.758, 586.35, 602.384, 631.101, 691.865");
                 }
                 rise_transition (hadra_delay) {
-                    values ("37.6457, 42.2343, 53.6057, 86.0117, 172.869", \
-                        "37.6437, 42.226, 53.6083, 85.9758, 172.883", \
-                        "37.6351, 42.2201, 53.602, 85.9717, 172.886", \
-                        "37.6274, 42.2061, 53.6055, 85.9126, 172.895", \
-                        "37.6728, 42.2553, 53.6416, 85.8919, 172.914");
+                    values ("37.6249, 42.2111, 53.5959, 85.8839, 172.936", \
+                        "37.6308, 42.2009, 53.5916, 85.9031, 172.932", \
+                        "37.6159, 42.2019, 53.5912, 85.9055, 172.93", \
+                        "37.6189, 42.2028, 53.5813, 85.8834, 172.928", \
+                        "37.6501, 42.2598, 53.635, 85.9179, 172.934");
                 }
                 cell_fall (hadra_delay) {
-                    values ("222.928, 229.13, 241.104, 265.771, 321.077", \
-                        "243.664, 249.868, 261.817, 286.524, 341.804", \
-                        "290.727, 296.961, 308.83, 333.589, 388.878", \
-                        "398.788, 405.024, 416.894, 441.592, 496.886", \
-                        "641.572, 647.741, 659.746, 684.308, 739.618");
+                    values ("222.893, 229.13, 241.101, 265.749, 321.047", \
+                        "243.632, 249.886, 261.819, 286.505, 341.785", \
+                        "290.731, 296.981, 308.879, 333.592, 388.861", \
+                        "398.789, 405.061, 416.966, 441.627, 496.926", \
+                        "641.606, 647.803, 659.813, 684.377, 739.678");
                 }
                 fall_transition (hadra_delay) {
-                    values ("22.605, 27.4285, 39.5438, 70.5882, 147.145", \
-                        "22.5887, 27.4071, 39.4952, 70.5914, 147.133", \
-                        "22.5926, 27.4036, 39.4798, 70.5775, 147.126", \
-                        "22.6476, 27.4151, 39.4658, 70.5604, 147.122", \
-                        "22.6409, 27.4515, 39.5277, 70.5925, 147.118");
+                    values ("22.6006, 27.4115, 39.4987, 70.5773, 147.124", \
+                        "22.6048, 27.4022, 39.4808, 70.5648, 147.146", \
+                        "22.5914, 27.3938, 39.4754, 70.5812, 147.137", \
+                        "22.6199, 27.4195, 39.4586, 70.5888, 147.136", \
+                        "22.6377, 27.4378, 39.5378, 70.6003, 147.134");
                 }
             }
             timing () {
@@ -518,32 +518,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("156.093, 165.73, 181.805, 210.513, 271.221", \
-                        "174.196, 183.838, 199.925, 228.617, 289.327", \
-                        "216.414, 226.035, 242.107, 270.761, 331.46", \
-                        "317.455, 327.075, 343.132, 371.761, 432.419", \
-                        "552.754, 563.557, 580.473, 609.577, 670.226");
+                    values ("156.089, 165.69, 181.754, 210.49, 271.229", \
+                        "174.208, 183.809, 199.86, 228.58, 289.317", \
+                        "216.498, 226.096, 242.126, 270.804, 331.477", \
+                        "317.53, 327.118, 343.166, 371.847, 432.523", \
+                        "552.794, 563.605, 580.521, 609.601, 670.301");
                 }
                 rise_transition (hadra_delay) {
-                    values ("37.8139, 42.4095, 53.7821, 85.9423, 172.968", \
-                        "37.853, 42.3979, 53.7965, 85.9426, 172.957", \
-                        "37.8497, 42.4252, 53.7807, 85.9369, 172.928", \
-                        "37.9465, 42.5882, 53.9344, 85.9877, 172.956", \
-                        "46.1559, 48.6312, 57.2335, 87.2017, 173.131");
+                    values ("37.6936, 42.3263, 53.6952, 85.8881, 172.945", \
+                        "37.7268, 42.2955, 53.6882, 85.9008, 172.948", \
+                        "37.7338, 42.3436, 53.7378, 85.9254, 172.96", \
+                        "37.9021, 42.5262, 53.8606, 85.9683, 172.971", \
+                        "46.0961, 48.5752, 57.2083, 87.2089, 173.153");
                 }
                 cell_fall (hadra_delay) {
-                    values ("174.623, 182.891, 197.549, 224.721, 280.916", \
-                        "188.268, 196.522, 211.204, 238.343, 294.555", \
-                        "221.028, 229.27, 243.92, 270.981, 327.107", \
-                        "301.672, 309.905, 324.533, 351.609, 407.719", \
-                        "480.797, 491.4, 508.597, 537.712, 594.592");
+                    values ("174.602, 182.844, 197.521, 224.701, 280.916", \
+                        "188.333, 196.576, 211.239, 238.385, 294.552", \
+                        "221.081, 229.315, 243.96, 271.078, 327.218", \
+                        "301.69, 309.918, 324.557, 351.669, 407.81", \
+                        "480.853, 491.428, 508.603, 537.741, 594.663");
                 }
                 fall_transition (hadra_delay) {
-                    values ("31.008, 36.2064, 47.9747, 77.1453, 150.874", \
-                        "31.0331, 36.2141, 47.9958, 77.1642, 150.899", \
-                        "31.1032, 36.2431, 47.9717, 77.164, 150.894", \
-                        "31.2163, 36.3518, 48.1261, 77.2276, 150.925", \
-                        "44.1831, 47.675, 56.8185, 82.6429, 152.892");
+                    values ("30.898, 36.0713, 47.9051, 77.1379, 150.833", \
+                        "30.8944, 36.0851, 47.9098, 77.1411, 150.844", \
+                        "30.9332, 36.0883, 47.9281, 77.1641, 150.838", \
+                        "31.1351, 36.299, 48.0712, 77.2205, 150.856", \
+                        "44.0373, 47.5109, 56.6872, 82.5847, 152.873");
                 }
             }
             timing () {
@@ -551,32 +551,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("246.037, 255.989, 272.476, 301.91, 363.327", \
-                        "263.441, 273.383, 289.865, 319.277, 380.745", \
-                        "304.202, 314.157, 330.641, 359.977, 421.424", \
-                        "400.613, 410.547, 427.021, 456.307, 517.748", \
-                        "578.213, 588.225, 604.799, 634.171, 695.667");
+                    values ("246.08, 256.012, 272.48, 301.8, 363.261", \
+                        "263.513, 273.451, 289.91, 319.207, 380.644", \
+                        "304.315, 314.251, 330.716, 360.004, 421.423", \
+                        "400.688, 410.628, 427.108, 456.363, 517.81", \
+                        "578.247, 588.264, 604.864, 634.229, 695.763");
                 }
                 rise_transition (hadra_delay) {
-                    values ("39.3075, 43.8375, 55.1187, 87.475, 174.531", \
-                        "39.3013, 43.8321, 55.1146, 87.4643, 174.529", \
-                        "39.2884, 43.8282, 55.1155, 87.4307, 174.529", \
-                        "39.2789, 43.8199, 55.1051, 87.3707, 174.543", \
-                        "39.6074, 44.1704, 55.4018, 87.6158, 174.695");
+                    values ("39.2956, 43.821, 55.1131, 87.3879, 174.567", \
+                        "39.2899, 43.8222, 55.1059, 87.3707, 174.567", \
+                        "39.279, 43.8114, 55.1099, 87.3911, 174.571", \
+                        "39.2909, 43.8137, 55.1035, 87.3596, 174.571", \
+                        "39.5879, 44.1448, 55.4162, 87.5727, 174.711");
                 }
                 cell_fall (hadra_delay) {
-                    values ("219.165, 225.381, 237.378, 262.059, 317.348", \
-                        "236.584, 242.794, 254.78, 279.466, 334.802", \
-                        "278.484, 284.737, 296.655, 321.375, 376.668", \
-                        "380.085, 386.328, 398.206, 422.895, 478.192", \
-                        "609.078, 615.405, 627.305, 651.877, 707.264");
+                    values ("219.142, 225.382, 237.376, 262.019, 317.341", \
+                        "236.589, 242.837, 254.803, 279.463, 334.755", \
+                        "278.574, 284.83, 296.755, 321.416, 376.664", \
+                        "380.126, 386.385, 398.294, 422.978, 478.249", \
+                        "609.157, 615.462, 627.37, 652.022, 707.354");
                 }
                 fall_transition (hadra_delay) {
-                    values ("22.642, 27.4709, 39.5682, 70.6198, 147.224", \
-                        "22.641, 27.4559, 39.5576, 70.607, 147.193", \
-                        "22.6348, 27.4527, 39.511, 70.6175, 147.207", \
-                        "22.6641, 27.4416, 39.5052, 70.6225, 147.219", \
-                        "22.7164, 27.522, 39.5792, 70.6371, 147.181");
+                    values ("22.6357, 27.4477, 39.5426, 70.6268, 147.2", \
+                        "22.6354, 27.4343, 39.5209, 70.6115, 147.199", \
+                        "22.6359, 27.446, 39.5122, 70.6077, 147.2", \
+                        "22.6644, 27.4446, 39.5066, 70.6017, 147.195", \
+                        "22.7153, 27.5163, 39.5838, 70.6263, 147.177");
                 }
             }
         }

@@ -21,8 +21,8 @@ module hadra_xor2_1 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A => X) = (238.3840, 238.9610);
-        (B => X) = (238.4180, 214.5520);
+        (A => X) = (238.4280, 238.9550);
+        (B => X) = (238.4740, 214.5850);
     endspecify
 endmodule
 `endcelldefine
