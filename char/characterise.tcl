@@ -14,7 +14,15 @@ namespace eval hadra::char {
     variable first_window_ns 2.0e6
     variable window_factor 20.0
     variable window_tries 3
-    variable steps_per_window 1000
+
+    # Step a two-thousandth of the window. At a thousandth the X rise of
+    # the AND-OR stand-in in tests/char.test, which draws about 5.04 fJ of
+    # which 5 fJ is its load's C V2, came out 5.5 % under its check deck,
+    # and at a two-thousandth 2.0 % under. It made the lib stage 168 s on
+    # two cores against 98 s, and moved no xor2 delay by more than 0.1 %
+    # or slew by more than 1.0 %.
+    variable steps_per_window 2000
+
     variable settle_band 0.1
     variable ramp_per_slew [expr {1.0 / 0.6}]
 }
@@ -221,20 +229,116 @@ proc hadra::char::grid {probes} {
 
 # Energy
 
-# Return the internal energy of one output edge
+# Return the internal energy of an input edge over every output
 #
-# The supply charges the load only on the output rise, so the load's
-# C V2 comes off that edge alone. energy is in J, load in F.
-proc hadra::char::internal_energy {edge energy load vdd} {
-    switch -- $edge {
-        rise {
-            return [expr {$energy - $load * $vdd * $vdd}]
+# before and after give the level of every output of the instance around
+# the edge. The supply charges the load of each output that rises, so the
+# C V2 of each of those loads comes off. attribute shares what is left
+# among the outputs that switch. energy is in J, load in F.
+proc hadra::char::internal_energy {energy load vdd before after} {
+    if {![string is double -strict $energy] || [regexp -nocase {nan|inf} $energy]} {
+        error "char: supply energy '$energy' is not a number"
+    }
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        error "char: outputs before the edge ([dict keys $before]) are not those after it ([dict keys $after])"
+    }
+    set rose 0
+    set switched 0
+    dict for {output level} $before {
+        set next [dict get $after $output]
+        foreach value [list $level $next] {
+            if {$value ni {0 1}} {
+                error "char: output $output has the level '$value', not 0 or 1"
+            }
         }
-        fall {
-            return $energy
+        if {$level != $next} {
+            incr switched
+            incr rose $next
         }
     }
-    error "char: edge '$edge' is neither rise nor fall"
+    if {!$switched} {
+        error "char: no output switches on the edge"
+    }
+    return [expr {$energy - $rose * $load * $vdd * $vdd}]
+}
+
+# Attribute the internal energy of each input edge to the outputs it moves
+#
+# A tool adds the entries of every output that switches on an input edge,
+# so those entries must add up to the edge's energy in each side state
+# that was measured. tables hold each chosen instance's internal energy
+# over every output (field 2, in J). An instance that moves its own output
+# alone keeps its energy. Where it moves others too, each other output
+# whose chosen instance of the same input, sense and edge moved it alone
+# has that instance's energy taken off, and what is left is shared
+# equally between the instance's own output and the other outputs that
+# were never measured alone. Returns a dict of {arc edge} to rows of
+# entries in J.
+#
+# An entry can come out below zero, where the other outputs cost more
+# alone than this edge draws beyond them. Liberty allows a negative
+# internal energy, and the kit's own libraries hold many.
+proc hadra::char::attribute {model chosen tables} {
+    set cell [dict get $model module]
+    lassign [chosen_instances $model $chosen] instances keys
+
+    # list the outputs that each chosen instance moves
+    set found [dict create]
+    foreach instance $instances key $keys {
+        lassign [dict get $instance arc] pin output sides sense
+        set edge [dict get $instance edge]
+        if {![dict exists $tables $key]} {
+            error "char: no $edge table for arc [hadra::function::arc_name [dict get $instance arc]] of $cell"
+        }
+        set switched [dict create]
+        dict for {name level} [dict get $instance before] {
+            if {$level != [dict get $instance after $name]} {
+                dict set switched $name [expr {$level ? "fall" : "rise"}]
+            }
+        }
+        dict set found [list $pin $output $sense $edge] [dict create key $key switched $switched \
+            rows [lmap row [dict get $tables $key] {lmap figure $row {lindex $figure 2}}]]
+    }
+
+    # take off each other output measured alone, and share the rest
+    set entries [dict create]
+    dict for {group item} $found {
+        lassign $group pin output sense edge
+        set input_rises [expr {($edge eq "rise") == ($sense eq "positive")}]
+        set rows [dict get $item rows]
+        set sharing 1
+        dict for {other other_edge} [dict get $item switched] {
+            if {$other eq $output} {
+                continue
+            }
+            set other_sense [expr {($other_edge eq "rise") == $input_rises ? "positive" : "negative"}]
+            set other_group [list $pin $other $other_sense $other_edge]
+            if {![dict exists $found $other_group]} {
+                error "char: no side state is chosen for $pin to $other, $other_sense, $other_edge"
+            }
+            set alone [dict get $found $other_group]
+            if {[dict keys [dict get $alone switched]] ne [list $other]} {
+                incr sharing
+                continue
+            }
+            set rows [subtract_table $rows [dict get $alone rows] $cell]
+        }
+        dict set entries [dict get $item key] [lmap row $rows {
+            lmap value $row {expr {$value / $sharing}}
+        }]
+    }
+    return $entries
+}
+
+# Subtract one table from another of the same shape
+proc hadra::char::subtract_table {first second cell} {
+    set shape [lmap row $first {llength $row}]
+    if {$shape ne [lmap row $second {llength $row}]} {
+        error "char: energy tables of $cell have the shapes {$shape} and {[lmap row $second {llength $row}]}"
+    }
+    return [lmap row $first other $second {
+        lmap value $row taken $other {expr {$value - $taken}}
+    }]
 }
 
 # Decks
@@ -347,9 +451,16 @@ proc hadra::char::transient_lines {model instances vdd point name} {
             "meas tran q_${tag}_$name integ i(vdd_$tag) from=0 to=$stop" \
             "meas tran ie_${tag}_$name find i(vdd_$tag) at=$stop" \
             "meas tran qi_${tag}_$name integ i(vin_$tag) from=0 to=$stop" \
-            "meas tran ii_${tag}_$name find i(vin_$tag) at=$stop" \
-            "meas tran vb_${tag}_$name find $out at=[seconds [expr {0.99 * $edge}]]" \
-            "meas tran ve_${tag}_$name find $out at=$stop"
+            "meas tran ii_${tag}_$name find i(vin_$tag) at=$stop"
+
+        # read every output before the edge and at the end
+        set k 0
+        foreach other [dict keys [dict get $instance before]] {
+            set node "v(out_${tag}_[lsearch -exact $outputs $other])"
+            lappend lines "meas tran vb_${tag}_${k}_$name find $node at=[seconds [expr {0.99 * $edge}]]" \
+                "meas tran ve_${tag}_${k}_$name find $node at=$stop"
+            incr k
+        }
     }
     lappend lines "destroy all"
     return $lines
@@ -395,32 +506,45 @@ proc hadra::char::deck {path model ports instances vdd header netlist options po
 # Reduce the measures of one transient to figures of each instance
 #
 # Returns a dict of tag to a dict of delay_ns, slew_ns, energy_j (from
-# the supply, less the standing current) and input_c (charge through the
-# input source over the swing, in F). An output that is off its rail
-# before the edge or at the end of the window fails the run.
+# the supply, less the standing current), internal_j (the internal energy
+# of the edge over every output, from internal_energy) and input_c
+# (charge through the input source over the swing, in F).
+# Any output off the rail that the cell's function gives it before the
+# edge or at the end of the window fails the run.
 proc hadra::char::reduce {values instances vdd point name} {
     variable settle_band
     set window [expr {0.9999 * [dict get $point window_ns] * 1e-9}]
     set band [expr {$settle_band * $vdd}]
+    set load [expr {[dict get $point load_ff] * 1e-15}]
     set figures [dict create]
     foreach instance $instances {
         set tag [dict get $instance tag]
         set what "arc [hadra::function::arc_name [dict get $instance arc]] ([dict get $instance edge])"
-        foreach key {d s q ie qi ii vb ve} {
+        foreach key {d s q ie qi ii} {
             set $key [hadra::spice::value $values ${key}_${tag}_$name char]
         }
-        set rising [expr {[dict get $instance edge] eq "rise"}]
-        foreach {level volts when} [list [expr {!$rising}] $vb "before the edge" $rising $ve "at the end of the window"] {
-            if {abs($volts - $level * $vdd) > $band} {
-                error [format "char: %s at %s has its output at %.3f V %s, not within %.3f V of its rail" \
-                    $what $name $volts $when $band]
+
+        # check every output on its rail around the edge
+        set before [dict get $instance before]
+        set after [dict get $instance after]
+        set k 0
+        foreach output [dict keys $before] {
+            foreach {key level when} [list vb [dict get $before $output] "before the edge" \
+                    ve [dict get $after $output] "at the end of the window"] {
+                set volts [hadra::spice::value $values ${key}_${tag}_${k}_$name char]
+                if {abs($volts - $level * $vdd) > $band} {
+                    error [format "char: %s at %s has %s at %.3f V %s, not within %.3f V of its rail" \
+                        $what $name $output $volts $when $band]
+                }
             }
+            incr k
         }
         if {$d <= 0 || $s <= 0} {
             error "char: $what at $name has a delay or slew that is not above zero"
         }
+        set energy [expr {-$vdd * ($q - $ie * $window)}]
         dict set figures $tag [dict create delay_ns [expr {$d * 1e9}] slew_ns [expr {$s * 1e9}] \
-            energy_j [expr {-$vdd * ($q - $ie * $window)}] \
+            energy_j $energy internal_j [internal_energy $energy $load $vdd $before $after] \
             input_c [expr {abs($qi - $ii * $window) / $vdd}]]
     }
     return $figures
@@ -672,17 +796,10 @@ proc hadra::char::choose {setup folder grid probe} {
     return [list [slowest $groups $delays] 1 1]
 }
 
-# Measure the full tables of one cell at one corner
+# Build one instance for each chosen arc and edge
 #
-# Returns a dict of grid, chosen (group and edge to arc), figures (arc and
-# edge to a list of rows of {delay_ns slew_ns energy_j input_c}, one row
-# for each slew and one entry for each load), processes and transients.
-proc hadra::char::measure {setup folder grid probe} {
-    set model [dict get $setup model]
-    set cell [dict get $model module]
-    lassign [choose $setup $folder $grid $probe] chosen processes transients
-
-    # build one instance for each chosen arc and edge
+# Returns the list of instances and the list of their keys, {arc edge}.
+proc hadra::char::chosen_instances {model chosen} {
     set arcs {}
     dict for {key arc} $chosen {
         if {$arc ni $arcs} {
@@ -692,13 +809,30 @@ proc hadra::char::measure {setup folder grid probe} {
     set instances {}
     set keys {}
     foreach instance [hadra::function::edges $model $arcs char] {
-        set key [list [dict get $instance arc] [dict get $instance edge]]
         lassign [dict get $instance arc] pin output sides sense
-        if {[dict get $chosen [list $pin $output $sense [dict get $instance edge]]] eq [dict get $instance arc]} {
+        set key [list $pin $output $sense [dict get $instance edge]]
+        if {![dict exists $chosen $key]} {
+            error "char: no side state is chosen for $pin to $output, $sense, [dict get $instance edge]"
+        }
+        if {[dict get $chosen $key] eq [dict get $instance arc]} {
             lappend instances $instance
-            lappend keys $key
+            lappend keys [list [dict get $instance arc] [dict get $instance edge]]
         }
     }
+    return [list $instances $keys]
+}
+
+# Measure the full tables of one cell at one corner
+#
+# Returns a dict of grid, chosen (group and edge to arc), tables (arc and
+# edge to a list of rows of {delay_ns slew_ns internal_j input_c}, one row
+# for each slew and one entry for each load, with internal_j over every
+# output that switches), processes and transients.
+proc hadra::char::measure {setup folder grid probe} {
+    set model [dict get $setup model]
+    set cell [dict get $model module]
+    lassign [choose $setup $folder $grid $probe] chosen processes transients
+    lassign [chosen_instances $model $chosen] instances keys
 
     # step through the grid in one process
     set points {}
@@ -723,7 +857,7 @@ proc hadra::char::measure {setup folder grid probe} {
         foreach instance $instances key $keys {
             set figure [dict get $reduced [dict get $instance tag]]
             dict lappend figures $key [list [dict get $figure delay_ns] [dict get $figure slew_ns] \
-                [dict get $figure energy_j] [dict get $figure input_c]]
+                [dict get $figure internal_j] [dict get $figure input_c]]
         }
     }
     set tables [dict create]
@@ -776,11 +910,12 @@ proc hadra::char::mean_table {tables field scale} {
 }
 
 # Build the Liberty entry of one cell from its probe and tables
-proc hadra::char::cell_entry {cell model area probe measured vdd} {
+proc hadra::char::cell_entry {cell model area probe measured} {
     set grid [dict get $measured grid]
     set loads [dict get $grid loads_ff]
     set tables [dict get $measured tables]
     set groups [arc_groups [hadra::function::arcs $model]]
+    set energies [attribute $model [dict get $measured chosen] $tables]
 
     # timing of each input, output and sense
     set outputs [dict create]
@@ -793,6 +928,11 @@ proc hadra::char::cell_entry {cell model area probe measured vdd} {
                 continue
             }
             set fall_arc [dict get $measured chosen [list $pin $out $sense fall]]
+            foreach {edge_arc edge} [list $arc rise $fall_arc fall] {
+                if {![dict exists $tables [list $edge_arc $edge]]} {
+                    error "char: no $edge table for arc [hadra::function::arc_name $edge_arc] of $cell"
+                }
+            }
             set rise_rows [dict get $tables [list $arc rise]]
             set fall_rows [dict get $tables [list $fall_arc fall]]
             lappend timing [dict create related $pin sense ${sense}_unate \
@@ -800,7 +940,7 @@ proc hadra::char::cell_entry {cell model area probe measured vdd} {
                 rise_transition [mean_table [list $rise_rows] 1 1.0] \
                 cell_fall [mean_table [list $fall_rows] 0 1.0] \
                 fall_transition [mean_table [list $fall_rows] 1 1.0]]
-            dict set power [list $pin $sense] [list $rise_rows $fall_rows]
+            dict set power [list $pin $sense] [list [list $arc rise] [list $fall_arc fall]]
         }
 
         # internal energy of each input and sense, when a side state of
@@ -814,17 +954,10 @@ proc hadra::char::cell_entry {cell model area probe measured vdd} {
             set entry [dict create related $pin when [join [lmap state $states {
                 expr {[llength $states] > 1 ? "($state)" : $state}
             }] |]]
-            foreach edge {rise fall} rows $pair {
-                set internal {}
-                foreach row $rows {
-                    set new {}
-                    foreach figure $row load $loads {
-                        lassign $figure delay slew energy charge
-                        lappend new [expr {1e12 * [internal_energy $edge $energy [expr {$load * 1e-15}] $vdd]}]
-                    }
-                    lappend internal $new
-                }
-                dict set entry $edge $internal
+            foreach edge {rise fall} key $pair {
+                dict set entry $edge [lmap row [dict get $energies $key] {
+                    lmap value $row {expr {1e12 * $value}}
+                }]
             }
             lappend entries $entry
         }
@@ -1008,7 +1141,7 @@ proc hadra::char::main {arguments} {
             set probe [load [file join $folder $cell.probe]]
             set measured [load [file join $folder $cell.tables]]
             lappend entries [cell_entry $cell $model [area [file join $root build lef $cell.lef] $cell] \
-                $probe $measured $vdd]
+                $probe $measured]
             puts [format "char: %s at %s: %d processes, %d transients, %.1f s of one core" $cell $name \
                 [expr {[dict get $probe processes] + [dict get $measured processes]}] \
                 [expr {[dict get $probe transients] + [dict get $measured transients]}] \
