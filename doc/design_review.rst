@@ -493,11 +493,15 @@ would. Each was mended at its cause.
        counted as internal energy of the arc's own output, so the stand-in
        X = A, Y = A gave 5.37 fJ for each output's rise against 0.37 fJ
        for the whole cell.
-     - Every output is read around each edge, the C V2 of every output
-       that rose is taken off once, and the rest is attributed to the
-       outputs that switched.
+     - Every output is read around each edge, and the C V2 of every output
+       that rose is taken off once. An output measured switching alone
+       keeps its edge's energy, and an output measured with others keeps
+       what is left after their entries. The tables step at a
+       two-thousandth of the window, because at a thousandth the 45 aJ
+       rise of a stand-in AND-OR cell came out 5.5 % low.
      - char-14.x, char-15.x and char-16.x in tests/char.test, each against
-       a check deck of its own in tests/cases/.
+       a check deck of its own in tests/cases/, and char-17.x for the
+       attribution rule.
    * - S4
      - The vmin cross-check ran the bench's own walk again at the two
        supplies that its bisection had already judged.

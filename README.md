@@ -96,7 +96,7 @@ The library is characterised at two corners, both at 0.5 V, by the project's own
 
 Units are 1 ns, 1 pF, 1 V and 1 pW, because leakage at 0.5 V is far below the kit's 1 nW unit. Delays are taken at 50 % of the swing and slews from 20 % to 80 %, with a straight input ramp. Each table is 5 input slews by 5 loads. The loads run from 1 fF to a fanout of eight of the largest input capacitance with 1 fF of wire for each fanout, and the slews from the fastest output slew that a cell gives at 1 fF to the slowest at the largest load, so the slow corner's slews reach tens of microseconds.
 
-Each input, output and sense has its own timing group. An XOR2 therefore has a positive and a negative arc from each input, each measured in the one side state that gives it. Where several side states give the same arc, the slowest at the middle grid point is measured. Internal energy is given for each input and sense, with the side state as its `when`; the load's C V2 is taken off the output rise only, where VPWR charges it. Leakage is given for every input state with its `when`, and the cell's figure is their mean. Pin capacitance is the charge drawn through the input source over the swing, at the least slew and load.
+Each input, output and sense has its own timing group. An XOR2 therefore has a positive and a negative arc from each input, each measured in the one side state that gives it. Where several side states give the same arc, the slowest at the middle grid point is measured. Internal energy is given for each input and sense, with the side state as its `when`. The load's C V2 is taken off every output that rises, because VPWR charges those loads, and off no falling output. An input edge can move several outputs, and a tool adds the entries of every output that switches, so the energy of each edge is attributed once. An output that the edge moves alone in its own measurement keeps that energy. An output measured together with such an output keeps what is left, shared equally with any other output that is never measured switching alone. The entries of the switching outputs therefore add up to the measured energy in every side state that was measured, and an entry may come out negative, which Liberty allows. Each transient is stepped at a two-thousandth of its window, which brings a rise energy of 45 aJ on a stand-in cell within 2 % of a check deck (char-15.1 in tests/char.test). Leakage is given for every input state with its `when`, and the cell's figure is their mean. Pin capacitance is the charge drawn through the input source over the swing, at the least slew and load.
 
 The specify delays of each Verilog model are written by char/specify.tcl from the typical Liberty at the middle slew and load, the longest where two arcs share a path.
 
