@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build, characterisation, sampler block, tests and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit 01c7e35, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The characterisation and per-cell tables below come from commit cf69b56 in the working copy and were not measured again.
+These are the times of the build, characterisation, sampler block, tests and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit 02e0f19, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again.
 
 ## .ci/run stages
 
@@ -11,16 +11,16 @@ Each stage prints its own time. The figures come from
 
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
-| install and tool check | 0 | 1 | 0.0 | |
-| paint and LEF (`make cells`) | 1 | 1 | 0.0 | 4, with extraction |
-| extract (`make extract`) | 1 | 2 | 0.1 | (above) |
-| characterisation, two corners (`make lib`) | 23 | 51 | 1.7 | 20 |
-| place and route of the sampler (`make block`) | 2 | 3 | 0.1 | 6 |
-| tests (`make test`, 409 tests, one listed miss) | 35 | 51 | 1.7 | 6 |
-| `signoff run`, faults included | 15 | 37 | 1.2 | 50 |
-| whole .ci/run | 77 | 145 | 4.8 | 120 (60 minutes on 2 cores) |
+| install and tool check | 0 | 0 | 0.0 | |
+| paint and LEF (`make cells`) | 3 | 3 | 0.1 | 4, with extraction |
+| extract (`make extract`) | 2 | 2 | 0.1 | (above) |
+| characterisation, two corners (`make lib`) | 95 | 162 | 5.4 | 20 |
+| place and route of the sampler (`make block`) | 3 | 4 | 0.1 | 6 |
+| tests (`make test`, 495 tests: 494 passed and one listed miss) | 106 | 107 | 3.6 | 6 |
+| `signoff run`, faults included | 33 | 72 | 2.4 | 50 |
+| whole .ci/run | 242 | 350 | 11.7 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The sampler's four OpenROAD steps and its GDS merge took 2 to 3 s together; sign-off's routed check of its GDS took 10 s on 8 cores and 22 s on 2, side by side with the other checks.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The test stage runs one test file at a time, so it takes as long on 8 cores as on 2. Sign-off's routed check of the sampler's GDS took 16 s on 8 cores and 23 s on 2, side by side with the other checks.
 
 ## Characterisation
 
@@ -28,12 +28,12 @@ Core-minutes are the wall time times the two cores, an upper bound on the work. 
 
 | cell | corner | processes | transients | time (s) |
 |---|---|---|---|---|
-| hadra_xor2_1 | tt | 4 | 29 | 18.1 |
-| hadra_xor2_2 | tt | 4 | 29 | 26.2 |
-| hadra_xor2_1 | ss | 4 | 29 | 16.4 |
-| hadra_xor2_2 | ss | 4 | 29 | 25.0 |
+| hadra_xor2_1 | tt | 4 | 29 | 56.6 |
+| hadra_xor2_2 | tt | 4 | 29 | 81.6 |
+| hadra_xor2_1 | ss | 4 | 29 | 51.6 |
+| hadra_xor2_2 | ss | 4 | 29 | 80.0 |
 
-Together that is 86 s, or 1.4 core-minutes, against the 4 core-minutes allowed for both cells at both corners. On 8 cores the same jobs took 21.3 to 34.8 s each, 111 s in all, because four jobs ran side by side. Each job's probe takes three processes, because its first 2 ms window is more than 40 times the slowest edge at both corners, so the window is found again from that edge before the second load is run.
+Together that is 270 s, or 4.5 core-minutes. The transients step at a two-thousandth of their window, twice as finely as before, which made `make lib` under `taskset -c 0,1` take 168 s against 98 s at a thousandth in a comparison run on this machine. At this rate the two cells take 4.5 of the 20 core-minutes that the stage may spend on the plan's ten cells, a little over their share of 4, so the next cells must be characterised more cheaply or the plan's budget revisited. A shorter window is no way out: at ten times the slowest edge in place of twenty, with a thousand steps, delays and slews held but small fall energies moved by up to 35 % of their table's largest entry. On 8 cores the same jobs took 61.4 to 94.8 s each, 309 s in all, because four jobs ran side by side. Each job's probe takes three processes, because its first 2 ms window is more than 40 times the slowest edge at both corners, so the window is found again from that edge before the second load is run.
 
 ## Sign-off checks per cell
 
