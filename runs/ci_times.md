@@ -33,7 +33,7 @@ Core-minutes are the wall time times the two cores, an upper bound on the work. 
 | hadra_xor2_1 | ss | 4 | 29 | 51.6 |
 | hadra_xor2_2 | ss | 4 | 29 | 80.0 |
 
-Together that is 270 s, or 4.5 core-minutes. The transients step at a two-thousandth of their window, twice as finely as before, which made `make lib` under `taskset -c 0,1` take 168 s against 98 s at a thousandth in a comparison run on this machine. At this rate the two cells take 4.5 of the 20 core-minutes that the stage may spend on the plan's ten cells, a little over their share of 4, so the next cells must be characterised more cheaply or the plan's budget revisited. A shorter window is no way out: at ten times the slowest edge in place of twenty, with a thousand steps, delays and slews held but small fall energies moved by up to 35 % of their table's largest entry. On 8 cores the same jobs took 61.4 to 94.8 s each, 309 s in all, because four jobs ran side by side. Each job's probe takes three processes, because its first 2 ms window is more than 40 times the slowest edge at both corners, so the window is found again from that edge before the second load is run.
+Together that is 270 s, or 4.5 core-minutes. The transients step at a two-thousandth of their window, twice as finely as before, which made `make lib` under `taskset -c 0,1` take 168 s against 98 s at a thousandth in a comparison run on this machine. At this rate the two cells take 4.5 of the 20 core-minutes that the stage may spend on the plan's ten cells, a little over their share of 4, so the next cells must be characterised more cheaply or the plan's budget revisited. A shorter window is no way out: at ten times the slowest edge in place of twenty, with a thousand steps, no delay or slew table moved by more than 0.5 % of its largest entry, but small fall energies moved by up to 35 % (tt) and 78 % (ss) of theirs. On 8 cores the same jobs took 61.4 to 94.8 s each, 309 s in all, because four jobs ran side by side. Each job's probe takes three processes, because its first 2 ms window is more than 40 times the slowest edge at both corners, so the window is found again from that edge before the second load is run.
 
 ## Sign-off checks per cell
 
