@@ -928,11 +928,6 @@ proc hadra::char::cell_entry {cell model area probe measured} {
                 continue
             }
             set fall_arc [dict get $measured chosen [list $pin $out $sense fall]]
-            foreach {edge_arc edge} [list $arc rise $fall_arc fall] {
-                if {![dict exists $tables [list $edge_arc $edge]]} {
-                    error "char: no $edge table for arc [hadra::function::arc_name $edge_arc] of $cell"
-                }
-            }
             set rise_rows [dict get $tables [list $arc rise]]
             set fall_rows [dict get $tables [list $fall_arc fall]]
             lappend timing [dict create related $pin sense ${sense}_unate \
