@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests helpers.tcl]
+source [file join $root tests misses.tcl]
 cd $root
 
 # Run the runner on a folder and keep its exit code and key lines
@@ -111,24 +112,9 @@ test runner-missing-folder {a folder that does not exist fails} -body {
     dict get $result code
 } -result 1
 
-# Return the pattern that a misses file gives a test
-proc listed_pattern {path name} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set block ""
-    foreach line $lines {
-        regexp {^test:\s*(\S+)} $line -> block
-        if {$block eq $name && [regexp {^match:\s*(.*)$} $line -> pattern]} {
-            puts "  pattern of $name: $pattern"
-            return $pattern
-        }
-    }
-    error "$path gives no pattern for $name"
-}
-
 test runner-pattern {the full-rail miss matches only hadra_xor2_1 near 0.089 V with A=1 B=1 at fs and 100 C} -body {
-    set pattern [listed_pattern tests/misses.txt skew-4.4.hadra_xor2_1]
+    set pattern [dict get [read_misses tests/misses.txt] skew-4.4.hadra_xor2_1 match]
+    puts "  pattern of skew-4.4.hadra_xor2_1: $pattern"
     set tail "not within 0.050 V of 0.00 V"
     lmap result [list \
         [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail"] \
