@@ -11,7 +11,10 @@ CONFIG := signoff/hadra.toml
 # print a stage's wall time and the cores it had
 STAGE_END = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all cells extract lib block test signoff check kit views clean
+# every cell with loop settings under sizing/ is sized by the loop
+SIZED := $(sort $(patsubst sizing/%.tcl,%,$(filter sizing/hadra_%.tcl,$(wildcard sizing/*.tcl))))
+
+.PHONY: all cells extract lib block test signoff check kit views size resim clean
 
 all: lib
 
@@ -64,7 +67,20 @@ signoff: lib block
 	signoff run $(CONFIG) || exit 1; \
 	$(STAGE_END)
 
-check: test signoff
+check: test resim signoff
+
+# size one cell with the loop: make size CELL=NAME
+size:
+	@test -n "$(CELL)" || { echo "size: give CELL=NAME"; exit 1; }
+	@start=$$(date +%s); \
+	tclsh sizing/loop.tcl size $(CELL) || exit 1; \
+	$(STAGE_END)
+
+# measure the committed width vector of one sized cell, or of each, again
+resim:
+	@start=$$(date +%s); \
+	for cell in $(or $(CELL),$(SIZED)); do tclsh sizing/loop.tcl resim $$cell || exit 1; done; \
+	$(STAGE_END)
 
 # each hadra cell beside the kit's nearest cell at tt and ss, printed and not gated
 kit: extract

@@ -208,13 +208,45 @@ proc drive::next_window {window_ns slowest_ns} {
     return ""
 }
 
+# Measure the load slopes of one cell
+#
+# Measures once with a long window, then again in a window sized from the
+# slowest delay when the first does not fit. A window has 2000 time steps,
+# and the 1 us steps of the first window at tt put the load slopes a third
+# high. Returns the figures with window_ns added.
+proc drive::run {folder model netlist header vdd options} {
+    variable first_window_ns
+    set cell [dict get $model module]
+    set arcs [hadra::function::arcs $model]
+    if {![llength $arcs]} {
+        error "drive: the model of $cell has no arcs"
+    }
+    set instances [instances $model $arcs]
+    set ports [ports $netlist $cell]
+
+    set window $first_window_ns
+    puts "drive: $cell, [llength $arcs] arcs, window $window ns"
+    set values [simulate $folder $model $ports $instances $vdd $window $header $netlist $options]
+    set result [figures $values $arcs]
+    set slowest [expr {[dict get $result delay_ns] + 12 * max([dict get $result slope_rise_ns_per_ff], \
+        [dict get $result slope_fall_ns_per_ff])}]
+    set next [next_window $window $slowest]
+    if {$next ne ""} {
+        set window $next
+        puts "drive: window unfit for a $slowest ns delay, again with $window ns"
+        set values [simulate $folder $model $ports $instances $vdd $window $header $netlist $options]
+        set result [figures $values $arcs]
+    }
+    check_settled $values $instances $vdd
+    return [dict replace $result window_ns $window]
+}
+
 # Run the bench under sign-off
 #
 # Sign-off runs `tclsh benches/drive.tcl CELL` once per corner, with the
 # SIGNOFF_ variables that name the header, the netlist and the run folder.
 # The arcs come from the cell's Verilog model.
 proc drive::main {} {
-    variable first_window_ns
     foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($var)]} {
             error "drive: $var is not set; run the bench through signoff"
@@ -231,38 +263,13 @@ proc drive::main {} {
     set header $::env(SIGNOFF_HEADER)
     set folder [file normalize $::env(SIGNOFF_DIR)]
 
-    # read the arcs from the model
+    puts "drive: $cell at $::env(SIGNOFF_CORNER)"
     set model [hadra::function::cell_model $root $cell drive]
-    set arcs [hadra::function::arcs $model]
-    if {![llength $arcs]} {
-        error "drive: the model of $cell has no arcs"
-    }
-    set instances [instances $model $arcs]
-    set ports [ports $netlist $cell]
-
-    # measure once with a long window, then again in a window sized from
-    # the slowest delay when the first does not fit; a window has 2000 time
-    # steps, and the 1 us steps of the first window at tt put the load
-    # slopes a third high
-    set window $first_window_ns
-    puts "drive: $cell at $::env(SIGNOFF_CORNER), [llength $arcs] arcs, window $window ns"
-    set values [simulate $folder $model $ports $instances $vdd $window $header $netlist $options]
-    set result [figures $values $arcs]
-    set slowest [expr {[dict get $result delay_ns] + 12 * max([dict get $result slope_rise_ns_per_ff], \
-        [dict get $result slope_fall_ns_per_ff])}]
-    set next [next_window $window $slowest]
-    if {$next ne ""} {
-        set window $next
-        puts "drive: window unfit for a $slowest ns delay, again with $window ns"
-        set values [simulate $folder $model $ports $instances $vdd $window $header $netlist $options]
-        set result [figures $values $arcs]
-    }
-    check_settled $values $instances $vdd
+    set result [run $folder $model $netlist $header $vdd $options]
 
     dict for {name value} $result {
         puts [format "%s = %.6g" $name $value]
     }
-    puts [format "window_ns = %.6g" $window]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

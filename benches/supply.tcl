@@ -309,11 +309,13 @@ proc supply::check_sweep {rows path start stop step} {
     }
 }
 
-# Write the deck of the transfer curves
+# Return the lines of the transfer curves
 #
 # Each arc has an instance whose pin follows the swept source, with its
-# sides at their levels and every other input low.
-proc supply::noise_deck {path model ports arcs vdd includes table} {
+# sides at their levels and every other input low. Returns the circuit
+# lines, the control lines and the vectors that the table holds, so that
+# another deck can carry the sweep beside its own analyses.
+proc supply::noise_lines {model ports arcs vdd table} {
     variable sweep_step_v
     set cell [dict get $model module]
     set outputs [dict get $model outputs]
@@ -334,22 +336,24 @@ proc supply::noise_deck {path model ports arcs vdd includes table} {
         lappend vectors "v(out${k}_[lsearch -exact $outputs $output])"
         incr k
     }
-    lappend lines .control set\ wr_singlescale set\ wr_vecnames \
-        "dc vsweep 0 $vdd $sweep_step_v" "wrdata $table [join $vectors]" .endc
-    write_deck $path "supply bench $cell transfer curves" $includes $lines
+    set control [list set\ wr_singlescale set\ wr_vecnames \
+        "dc vsweep 0 $vdd $sweep_step_v" "wrdata $table [join $vectors]"]
+    return [list $lines $control $vectors]
+}
+
+# Write the deck of the transfer curves
+proc supply::noise_deck {path model ports arcs vdd includes table} {
+    lassign [noise_lines $model $ports $arcs $vdd $table] lines control vectors
+    write_deck $path "supply bench [dict get $model module] transfer curves" $includes \
+        [list {*}$lines .control {*}$control .endc]
     return $vectors
 }
 
-# Return the noise margins of every arc at one supply
+# Read the transfer curves into the noise margins of every arc
 #
 # Returns a list of {name MARGINS} pairs, one for each arc.
-proc supply::noise {folder model ports arcs vdd includes} {
+proc supply::noise_margins {table arcs vectors vdd} {
     variable sweep_step_v
-    set deck [file join $folder noise.sp]
-    set table [file join $folder noise.txt]
-    file delete $table
-    set vectors [noise_deck $deck $model $ports $arcs $vdd $includes $table]
-    run $deck
     set rows [read_table $table [list v-sweep {*}$vectors]]
     check_sweep $rows $table 0.0 $vdd $sweep_step_v
 
@@ -364,6 +368,16 @@ proc supply::noise {folder model ports arcs vdd includes} {
         incr column
     }
     return $margins
+}
+
+# Return the noise margins of every arc at one supply
+proc supply::noise {folder model ports arcs vdd includes} {
+    set deck [file join $folder noise.sp]
+    set table [file join $folder noise.txt]
+    file delete $table
+    set vectors [noise_deck $deck $model $ports $arcs $vdd $includes $table]
+    run $deck
+    return [noise_margins $table $arcs $vectors $vdd]
 }
 
 # Write the deck of the operating points against the supply

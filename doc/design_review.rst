@@ -62,17 +62,19 @@ that does not exist yet, and the folder where it will be built is named.
        nfet_01v8_lvt carries, so a minimum inverter's low output sits near
        0.49 V, while tt and ss show only millivolts and the sizing loop would
        accept it.
-     - pfet_01v8_lvt is offered only in pull-up stacks two or more high, and
-       a candidate that uses it must hold full rail in DC at fs and sf, at
-       25 C and 100 C. Both cells drawn so far use pfet_01v8 only.
-     - A loop test that logs the 0.42/0.42 um lvt inverter as infeasible with
-       the fs reason, and the full-rail test in ``make check``
-       (tests/skew.test). The full-rail test runs every logic cell at ff, sf
-       and fs and reports a planted pfet_01v8_lvt inverter (L = 0.35 um) at
-       0.493 V at fs and 25 C. It finds hadra_xor2_1 with X at 0.089 V at fs
-       and 100 C, a listed miss until the cell is resized. The loop test is
-       not built yet (sizing/).
-     - partly in place
+     - pfet_01v8_lvt is offered only in pull-up stacks two or more high, at
+       most three flavour patterns a cell (sizing/NAME.tcl). Every
+       candidate, whatever its flavours, must hold full rail in DC at ff, sf
+       and fs, at -40 C, 25 C and 100 C, and a pattern with lvt pull-ups is
+       screened first (row L3). Both sized cells use pfet_01v8 only, since
+       the screen refused each lvt pattern.
+     - loop_runs-1.3 in tests/loop_runs.test logs the 0.42/0.42 um lvt
+       inverter infeasible at 0.494 V at fs and -40 C. The full-rail test in
+       ``make check`` (tests/skew.test) runs every logic cell at ff, sf and
+       fs. It found the first hadra_xor2_1 at 0.089 V at fs and 100 C;
+       sized by the loop the cell passes skew-4.4, and loop_runs-1.2 logs
+       the first vector infeasible with that corner.
+     - in place
    * - 4
      - Finger folding leaves fingers under the 0.42 um model bin
      - medium
@@ -86,9 +88,12 @@ that does not exist yet, and the folder where it will be built is named.
        1.00 um (pfet): 0.70 um is refused as "finger 0.35 um", 0.52 um is
        refused, 2.05 um and 3.99 um fold into four fingers none above the
        limit and summing to the group, and a width off the grid is refused.
-       tests/paint.test has the build refuse a 0.41 um finger. The matching
-       loop test is not built yet (sizing/).
-     - partly in place
+       tests/paint.test has the build refuse a 0.41 um finger. The loop
+       checks every vector against the generator's finger counts before it
+       paints (row L5): loop-3.1 and loop-3.8 in tests/loop.test log a
+       0.70 um nfet group as "finger 0.35 um" with neither Magic nor ngspice
+       run, and the planted fault loop_finger_check_gone must fail them.
+     - in place
    * - 5
      - The hand-written CDL goes stale when the loop moves a width
      - medium
@@ -97,14 +102,16 @@ that does not exist yet, and the folder where it will be built is named.
      - The CDL holds one named device line per device group, and only its
        w= values are rewritten from sizes.tcl by sizing/apply.tcl. The
        topology stays hand-written.
-     - The lvs check of sign-off, which matches the CDL against the layout
-       painted from sizes.tcl and fails on a device whose width differs by
-       more than 1 %. A stale width under 1 % of its group passes lvs (for
-       example 2.00 against 2.01 um); it changes no simulated figure,
-       because every figure comes from the extracted netlist. The rewrite by
-       sizing/apply.tcl and the LVS run after moving one width are not
-       built yet (sizing/).
-     - partly in place
+     - sizing/apply.tcl rewrites the w=, and for a pfet_01v8_lvt group the
+       model and l=, of every named device line from sizes.tcl, and refuses
+       a group without a line or a line without a group. loop-7.1 holds
+       every committed CDL equal to its rewrite from sizes.tcl, and
+       loop-7.2 to 7.7 refuse bad inputs. Every candidate of the loop is
+       extracted and matched against its own CDL (row L1). All 60
+       candidates of hadra_xor2_1 and the 53 of hadra_xor2_2 that reached
+       extraction passed the match, and the lvs check of sign-off matches
+       the sized cells.
+     - in place
    * - 6
      - Energy tables subtract C V\ :sup:`2` on both output edges
      - medium
@@ -177,9 +184,12 @@ that does not exist yet, and the folder where it will be built is named.
        core-hours.
      - At most three flavour patterns are searched per cell, and each cell
        states its evaluation count and expected hours.
-     - The loop prints runs, candidates and elapsed time, and the log of
-       hadra_rq3_1 must show the stated count.
-     - not built yet (sizing/)
+     - sizing/hadra_xor2_1.tcl and sizing/hadra_xor2_2.tcl state the count
+       (60 evaluations a pattern) and the seconds a candidate, and the loop
+       prints patterns, count and expected core-hours before it starts and
+       rows, ngspice decks and elapsed time at the end (runs/sizing/). The
+       log of hadra_rq3_1 waits for that cell.
+     - partly in place
    * - 11
      - The supply sweep had no time bound
      - medium
@@ -205,12 +215,13 @@ that does not exist yet, and the folder where it will be built is named.
        own extraction and cannot fail, or uses the other one and misses 2 %
        on a correct optimum.
      - Every candidate is extracted with ``signoff extract`` and
-       ``-D layout_dir=FOLDER``. signoff/hadra.toml already takes the
-       layout path from layout_dir.
-     - ``make resim`` on each committed width vector within 2 % of its
-       logged J, and the loop's delay within 5 % of the Liberty entry at the
-       same point.
-     - not built yet (sizing/, char/)
+       ``-D layout_dir=FOLDER -D cdl_dir=FOLDER``, the extraction that the
+       characteriser and sign-off read.
+     - ``make resim`` in ``make check`` repaints, extracts and measures each
+       committed width vector and fails unless J is within 2 % of its
+       logged row (loop-8.x hold the limit both ways). The pin delay
+       against the Liberty is loop_runs-3.3 (row L4).
+     - in place
    * - 13
      - A tool crash had no outcome in the loop
      - medium
@@ -218,9 +229,11 @@ that does not exist yet, and the folder where it will be built is named.
        leaves a row without J for the search and the selection to trip on.
      - A crash is logged as an infeasible candidate with the tool's message
        and J = inf, and a log with no feasible row is an error.
-     - Loop tests in which a planted crash gives an infeasible row and an
-       all-infeasible log fails the selection.
-     - not built yet (sizing/)
+     - loop_runs-1.5 puts a stand-in ngspice that exits 139 on PATH: both
+       candidates are logged infeasible with the message and the second
+       still runs. loop-1.4 fails the selection on a log with no feasible
+       row, and loop-1.5 to 1.12 on garbled, cut and missing logs.
+     - in place
    * - 14
      - Sign-off cannot abut single-height kit cells to a double-height cell
      - medium
@@ -262,11 +275,16 @@ that does not exist yet, and the folder where it will be built is named.
        ideal source pays for the added gate charge, so J falls and the wider
        vector wins, although the cell that drives the pin in the adder
        becomes slower and spends more energy.
-     - To be carried into the loop: drive each input through a fixed
-       minimum inverter, measure delay from that inverter's input, and count
-       its supply energy in E.
-     - Nothing until the loop is built.
-     - not built yet (sizing/)
+     - The loop drives each input through a fixed minimum inverter
+       (nfet_01v8_lvt 0.42 um, pfet_01v8 0.84 um) from a 50 ns ramp, takes
+       delay from that inverter's input and counts its supply energy in E.
+     - loop_runs-1.6: doubling the four A and B pull-ups of hadra_xor2_1
+       from 0.48 to 0.96 um lowers the pin-driven figure from 193.9 to
+       183.6 fJ ns but raises the loop's J from 335.4 to 344.6 fJ ns, so
+       the wider vector is not preferred. loop_runs-3.1 holds the loop's
+       delay, pin delay, pin slew and energy of one edge within 0.5 % of a
+       deck of its own (tests/cases/loop/check_edge.sp).
+     - in place
    * - Case 2
      - Nothing made hadra_xor2_2 twice as strong as hadra_xor2_1
      - not rated
@@ -277,15 +295,17 @@ that does not exist yet, and the folder where it will be built is named.
      - hadra_xor2_2 drives X through an output inverter of two fingers
        (2 x 0.42 um nfet, 2 x 1.00 um pfet), where hadra_xor2_1 drives X
        straight from its AOI21. Its delay grows with load at 0.20 to 0.25
-       times the rate of hadra_xor2_1 (runs/drive_xor2.md). The loop is to
-       accept a hadra_xor2_2 candidate only if its load slope is at most
-       half that of hadra_xor2_1 on both output edges.
+       times the rate of hadra_xor2_1 (runs/drive_xor2.md). The loop
+       accepts a hadra_xor2_2 candidate only if its load slope from the
+       drive bench is at most half that of the committed hadra_xor2_1 on
+       both output edges at tt and at ss.
      - The goals xor2_2_rise_slope_ratio and xor2_2_fall_slope_ratio of
        sign-off, at tt and at ss, through benches/drive.tcl.
        tests/liberty.test, liberty-4.1, holds the same ratio in the
-       committed Liberty of both corners. The loop's acceptance is not
-       built yet (sizing/).
-     - partly in place
+       committed Liberty of both corners. loop_runs-1.7 keeps a candidate
+       at a ratio of 0.5 and refuses one at 0.501, and loop-9.x hold the
+       choice of the worst edge and corner.
+     - in place
 
 Found while drawing
 -------------------
@@ -529,3 +549,130 @@ would. Each was mended at its cause.
        views-verilog-sampler, views-verilog-mixed, views-sta-sampler and
        views-sta-tap in tests/views.test, and liberty-5.x in
        tests/liberty.test.
+
+Later changes to the plan
+-------------------------
+
+The plan took in the full-rail finding while the Liberty and the benches
+were built. Cases 1 and 2 and row D1 are in the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Change
+     - Covered by
+   * - F1
+     - The first hadra_xor2_1, all pfet_01v8, held X at 0.089 V with
+       A = B = 1 at fs and 100 C, because two off 1.00 um pull-ups leak
+       against a stack of two 0.42 um nfet_01v8_lvt. The plan held only
+       lvt candidates to full rail.
+     - Every candidate of the loop is held to full rail at ff, sf and fs and
+       at -40 C, 25 C and 100 C through benches/skew.tcl, and the loop
+       measures with the project's bench procedures.
+     - loop_runs-1.2 logs the first vector infeasible at fs and 100 C. The
+       sized hadra_xor2_1 passes skew-4.4, which has left
+       tests/misses.txt.
+
+Review of the sizing-loop design
+--------------------------------
+
+One reviewer worked concrete cases through the loop as the plan stood
+after the full-rail finding. Each fault was reproduced and the plan
+changed. Row L6 was found while the loop was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 26 26 14 8
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+     - Status
+   * - L1
+     - Extraction refuses every candidate that moves a width
+     - high
+     - With the schematic path fixed to the committed CDL, ``signoff
+       extract`` fails on any candidate whose widths differ.
+     - sizing/apply.tcl writes each candidate's CDL into its folder, and
+       signoff/hadra.toml reads the schematic from
+       "$cdl_dir/{cell}/{cell}.cdl", with cdl_dir = "cells" unless the
+       loop passes ``-D cdl_dir=FOLDER``.
+     - loop_runs-1.1 extracts a candidate with widths other than the
+       committed ones and finds it feasible. loop_runs-2.1, the short CI
+       run, logs at least ten feasible rows with moved widths.
+     - in place
+   * - L2
+     - Nelder-Mead stops at the first J = inf and stalls at a start on a
+       bound
+     - high
+     - tcllib's stop test raises a domain error on Inf - Inf, and snapped
+       vertices of a start on a bound coincide.
+     - The optimiser sees a finite penalty of 1e30 and the log keeps inf.
+       Each run starts from a feasible vector inside the bounds, with steps
+       of a quarter of each range and at least two grid steps, signed
+       toward the wider side.
+     - loop-5.1 runs the search through an infeasible vertex of the
+       starting simplex to its count, loop-5.2 holds the penalty, loop-4.x
+       the signed steps, and loop_runs-2.1 runs the real loop past its first
+       stop test (14 candidates against a simplex of 11).
+     - in place
+   * - L3
+     - pfet_01v8_lvt patterns can never give a feasible candidate
+     - high
+     - The painter draws every gate at L = 0.15 um, where the models have no
+       pfet_01v8_lvt bin, and one off lvt pull-up holds a node near 0.48 V
+       at fs.
+     - Each lvt pattern is screened by one full-rail run of the CDL that
+       apply.tcl writes with the model and l = 0.35 um of its flavour, on
+       the widest nfets and the narrowest lvt pull-ups. A refused pattern is
+       logged with its reason. A pattern that passed would stop the loop
+       with an error, because the painter has no 0.35 um gate (pending row
+       plan:loop:lvt_gate).
+     - loop_runs-1.4 refuses both lvt patterns of hadra_xor2_1 with corner
+       and level (0.000 V at fs and -40 C where X should be high, and
+       0.488 V at fs and -40 C where it should be low), and loop-7.2 holds
+       the model and length that apply.tcl writes.
+     - partly in place
+   * - L4
+     - The 5 % cross-check against the Liberty cannot pass
+     - medium
+     - Through the input inverter the loop's delay is about 55 ns longer
+       than the Liberty's at the pin's slew.
+     - The loop also measures delay and slew at the cell's pin in the same
+       transient. J keeps the delay from the inverter's input.
+     - loop_runs-3.3.CELL holds each committed cell's pin delay to the tt
+       Liberty at the pin's slew and 4 fF within 5 %, and loop-6.x hold the
+       check itself. The inverter's output is no straight ramp, and the pin
+       delay of some arcs lies above 5 % (see tests/misses.txt).
+     - partly in place
+   * - L5
+     - Folding leaves more gaps than the plan named, and generators fix the
+       finger count
+     - medium
+     - nfet groups of 0.52 to 0.83, 1.04 to 1.25, 1.55 to 1.67 and 2.07 to
+       2.09 um have no legal fold, and an 0.84 um nfet folds into two
+       fingers where hadra_xor2_1 draws one.
+     - Each generator states its groups and finger counts (cell_groups),
+       hadra::plan refuses a group that folds into another count, and the
+       loop's bounds run from n x 0.42 um to n x the finger limit, rounded
+       inward.
+     - loop-3.2 (1.10 um in the fold gap), loop-3.3 and 3.4 (wrong finger
+       counts), loop-3.9 (refused before Magic runs).
+     - in place
+   * - L6
+     - Two pfet fingers cannot be 0.84 um wide
+     - medium
+     - n x 0.42 um is the lower bound of the plan, but a group folds into n
+       fingers only above n - 1 times the finger limit, so a two-finger
+       pfet group starts at 1.01 um, and hadra_xor2_2's inv_p at 0.84 um
+       folds into one finger.
+     - The lower bound is the greater of n x 0.42 um and n - 1 times the
+       limit, rounded inward.
+     - loop-3.7 and loop-3.10.
+     - in place

@@ -74,8 +74,9 @@ proc hadra::fold {group w wmax} {
 
 # Check a whole width vector before anything is painted
 #
-# groups is a dict of group name to {row n|p}; sizes is the width vector.
-# Returns a dict of group name to finger widths.
+# groups is a dict of group name to {row n|p fingers N}, where fingers is
+# the count that the generator draws; sizes is the width vector. Returns a
+# dict of group name to finger widths.
 proc hadra::plan {groups sizes} {
     set fingers [dict create]
     dict for {group info} $groups {
@@ -88,7 +89,12 @@ proc hadra::plan {groups sizes} {
         }
         set row [dict get $info row]
         set wmax [expr {$row eq "n" ? $::hadra::rules::nfet_max : $::hadra::rules::pfet_max}]
-        dict set fingers $group [fold $group [dict get $entry w] $wmax]
+        set widths [fold $group [dict get $entry w] $wmax]
+        if {[dict exists $info fingers] && [llength $widths] != [dict get $info fingers]} {
+            error [format "hadra: group %s: %s um folds into %d fingers, and the generator draws %d" \
+                $group [show [dict get $entry w]] [llength $widths] [dict get $info fingers]]
+        }
+        dict set fingers $group $widths
     }
     foreach group [dict keys $sizes] {
         if {![dict exists $groups $group]} {

@@ -11,7 +11,7 @@ MACRO hadra_xor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.426000 ;
+    ANTENNAGATEAREA 0.330000 ;
     PORT
       LAYER li1 ;
         RECT 0.480 1.275 0.650 1.325 ;
@@ -22,7 +22,7 @@ MACRO hadra_xor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.426000 ;
+    ANTENNAGATEAREA 0.315000 ;
     PORT
       LAYER li1 ;
         RECT 1.000 4.335 1.170 4.445 ;
@@ -36,8 +36,8 @@ MACRO hadra_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.360 0.085 0.530 0.745 ;
-        RECT 1.295 0.085 1.465 0.745 ;
+        RECT 0.360 0.085 0.530 0.755 ;
+        RECT 1.295 0.085 1.465 0.755 ;
         RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
@@ -45,8 +45,8 @@ MACRO hadra_xor2_1
     PORT
       LAYER li1 ;
         RECT 0.000 5.355 2.300 5.525 ;
-        RECT 0.360 4.695 0.530 5.355 ;
-        RECT 1.830 4.695 2.000 5.355 ;
+        RECT 0.360 4.690 0.530 5.355 ;
+        RECT 1.830 4.690 2.000 5.355 ;
       LAYER met1 ;
         RECT 0.000 5.200 2.300 5.680 ;
     END
@@ -73,9 +73,9 @@ MACRO hadra_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.820 2.805 0.990 3.795 ;
+        RECT 0.820 2.805 0.990 3.425 ;
         RECT 0.000 2.635 2.300 2.805 ;
-        RECT 0.360 1.645 0.530 2.635 ;
+        RECT 0.360 1.795 0.530 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 2.300 2.960 ;
     END
@@ -83,24 +83,24 @@ MACRO hadra_xor2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.433000 ;
+    ANTENNADIFFAREA 0.356250 ;
     PORT
       LAYER li1 ;
-        RECT 1.340 4.335 1.510 5.025 ;
+        RECT 1.340 4.335 1.510 5.020 ;
         RECT 1.340 4.165 2.000 4.335 ;
-        RECT 1.830 3.125 2.000 4.165 ;
+        RECT 1.830 3.135 2.000 4.165 ;
     END
   END X
   OBS
       LAYER pwell ;
         RECT 0.000 4.425 2.300 5.440 ;
       LAYER li1 ;
-        RECT 0.360 3.125 0.530 3.795 ;
-        RECT 1.340 3.125 1.510 3.795 ;
-        RECT 1.295 1.275 1.465 2.315 ;
+        RECT 0.360 3.110 0.530 3.545 ;
+        RECT 1.340 3.095 1.510 3.545 ;
+        RECT 1.295 1.275 1.465 2.320 ;
         RECT 0.820 1.245 1.785 1.275 ;
         RECT 0.820 1.105 1.865 1.245 ;
-        RECT 0.820 0.415 0.990 1.105 ;
+        RECT 0.820 0.425 0.990 1.105 ;
         RECT 1.535 1.075 1.865 1.105 ;
       LAYER met1 ;
         RECT 0.300 3.345 1.570 3.575 ;

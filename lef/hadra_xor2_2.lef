@@ -11,7 +11,7 @@ MACRO hadra_xor2_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.358500 ;
+    ANTENNAGATEAREA 0.345000 ;
     PORT
       LAYER li1 ;
         RECT 0.480 4.335 0.650 4.445 ;
@@ -22,7 +22,7 @@ MACRO hadra_xor2_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.358500 ;
+    ANTENNAGATEAREA 0.295500 ;
     PORT
       LAYER li1 ;
         RECT 0.985 1.275 1.155 1.325 ;
@@ -36,9 +36,9 @@ MACRO hadra_xor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.320 0.085 0.490 0.745 ;
-        RECT 1.880 0.085 2.050 0.745 ;
-        RECT 2.740 0.085 2.910 0.745 ;
+        RECT 0.320 0.085 0.490 0.755 ;
+        RECT 1.880 0.085 2.050 0.750 ;
+        RECT 2.740 0.085 2.910 0.750 ;
         RECT 0.000 -0.085 3.220 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.220 0.240 ;
@@ -46,7 +46,7 @@ MACRO hadra_xor2_2
     PORT
       LAYER li1 ;
         RECT 0.000 5.355 3.220 5.525 ;
-        RECT 1.820 4.695 1.990 5.355 ;
+        RECT 1.820 4.690 1.990 5.355 ;
       LAYER met1 ;
         RECT 0.000 5.200 3.220 5.680 ;
     END
@@ -73,13 +73,13 @@ MACRO hadra_xor2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.320 2.805 0.490 3.795 ;
-        RECT 1.820 2.805 1.990 3.440 ;
+        RECT 0.320 2.805 0.490 3.715 ;
+        RECT 1.820 2.805 1.990 3.430 ;
         RECT 0.000 2.635 3.220 2.805 ;
-        RECT 0.320 2.025 0.490 2.635 ;
-        RECT 1.325 2.025 1.495 2.635 ;
-        RECT 1.880 1.645 2.050 2.635 ;
-        RECT 2.740 1.645 2.910 2.635 ;
+        RECT 0.320 2.015 0.490 2.635 ;
+        RECT 1.325 2.000 1.495 2.635 ;
+        RECT 1.880 1.770 2.050 2.635 ;
+        RECT 2.740 1.770 2.910 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 3.220 2.960 ;
     END
@@ -87,25 +87,25 @@ MACRO hadra_xor2_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.397600 ;
+    ANTENNADIFFAREA 0.322000 ;
     PORT
       LAYER li1 ;
-        RECT 2.310 1.275 2.480 2.315 ;
+        RECT 2.310 1.275 2.480 2.440 ;
         RECT 2.310 1.105 2.620 1.275 ;
-        RECT 2.310 0.415 2.480 1.105 ;
+        RECT 2.310 0.420 2.480 1.105 ;
     END
   END X
   OBS
       LAYER pwell ;
         RECT 0.000 4.425 3.220 5.440 ;
       LAYER li1 ;
-        RECT 0.320 4.695 0.490 5.025 ;
-        RECT 0.820 4.335 0.990 5.025 ;
-        RECT 1.355 4.695 1.525 5.025 ;
+        RECT 0.320 4.690 0.490 5.020 ;
+        RECT 0.820 4.335 0.990 5.020 ;
+        RECT 1.355 4.690 1.525 5.020 ;
         RECT 2.230 4.335 2.560 4.365 ;
         RECT 0.820 4.165 2.560 4.335 ;
-        RECT 1.355 3.110 1.525 4.165 ;
-        RECT 0.820 1.895 0.990 2.355 ;
+        RECT 1.355 3.060 1.525 4.165 ;
+        RECT 0.820 1.895 0.990 2.345 ;
         RECT 1.325 1.245 1.775 1.275 ;
         RECT 1.325 1.075 1.855 1.245 ;
         RECT 1.325 0.415 1.495 1.075 ;

@@ -30,7 +30,7 @@ library (hadra__ss_n40C_0v50) {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 75400;
+    default_max_transition : 68100;
     default_cell_leakage_power : 0;
     default_fanout_load : 1;
     default_inout_pin_cap : 0;
@@ -40,35 +40,35 @@ library (hadra__ss_n40C_0v50) {
     lu_table_template (hadra_delay) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("2080, 5110, 12500, 30700, 75400");
-        index_2 ("0.001, 0.00233, 0.00544, 0.0127, 0.0296");
+        index_1 ("1890, 4630, 11300, 27800, 68100");
+        index_2 ("0.001, 0.00227, 0.00514, 0.0117, 0.0264");
     }
     power_lut_template (hadra_energy) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("2080, 5110, 12500, 30700, 75400");
-        index_2 ("0.001, 0.00233, 0.00544, 0.0127, 0.0296");
+        index_1 ("1890, 4630, 11300, 27800, 68100");
+        index_2 ("0.001, 0.00227, 0.00514, 0.0117, 0.0264");
     }
     cell (hadra_xor2_1) {
         area : 12.512;
         cell_footprint : "hadra_xor2";
         leakage_power () {
             when : "!A&!B";
-            value : 0.000225514;
+            value : 0.000322659;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.000225514;
+            value : 0.000333067;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.000170003;
+            value : 0.00025327;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.000263678;
+            value : 0.000469243;
         }
-        cell_leakage_power : 0.000221177;
+        cell_leakage_power : 0.000344559;
         pg_pin (VGND) {
             pg_type : primary_ground;
             voltage_name : VGND;
@@ -89,96 +89,96 @@ library (hadra__ss_n40C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00263416;
-            rise_capacitance : 0.00263346;
-            fall_capacitance : 0.00263486;
-            max_transition : 75400;
+            capacitance : 0.00228158;
+            rise_capacitance : 0.00228801;
+            fall_capacitance : 0.00227515;
+            max_transition : 68100;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00270209;
-            rise_capacitance : 0.00269569;
-            fall_capacitance : 0.00270849;
-            max_transition : 75400;
+            capacitance : 0.00230269;
+            rise_capacitance : 0.00229673;
+            fall_capacitance : 0.00230865;
+            max_transition : 68100;
         }
         pin (X) {
             direction : output;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
             function : "(A^B)";
-            max_capacitance : 0.0296;
+            max_capacitance : 0.0264;
             internal_power () {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000360861, 0.000363204, 0.00036806, 0.000373243, 0.000378608", \
-                        "0.000356657, 0.000358475, 0.000362669, 0.000368605, 0.000374452", \
-                        "0.000352161, 0.000354224, 0.000358214, 0.000362003, 0.000366685", \
-                        "0.000346061, 0.00034857, 0.000353243, 0.000358785, 0.000363731", \
-                        "0.000339409, 0.00034202, 0.000348306, 0.000354022, 0.000360564");
+                    values ("0.0003511, 0.000353574, 0.000357141, 0.000361285, 0.000365127", \
+                        "0.000346743, 0.0003489, 0.000352657, 0.000356984, 0.000361162", \
+                        "0.000341858, 0.00034411, 0.000347489, 0.000350712, 0.000354651", \
+                        "0.000335988, 0.000338129, 0.000342136, 0.000346636, 0.000350157", \
+                        "0.000329834, 0.000332774, 0.0003376, 0.000341785, 0.000346835");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00100936, 0.00101116, 0.00101357, 0.00101333, 0.0010103", \
-                        "0.00100767, 0.00100978, 0.00101253, 0.00101249, 0.00100943", \
-                        "0.00100544, 0.00100734, 0.00100975, 0.00101037, 0.00100801", \
-                        "0.00100179, 0.00100355, 0.00100638, 0.00100825, 0.00100645", \
-                        "0.000996561, 0.000998297, 0.00100112, 0.00100407, 0.00100582");
+                    values ("0.000848677, 0.000850907, 0.000853052, 0.000853282, 0.000851512", \
+                        "0.000846858, 0.000849127, 0.000851493, 0.000852197, 0.000849932", \
+                        "0.000844591, 0.000846486, 0.00084856, 0.000849718, 0.000848103", \
+                        "0.000840649, 0.000842425, 0.000844965, 0.000847012, 0.000846054", \
+                        "0.000835398, 0.000837227, 0.00083983, 0.000842265, 0.00084413");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00072881, 0.000729929, 0.000732732, 0.000736621, 0.000741273", \
-                        "0.000727924, 0.000729503, 0.000732697, 0.00073589, 0.00074012", \
-                        "0.000726935, 0.000728571, 0.000732161, 0.00073605, 0.000740055", \
-                        "0.000724641, 0.000726195, 0.000730012, 0.000734431, 0.00073787", \
-                        "0.000722484, 0.000723909, 0.000728157, 0.000733389, 0.000738062");
+                    values ("0.000616637, 0.000618705, 0.000622217, 0.000626652, 0.000631798", \
+                        "0.000615423, 0.000617898, 0.000621626, 0.000625911, 0.000630625", \
+                        "0.000613842, 0.000616344, 0.000620561, 0.000625409, 0.000630297", \
+                        "0.000611214, 0.00061356, 0.000618199, 0.000623443, 0.00062759", \
+                        "0.00060849, 0.000610858, 0.000615807, 0.000621888, 0.00062761");
                 }
                 fall_power (hadra_energy) {
-                    values ("-1.28855e-05, -1.03215e-05, -1.25561e-06, 1.00488e-05, 2.31293e-05", \
-                        "-1.43098e-05, -1.18533e-05, -2.75466e-06, 9.25141e-06, 2.25596e-05", \
-                        "-1.70516e-05, -1.40347e-05, -4.45657e-06, 7.79184e-06, 2.16599e-05", \
-                        "-2.0145e-05, -1.70108e-05, -7.03952e-06, 5.83548e-06, 2.01915e-05", \
-                        "-2.45279e-05, -2.1279e-05, -1.04063e-05, 3.14693e-06, 1.82389e-05");
+                    values ("-5.91076e-07, 2.67313e-06, 9.00505e-06, 1.71927e-05, 2.64246e-05", \
+                        "-1.77233e-06, 1.50903e-06, 8.26729e-06, 1.65447e-05, 2.60476e-05", \
+                        "-3.75165e-06, -1.19921e-07, 6.89304e-06, 1.55643e-05, 2.52578e-05", \
+                        "-5.8666e-06, -2.16939e-06, 5.08152e-06, 1.42158e-05, 2.43319e-05", \
+                        "-8.92915e-06, -5.05589e-06, 2.69825e-06, 1.22856e-05, 2.286e-05");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000318728, 0.000317348, 0.000316261, 0.000312891, 0.000307045", \
-                        "0.00031321, 0.000311819, 0.000311175, 0.000310324, 0.000307244", \
-                        "0.000307507, 0.000307169, 0.000306886, 0.000304077, 0.000301156", \
-                        "0.000298744, 0.000299669, 0.000301103, 0.000301439, 0.00029976", \
-                        "0.000288741, 0.000290097, 0.000293903, 0.000296161, 0.000296934");
+                    values ("0.000352951, 0.00035243, 0.000351821, 0.00035012, 0.000345783", \
+                        "0.000346504, 0.000346225, 0.000346667, 0.000346417, 0.000344651", \
+                        "0.000339574, 0.000340016, 0.000340714, 0.000339358, 0.000338306", \
+                        "0.000329856, 0.000331006, 0.000333273, 0.000334525, 0.000333734", \
+                        "0.000319704, 0.000321952, 0.000325972, 0.00032874, 0.000330366");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00102738, 0.00102793, 0.00102557, 0.00101687, 0.00100588", \
-                        "0.0010241, 0.00102523, 0.00102454, 0.00101756, 0.00100605", \
-                        "0.00101817, 0.00101928, 0.00101976, 0.00101709, 0.00100833", \
-                        "0.00100947, 0.00101108, 0.00101258, 0.0010126, 0.00100912", \
-                        "0.00100088, 0.00100228, 0.00100399, 0.00100588, 0.00100694");
+                    values ("0.000872823, 0.000873916, 0.000872362, 0.000864591, 0.000854335", \
+                        "0.000869383, 0.000870476, 0.000870158, 0.000864158, 0.000852951", \
+                        "0.000863589, 0.000864092, 0.000864749, 0.000862278, 0.000854413", \
+                        "0.000854247, 0.00085531, 0.000856827, 0.000856728, 0.000853953", \
+                        "0.000845302, 0.000846455, 0.000847996, 0.000849657, 0.000850404");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.000716788, 0.000718654, 0.000722804, 0.000728228, 0.000734255", \
-                        "0.00071492, 0.000717494, 0.000722325, 0.000727376, 0.000733285", \
-                        "0.000712921, 0.000715625, 0.000721064, 0.000726943, 0.000732657", \
-                        "0.000709679, 0.000712161, 0.000717852, 0.000724533, 0.000730189", \
-                        "0.000706327, 0.000708661, 0.000714841, 0.000722308, 0.000729338");
+                    values ("0.000574821, 0.000577177, 0.000580597, 0.00058461, 0.000588894", \
+                        "0.000572733, 0.000575724, 0.000579631, 0.000583833, 0.000587895", \
+                        "0.000570352, 0.000573411, 0.000577915, 0.000582876, 0.000587362", \
+                        "0.000567073, 0.000569841, 0.000574607, 0.000580108, 0.000584275", \
+                        "0.000563825, 0.000566509, 0.000571561, 0.00057757, 0.000583145");
                 }
                 fall_power (hadra_energy) {
-                    values ("8.56143e-06, 1.15591e-05, 2.09938e-05, 3.26333e-05, 4.57952e-05", \
-                        "5.6939e-06, 8.82799e-06, 1.86205e-05, 3.13741e-05, 4.51145e-05", \
-                        "1.31956e-06, 5.12613e-06, 1.5769e-05, 2.89874e-05, 4.36772e-05", \
-                        "-4.09477e-06, -1.80811e-07, 1.1124e-05, 2.57198e-05, 4.14366e-05", \
-                        "-1.01732e-05, -6.38913e-06, 5.4393e-06, 2.05702e-05, 3.75935e-05");
+                    values ("2.59951e-05, 2.97528e-05, 3.6553e-05, 4.50883e-05, 5.42526e-05", \
+                        "2.29301e-05, 2.70318e-05, 3.47558e-05, 4.38535e-05, 5.37253e-05", \
+                        "1.87707e-05, 2.33864e-05, 3.17153e-05, 4.16537e-05, 5.22857e-05", \
+                        "1.39763e-05, 1.86207e-05, 2.74816e-05, 3.85416e-05, 5.01546e-05", \
+                        "8.85089e-06, 1.34702e-05, 2.24064e-05, 3.38688e-05, 4.65268e-05");
                 }
             }
             timing () {
@@ -186,32 +186,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("10392.8, 12834.5, 18512.7, 31736.3, 62483.8", \
-                        "12582.6, 15019.9, 20694.5, 33919.2, 64671.4", \
-                        "17958.8, 20396.6, 26069, 39284.2, 70017.9", \
-                        "31233.5, 33673.3, 39349.8, 52568.8, 83320", \
-                        "62371.6, 64778.7, 70441.5, 83641.3, 114377");
+                    values ("9340.45, 11756.1, 17182.7, 29555.8, 57250.8", \
+                        "11317.4, 13729.2, 19155.2, 31531.8, 59231.1", \
+                        "16164, 18576.2, 24001.5, 36370.6, 64065.2", \
+                        "28176.6, 30586.1, 36009.7, 48383.5, 76081.5", \
+                        "55682.1, 58067.9, 63481, 75833.6, 103519");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6061.18, 9272.37, 16758.8, 34228.9, 74893.1", \
-                        "6061.12, 9272.43, 16758.9, 34228.9, 74892.7", \
-                        "6060.15, 9271.95, 16758.8, 34229.1, 74892.4", \
-                        "6056.78, 9270.33, 16757.5, 34227.9, 74893.1", \
-                        "6062.52, 9254.87, 16752.3, 34225.5, 74891.7");
+                    values ("5765.68, 8880.86, 15915.4, 31992.2, 68016", \
+                        "5765.45, 8881.14, 15915.6, 31992, 68016.3", \
+                        "5765.09, 8880.69, 15915.3, 31991.8, 68015.6", \
+                        "5763.21, 8878.81, 15913.8, 31991.1, 68015.5", \
+                        "5778.6, 8875.12, 15910.2, 31989.2, 68014.6");
                 }
                 cell_fall (hadra_delay) {
-                    values ("16743.5, 17627.3, 19486.5, 23639.4, 33199.5", \
-                        "18733.3, 19616.2, 21475, 25617.8, 35159.2", \
-                        "23569.7, 24452.1, 26310.2, 30463.2, 39981.5", \
-                        "35226.7, 36108.6, 37973.2, 42138.4, 51671.8", \
-                        "63104.2, 64003.2, 65878.6, 70044.5, 79607.7");
+                    values ("14233.5, 14938.9, 16341.5, 19386.6, 26096.2", \
+                        "16007.8, 16713.1, 18116.9, 21157.2, 27850.2", \
+                        "20273, 20979.1, 22382, 25413.3, 32104.7", \
+                        "30582.7, 31289.3, 32695.6, 35743.7, 42434.4", \
+                        "54919.6, 55661.3, 57106.4, 60160.2, 66866");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3052.47, 4061.01, 6520.75, 12529.6, 26776.5", \
-                        "3054.12, 4061.16, 6520.56, 12528.6, 26780.3", \
-                        "3057.87, 4061.04, 6521.87, 12531.3, 26779.8", \
-                        "3062.33, 4062.57, 6521.23, 12532.5, 26780.1", \
-                        "3169.36, 4140.14, 6558.21, 12548.9, 26781.8");
+                    values ("2454.14, 3231.08, 5038.09, 9395.32, 19385", \
+                        "2454.68, 3231.51, 5037.63, 9398.13, 19384.6", \
+                        "2454.93, 3232.51, 5038.14, 9394.35, 19384.2", \
+                        "2464.38, 3235.8, 5037.06, 9397.8, 19380.2", \
+                        "2674.67, 3399.58, 5147.12, 9434.84, 19389.8");
                 }
             }
             timing () {
@@ -219,32 +219,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("9537.85, 11996, 17702.7, 30966.1, 61771.9", \
-                        "11530.6, 13990.4, 19697.4, 32951.5, 63741.8", \
-                        "16410, 18873.6, 24588.2, 37845.8, 68615.8", \
-                        "28276.8, 30745.6, 36468.4, 49740.2, 80530.6", \
-                        "55172.2, 58715.6, 65026.3, 78393.4, 109241");
+                    values ("8620.71, 11011.7, 16369.2, 28554, 55776.6", \
+                        "10394.4, 12788.6, 18150.1, 30326.3, 57537.1", \
+                        "14730.9, 17129.3, 22496.9, 34677.6, 61878.6", \
+                        "25230.1, 27634.5, 33014.1, 45211.6, 72426.9", \
+                        "48600.2, 52159.4, 58203.8, 70500.1, 97780");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6325.76, 9543.51, 17054, 34561.2, 75275.2", \
-                        "6325.58, 9543.44, 17054, 34561.4, 75275.5", \
-                        "6325.64, 9543.12, 17054.2, 34561.8, 75275", \
-                        "6377.92, 9546.16, 17054.5, 34561.2, 75275.6", \
-                        "10301, 12690, 18501.9, 34605.1, 75274.9");
+                    values ("5968.01, 9048.76, 15993.8, 31839.1, 67301.4", \
+                        "5967.79, 9049.03, 15993.9, 31839.1, 67301.6", \
+                        "5967.4, 9049.2, 15993.9, 31839.1, 67301", \
+                        "6068.95, 9054.72, 15994.4, 31839.3, 67301.9", \
+                        "10183.9, 12430.6, 17605.5, 31930.1, 67302.2");
                 }
                 cell_fall (hadra_delay) {
-                    values ("7697.07, 9976.41, 15179.2, 27105.9, 54586.5", \
-                        "9903.32, 12183.4, 17386, 29309.9, 56788.5", \
-                        "15251.8, 17534.4, 22740.4, 34660.9, 62120.1", \
-                        "28214.2, 30490, 35697.8, 47622.6, 75091.6", \
-                        "59482.5, 62155.7, 67355.8, 79302.9, 106796");
+                    values ("5477.53, 7067.01, 10589.2, 18526.6, 36167.4", \
+                        "7476.5, 9066.36, 12589, 20524.8, 38164.7", \
+                        "12288.5, 13879.9, 17403.7, 25333.9, 42962.7", \
+                        "23998.4, 25576.5, 29099.2, 37034.5, 54665.3", \
+                        "51109.4, 53525.8, 57496.1, 65458.5, 83120.7");
                 }
                 fall_transition (hadra_delay) {
-                    values ("6086.45, 8961.54, 15635.6, 31129.9, 67077", \
-                        "6086.57, 8961.8, 15636.3, 31130, 67076.8", \
-                        "6086.9, 8961.8, 15636.2, 31130.1, 67076.6", \
-                        "6048.07, 8943.08, 15635.7, 31129.6, 67076.9", \
-                        "8568.19, 10533.5, 16062.7, 31125.9, 67075.4");
+                    values ("4125.83, 6162.21, 10739.8, 21158.7, 44438.2", \
+                        "4126.49, 6162.7, 10739.7, 21158.8, 44438.2", \
+                        "4125.4, 6163, 10740.2, 21158.4, 44438.1", \
+                        "4283.01, 6178.32, 10736.6, 21158.9, 44436.7", \
+                        "7544.34, 8851.86, 12014, 21243.8, 44437.7");
                 }
             }
             timing () {
@@ -252,32 +252,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("10504.6, 12930.5, 18580.3, 31749.8, 62413.4", \
-                        "12696.5, 15125, 20784.2, 33978.3, 64677.8", \
-                        "18082.4, 20522.6, 26187.7, 39374.7, 70071.5", \
-                        "31325.8, 33778.1, 39463.2, 52673.6, 83399.7", \
-                        "62042.8, 64477.1, 70167.2, 83382.9, 114105");
+                    values ("9404.21, 11764.2, 17067.4, 29165.5, 56258.7", \
+                        "11379.7, 13743.1, 19058, 31176.2, 58303.2", \
+                        "16231.2, 18604.8, 23926.2, 36037.4, 63172.8", \
+                        "28187.6, 30567.2, 35899.9, 48033.9, 75178.1", \
+                        "55154.5, 57529.5, 62877.9, 75016.9, 102161");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6321.94, 9543.61, 17054.2, 34561.6, 75275.7", \
-                        "6322.05, 9543.71, 17054.2, 34562.1, 75275.4", \
-                        "6322.03, 9543.77, 17054.4, 34561.8, 75275.2", \
-                        "6321.08, 9544.1, 17054.4, 34561.6, 75275.8", \
-                        "6317.53, 9532.44, 17054.3, 34562.1, 75275.6");
+                    values ("5968.15, 9048.73, 15993.6, 31839, 67301.4", \
+                        "5967.8, 9048.85, 15993.6, 31838.6, 67301", \
+                        "5967.07, 9048.77, 15993.7, 31838.9, 67300.8", \
+                        "5967.86, 9048.43, 15993.4, 31838.1, 67301.2", \
+                        "5975.76, 9049.01, 15992.7, 31838.3, 67301.2");
                 }
                 cell_fall (hadra_delay) {
-                    values ("15456.3, 16331.9, 18171.8, 22300.3, 31818.5", \
-                        "17111.4, 17988.5, 19833.7, 23952.6, 33429", \
-                        "21221.1, 22099, 23955.2, 28097.3, 37582.3", \
-                        "31710.8, 32592.2, 34456.9, 38612.9, 48162.1", \
-                        "57395.8, 58367.8, 60316.5, 64512.4, 74034");
+                    values ("13459.4, 14161.6, 15549.6, 18580.5, 25247.5", \
+                        "14963.4, 15666.4, 17059.1, 20080.1, 26714.1", \
+                        "18700.6, 19403.6, 20802.9, 23840.1, 30480.7", \
+                        "28223.2, 28924.7, 30333.9, 33387.6, 40079.4", \
+                        "51002.4, 51796.8, 53296.4, 56389.5, 63074.3");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3056.53, 4059.07, 6524.13, 12534.7, 26777.8", \
-                        "3057.69, 4061.14, 6523.64, 12536.4, 26781.1", \
-                        "3064.54, 4064.15, 6524.04, 12534.6, 26780.1", \
-                        "3075.9, 4072.44, 6527.22, 12530, 26782.7", \
-                        "3632.14, 4532.91, 6841.93, 12666, 26809");
+                    values ("2453.2, 3232.6, 5040.6, 9398.1, 19383.8", \
+                        "2455.22, 3232.1, 5040.16, 9399.79, 19387.1", \
+                        "2463.07, 3235.39, 5040.15, 9400.74, 19383.4", \
+                        "2481.89, 3237, 5042.13, 9401.69, 19387", \
+                        "3026.81, 3702.04, 5386.39, 9572.8, 19438.6");
                 }
             }
             timing () {
@@ -285,32 +285,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("9223.55, 11657.5, 17327.4, 30545.9, 61299.3", \
-                        "11204.7, 13643.7, 19317.9, 32531.6, 63274", \
-                        "16069.7, 18513.6, 24197.9, 37418.6, 68144.8", \
-                        "27920.4, 30369.5, 36062.8, 49299.2, 80049.3", \
-                        "54446.3, 58137.4, 64584.1, 77927.4, 108738");
+                    values ("8369.36, 10776.3, 16194.3, 28563.3, 56260.6", \
+                        "10129.1, 12542, 17968.1, 30334.4, 58025.1", \
+                        "14449.4, 16866.6, 22300.4, 34674.2, 62358", \
+                        "24942.1, 27367.8, 32812.4, 45203.3, 72903.7", \
+                        "47968.7, 51739.5, 58000.7, 70495.6, 98260.4");
                 }
                 rise_transition (hadra_delay) {
-                    values ("6068.43, 9269.89, 16756.3, 34227.4, 74892.6", \
-                        "6068.44, 9269.99, 16756.7, 34227.4, 74891.9", \
-                        "6069.23, 9270.57, 16756.8, 34227.4, 74893", \
-                        "6163.68, 9282.36, 16758.2, 34228.9, 74893", \
-                        "10359.8, 12742.5, 18385.4, 34294, 74895.3");
+                    values ("5765.65, 8879.74, 15914.7, 31991.6, 68015.1", \
+                        "5765.81, 8879.74, 15914.5, 31991.6, 68016.4", \
+                        "5765.78, 8880.26, 15915, 31992, 68015.9", \
+                        "5923, 8896.93, 15916.5, 31992.5, 68016.7", \
+                        "10347.1, 12593.6, 17676.3, 32093.8, 68018");
                 }
                 cell_fall (hadra_delay) {
-                    values ("7222.45, 9505.61, 14711.2, 26641, 54124.1", \
-                        "9195.34, 11482.4, 16689, 28612.6, 56088.8", \
-                        "14056.2, 16345.6, 21561.1, 33482.4, 60921.5", \
-                        "26209.5, 28431.8, 33611, 45538.7, 72993.8", \
-                        "54699.4, 57922, 63506.7, 75247.1, 102652");
+                    values ("5071.75, 6665.32, 10190.1, 18131.1, 35774.6", \
+                        "6876.46, 8472.67, 12000.8, 19938.1, 37577.2", \
+                        "11320.6, 12912.9, 16441.7, 24372, 41990.3", \
+                        "22453.8, 24012.4, 27487.6, 35408.7, 53023.8", \
+                        "47152.5, 50019.6, 54615.3, 62483.2, 80023.4");
                 }
                 fall_transition (hadra_delay) {
-                    values ("6085.61, 8961.4, 15635.7, 31129.9, 67075.5", \
-                        "6085.7, 8961.58, 15635.7, 31129.9, 67076.3", \
-                        "6076.69, 8959.92, 15635.7, 31130.6, 67076.9", \
-                        "6468.42, 9055.53, 15624.8, 31130.3, 67075.9", \
-                        "11453.6, 13047.3, 17511.1, 31270, 67076.8");
+                    values ("4125.55, 6162.05, 10739.7, 21158.2, 44438.7", \
+                        "4125.36, 6161.77, 10739.7, 21158.6, 44437.6", \
+                        "4105.11, 6157.7, 10739.4, 21158.7, 44438.6", \
+                        "5026.09, 6596.58, 10769.5, 21158.7, 44438.3", \
+                        "10320.8, 11468, 13767.2, 21879.5, 44437.6");
                 }
             }
         }
@@ -320,21 +320,21 @@ library (hadra__ss_n40C_0v50) {
         cell_footprint : "hadra_xor2";
         leakage_power () {
             when : "!A&!B";
-            value : 0.000408527;
+            value : 0.000600214;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.000517381;
+            value : 0.000519441;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.000464906;
+            value : 0.000509141;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.000838847;
+            value : 0.00111369;
         }
-        cell_leakage_power : 0.000557415;
+        cell_leakage_power : 0.000685622;
         pg_pin (VGND) {
             pg_type : primary_ground;
             voltage_name : VGND;
@@ -355,96 +355,96 @@ library (hadra__ss_n40C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00224749;
-            rise_capacitance : 0.00226647;
-            fall_capacitance : 0.00222851;
-            max_transition : 75400;
+            capacitance : 0.00220659;
+            rise_capacitance : 0.002229;
+            fall_capacitance : 0.00218419;
+            max_transition : 68100;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00240274;
-            rise_capacitance : 0.00241563;
-            fall_capacitance : 0.00238986;
-            max_transition : 75400;
+            capacitance : 0.00218773;
+            rise_capacitance : 0.00219836;
+            fall_capacitance : 0.00217711;
+            max_transition : 68100;
         }
         pin (X) {
             direction : output;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
             function : "(A^B)";
-            max_capacitance : 0.0296;
+            max_capacitance : 0.0264;
             internal_power () {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000727407, 0.000732598, 0.000737368, 0.000742623, 0.000748816", \
-                        "0.00072516, 0.000730549, 0.000734422, 0.000740016, 0.000746402", \
-                        "0.00072224, 0.000725906, 0.000730693, 0.000736189, 0.000741886", \
-                        "0.000716412, 0.000718785, 0.000724378, 0.00073013, 0.000736391", \
-                        "0.000709377, 0.000712744, 0.000716288, 0.000722938, 0.000727906");
+                    values ("0.000585012, 0.000588699, 0.000593395, 0.00060017, 0.000606269", \
+                        "0.000582615, 0.000585994, 0.000590756, 0.000597275, 0.000603217", \
+                        "0.000579193, 0.000582628, 0.000586713, 0.00059301, 0.000598497", \
+                        "0.000573037, 0.000575357, 0.000579998, 0.000587199, 0.00059254", \
+                        "0.000565385, 0.000569486, 0.0005732, 0.000577072, 0.000582691");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00114136, 0.00114504, 0.00115027, 0.00115651, 0.00116233", \
-                        "0.00114038, 0.00114388, 0.0011492, 0.00115538, 0.00116108", \
-                        "0.00113821, 0.00114162, 0.00114692, 0.00115291, 0.00115835", \
-                        "0.00113546, 0.0011387, 0.00114349, 0.00114872, 0.00115388", \
-                        "0.00112942, 0.00113225, 0.00113608, 0.00114124, 0.00114667");
+                    values ("0.00105962, 0.00106319, 0.00106845, 0.00107435, 0.0010799", \
+                        "0.00105832, 0.00106188, 0.00106691, 0.00107287, 0.0010782", \
+                        "0.00105576, 0.00105919, 0.00106417, 0.00106973, 0.00107483", \
+                        "0.00105315, 0.00105628, 0.00106064, 0.00106574, 0.00107086", \
+                        "0.00104718, 0.00105001, 0.001054, 0.00105852, 0.00106349");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00170165, 0.00170394, 0.00170863, 0.00171566, 0.00172222", \
-                        "0.00169968, 0.00170167, 0.0017064, 0.00171316, 0.00171925", \
-                        "0.00169522, 0.00169811, 0.00170186, 0.00170882, 0.00171499", \
-                        "0.00168818, 0.00169037, 0.00169548, 0.00170218, 0.0017089", \
-                        "0.00168094, 0.00168384, 0.00168922, 0.0016958, 0.00170191");
+                    values ("0.00156132, 0.00156478, 0.00156923, 0.00157505, 0.00158144", \
+                        "0.00155922, 0.00156252, 0.0015667, 0.00157267, 0.0015779", \
+                        "0.00155486, 0.0015581, 0.00156201, 0.00156788, 0.00157366", \
+                        "0.00154762, 0.00155094, 0.00155595, 0.00156082, 0.00156731", \
+                        "0.00153925, 0.00154145, 0.001548, 0.00155469, 0.00155947");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00104214, 0.00104665, 0.00105292, 0.00106032, 0.00106975", \
-                        "0.001042, 0.00104655, 0.00105283, 0.00106046, 0.00107021", \
-                        "0.00104004, 0.00104329, 0.00105023, 0.00105779, 0.0010669", \
-                        "0.00103341, 0.0010379, 0.00104322, 0.00105115, 0.00105867", \
-                        "0.00102442, 0.00102848, 0.00103424, 0.00104163, 0.00104944");
+                    values ("0.00103874, 0.00104317, 0.00104932, 0.00105671, 0.00106525", \
+                        "0.00103796, 0.00104246, 0.00104883, 0.00105621, 0.00106508", \
+                        "0.00103473, 0.0010394, 0.00104592, 0.0010534, 0.00106226", \
+                        "0.00102746, 0.00103147, 0.00103795, 0.00104602, 0.00105477", \
+                        "0.00101695, 0.00102159, 0.00102752, 0.00103564, 0.00104499");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000597274, 0.000600339, 0.00060719, 0.00061239, 0.000616796", \
-                        "0.000594382, 0.000597807, 0.000604313, 0.000608868, 0.000613732", \
-                        "0.000590684, 0.000595568, 0.000599217, 0.000603897, 0.000608123", \
-                        "0.000584056, 0.000586681, 0.000590322, 0.000596369, 0.00060172", \
-                        "0.000575992, 0.000579463, 0.000585232, 0.000589629, 0.000593059");
+                    values ("0.000517062, 0.000520352, 0.00052515, 0.000531681, 0.000537561", \
+                        "0.000514575, 0.000517675, 0.000522391, 0.000528698, 0.000534426", \
+                        "0.00051091, 0.000513758, 0.000518005, 0.00052397, 0.000529379", \
+                        "0.000504356, 0.000506604, 0.000510968, 0.00051805, 0.000523436", \
+                        "0.000496638, 0.000500427, 0.000504397, 0.000507755, 0.000513369");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00117159, 0.00117544, 0.00118054, 0.00118671, 0.00119211", \
-                        "0.00117021, 0.00117381, 0.0011789, 0.00118475, 0.00118984", \
-                        "0.00116729, 0.00117088, 0.00117561, 0.00118093, 0.00118573", \
-                        "0.00116226, 0.00116516, 0.00116926, 0.00117407, 0.00117886", \
-                        "0.00115456, 0.00115731, 0.00116116, 0.00116579, 0.00117107");
+                    values ("0.00106015, 0.00106345, 0.00106843, 0.00107431, 0.00107953", \
+                        "0.00105843, 0.00106189, 0.00106661, 0.00107233, 0.00107721", \
+                        "0.0010556, 0.00105897, 0.00106353, 0.00106866, 0.00107331", \
+                        "0.00105113, 0.00105421, 0.00105812, 0.00106267, 0.00106738", \
+                        "0.00104424, 0.00104719, 0.00105086, 0.0010551, 0.00105975");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00176627, 0.0017693, 0.00177365, 0.00178138, 0.0017894", \
-                        "0.00176113, 0.00176388, 0.00176831, 0.00177562, 0.00178349", \
-                        "0.00175229, 0.00175501, 0.00175974, 0.00176688, 0.0017745", \
-                        "0.00174093, 0.0017443, 0.00174918, 0.00175542, 0.00176397", \
-                        "0.00172793, 0.00173124, 0.00173803, 0.00174363, 0.00175158");
+                    values ("0.0015615, 0.00156487, 0.00156941, 0.00157536, 0.00158155", \
+                        "0.00155638, 0.00155966, 0.00156388, 0.0015699, 0.00157521", \
+                        "0.00154769, 0.00155097, 0.00155485, 0.00156066, 0.00156628", \
+                        "0.00153617, 0.00153952, 0.00154455, 0.00154927, 0.00155568", \
+                        "0.00152385, 0.00152663, 0.00153227, 0.00153907, 0.00154358");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00106162, 0.00106612, 0.00107224, 0.00107955, 0.00108882", \
-                        "0.00105488, 0.00105946, 0.00106537, 0.0010727, 0.00108213", \
-                        "0.00104443, 0.00104838, 0.00105467, 0.0010619, 0.00107078", \
-                        "0.00103184, 0.00103544, 0.00104183, 0.0010494, 0.00105901", \
-                        "0.00101761, 0.0010218, 0.00102776, 0.00103537, 0.00104427");
+                    values ("0.00109289, 0.00109729, 0.00110337, 0.00111071, 0.00111914", \
+                        "0.00108581, 0.00109002, 0.00109627, 0.00110348, 0.00111192", \
+                        "0.00107449, 0.00107882, 0.00108493, 0.00109214, 0.00110025", \
+                        "0.00106012, 0.00106451, 0.00107095, 0.00107871, 0.00108731", \
+                        "0.00104575, 0.00104993, 0.00105566, 0.00106362, 0.00107192");
                 }
             }
             timing () {
@@ -452,32 +452,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("18654.7, 19510.1, 21047.5, 24037.2, 30675.5", \
-                        "20640.4, 21495.3, 23030.8, 26019.8, 32650", \
-                        "25511.5, 26365.9, 27900.9, 30888.2, 37514", \
-                        "37568.1, 38423.6, 39960.1, 42949.8, 49582.2", \
-                        "67541.3, 68394.6, 69931.6, 72923.1, 79550.2");
+                    values ("13693.6, 14403.5, 15721.9, 18447.7, 24436.5", \
+                        "15498, 16205.7, 17523.9, 20246.1, 26229.4", \
+                        "19905.8, 20613.5, 21931.3, 24651.6, 30630.7", \
+                        "30880.1, 31588.4, 32907, 35629.8, 41617", \
+                        "58035.6, 58754.8, 60077.3, 62793.7, 68773.5");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3564.41, 4120.73, 5530.26, 9353.3, 19128.6", \
-                        "3563.66, 4120.69, 5531.9, 9355.79, 19127.5", \
-                        "3564.27, 4120.88, 5532.51, 9355.3, 19128.4", \
-                        "3570.41, 4127.05, 5536.8, 9355.8, 19128.8", \
-                        "3592.01, 4137.89, 5538.84, 9351.61, 19121.3");
+                    values ("2672.43, 3244.58, 4674.91, 8344.13, 17044.9", \
+                        "2674.03, 3244.76, 4674.99, 8345.72, 17045.1", \
+                        "2675.12, 3246.39, 4674.68, 8345.83, 17045.4", \
+                        "2684.16, 3253.14, 4680.6, 8346.21, 17043.8", \
+                        "2797.51, 3322.4, 4708.46, 8344.52, 17037.7");
                 }
                 cell_fall (hadra_delay) {
-                    values ("21803.2, 22517.4, 23799.4, 26176.8, 31115.3", \
-                        "23795.8, 24510.2, 25791.5, 28169, 33101.4", \
-                        "28638.3, 29352.5, 30634.2, 33010.5, 37940.9", \
-                        "40322.9, 41035, 42318.2, 44696.4, 49629.5", \
-                        "68542.5, 69254.7, 70535.9, 72920.7, 77858.1");
+                    values ("20682.1, 21348.6, 22492.7, 24557, 28642.9", \
+                        "22466.7, 23132.3, 24277.4, 26340.6, 30422.9", \
+                        "26747.7, 27412.8, 28557.1, 30618.7, 34697.9", \
+                        "36995, 37660.8, 38805.5, 40868.1, 44951.8", \
+                        "61564.3, 62233.4, 63380.6, 65444.4, 69530.3");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3077.37, 3573.48, 4706.39, 7466.13, 14320.9", \
-                        "3078.34, 3572.96, 4708.04, 7465.25, 14320.2", \
-                        "3077.99, 3572.74, 4708.1, 7466.14, 14321.1", \
-                        "3080.19, 3574.49, 4711.02, 7468.41, 14320.2", \
-                        "3098.8, 3591.76, 4719.15, 7472.69, 14320.8");
+                    values ("2871.79, 3309.8, 4288.47, 6630.81, 12235.3", \
+                        "2870.84, 3308.41, 4286.6, 6630.38, 12235.9", \
+                        "2869.36, 3310.67, 4286.92, 6630.44, 12236", \
+                        "2872.73, 3312.4, 4291.27, 6632.71, 12236.6", \
+                        "2889.88, 3327.09, 4300.69, 6634.93, 12236.1");
                 }
             }
             timing () {
@@ -485,32 +485,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("25668.1, 26505.7, 28019.4, 30982.3, 37566.2", \
-                        "27628.1, 28465.9, 29977.3, 32940.6, 39516.1", \
-                        "32414.7, 33252.5, 34762.4, 37728.4, 44302.1", \
-                        "44250.8, 45090.5, 46601.2, 49563.1, 56150", \
-                        "70961.8, 71805.1, 73319.1, 76283.1, 82880.5");
+                    values ("21174.4, 21884.7, 23198.4, 25906.3, 31861.4", \
+                        "22943.2, 23652.1, 24965.9, 27672.9, 33620.7", \
+                        "27251.7, 27961.1, 29275.6, 31982.7, 37931.1", \
+                        "37954, 38662.8, 39979.5, 42689.4, 48647.7", \
+                        "62417.2, 63125.4, 64445.7, 67155.6, 73118");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3479.7, 4031.52, 5442.04, 9262.25, 19014.3", \
-                        "3479.78, 4029.85, 5441.56, 9261.03, 19014.7", \
-                        "3478.5, 4030.46, 5440.75, 9261.45, 19014.2", \
-                        "3476.41, 4032.11, 5440.94, 9261.25, 19014.7", \
-                        "3479.82, 4036.15, 5443.26, 9262.02, 19014.6");
+                    values ("2675.35, 3242.98, 4660.09, 8309.32, 16986.8", \
+                        "2676.42, 3242.38, 4658.52, 8308.91, 16986.8", \
+                        "2676.19, 3241.8, 4659.19, 8308.09, 16986.2", \
+                        "2675.92, 3241.55, 4661.75, 8309.2, 16987", \
+                        "2676.25, 3241.55, 4664.53, 8309.71, 16986.3");
                 }
                 cell_fall (hadra_delay) {
-                    values ("22955.4, 23470.1, 24486.3, 26627.8, 31478.4", \
-                        "25166.3, 25679.2, 26696.6, 28839.8, 33686.9", \
-                        "30530.5, 31034.3, 32054.5, 34200, 39038.7", \
-                        "43464.8, 43981.4, 44986.9, 47136.7, 51972.1", \
-                        "74859.1, 75369.8, 76384.1, 78524.4, 83367.9");
+                    values ("21021.8, 21492, 22383.7, 24223.5, 28211.9", \
+                        "23021.3, 23490.4, 24383.4, 26222.2, 30207.6", \
+                        "27841.8, 28311.5, 29205.5, 31043.1, 35030", \
+                        "39495.3, 39961.6, 40856.6, 42696.9, 46684.3", \
+                        "67561.4, 68033.9, 68922.4, 70764.6, 74754.1");
                 }
                 fall_transition (hadra_delay) {
-                    values ("2082.17, 2561.04, 3739.17, 6678.09, 13790.2", \
-                        "2080.56, 2562.36, 3737.26, 6677.9, 13790.5", \
-                        "2081.22, 2555.18, 3737.54, 6679.87, 13788.2", \
-                        "2079.05, 2557.77, 3732.97, 6678.11, 13789.3", \
-                        "2080.34, 2555.38, 3735.15, 6678.26, 13787.6");
+                    values ("1889.77, 2315.64, 3338.49, 5848.82, 11690.3", \
+                        "1890.6, 2317.95, 3339.42, 5848.23, 11691", \
+                        "1889.61, 2314.81, 3338.36, 5848.62, 11689.8", \
+                        "1885.05, 2311.08, 3339.43, 5846.81, 11687.2", \
+                        "1887.11, 2312.3, 3334.63, 5848.4, 11688.5");
                 }
             }
             timing () {
@@ -518,32 +518,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("17611.8, 18451, 19964.6, 22923, 29511.9", \
-                        "19616.6, 20454.9, 21966.5, 24922, 31504.5", \
-                        "24483.9, 25321.3, 26832.3, 29787.2, 36363.1", \
-                        "36532.3, 37371.3, 38884.2, 41840.6, 48425", \
-                        "66510.3, 67354.9, 68875.2, 71836.5, 78420.1");
+                    values ("13271.2, 13981, 15295.7, 18006.1, 23965.6", \
+                        "15107.8, 15815.9, 17130.4, 19836.2, 25791.2", \
+                        "19536.4, 20243.5, 21556.7, 24261.4, 30210.7", \
+                        "30540.1, 31249.2, 32564, 35271.7, 41229.8", \
+                        "57742.1, 58467.7, 59791.7, 62497.2, 68451.9");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3484.24, 4040.04, 5447.78, 9262.82, 19014.3", \
-                        "3483.97, 4039.86, 5446.9, 9261.24, 19013.6", \
-                        "3485.31, 4040.3, 5448.71, 9263.4, 19014.4", \
-                        "3495.91, 4051.32, 5456.33, 9266.13, 19015", \
-                        "3550.89, 4089.52, 5479.52, 9273.92, 19016.7");
+                    values ("2678.34, 3242.32, 4659, 8309.48, 16986.7", \
+                        "2678.71, 3242.58, 4659.72, 8309.72, 16986.8", \
+                        "2679.79, 3244.7, 4662.99, 8310.39, 16986.9", \
+                        "2691.61, 3256.27, 4668.25, 8311.84, 16987.2", \
+                        "2851.34, 3358.03, 4716.48, 8323.92, 16988.3");
                 }
                 cell_fall (hadra_delay) {
-                    values ("20198, 20910.9, 22191.9, 24567.9, 29501.5", \
-                        "21872.6, 22585.6, 23865.7, 26239.5, 31163.1", \
-                        "25989.8, 26703, 27983.8, 30359.3, 35288.2", \
-                        "36359.8, 37073.2, 38354.3, 40732.2, 45664.7", \
-                        "62727.5, 63467.3, 64772, 67160.9, 72098.4");
+                    values ("19508.4, 20174.7, 21318.4, 23381.3, 27462.9", \
+                        "21103.7, 21769, 22913, 24974.1, 29051", \
+                        "25011.2, 25676.8, 26820.9, 28882.2, 32961.2", \
+                        "34788.4, 35454.9, 36599, 38661.1, 42746.9", \
+                        "59091.1, 59763, 60911.8, 62976.8, 67063.4");
                 }
                 fall_transition (hadra_delay) {
-                    values ("3081.29, 3575.77, 4708.89, 7464.68, 14319.4", \
-                        "3080.05, 3576.35, 4709.5, 7465.39, 14318.4", \
-                        "3081.57, 3576.17, 4707.08, 7466.92, 14317.5", \
-                        "3091.46, 3587.53, 4714.66, 7470.83, 14319.6", \
-                        "3323.19, 3757.69, 4816.23, 7510.92, 14330.2");
+                    values ("2872.94, 3310.84, 4288.02, 6629.28, 12237.1", \
+                        "2872.84, 3310.13, 4287.44, 6629.88, 12237.8", \
+                        "2872.12, 3309.37, 4288.19, 6631.22, 12236.8", \
+                        "2876.29, 3317.81, 4296.53, 6634.58, 12238.4", \
+                        "2933.61, 3358.84, 4319.24, 6642.74, 12240.5");
                 }
             }
             timing () {
@@ -551,32 +551,32 @@ library (hadra__ss_n40C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("26521.9, 27375.2, 28912.2, 31908.8, 38540.8", \
-                        "28461.2, 29316, 30850.9, 33848.8, 40471.8", \
-                        "33226.3, 34080.8, 35614.9, 38613.8, 45235.4", \
-                        "45041.9, 45897.7, 47434.1, 50427.8, 57061.7", \
-                        "71520.2, 72382.7, 73926.6, 76923.8, 83572.4");
+                    values ("21136.9, 21847.6, 23167.4, 25893.1, 31873.2", \
+                        "22891.8, 23601, 24920.9, 27645.2, 33619.8", \
+                        "27186.2, 27896, 29216.4, 31940.8, 37915.7", \
+                        "37890.5, 38600.5, 39923, 42649.4, 48634.5", \
+                        "61994.4, 62704.8, 64035.3, 66764.1, 72758.7");
                 }
                 rise_transition (hadra_delay) {
-                    values ("3559.28, 4114.24, 5524.64, 9356.16, 19127.4", \
-                        "3559.16, 4113.58, 5525.05, 9354.22, 19128.5", \
-                        "3558.2, 4112.56, 5524.19, 9354.59, 19127.8", \
-                        "3556.62, 4112.21, 5524.91, 9355.7, 19127", \
-                        "3566.88, 4120.06, 5533.92, 9360.12, 19131.1");
+                    values ("2673.97, 3245.36, 4675, 8345.43, 17044.9", \
+                        "2674, 3243.62, 4674.22, 8345.44, 17045.5", \
+                        "2672.61, 3245.65, 4674.62, 8345.07, 17044.8", \
+                        "2674.69, 3243.11, 4675.11, 8345.9, 17045.4", \
+                        "2680.51, 3251.47, 4684, 8349.14, 17047.5");
                 }
                 cell_fall (hadra_delay) {
-                    values ("22706, 23221, 24234.8, 26377.1, 31222.8", \
-                        "24638.7, 25153.1, 26166.7, 28305.8, 33146.3", \
-                        "29454.8, 29966.9, 30984.6, 33123.6, 37960.7", \
-                        "41539.1, 42047.7, 43066.1, 45214.6, 50060.7", \
-                        "71450.4, 71967, 72981.5, 75125.4, 79973.8");
+                    values ("20873.1, 21342.9, 22233.2, 24072.5, 28057.9", \
+                        "22646.2, 23114.3, 24006.4, 25841.9, 29822.7", \
+                        "27047.6, 27515.9, 28407.7, 30243.3, 34220.8", \
+                        "38122.2, 38592.4, 39489, 41329.4, 45315.5", \
+                        "65451.1, 65919.5, 66807.1, 68653.1, 72642.2");
                 }
                 fall_transition (hadra_delay) {
-                    values ("2082.99, 2560.51, 3735.66, 6679.43, 13789.4", \
-                        "2084.25, 2561.44, 3739.12, 6678.73, 13790.2", \
-                        "2081.11, 2563.13, 3737.83, 6678.43, 13789.7", \
-                        "2084.83, 2558.98, 3737.82, 6677.8, 13790", \
-                        "2087.63, 2566.66, 3735.94, 6679.75, 13787.9");
+                    values ("1892.82, 2319.13, 3340.3, 5847.62, 11691.3", \
+                        "1890.6, 2317.39, 3338.58, 5848.66, 11691", \
+                        "1891.86, 2317.08, 3339.86, 5848.79, 11689.7", \
+                        "1888.54, 2315.98, 3340.12, 5847.8, 11690.9", \
+                        "1890.23, 2313.51, 3337.3, 5848.03, 11688.4");
                 }
             }
         }

@@ -30,7 +30,7 @@ library (hadra__tt_025C_0v50) {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 671;
+    default_max_transition : 686;
     default_cell_leakage_power : 0;
     default_fanout_load : 1;
     default_inout_pin_cap : 0;
@@ -40,35 +40,35 @@ library (hadra__tt_025C_0v50) {
     lu_table_template (hadra_delay) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("22.6, 52.8, 123, 288, 671");
-        index_2 ("0.001, 0.00236, 0.00555, 0.0131, 0.0308");
+        index_1 ("20.8, 49.8, 119, 286, 686");
+        index_2 ("0.001, 0.00229, 0.00526, 0.012, 0.0276");
     }
     power_lut_template (hadra_energy) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("22.6, 52.8, 123, 288, 671");
-        index_2 ("0.001, 0.00236, 0.00555, 0.0131, 0.0308");
+        index_1 ("20.8, 49.8, 119, 286, 686");
+        index_2 ("0.001, 0.00229, 0.00526, 0.012, 0.0276");
     }
     cell (hadra_xor2_1) {
         area : 12.512;
         cell_footprint : "hadra_xor2";
         leakage_power () {
             when : "!A&!B";
-            value : 4.43434;
+            value : 3.87923;
         }
         leakage_power () {
             when : "!A&B";
-            value : 4.42124;
+            value : 3.71383;
         }
         leakage_power () {
             when : "A&!B";
-            value : 3.01322;
+            value : 3.03247;
         }
         leakage_power () {
             when : "A&B";
-            value : 6.05816;
+            value : 5.75537;
         }
-        cell_leakage_power : 4.48174;
+        cell_leakage_power : 4.09523;
         pg_pin (VGND) {
             pg_type : primary_ground;
             voltage_name : VGND;
@@ -89,96 +89,96 @@ library (hadra__tt_025C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00284649;
-            rise_capacitance : 0.0028512;
-            fall_capacitance : 0.00284178;
-            max_transition : 671;
+            capacitance : 0.00245028;
+            rise_capacitance : 0.00245963;
+            fall_capacitance : 0.00244093;
+            max_transition : 686;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00285406;
-            rise_capacitance : 0.0028532;
-            fall_capacitance : 0.00285491;
-            max_transition : 671;
+            capacitance : 0.00241036;
+            rise_capacitance : 0.00240698;
+            fall_capacitance : 0.00241375;
+            max_transition : 686;
         }
         pin (X) {
             direction : output;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
             function : "(A^B)";
-            max_capacitance : 0.0308;
+            max_capacitance : 0.0276;
             internal_power () {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000384708, 0.000388213, 0.00039483, 0.000400698, 0.00040306", \
-                        "0.000377978, 0.000381057, 0.000387508, 0.000394208, 0.000397356", \
-                        "0.000369044, 0.000372092, 0.00037836, 0.000385002, 0.000389046", \
-                        "0.000360517, 0.000363389, 0.000370273, 0.000377553, 0.000382", \
-                        "0.000360189, 0.000363107, 0.000370204, 0.0003768, 0.000381538");
+                    values ("0.000368448, 0.000372042, 0.000377114, 0.000380669, 0.00038137", \
+                        "0.000361741, 0.000365039, 0.000370093, 0.000374193, 0.00037567", \
+                        "0.000352985, 0.000356209, 0.00036106, 0.000365324, 0.000367814", \
+                        "0.000345299, 0.000348698, 0.00035379, 0.000358703, 0.000361353", \
+                        "0.000347592, 0.000350645, 0.00035608, 0.0003602, 0.00036329");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00105997, 0.00106486, 0.00106974, 0.00107096, 0.00106742", \
-                        "0.00105692, 0.00106171, 0.001067, 0.00106874, 0.00106572", \
-                        "0.00105272, 0.00105701, 0.00106199, 0.00106501, 0.00106379", \
-                        "0.00104498, 0.00104863, 0.00105357, 0.00105821, 0.00106016", \
-                        "0.00103677, 0.00103966, 0.00104408, 0.00104927, 0.00105398");
+                    values ("0.000884994, 0.000889478, 0.000893934, 0.000895192, 0.000893168", \
+                        "0.000881676, 0.000886025, 0.000890716, 0.000892494, 0.000890766", \
+                        "0.000877392, 0.000881217, 0.000885553, 0.000888266, 0.000888083", \
+                        "0.00086999, 0.000873173, 0.000877534, 0.000881532, 0.000883586", \
+                        "0.000863115, 0.000865624, 0.000869449, 0.000873882, 0.00087807");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.000796451, 0.000797854, 0.00080154, 0.000807243, 0.000813492", \
-                        "0.000794678, 0.000796522, 0.000800729, 0.000806439, 0.000812953", \
-                        "0.0007917, 0.000793728, 0.000798683, 0.000805063, 0.000811799", \
-                        "0.000788581, 0.00079064, 0.000795948, 0.000802678, 0.000810097", \
-                        "0.000786166, 0.000788028, 0.000793226, 0.000800422, 0.000807926");
+                    values ("0.000671933, 0.000674629, 0.000679278, 0.000685395, 0.000692518", \
+                        "0.000669773, 0.000672761, 0.00067802, 0.000684548, 0.000691923", \
+                        "0.000666181, 0.000669452, 0.000675451, 0.000682739, 0.000690558", \
+                        "0.000662628, 0.000665919, 0.00067232, 0.00068005, 0.000688685", \
+                        "0.000660077, 0.000663202, 0.000669417, 0.000677432, 0.000686249");
                 }
                 fall_power (hadra_energy) {
-                    values ("3.74549e-05, 4.16191e-05, 5.59021e-05, 7.21195e-05, 8.33127e-05", \
-                        "3.13442e-05, 3.59629e-05, 5.0645e-05, 6.75765e-05, 7.91131e-05", \
-                        "2.43389e-05, 2.93188e-05, 4.47282e-05, 6.26126e-05, 7.49624e-05", \
-                        "1.71776e-05, 2.20719e-05, 3.78328e-05, 5.66538e-05, 7.0173e-05", \
-                        "1.03199e-05, 1.50513e-05, 3.09872e-05, 4.96136e-05, 6.3717e-05");
+                    values ("3.64245e-05, 4.14368e-05, 5.11458e-05, 6.08628e-05, 6.54892e-05", \
+                        "3.20851e-05, 3.75646e-05, 4.76595e-05, 5.77521e-05, 6.27092e-05", \
+                        "2.72083e-05, 3.29425e-05, 4.35581e-05, 5.43727e-05, 5.98878e-05", \
+                        "2.21332e-05, 2.7816e-05, 3.85824e-05, 5.00809e-05, 5.63847e-05", \
+                        "1.76782e-05, 2.33048e-05, 3.40525e-05, 4.50826e-05, 5.16453e-05");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000330245, 0.000328313, 0.000325831, 0.000320194, 0.000311689", \
-                        "0.000318671, 0.00031736, 0.000316277, 0.000313847, 0.000308299", \
-                        "0.00030434, 0.000304356, 0.000304762, 0.000304022, 0.000301542", \
-                        "0.000290229, 0.000291062, 0.000293859, 0.000296113, 0.000296232", \
-                        "0.00028552, 0.000286586, 0.000291046, 0.000294859, 0.000297957");
+                    values ("0.000371811, 0.000370688, 0.000369019, 0.000364618, 0.000356766", \
+                        "0.000359962, 0.000359614, 0.000359381, 0.000357779, 0.000353319", \
+                        "0.000345489, 0.000346213, 0.000347367, 0.000347419, 0.000346051", \
+                        "0.000332128, 0.000334101, 0.000337092, 0.000340065, 0.000340922", \
+                        "0.000328378, 0.000330749, 0.000335817, 0.000340235, 0.000344282");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00106412, 0.0010673, 0.00106682, 0.00105941, 0.00104835", \
-                        "0.00105865, 0.00106159, 0.0010627, 0.00105756, 0.00104802", \
-                        "0.00104988, 0.00105233, 0.00105479, 0.00105395, 0.00104758", \
-                        "0.00103994, 0.00104237, 0.00104547, 0.00104795, 0.00104687", \
-                        "0.00103949, 0.00104143, 0.0010445, 0.00104835, 0.00105091");
+                    values ("0.000897119, 0.000900296, 0.000900128, 0.000893095, 0.000882377", \
+                        "0.000891447, 0.000894245, 0.000895141, 0.000890223, 0.00088056", \
+                        "0.000882781, 0.000884928, 0.000886665, 0.000885317, 0.000878979", \
+                        "0.000872504, 0.000874546, 0.000876963, 0.000878535, 0.000877068", \
+                        "0.000871525, 0.000873142, 0.000875624, 0.000878581, 0.000880403");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.000768929, 0.000771752, 0.000777106, 0.000782951, 0.000785961", \
-                        "0.000765549, 0.000769175, 0.000775593, 0.000781958, 0.000785507", \
-                        "0.000761147, 0.000764848, 0.000772239, 0.000779805, 0.000784098", \
-                        "0.000757223, 0.000760609, 0.000768006, 0.000776073, 0.000781552", \
-                        "0.000754388, 0.000757279, 0.000764259, 0.000772416, 0.000777988");
+                    values ("0.000607945, 0.000611413, 0.000615616, 0.000619048, 0.00062062", \
+                        "0.000604181, 0.000608285, 0.000613672, 0.000618033, 0.00062017", \
+                        "0.000599319, 0.000603465, 0.000609719, 0.000615329, 0.000618464", \
+                        "0.000595235, 0.000598979, 0.000605086, 0.000611058, 0.000615404", \
+                        "0.000592612, 0.000595821, 0.000601298, 0.00060688, 0.00061114");
                 }
                 fall_power (hadra_energy) {
-                    values ("6.17529e-05, 6.58242e-05, 7.77499e-05, 9.01768e-05, 9.75459e-05", \
-                        "5.52017e-05, 6.02128e-05, 7.33811e-05, 8.74557e-05, 9.58369e-05", \
-                        "4.68119e-05, 5.23284e-05, 6.67745e-05, 8.27347e-05, 9.28898e-05", \
-                        "3.87201e-05, 4.37314e-05, 5.83851e-05, 7.5555e-05, 8.77814e-05", \
-                        "3.47221e-05, 3.85097e-05, 5.17451e-05, 6.74318e-05, 7.96724e-05");
+                    values ("6.73247e-05, 7.22404e-05, 8.07832e-05, 8.87482e-05, 9.24918e-05", \
+                        "6.14983e-05, 6.74079e-05, 7.72766e-05, 8.64836e-05, 9.11665e-05", \
+                        "5.43142e-05, 6.06618e-05, 7.16127e-05, 8.25015e-05, 8.86946e-05", \
+                        "4.79854e-05, 5.38171e-05, 6.4596e-05, 7.63375e-05, 8.41834e-05", \
+                        "4.75906e-05, 5.18817e-05, 6.06227e-05, 7.02743e-05, 7.75622e-05");
                 }
             }
             timing () {
@@ -186,32 +186,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("98.924, 120.275, 169.991, 287.117, 561.126", \
-                        "119.46, 140.765, 190.464, 307.634, 581.728", \
-                        "167.481, 188.753, 238.428, 355.59, 629.767", \
-                        "280.241, 301.45, 351.088, 468.252, 742.462", \
-                        "518.521, 539.082, 588.056, 704.748, 978.692");
+                    values ("95.3553, 119.173, 173.549, 296.315, 579.924", \
+                        "115.045, 138.809, 193.17, 315.999, 599.701", \
+                        "162.327, 186.061, 240.398, 363.236, 647.065", \
+                        "275.209, 298.879, 353.157, 476.017, 759.867", \
+                        "512.56, 535.649, 589.374, 711.759, 995.367");
                 }
                 rise_transition (hadra_delay) {
-                    values ("51.0556, 79.2364, 144.963, 300.249, 664.257", \
-                        "51.0547, 79.2361, 144.96, 300.253, 664.253", \
-                        "51.0361, 79.2227, 144.955, 300.248, 664.245", \
-                        "50.9597, 79.1638, 144.931, 300.226, 664.237", \
-                        "54.4276, 79.9091, 144.837, 300.189, 664.222");
+                    values ("54.9425, 85.6064, 156.039, 315.818, 685.621", \
+                        "54.9411, 85.6031, 156.037, 315.821, 685.619", \
+                        "54.9284, 85.5987, 156.038, 315.827, 685.61", \
+                        "54.8462, 85.5567, 156.017, 315.811, 685.607", \
+                        "57.9466, 86.331, 156.054, 315.785, 685.598");
                 }
                 cell_fall (hadra_delay) {
-                    values ("149.836, 159.992, 181.065, 227.968, 336.567", \
-                        "167.633, 177.788, 198.855, 245.784, 354.407", \
-                        "207.758, 217.892, 238.955, 285.903, 394.547", \
-                        "298.597, 308.726, 329.839, 376.886, 485.67", \
-                        "484.445, 496.162, 518.774, 566.509, 675.227");
+                    values ("141.252, 150.106, 167.806, 205.021, 289.699", \
+                        "158.076, 166.924, 184.614, 221.821, 306.541", \
+                        "196.682, 205.518, 223.197, 260.428, 345.124", \
+                        "286.57, 295.41, 313.143, 350.466, 435.228", \
+                        "471.542, 482.351, 502.06, 540.433, 625.36");
                 }
                 fall_transition (hadra_delay) {
-                    values ("30.8941, 41.4184, 67.2725, 131.452, 285.346", \
-                        "30.8937, 41.4258, 67.2748, 131.459, 285.312", \
-                        "30.9166, 41.442, 67.2882, 131.46, 285.377", \
-                        "31.058, 41.5362, 67.3221, 131.495, 285.371", \
-                        "38.7391, 48.0003, 71.7057, 133.25, 285.703");
+                    values ("27.5949, 36.3466, 57.4377, 107.901, 228.069", \
+                        "27.6039, 36.332, 57.4406, 107.926, 228.066", \
+                        "27.6254, 36.3758, 57.4463, 107.913, 228.128", \
+                        "27.7724, 36.4789, 57.4832, 107.906, 228.095", \
+                        "37.0997, 44.5703, 63.3726, 110.976, 228.99");
                 }
             }
             timing () {
@@ -219,32 +219,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("85.1254, 106.644, 156.604, 274.099, 548.598", \
-                        "103.079, 124.641, 174.637, 292.135, 566.675", \
-                        "144.432, 166.03, 216.098, 333.644, 608.169", \
-                        "237.123, 259.408, 309.766, 427.549, 702.229", \
-                        "394.945, 440.279, 515.799, 640.258, 916.146");
+                    values ("86.7141, 110.332, 164.098, 285.191, 564.346", \
+                        "103.75, 127.423, 181.244, 302.376, 581.575", \
+                        "143.994, 167.717, 221.622, 342.815, 622.053", \
+                        "236.626, 260.828, 315.044, 436.518, 715.925", \
+                        "401.19, 449.74, 528.957, 656.409, 937.091");
                 }
                 rise_transition (hadra_delay) {
-                    values ("54.737, 82.9779, 149.024, 304.889, 669.613", \
-                        "54.7399, 82.9779, 149.023, 304.886, 669.614", \
-                        "54.7656, 82.9786, 149.022, 304.889, 669.613", \
-                        "64.5158, 87.9295, 149.389, 304.888, 669.608", \
-                        "137.678, 160.175, 199.776, 318.396, 669.588");
+                    values ("58.66, 89.1474, 159, 316.975, 681.768", \
+                        "58.6608, 89.1459, 158.999, 316.978, 681.771", \
+                        "58.6616, 89.1472, 159.001, 316.978, 681.766", \
+                        "67.7522, 93.4537, 159.172, 316.979, 681.776", \
+                        "146.004, 169.36, 210.224, 330.59, 681.775");
                 }
                 cell_fall (hadra_delay) {
-                    values ("78.3503, 100.275, 150.024, 264.822, 530.101", \
-                        "98.9082, 120.879, 170.689, 285.557, 550.892", \
-                        "145.807, 167.814, 217.697, 332.636, 598.054", \
-                        "254.574, 276.352, 326.24, 441.291, 706.847", \
-                        "493.964, 524.056, 577.128, 692.289, 958.154");
+                    values ("61.7572, 79.2112, 118.32, 205.308, 404.416", \
+                        "81.6596, 99.1394, 138.287, 225.318, 424.457", \
+                        "128.043, 145.545, 184.731, 271.788, 470.994", \
+                        "238.181, 255.396, 294.532, 381.723, 581.015", \
+                        "473.198, 503.83, 554.986, 643.295, 843.046");
                 }
                 fall_transition (hadra_delay) {
-                    values ("58.2578, 85.588, 148.77, 296.574, 640.483", \
-                        "58.2561, 85.591, 148.772, 296.575, 640.484", \
-                        "58.2428, 85.5886, 148.77, 296.572, 640.474", \
-                        "59.6141, 85.5263, 148.732, 296.578, 640.469", \
-                        "99.191, 116.6, 162.518, 296.894, 640.48");
+                    values ("44.7991, 66.8383, 117.016, 229.875, 489.545", \
+                        "44.8064, 66.8375, 117.019, 229.876, 489.555", \
+                        "44.762, 66.8319, 117.018, 229.873, 489.553", \
+                        "50.0528, 69.031, 116.922, 229.871, 489.557", \
+                        "98.4947, 114.425, 144.706, 235.817, 489.558");
                 }
             }
             timing () {
@@ -252,32 +252,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("99.6678, 120.777, 169.973, 286.21, 559.051", \
-                        "119.976, 141.149, 190.506, 307.057, 580.236", \
-                        "167.674, 188.957, 238.474, 355.219, 628.726", \
-                        "278.86, 300.181, 349.847, 466.841, 740.615", \
-                        "508.404, 529.082, 578.333, 695.091, 968.838");
+                    values ("97.5563, 120.705, 173.605, 293.309, 570.542", \
+                        "116.996, 140.215, 193.302, 313.364, 591.031", \
+                        "163.919, 187.272, 240.519, 360.787, 638.866", \
+                        "274.708, 298.136, 351.543, 472.113, 750.454", \
+                        "502.855, 525.813, 579.052, 699.542, 977.942");
                 }
                 rise_transition (hadra_delay) {
-                    values ("54.5301, 82.9286, 149.023, 304.89, 669.616", \
-                        "54.5269, 82.9281, 149.024, 304.891, 669.614", \
-                        "54.5121, 82.9274, 149.024, 304.888, 669.618", \
-                        "54.4231, 82.8906, 149.027, 304.885, 669.614", \
-                        "57.5691, 83.3731, 148.69, 304.811, 669.599");
+                    values ("58.6432, 89.1478, 159.004, 316.975, 681.77", \
+                        "58.6394, 89.146, 159, 316.974, 681.768", \
+                        "58.6389, 89.1452, 159.008, 316.975, 681.762", \
+                        "58.579, 89.1397, 159.009, 316.972, 681.765", \
+                        "60.706, 89.2139, 158.613, 316.763, 681.778");
                 }
                 cell_fall (hadra_delay) {
-                    values ("136.97, 147.051, 167.891, 214.442, 322.715", \
-                        "150.535, 160.613, 181.503, 228.11, 336.456", \
-                        "183.521, 193.595, 214.585, 261.375, 369.766", \
-                        "265.834, 275.981, 297.024, 343.974, 452.603", \
-                        "422.378, 435.14, 458.782, 507.413, 616.633");
+                    values ("132.543, 141.345, 158.878, 195.79, 280.142", \
+                        "145.991, 154.786, 172.334, 209.285, 293.694", \
+                        "179.467, 188.254, 205.859, 242.956, 327.428", \
+                        "264.122, 272.978, 290.647, 327.873, 412.515", \
+                        "429.638, 441.192, 461.598, 500.572, 586.171");
                 }
                 fall_transition (hadra_delay) {
-                    values ("30.9244, 41.4819, 67.3579, 131.535, 285.398", \
-                        "30.9565, 41.5056, 67.3581, 131.535, 285.428", \
-                        "31.0773, 41.5881, 67.3777, 131.524, 285.436", \
-                        "31.6911, 41.965, 67.5118, 131.565, 285.444", \
-                        "45.6001, 53.6226, 75.9216, 136.539, 287.298");
+                    values ("27.6244, 36.4008, 57.5213, 107.994, 228.143", \
+                        "27.6438, 36.4192, 57.5204, 107.988, 228.127", \
+                        "27.76, 36.5057, 57.5495, 107.958, 228.164", \
+                        "28.3138, 36.8301, 57.6794, 108.007, 228.153", \
+                        "42.611, 48.9419, 66.632, 113.59, 230.589");
                 }
             }
             timing () {
@@ -285,32 +285,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("80.94, 102.252, 151.881, 268.945, 542.972", \
-                        "98.703, 120.098, 169.824, 286.953, 561.053", \
-                        "139.842, 161.265, 211.095, 328.33, 602.492", \
-                        "231.344, 254.258, 304.445, 421.968, 696.345", \
-                        "379.398, 428.585, 508.146, 634.249, 909.948");
+                    values ("82.1588, 105.9, 160.161, 282.865, 566.498", \
+                        "98.9511, 122.79, 177.188, 300.009, 583.726", \
+                        "139.023, 162.887, 217.391, 340.344, 624.191", \
+                        "230.974, 255.982, 310.808, 434.055, 718.134", \
+                        "385.518, 439.319, 523.775, 654.342, 939.697");
                 }
                 rise_transition (hadra_delay) {
-                    values ("51.315, 79.2776, 144.925, 300.229, 664.23", \
-                        "51.3188, 79.277, 144.928, 300.223, 664.229", \
-                        "51.3984, 79.2863, 144.923, 300.226, 664.228", \
-                        "63.7167, 85.7532, 145.573, 300.238, 664.236", \
-                        "140.367, 162.196, 200.155, 315.236, 664.262");
+                    values ("54.9813, 85.589, 156.017, 315.816, 685.621", \
+                        "54.9854, 85.5894, 156.018, 315.818, 685.608", \
+                        "55.0073, 85.5895, 156.022, 315.813, 685.618", \
+                        "66.7853, 91.2804, 156.33, 315.826, 685.617", \
+                        "149.958, 172.474, 211.244, 330.114, 685.644");
                 }
                 cell_fall (hadra_delay) {
-                    values ("72.6462, 94.6476, 144.48, 259.346, 524.662", \
-                        "90.5003, 112.593, 162.541, 277.545, 542.979", \
-                        "132.938, 155.014, 205.053, 320.163, 585.743", \
-                        "235.615, 256.676, 306.058, 421.038, 686.654", \
-                        "449.907, 484.529, 544.016, 657.081, 921.817");
+                    values ("56.2677, 73.7952, 112.982, 200.029, 399.176", \
+                        "73.681, 91.2704, 130.556, 217.709, 416.932", \
+                        "116.121, 133.614, 172.909, 260.097, 459.444", \
+                        "219.274, 237.893, 276.218, 363.141, 562.383", \
+                        "428.525, 463.986, 521.868, 612.087, 810.062");
                 }
                 fall_transition (hadra_delay) {
-                    values ("58.2584, 85.5909, 148.774, 296.573, 640.467", \
-                        "58.262, 85.5903, 148.773, 296.571, 640.47", \
-                        "58.0298, 85.553, 148.771, 296.572, 640.471", \
-                        "67.1953, 89.6472, 148.792, 296.574, 640.469", \
-                        "128.048, 144.531, 180.556, 302.23, 640.466");
+                    values ("44.7988, 66.8375, 117.021, 229.876, 489.549", \
+                        "44.7963, 66.8395, 117.014, 229.877, 489.548", \
+                        "44.8007, 66.7391, 117.02, 229.872, 489.549", \
+                        "61.9636, 76.7052, 119.207, 229.869, 489.542", \
+                        "131.517, 145.672, 169.017, 246.814, 489.567");
                 }
             }
         }
@@ -320,21 +320,21 @@ library (hadra__tt_025C_0v50) {
         cell_footprint : "hadra_xor2";
         leakage_power () {
             when : "!A&!B";
-            value : 8.68315;
+            value : 8.10351;
         }
         leakage_power () {
             when : "!A&B";
-            value : 7.87752;
+            value : 5.97037;
         }
         leakage_power () {
             when : "A&!B";
-            value : 6.46988;
+            value : 6.42866;
         }
         leakage_power () {
             when : "A&B";
-            value : 14.388;
+            value : 14.3864;
         }
-        cell_leakage_power : 9.35463;
+        cell_leakage_power : 8.72225;
         pg_pin (VGND) {
             pg_type : primary_ground;
             voltage_name : VGND;
@@ -355,96 +355,96 @@ library (hadra__tt_025C_0v50) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00240222;
-            rise_capacitance : 0.00242065;
-            fall_capacitance : 0.0023838;
-            max_transition : 671;
+            capacitance : 0.00235167;
+            rise_capacitance : 0.0023734;
+            fall_capacitance : 0.00232995;
+            max_transition : 686;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00249671;
-            rise_capacitance : 0.00250846;
-            fall_capacitance : 0.00248497;
-            max_transition : 671;
+            capacitance : 0.00226861;
+            rise_capacitance : 0.0022767;
+            fall_capacitance : 0.00226052;
+            max_transition : 686;
         }
         pin (X) {
             direction : output;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
             function : "(A^B)";
-            max_capacitance : 0.0308;
+            max_capacitance : 0.0276;
             internal_power () {
                 related_pin : "A";
                 when : "!B";
                 rise_power (hadra_energy) {
-                    values ("0.000778679, 0.000783325, 0.000791046, 0.000800783, 0.000809089", \
-                        "0.000773887, 0.000778596, 0.000785798, 0.000795351, 0.000803999", \
-                        "0.000767668, 0.000772158, 0.000779, 0.000787542, 0.000795609", \
-                        "0.000761612, 0.000765155, 0.00077131, 0.000778433, 0.0007863", \
-                        "0.000762638, 0.000764536, 0.000768643, 0.000775671, 0.000786147");
+                    values ("0.000617417, 0.000622218, 0.000629817, 0.000639338, 0.000647062", \
+                        "0.000612697, 0.000617461, 0.000624907, 0.000634317, 0.00064204", \
+                        "0.000606388, 0.00061102, 0.000617936, 0.000626647, 0.000633274", \
+                        "0.000599931, 0.000604211, 0.000610871, 0.000617376, 0.000623424", \
+                        "0.000601856, 0.00060318, 0.000606728, 0.000613821, 0.000621807");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.0011896, 0.00119646, 0.00120692, 0.00122069, 0.00123345", \
-                        "0.00118674, 0.0011934, 0.00120381, 0.00121726, 0.00123018", \
-                        "0.00118206, 0.0011885, 0.0011988, 0.00121132, 0.00122352", \
-                        "0.00117505, 0.00118062, 0.00118921, 0.00119966, 0.00121057", \
-                        "0.00116421, 0.00116787, 0.00117421, 0.00118309, 0.00119318");
+                    values ("0.00110167, 0.00110731, 0.00111624, 0.00112828, 0.0011405", \
+                        "0.00109824, 0.00110376, 0.00111268, 0.00112439, 0.00113633", \
+                        "0.00109287, 0.00109832, 0.00110714, 0.00111799, 0.00112922", \
+                        "0.00108576, 0.00109076, 0.00109824, 0.00110739, 0.00111717", \
+                        "0.00107667, 0.00107993, 0.00108543, 0.00109286, 0.0011018");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power (hadra_energy) {
-                    values ("0.00179308, 0.00179759, 0.00180295, 0.00181439, 0.00182663", \
-                        "0.00178966, 0.00179405, 0.00179931, 0.00181084, 0.0018231", \
-                        "0.00178295, 0.001787, 0.00179299, 0.00180429, 0.00181643", \
-                        "0.00177542, 0.00177979, 0.00178658, 0.00179635, 0.00180911", \
-                        "0.00177421, 0.00177895, 0.0017869, 0.00179581, 0.00180777");
+                    values ("0.00164454, 0.00164892, 0.0016566, 0.00166655, 0.00167894", \
+                        "0.00164118, 0.00164565, 0.00165315, 0.00166288, 0.00167481", \
+                        "0.00163422, 0.00163868, 0.0016462, 0.00165573, 0.00166757", \
+                        "0.00162623, 0.00163096, 0.00163806, 0.00164834, 0.00165958", \
+                        "0.00162479, 0.00162902, 0.00163554, 0.00164671, 0.00165719");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00108956, 0.00109677, 0.00110861, 0.00112261, 0.00113681", \
-                        "0.00108748, 0.00109502, 0.00110653, 0.00112098, 0.00113494", \
-                        "0.00108128, 0.00108897, 0.00110029, 0.00111496, 0.00112866", \
-                        "0.0010683, 0.00107607, 0.00108748, 0.00110181, 0.00111549", \
-                        "0.00105172, 0.00105867, 0.00107023, 0.00108368, 0.00109793");
+                    values ("0.00109278, 0.00110026, 0.00111144, 0.00112465, 0.00113796", \
+                        "0.00108992, 0.00109749, 0.00110881, 0.00112221, 0.00113587", \
+                        "0.00108292, 0.00109024, 0.00110162, 0.00111528, 0.00112891", \
+                        "0.00106764, 0.00107504, 0.00108596, 0.00109979, 0.00111396", \
+                        "0.00104742, 0.00105503, 0.00106623, 0.00107907, 0.00109335");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 rise_power (hadra_energy) {
-                    values ("0.000618815, 0.000624194, 0.000632769, 0.00064221, 0.000650671", \
-                        "0.000612302, 0.000618019, 0.000625935, 0.000635307, 0.000643432", \
-                        "0.000603475, 0.000608248, 0.000615337, 0.000624549, 0.000632063", \
-                        "0.000594832, 0.000598505, 0.000604646, 0.000612064, 0.000620317", \
-                        "0.000595443, 0.000596861, 0.000599687, 0.000607987, 0.00061781");
+                    values ("0.000533907, 0.000539251, 0.000546222, 0.000556632, 0.00056588", \
+                        "0.000529031, 0.000534514, 0.000541104, 0.000551157, 0.000560598", \
+                        "0.000522626, 0.000527618, 0.000533412, 0.000542707, 0.000551255", \
+                        "0.000515764, 0.000519799, 0.000525414, 0.000533744, 0.000541293", \
+                        "0.000517729, 0.000519243, 0.000523448, 0.000529845, 0.000538969");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00120544, 0.00121219, 0.0012225, 0.00123559, 0.00124681", \
-                        "0.00120256, 0.00120904, 0.00121917, 0.00123165, 0.00124284", \
-                        "0.00119793, 0.00120384, 0.001213, 0.00122378, 0.00123418", \
-                        "0.00119067, 0.00119545, 0.00120269, 0.00121204, 0.00122187", \
-                        "0.00118946, 0.00119249, 0.0011978, 0.00120553, 0.00121479");
+                    values ("0.00108873, 0.00109437, 0.00110306, 0.00111444, 0.00112497", \
+                        "0.00108553, 0.00109103, 0.00109971, 0.00111062, 0.00112092", \
+                        "0.00108028, 0.0010857, 0.00109393, 0.00110361, 0.00111297", \
+                        "0.00107395, 0.00107848, 0.00108508, 0.00109317, 0.00110163", \
+                        "0.00107139, 0.00107402, 0.00107852, 0.00108506, 0.00109296");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power (hadra_energy) {
-                    values ("0.00186502, 0.00186932, 0.00187591, 0.00188586, 0.00189743", \
-                        "0.00185672, 0.00186094, 0.00186718, 0.00187701, 0.00188894", \
-                        "0.0018429, 0.00184681, 0.00185243, 0.0018626, 0.00187456", \
-                        "0.00182767, 0.00183147, 0.00183777, 0.00184703, 0.0018602", \
-                        "0.00182145, 0.00182615, 0.00183419, 0.00184268, 0.00185422");
+                    values ("0.00163789, 0.00164193, 0.0016493, 0.00165885, 0.00166982", \
+                        "0.00162921, 0.00163341, 0.00164055, 0.00164983, 0.00166045", \
+                        "0.00161519, 0.00161943, 0.00162635, 0.00163534, 0.00164564", \
+                        "0.00160113, 0.00160564, 0.00161232, 0.00162176, 0.00163149", \
+                        "0.00159588, 0.0015997, 0.0016064, 0.00161574, 0.00162468");
                 }
                 fall_power (hadra_energy) {
-                    values ("0.00111838, 0.00112559, 0.00113764, 0.001152, 0.00116698", \
-                        "0.00110679, 0.00111426, 0.00112603, 0.00114057, 0.00115517", \
-                        "0.00108933, 0.001097, 0.0011084, 0.00112291, 0.00113696", \
-                        "0.00107116, 0.00107853, 0.00108987, 0.00110411, 0.00111841", \
-                        "0.00105594, 0.00106353, 0.00107436, 0.00108802, 0.00110244");
+                    values ("0.00115579, 0.00116339, 0.00117455, 0.00118805, 0.00120208", \
+                        "0.00114297, 0.00115062, 0.00116177, 0.00117524, 0.00118946", \
+                        "0.00112396, 0.0011314, 0.00114257, 0.00115589, 0.00116943", \
+                        "0.00110344, 0.00111062, 0.00112176, 0.00113507, 0.00114893", \
+                        "0.00108747, 0.00109433, 0.00110412, 0.0011173, 0.00113193");
                 }
             }
             timing () {
@@ -452,32 +452,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("169.55, 179.502, 196.03, 225.307, 286.731", \
-                        "187.66, 197.622, 214.13, 243.4, 304.811", \
-                        "230.185, 240.131, 256.637, 285.871, 347.221", \
-                        "331.372, 341.307, 357.809, 387.033, 448.391", \
-                        "568.707, 579.159, 596.029, 625.394, 686.753");
+                    values ("138.561, 147.142, 162.086, 190.205, 251.902", \
+                        "156.031, 164.611, 179.548, 207.65, 269.34", \
+                        "198.121, 206.682, 221.602, 249.674, 311.297", \
+                        "301.047, 309.608, 324.525, 352.586, 414.201", \
+                        "545.804, 556.062, 572.313, 600.703, 662.169");
                 }
                 rise_transition (hadra_delay) {
-                    values ("39.3357, 43.8941, 55.1942, 87.375, 174.575", \
-                        "39.3268, 43.8863, 55.2015, 87.3577, 174.575", \
-                        "39.3187, 43.8762, 55.2062, 87.3657, 174.59", \
-                        "39.4064, 43.9933, 55.2644, 87.4103, 174.588", \
-                        "44.0112, 47.0965, 56.818, 87.8837, 174.532");
+                    values ("31.3481, 36.4616, 49.4982, 83.9829, 171.642", \
+                        "31.3465, 36.4646, 49.488, 83.9901, 171.651", \
+                        "31.3395, 36.5027, 49.5091, 84.016, 171.653", \
+                        "31.5452, 36.6746, 49.6268, 84.0334, 171.649", \
+                        "41.4424, 44.2862, 54.0194, 85.436, 171.663");
                 }
                 cell_fall (hadra_delay) {
-                    values ("189.989, 198.238, 212.918, 240.1, 296.31", \
-                        "207.858, 216.111, 230.773, 257.948, 314.144", \
-                        "248.082, 256.326, 270.995, 298.146, 354.316", \
-                        "339.65, 347.87, 362.526, 389.651, 445.811", \
-                        "540.971, 549.911, 565.288, 592.813, 649.041");
+                    values ("193.558, 201.658, 215.514, 239.692, 288.187", \
+                        "210.419, 218.526, 232.377, 256.549, 305.027", \
+                        "248.335, 256.428, 270.275, 294.42, 342.846", \
+                        "336.042, 344.133, 357.968, 382.104, 430.537", \
+                        "533.265, 542.391, 557.369, 582.314, 630.942");
                 }
                 fall_transition (hadra_delay) {
-                    values ("30.8525, 36.0473, 47.8937, 77.1337, 150.832", \
-                        "30.8934, 36.0351, 47.8956, 77.1328, 150.835", \
-                        "30.8914, 36.0401, 47.8836, 77.144, 150.842", \
-                        "30.9198, 36.1003, 47.9675, 77.1758, 150.858", \
-                        "35.2957, 39.6709, 50.3437, 78.2373, 151.102");
+                    values ("30.8817, 35.4614, 45.9294, 70.8539, 133.136", \
+                        "30.8769, 35.4592, 45.9313, 70.8438, 133.122", \
+                        "30.8853, 35.4707, 45.9318, 70.851, 133.124", \
+                        "30.9232, 35.5393, 45.9884, 70.9056, 133.173", \
+                        "36.5405, 40.4277, 49.6731, 72.9431, 133.777");
                 }
             }
             timing () {
@@ -485,32 +485,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("236.447, 246.019, 262.02, 290.783, 351.543", \
-                        "254.204, 263.783, 279.767, 308.522, 369.256", \
-                        "295.491, 305.068, 321.061, 349.805, 410.526", \
-                        "392.661, 402.242, 418.243, 446.962, 507.711", \
-                        "576.758, 586.35, 602.384, 631.101, 691.865");
+                    values ("211.254, 219.681, 234.421, 262.228, 323.474", \
+                        "228.314, 236.739, 251.475, 279.28, 340.503", \
+                        "269.034, 277.443, 292.19, 319.997, 381.21", \
+                        "367.47, 375.871, 390.593, 418.435, 479.644", \
+                        "558.474, 566.896, 581.632, 609.447, 670.65");
                 }
                 rise_transition (hadra_delay) {
-                    values ("37.6249, 42.2111, 53.5959, 85.8839, 172.936", \
-                        "37.6308, 42.2009, 53.5916, 85.9031, 172.932", \
-                        "37.6159, 42.2019, 53.5912, 85.9055, 172.93", \
-                        "37.6189, 42.2028, 53.5813, 85.8834, 172.928", \
-                        "37.6501, 42.2598, 53.635, 85.9179, 172.934");
+                    values ("30.6867, 35.831, 48.8393, 83.2052, 170.591", \
+                        "30.6733, 35.8306, 48.8436, 83.2088, 170.598", \
+                        "30.6748, 35.815, 48.8547, 83.2145, 170.593", \
+                        "30.6787, 35.8006, 48.8455, 83.2172, 170.589", \
+                        "30.7438, 35.8721, 48.8672, 83.182, 170.597");
                 }
                 cell_fall (hadra_delay) {
-                    values ("222.893, 229.13, 241.101, 265.749, 321.047", \
-                        "243.632, 249.886, 261.819, 286.505, 341.785", \
-                        "290.731, 296.981, 308.879, 333.592, 388.861", \
-                        "398.789, 405.061, 416.966, 441.627, 496.926", \
-                        "641.606, 647.803, 659.813, 684.377, 739.678");
+                    values ("210.358, 216.154, 226.966, 248.366, 295.699", \
+                        "230.248, 236.042, 246.868, 268.26, 315.615", \
+                        "276.54, 282.299, 293.123, 314.534, 361.873", \
+                        "385.279, 391.057, 401.808, 423.255, 470.589", \
+                        "635.526, 641.332, 652.209, 673.476, 720.839");
                 }
                 fall_transition (hadra_delay) {
-                    values ("22.6006, 27.4115, 39.4987, 70.5773, 147.124", \
-                        "22.6048, 27.4022, 39.4808, 70.5648, 147.146", \
-                        "22.5914, 27.3938, 39.4754, 70.5812, 147.137", \
-                        "22.6199, 27.4195, 39.4586, 70.5888, 147.136", \
-                        "22.6377, 27.4378, 39.5378, 70.6003, 147.134");
+                    values ("20.7605, 25.1836, 36.0808, 62.9559, 128.326", \
+                        "20.7473, 25.1748, 36.0857, 62.9612, 128.339", \
+                        "20.7498, 25.151, 36.0768, 62.9649, 128.345", \
+                        "20.7651, 25.1327, 36.045, 62.9665, 128.359", \
+                        "20.7801, 25.2145, 36.1026, 62.9695, 128.337");
                 }
             }
             timing () {
@@ -518,32 +518,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("156.089, 165.69, 181.754, 210.49, 271.229", \
-                        "174.208, 183.809, 199.86, 228.58, 289.317", \
-                        "216.498, 226.096, 242.126, 270.804, 331.477", \
-                        "317.53, 327.118, 343.166, 371.847, 432.523", \
-                        "552.794, 563.605, 580.521, 609.601, 670.301");
+                    values ("130.674, 139.129, 153.888, 181.715, 242.94", \
+                        "148.421, 156.873, 171.62, 199.426, 260.642", \
+                        "190.605, 199.033, 213.757, 241.527, 302.682", \
+                        "293.65, 302.089, 316.833, 344.61, 405.764", \
+                        "535.698, 546.428, 563.092, 591.523, 652.575");
                 }
                 rise_transition (hadra_delay) {
-                    values ("37.6936, 42.3263, 53.6952, 85.8881, 172.945", \
-                        "37.7268, 42.2955, 53.6882, 85.9008, 172.948", \
-                        "37.7338, 42.3436, 53.7378, 85.9254, 172.96", \
-                        "37.9021, 42.5262, 53.8606, 85.9683, 172.971", \
-                        "46.0961, 48.5752, 57.2083, 87.2089, 173.153");
+                    values ("30.7579, 35.8692, 48.8528, 83.2189, 170.612", \
+                        "30.7644, 35.8909, 48.8772, 83.2238, 170.615", \
+                        "30.7823, 35.9195, 48.9205, 83.2342, 170.619", \
+                        "31.1042, 36.1907, 49.066, 83.2865, 170.629", \
+                        "43.6746, 46.2299, 55.1961, 85.5932, 170.921");
                 }
                 cell_fall (hadra_delay) {
-                    values ("174.602, 182.844, 197.521, 224.701, 280.916", \
-                        "188.333, 196.576, 211.239, 238.385, 294.552", \
-                        "221.081, 229.315, 243.96, 271.078, 327.218", \
-                        "301.69, 309.918, 324.557, 351.669, 407.81", \
-                        "480.853, 491.428, 508.603, 537.741, 594.663");
+                    values ("181.902, 190.009, 203.864, 228.034, 276.511", \
+                        "196.357, 204.457, 218.307, 242.461, 290.901", \
+                        "231.397, 239.502, 253.335, 277.471, 325.879", \
+                        "318.035, 326.123, 339.938, 364.062, 412.479", \
+                        "520.546, 530.343, 545.922, 571.287, 620.013");
                 }
                 fall_transition (hadra_delay) {
-                    values ("30.898, 36.0713, 47.9051, 77.1379, 150.833", \
-                        "30.8944, 36.0851, 47.9098, 77.1411, 150.844", \
-                        "30.9332, 36.0883, 47.9281, 77.1641, 150.838", \
-                        "31.1351, 36.299, 48.0712, 77.2205, 150.856", \
-                        "44.0373, 47.5109, 56.6872, 82.5847, 152.873");
+                    values ("30.8956, 35.4985, 45.9406, 70.8429, 133.141", \
+                        "30.9171, 35.4916, 45.9526, 70.847, 133.144", \
+                        "30.9007, 35.5059, 45.9361, 70.8635, 133.167", \
+                        "31.0279, 35.6381, 46.0647, 70.9094, 133.197", \
+                        "40.944, 44.0085, 52.1563, 74.3405, 134.329");
                 }
             }
             timing () {
@@ -551,32 +551,32 @@ library (hadra__tt_025C_0v50) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (hadra_delay) {
-                    values ("246.08, 256.012, 272.48, 301.8, 363.261", \
-                        "263.513, 273.451, 289.91, 319.207, 380.644", \
-                        "304.315, 314.251, 330.716, 360.004, 421.423", \
-                        "400.688, 410.628, 427.108, 456.363, 517.81", \
-                        "578.247, 588.264, 604.864, 634.229, 695.763");
+                    values ("212.728, 221.298, 236.237, 264.326, 326.039", \
+                        "229.517, 238.083, 253.018, 281.113, 342.792", \
+                        "269.926, 278.475, 293.413, 321.522, 383.19", \
+                        "367.575, 376.119, 391.043, 419.166, 480.821", \
+                        "548.324, 556.954, 571.953, 600.131, 661.889");
                 }
                 rise_transition (hadra_delay) {
-                    values ("39.2956, 43.821, 55.1131, 87.3879, 174.567", \
-                        "39.2899, 43.8222, 55.1059, 87.3707, 174.567", \
-                        "39.279, 43.8114, 55.1099, 87.3911, 174.571", \
-                        "39.2909, 43.8137, 55.1035, 87.3596, 174.571", \
-                        "39.5879, 44.1448, 55.4162, 87.5727, 174.711");
+                    values ("31.3218, 36.443, 49.5053, 83.9952, 171.631", \
+                        "31.308, 36.4289, 49.4996, 83.9838, 171.625", \
+                        "31.3082, 36.428, 49.5061, 83.9977, 171.623", \
+                        "31.303, 36.4183, 49.4982, 84.01, 171.621", \
+                        "31.5989, 36.6755, 49.7462, 84.2204, 171.863");
                 }
                 cell_fall (hadra_delay) {
-                    values ("219.142, 225.382, 237.376, 262.019, 317.341", \
-                        "236.589, 242.837, 254.803, 279.463, 334.755", \
-                        "278.574, 284.83, 296.755, 321.416, 376.664", \
-                        "380.126, 386.385, 398.294, 422.978, 478.249", \
-                        "609.157, 615.462, 627.37, 652.022, 707.354");
+                    values ("207.399, 213.213, 224.02, 245.422, 292.772", \
+                        "224.25, 230.059, 240.868, 262.259, 309.606", \
+                        "265.937, 271.714, 282.539, 303.92, 351.211", \
+                        "369.539, 375.306, 386.104, 407.529, 454.851", \
+                        "609.898, 615.698, 626.416, 647.815, 695.159");
                 }
                 fall_transition (hadra_delay) {
-                    values ("22.6357, 27.4477, 39.5426, 70.6268, 147.2", \
-                        "22.6354, 27.4343, 39.5209, 70.6115, 147.199", \
-                        "22.6359, 27.446, 39.5122, 70.6077, 147.2", \
-                        "22.6644, 27.4446, 39.5066, 70.6017, 147.195", \
-                        "22.7153, 27.5163, 39.5838, 70.6263, 147.177");
+                    values ("20.776, 25.2174, 36.0986, 62.9901, 128.374", \
+                        "20.7675, 25.2225, 36.1037, 62.9805, 128.38", \
+                        "20.7645, 25.1855, 36.1043, 62.9815, 128.375", \
+                        "20.7661, 25.1532, 36.0689, 62.971, 128.388", \
+                        "20.896, 25.319, 36.1242, 63.0079, 128.387");
                 }
             }
         }

@@ -112,26 +112,23 @@ test runner-missing-folder {a folder that does not exist fails} -body {
     dict get $result code
 } -result 1
 
-test runner-pattern {the full-rail miss matches only hadra_xor2_1 near 0.089 V with A=1 B=1 at fs and 100 C} -body {
-    set pattern [dict get [read_misses tests/misses.txt] skew-4.4.hadra_xor2_1 match]
-    puts "  pattern of skew-4.4.hadra_xor2_1: $pattern"
-    set tail "not within 0.050 V of 0.00 V"
+test runner-pattern {the pin-delay miss of hadra_xor2_2 matches only its one arc 5.00 to 5.49 % slow} -body {
+    set pattern [dict get [read_misses tests/misses.txt] loop_runs-3.3.hadra_xor2_2 match]
+    puts "  pattern of loop_runs-3.3.hadra_xor2_2: $pattern"
     lmap result [list \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.080 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.099 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.079 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.100 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.250 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 25 C, $tail"] \
-        [list "hadra_xor2_1 with A=0 B=0 holds X at 0.089 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_2 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail"] \
-        [list "hadra_xor2_1 with A=1 B=1 holds X at 0.089 V at fs, 100 C, $tail" \
-            "hadra_xor2_1 with A=1 B=1 holds X at 0.060 V at fs, 25 C, $tail"] \
+        [list "A to X with B=1 fall +5.04 %"] \
+        [list "A to X with B=1 fall +5.00 %"] \
+        [list "A to X with B=1 fall +5.49 %"] \
+        [list "A to X with B=1 fall +5.50 %"] \
+        [list "A to X with B=1 fall -5.04 %"] \
+        [list "A to X with B=1 rise +5.04 %"] \
+        [list "B to X with A=1 fall +5.04 %"] \
+        [list "A to X with B=1 fall +5.04 %" "B to X with A=0 rise +6.00 %"] \
+        {} \
     ] {
         string match $pattern $result
     }
-} -result {1 1 1 0 0 0 0 0 0 0}
+} -result {1 1 1 0 0 0 0 0 0}
 
 # the real full-rail tests with an ngspice that crashes on the fs deck
 test runner-crash {a crash of ngspice on the library's fs deck fails the suite, and is no miss} -setup {
@@ -162,7 +159,7 @@ test runner-crash {a crash of ngspice on the library's fs deck fails the suite, 
 } -cleanup {
     set env(PATH) $path
     file delete -force $folder
-} -result {1 {{FAIL skew-4.4.hadra_xor2_1: listed as a miss, but raised an error}\
+} -result {1 {{FAIL skew-4.4.hadra_xor2_1: raised an error}\
     {FAIL skew-4.4.hadra_xor2_2: raised an error} {22 passed, 2 failed}} 1}
 
 cleanupTests

@@ -1,11 +1,16 @@
 # hadra_tap_1 layout
 
+# Device groups, none in a tap
+proc cell_groups {} {
+    return {}
+}
+
 # Draw the cell from its width vector
 #
 # A double-height well tap: p-taps tie the substrate to VGND at both outer
 # rails and one n-tap under the middle rail ties the n-well to VPWR.
 proc draw_cell {sizes} {
-    hadra::plan {} $sizes
+    hadra::plan [cell_groups] $sizes
     hadra::frame hadra_tap_1 1 tap
     set h $::hadra::rules::half_h
     set top $::hadra::rules::cell_h

@@ -1,5 +1,15 @@
 # hadra_xor2_1 layout
 
+# Device groups and their finger counts, one finger a group
+proc cell_groups {} {
+    return {
+        nor_a_n {row n fingers 1} nor_b_n {row n fingers 1}
+        nor_a_p {row p fingers 1} nor_b_p {row p fingers 1}
+        aoi_a_n {row n fingers 1} aoi_b_n {row n fingers 1} aoi_c_n {row n fingers 1}
+        aoi_a_p {row p fingers 1} aoi_b_p {row p fingers 1} aoi_c_p {row p fingers 1}
+    }
+}
+
 # Draw the cell from its width vector
 #
 # The lower half holds the NOR2 (T = !(A | B)) and the upper half the
@@ -7,19 +17,8 @@
 # halves; T climbs to the AOI21 on a third column that passes the lower
 # pfet row as a gap.
 proc draw_cell {sizes} {
-    set groups {
-        nor_a_n {row n} nor_b_n {row n} nor_a_p {row p} nor_b_p {row p}
-        aoi_a_n {row n} aoi_b_n {row n} aoi_c_n {row n}
-        aoi_a_p {row p} aoi_b_p {row p} aoi_c_p {row p}
-    }
-    set fingers [hadra::plan $groups $sizes]
-    dict for {group widths} $fingers {
-        if {[llength $widths] != 1} {
-            error "hadra_xor2_1: group $group needs [llength $widths] fingers; this layout holds one a group"
-        }
-    }
-    foreach group [dict keys $groups] {
-        set w($group) [lindex [dict get $fingers $group] 0]
+    dict for {group widths} [hadra::plan [cell_groups] $sizes] {
+        set w($group) [lindex $widths 0]
     }
 
     hadra::frame hadra_xor2_1 5

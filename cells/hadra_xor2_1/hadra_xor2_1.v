@@ -21,8 +21,8 @@ module hadra_xor2_1 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A => X) = (238.4280, 238.9550);
-        (B => X) = (238.4740, 214.5850);
+        (A => X) = (240.3980, 223.1970);
+        (B => X) = (240.5190, 205.8590);
     endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,16 @@
 # hadra_xor2_2 layout
 
+# Device groups and their finger counts
+proc cell_groups {} {
+    return {
+        nand_a_n {row n fingers 1} nand_b_n {row n fingers 1}
+        nand_a_p {row p fingers 1} nand_b_p {row p fingers 1}
+        oai_a_n {row n fingers 1} oai_b_n {row n fingers 1} oai_c_n {row n fingers 1}
+        oai_a_p {row p fingers 1} oai_b_p {row p fingers 1} oai_c_p {row p fingers 1}
+        inv_n {row n fingers 2} inv_p {row p fingers 2}
+    }
+}
+
 # Draw the cell from its width vector
 #
 # The lower half holds the NAND2 (N1 = !(A & B)) and the two-finger output
@@ -7,18 +18,7 @@
 # the OAI21 on column C, and XN comes down to the inverter on columns D1
 # and D2, which are joined by poly above the upper pfet row.
 proc draw_cell {sizes} {
-    set groups {
-        nand_a_n {row n} nand_b_n {row n} nand_a_p {row p} nand_b_p {row p}
-        oai_a_n {row n} oai_b_n {row n} oai_c_n {row n}
-        oai_a_p {row p} oai_b_p {row p} oai_c_p {row p}
-        inv_n {row n} inv_p {row p}
-    }
-    set fingers [hadra::plan $groups $sizes]
-    dict for {group widths} $fingers {
-        set want [expr {$group in {inv_n inv_p} ? 2 : 1}]
-        if {[llength $widths] != $want} {
-            error "hadra_xor2_2: group $group folds into [llength $widths] fingers; this layout holds $want"
-        }
+    dict for {group widths} [hadra::plan [cell_groups] $sizes] {
         set w($group) [lindex $widths 0]
         set w2($group) [lindex $widths end]
     }

@@ -21,8 +21,8 @@ module hadra_xor2_2 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A => X) = (321.0610, 308.8790);
-        (B => X) = (330.7160, 296.7550);
+        (A => X) = (292.1900, 293.1230);
+        (B => X) = (293.4130, 282.5390);
     endspecify
 endmodule
 `endcelldefine

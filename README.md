@@ -4,7 +4,7 @@ hadra is a library of double-height standard cells for SKY130 that run from a 0.
 
 A cell is 5.44 um high, which is two sky130_fd_sc_hd rows, and a whole number of hadra_dbl sites wide. The site is 0.46 x 5.44 um and is declared in lef/hadra_site.lef. VGND runs on the two outer met1 rails and VPWR on the middle one. The nfets sit in the outer halves next to VGND and the pfets in the inner halves next to VPWR, under one n-well. Because the rails are symmetric about the middle, a cell may be mirrored in x and in y.
 
-Each cell is painted in Magic by the shared painter in layout/ from a width vector of named device groups. A device group wider than one finger is folded into fingers, and no finger is narrower than 0.42 um, the smallest width that the kit's models cover. The transistor netlist of each cell is written in CDL apart from the layout, never generated from it, and is the reference for LVS.
+Each cell is painted in Magic by the shared painter in layout/ from a width vector of named device groups, which the sizing loop chooses (see Sizing). A device group wider than one finger is folded into fingers, and no finger is narrower than 0.42 um, the smallest width that the kit's models cover. The transistor netlist of each cell is written in CDL apart from the layout, never generated from it, and is the reference for LVS.
 
 ## Cells
 
@@ -14,7 +14,7 @@ Each cell is painted in Magic by the shared painter in layout/ from a width vect
 | hadra_xor2_2 | X = A ^ B, twice the drive | 7 | 17.52 |
 | hadra_tap_1 | well tap | 1 | 2.50 |
 
-hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers (2 x 0.42 um nfet, 2 x 1.00 um pfet). Its delay rises with load at 0.20 to 0.25 times the rate of hadra_xor2_1 on both edges at both corners, which sign-off holds under 0.5 through the drive bench (runs/drive_xor2.md).
+hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers. Its delay rises with load at 0.22 to 0.27 times the rate of hadra_xor2_1 on both edges at both corners, which the sizing loop and sign-off hold under 0.5 through the drive bench (runs/drive_xor2.md).
 
 hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
 
@@ -33,7 +33,7 @@ hadra_tap_1 has only VPWR and VGND. Signal pins lie on li1 at crossings of the l
 
 Every cell LEF gives its supply rails SHAPE ABUTMENT, as the kit's LEF does. Magic 8.3 writes NOWIREEXTENSIONATPIN into every LEF, a statement that LEF 5.6 made obsolete, so the painter takes that line out after `lef write`. Each cell of the Liberty carries a cell_footprint, the cell's name without its drive suffix (hadra_xor2 for hadra_xor2_1 and hadra_xor2_2), so that a resizer may swap cells of one function. A cell's name must therefore end in _N.
 
-Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl. The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
+Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl, written by the sizing loop) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl. The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
 
 ## Setting up
 
@@ -68,7 +68,7 @@ Set the following variables before you build.
 | SIGNOFF FAIL | a check failed that is not listed as pending |
 | SIGNOFF ERROR | the configuration could not be read |
 
-Two commands cover the normal work. `make` builds the library: it paints, extracts and characterises every cell into build/. `make check` builds the library and the sampler block, runs the test suite and then `signoff run`. Today `make check` ends with SIGNOFF OPEN and exits 0, because signoff/pending still holds rows for the cells, benches and faults that are not built yet (see Open items). The test suite passes with the listed misses of tests/misses.txt, which it prints.
+Two commands cover the normal work. `make` builds the library: it paints, extracts and characterises every cell into build/. `make check` builds the library and the sampler block, runs the test suite, measures each sized cell again (`make resim`) and then runs `signoff run`. Today `make check` ends with SIGNOFF OPEN and exits 0, because signoff/pending still holds rows for the cells, benches and faults that are not built yet (see Open items). The test suite passes with the listed misses of tests/misses.txt, which it prints.
 
 ## Using the cells in a block
 
@@ -113,6 +113,39 @@ For each cell and corner the characteriser first probes the cell. It runs one ng
 
 The vmin of hadra_xor2_1 at ss is compared with a second simulation that does not use the bench. tests/cases/supply_check_walk.sp walks A and B through 00, 01, 11 and 10 with the bench's step and load from the ss Liberty, and it must fail 10 mV under vmin_v and pass at every 10 mV from vmin_v to 0.50 V (tests/supply.test, supply-13.x).
 
+## Sizing
+
+The widths of every logic cell come from the sizing loop, sizing/loop.tcl, which paints, extracts and simulates each candidate width vector and keeps the feasible one with the least J = E D. D is the worst delay over every arc and output edge, and E = E_switch + P_leak x 20 D, the mean supply energy of an output transition and the leakage of a cycle twenty delays long. Each cell has a settings file, sizing/NAME.tcl, with its start vector, its pull-up flavour patterns, its evaluation count and seed, and, for a stronger drive, the weaker cell whose load slopes bound it. The device groups and their finger counts come from the cell's generator (`cell_groups` in cells/NAME/NAME.tcl), the area cap from the specification's area goal and the noise floor from its noise row.
+
+Each candidate runs in a folder of its own under build/sizing/NAME/.
+
+| step | what is run | infeasible when |
+|---|---|---|
+| check | every group folds into the generator's finger count, each finger from 0.42 um to the painter's limit, within its bounds | refused, before anything is painted |
+| paint | layout/paint.sh, and the area from the LEF | over the area cap |
+| extract | sizing/apply.tcl writes the candidate's CDL into the folder, and `signoff extract signoff/hadra.toml NAME -D layout_dir=FOLDER/gds -D cdl_dir=FOLDER` extracts and matches the layout against it | the tool fails |
+| tt | one ngspice process: every arc and edge with each input driven through a minimum inverter (nfet_01v8_lvt 0.42 um, pfet_01v8 0.84 um) from a 50 ns ramp (20 % to 80 %) into 4 fF, the leakage of every input state, and the transfer curves of benches/supply.tcl | a noise margin under 0.10 V |
+| ss | the noise margins of benches/supply.tcl | a noise margin under 0.10 V |
+| full rail | benches/skew.tcl at ff, sf and fs, at -40 C, 25 C and 100 C | an output more than 10 % from its rail |
+| drive | benches/drive.tcl at tt and ss, for a cell with a weaker cell named | a load slope over half the weaker cell's, on either edge at either corner |
+
+Delay is taken from the inverter's input, and the inverters' supply energy counts in E, so that a wider input is not free. The same transient gives the delay and slew at the cell's own pin. A candidate whose tool fails is logged infeasible with the tool's message, and the search goes on.
+
+The search is tcllib's Nelder-Mead on the widths snapped to 0.01 um, one run for each flavour pattern, from the start vector with a step of a quarter of each group's range signed toward its wider side, until the pattern's count of evaluations is spent. The optimiser sees 1e30 for an infeasible candidate and the log keeps inf. A point already in the log is not measured again, and if the descent stops early it starts again from the pattern's best point with steps signed from the seed. A pattern with pfet_01v8_lvt pull-ups is first screened by a full-rail run of its CDL on the widest nfets and the narrowest lvt pull-ups, and is logged and left out when it fails. Every row of runs/sizing/NAME.csv is one candidate: index, pattern, width vector, flavours, area, delay, pin delay, energy, the inverters' part of it, leakage, the noise margins at tt and ss, full rail, drive ratio, J, feasibility and the reason. The loop writes the best row's vector to cells/NAME/sizes.tcl with the row's index, and sizing/apply.tcl rewrites the widths of the CDL from it.
+
+| cell | patterns searched | patterns refused by the screen | candidates | best J (fJ ns) | run |
+|---|---|---|---|---|---|
+| hadra_xor2_1 | all pfet_01v8 | lvt in the NOR2 stack, lvt in the AOI21 stack | 60 and 2 screens | 304.1 | runs/sizing/hadra_xor2_1.md |
+| hadra_xor2_2 | all pfet_01v8 | lvt in the OAI21 stack | 60 and 1 screen | 591.3 | runs/sizing/hadra_xor2_2.md |
+
+| command | what it does |
+|---|---|
+| `make size CELL=NAME` | runs the loop on one cell, appends to its log, and writes its sizes.tcl and CDL widths. Run `make views` after it. |
+| `make resim` | repaints, extracts and measures each sized cell's committed vector in build/resim/ and fails unless J lies within 2 % of its logged row. `make resim CELL=NAME` runs one cell. |
+| `tclsh sizing/loop.tcl size NAME --count N --out FOLDER` | a trial run that writes its log and vector into FOLDER and leaves the cell alone |
+
+The loop prints its patterns, count and expected core-hours before it starts, and its rows, ngspice decks and time at the end. A candidate costs about 10 s of one core for hadra_xor2_1 and 30 s for hadra_xor2_2, which also runs the drive bench twice.
+
 ## Sampler block
 
 The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
@@ -149,9 +182,9 @@ tests/block.test runs each check on the built databases and on cases that must f
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells and ends with a line of the form `N passed, N failed`, and then runs `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole of .ci/run takes about four minutes on 8 cores and six on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells, runs a short sizing loop on hadra_xor2_1 and ends with a line of the form `N passed, N failed`, then `make resim`, and then `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole of .ci/run takes about four minutes on 8 cores and six on 2 (runs/ci_times.md).
 
-The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. hadra_xor2_1 fails skew-4.4.hadra_xor2_1 today at fs and 100 C, where X sits at 0.089 V with A and B high. The miss is listed in tests/misses.txt with a pattern that allows 0.080 to 0.099 V only.
+The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. The first hadra_xor2_1 failed skew-4.4 at fs and 100 C, where X sat at 0.089 V with A and B high. The sizing loop holds every candidate to full rail, and the sized cell passes.
 
 | target | what it does |
 |---|---|
@@ -163,6 +196,8 @@ The suite includes the full-rail test, tests/skew.test. It holds the output of e
 | `make signoff` | `make lib` and `make block`, then `signoff run signoff/hadra.toml` |
 | `make kit` | `make extract`, then each hadra cell beside the kit's nearest cell at 0.5 V at tt and ss, printed and not gated (runs/kit_xor2.md) |
 | `make views` | `make lib`, then copies build/lef/*.lef and build/lib/*.lib over the committed LEF and Liberty, and writes the specify delays of each Verilog model from lib/hadra__tt_025C_0v50.lib |
+| `make size CELL=NAME` | the sizing loop on one cell (see Sizing) |
+| `make resim` | each sized cell's committed vector measured again, within 2 % of its logged J |
 | `make clean` | removes build/ |
 
 While you work on one check, `signoff run signoff/hadra.toml --only lvs` runs that check alone and ends with SIGNOFF PARTIAL. Each run writes its report and tool logs to build/signoff/hadra/.
@@ -179,6 +214,8 @@ While you work on one check, `signoff run signoff/hadra.toml --only lvs` runs th
 | build/log/ | paint logs | never |
 | build/block/ | the sampler's databases, DEF, GDS and step logs | never |
 | build/signoff/ | sign-off reports and tool logs | never |
+| build/sizing/, build/resim/ | the loop's candidate folders and the re-simulations | never |
+| runs/sizing/ | the loop's log of each sized cell (NAME.csv) and its summary (NAME.md) | yes |
 | lef/ | hadra_site.lef and the LEF of each cell | yes |
 | lib/ | Liberty of each corner | yes |
 
@@ -186,4 +223,4 @@ The LEF in lef/ and the Liberty in lib/ are rebuilt by every build and compared 
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the sizing loop, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
