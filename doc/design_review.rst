@@ -172,9 +172,9 @@ that does not exist yet, and the folder where it will be built is named.
      - The CI budget is set in core-minutes and measured under
        ``taskset -c 0,1``.
      - .ci/run and each make stage print the wall time and core count. A
-       whole .ci/run under ``taskset -c 0,1`` took 59 s for the three cells
-       built so far (runs/ci_times.md); it is to be timed again as the
-       characteriser and the block come in.
+       whole .ci/run under ``taskset -c 0,1`` took 724 s at d649a3d, with
+       the characteriser, the block, the sizing loop's tests and
+       re-simulations and sign-off (runs/ci_times.md).
      - in place
    * - 10
      - The flavour search multiplies into days per cell

@@ -8,10 +8,10 @@ namespace eval hadra::apply {
     }
 }
 
-# Read the width vector that a sizes file sets
-proc hadra::apply::read_sizes {path} {
+# Read one variable that a Tcl file sets, in a safe interpreter
+proc hadra::apply::read_variable {path name what who} {
     if {![file readable $path]} {
-        error "apply: cannot read width vector $path"
+        error "$who: cannot read $what $path"
     }
     set reader [interp create -safe]
     try {
@@ -19,19 +19,24 @@ proc hadra::apply::read_sizes {path} {
         set text [read $channel]
         close $channel
         if {[catch {$reader eval $text} message]} {
-            error "apply: $path: $message"
+            error "$who: $path: $message"
         }
-        if {![$reader eval {info exists sizes}]} {
-            error "apply: $path sets no width vector"
+        if {![$reader eval [list info exists $name]]} {
+            error "$who: $path sets no $what"
         }
-        set sizes [$reader eval {set sizes}]
+        set value [$reader eval [list set $name]]
     } finally {
         interp delete $reader
     }
-    if {[catch {dict size $sizes}]} {
-        error "apply: $path sets a width vector that is not a dict"
+    if {[catch {dict size $value}]} {
+        error "$who: $path sets a $what that is not a dict"
     }
-    return $sizes
+    return $value
+}
+
+# Read the width vector that a sizes file sets
+proc hadra::apply::read_sizes {path} {
+    return [read_variable $path sizes "width vector" apply]
 }
 
 # Format a width for a device line

@@ -44,27 +44,7 @@ proc hadra::loop::settings {cell {path ""}} {
     if {$path eq ""} {
         set path [file join $root sizing $cell.tcl]
     }
-    if {![file readable $path]} {
-        error "loop: no settings $path for $cell"
-    }
-    set reader [interp create -safe]
-    try {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$reader eval $text} message]} {
-            error "loop: $path: $message"
-        }
-        if {![$reader eval {info exists loop}]} {
-            error "loop: $path sets no loop settings"
-        }
-        set settings [$reader eval {set loop}]
-    } finally {
-        interp delete $reader
-    }
-    if {[catch {dict size $settings}]} {
-        error "loop: $path: the settings are not a dict"
-    }
+    set settings [hadra::apply::read_variable $path loop "loop settings" loop]
     foreach key {start patterns count seed short_count reference core_s} {
         if {![dict exists $settings $key]} {
             error "loop: $path has no $key"
@@ -128,33 +108,28 @@ proc hadra::loop::bounds {info} {
     return [list [format %.2f $low] [format %.2f $high]]
 }
 
-# Return the area cap of a cell from the specification's goals
-proc hadra::loop::area_cap {cell} {
+# Return the bound that follows a figure's line in the specification
+proc hadra::loop::limit {figure key} {
     variable root
     set path [file join $root signoff hadra.limits.toml]
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set pattern "figure\\s*=\\s*\"[string map {. \\.} $cell].area_um2\"\\s*\n\\s*max\\s*=\\s*(\\S+)"
-    if {![regexp $pattern $text -> cap] || ![string is double -strict $cap]} {
-        error "loop: the specification has no area goal for $cell"
+    set pattern "figure\\s*=\\s*\"[string map {. \\.} $figure]\"\\s*\n\\s*$key\\s*=\\s*(\\S+)"
+    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+        error "loop: the specification gives no $key for $figure"
     }
-    return $cap
+    return $value
+}
+
+# Return the area cap of a cell from the specification's goals
+proc hadra::loop::area_cap {cell} {
+    return [limit $cell.area_um2 max]
 }
 
 # Return the least noise margin that the specification allows a cell
 proc hadra::loop::noise_floor {cell} {
-    variable root
-    set path [file join $root signoff hadra.limits.toml]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set short [string range $cell [string length hadra_] end]
-    set pattern "figure\\s*=\\s*\"supply_$short.nm_v\"\\s*\n\\s*min\\s*=\\s*(\\S+)"
-    if {![regexp $pattern $text -> floor] || ![string is double -strict $floor]} {
-        error "loop: the specification has no noise row for $cell"
-    }
-    return $floor
+    return [limit supply_[string range $cell [string length hadra_] end].nm_v min]
 }
 
 # Vectors

@@ -580,4 +580,16 @@ test loop-11.8 {a delay at zero fails} -body {
     bench_reduce s_0_fall 0
 } -returnCodes error -match glob -result {*not above zero}
 
+test loop-10.5 {the area cap and the noise floor come from the specification} -body {
+    list [hadra::loop::area_cap hadra_xor2_1] [hadra::loop::area_cap hadra_xor2_2] [hadra::loop::noise_floor hadra_xor2_1]
+} -result {12.517 22.527 0.10}
+
+test loop-10.6 {a cell that the specification does not name fails} -body {
+    hadra::loop::area_cap nokit_cell
+} -returnCodes error -result {loop: the specification gives no max for nokit_cell.area_um2}
+
+test loop-10.7 {missing settings fail} -body {
+    hadra::loop::settings nokit_cell
+} -returnCodes error -match glob -result {loop: cannot read loop settings *sizing/nokit_cell.tcl}
+
 cleanupTests

@@ -210,12 +210,16 @@ test loop_runs-2.1 {a short run on hadra_xor2_1 passes its starting simplex and 
 set committed_rows [dict create]
 
 # Measure the committed width vector of a cell once for this file
+#
+# The drive bench is left out, because these tests read delays, energy
+# and leakage only, and `make resim` runs the whole measurement.
 proc committed_row {cell} {
     global committed_rows root
     if {![dict exists $committed_rows $cell]} {
         set folder [scratch loop-committed-$cell]
         lassign [hadra::loop::committed [file join $root cells $cell sizes.tcl]] sizes
-        set result [hadra::loop::evaluate $cell $folder $sizes [hadra::loop::settings $cell]]
+        set settings [dict replace [hadra::loop::settings $cell] reference ""]
+        set result [hadra::loop::evaluate $cell $folder $sizes $settings]
         dict set committed_rows $cell [dict replace $result folder $folder]
     }
     return [dict get $committed_rows $cell]

@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build, characterisation, sampler block, tests and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit 02e0f19, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again.
+These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit d649a3d, the landing of the sizing loop, run on 2026-12-20 with an empty HOME, one after the other on an otherwise idle machine. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again.
 
 ## .ci/run stages
 
@@ -11,16 +11,29 @@ Each stage prints its own time. The figures come from
 
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
-| install and tool check | 0 | 0 | 0.0 | |
-| paint and LEF (`make cells`) | 3 | 3 | 0.1 | 4, with extraction |
-| extract (`make extract`) | 2 | 2 | 0.1 | (above) |
-| characterisation, two corners (`make lib`) | 95 | 162 | 5.4 | 20 |
+| install and tool check | 1 | 1 | 0.0 | |
+| paint and LEF (`make cells`) | 3 | 2 | 0.1 | 4, with extraction |
+| extract (`make extract`) | 2 | 3 | 0.1 | (above) |
+| characterisation, two corners (`make lib`) | 99 | 165 | 5.5 | 20 |
 | place and route of the sampler (`make block`) | 3 | 4 | 0.1 | 6 |
-| tests (`make test`, 495 tests: 494 passed and one listed miss) | 106 | 107 | 3.6 | 6 |
-| `signoff run`, faults included | 33 | 72 | 2.4 | 50 |
-| whole .ci/run | 242 | 350 | 11.7 | 120 (60 minutes on 2 cores) |
+| tests (`make test`, 580 tests: 578 passed and two listed misses) | 348 | 400 | 13.3 | 6, and 10 for the sizing loop's share |
+| re-simulation of the sized cells (`make resim`) | 79 | 78 | 2.6 | (in the sizing loop's share) |
+| `signoff run`, faults included | 31 | 71 | 2.4 | 50 |
+| whole .ci/run | 566 | 724 | 24.1 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The test stage runs one test file at a time, so it takes as long on 8 cores as on 2. Sign-off's routed check of the sampler's GDS took 16 s on 8 cores and 23 s on 2, side by side with the other checks.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The test stage runs one test file at a time, so it takes nearly as long on 8 cores as on 2.
+
+## Sizing loop
+
+The loop's share of CI is the short loop run on hadra_xor2_1 (loop_runs-2.1 in tests/loop_runs.test, 14 candidates against a starting simplex of 11) and `make resim` on both sized cells. Measured under `taskset -c 0,1`:
+
+| part | wall (s) | core-minutes, wall times two | core-minutes, CPU time |
+|---|---|---|---|
+| short loop run, 14 candidates and two screens, 76 ngspice processes | 110 | 3.7 | 2.8 |
+| `make resim`, hadra_xor2_1 (12 s) and hadra_xor2_2 (66 s) | 78 | 2.6 | 1.5 |
+| the loop's share | 188 | 6.3 | 4.3 |
+
+That is within the 10 core-minutes that the sizing loop may spend in CI. The short run's and the re-simulations' wall times come from the 2-core .ci/run above; the CPU times come from the same commands run apart under `taskset -c 2,3` on the same machine (short run 111 s wall, 165 s of CPU; `make resim` 90 s wall, 89 s of CPU). hadra_xor2_2 costs more because each of its measurements also runs the drive bench at tt and ss, and its re-simulation first measures the committed hadra_xor2_1 with the same bench. The rest of tests/loop_runs.test, the candidates measured by single tests and the decks that check the loop's figures, took 285 s of wall time and 5.7 core-minutes of CPU under `taskset -c 2,3`, short run included, so the test stage now spends more than its first budget of 6 core-minutes.
 
 ## Characterisation
 

@@ -4,12 +4,12 @@ benches/drive.tcl takes the arcs of a cell from its Verilog model and drives eac
 
 | corner | edge of X | hadra_xor2_1 (ns/fF) | hadra_xor2_2 (ns/fF) | ratio |
 |---|---|---|---|---|
-| tt, 25 C | rise | 15.57 | 3.904 | 0.251 |
-| tt, 25 C | fall | 15.23 | 3.611 | 0.237 |
-| ss, -40 C | rise | 1847 | 415.4 | 0.225 |
-| ss, -40 C | fall | 1642 | 328.0 | 0.200 |
+| tt, 25 C | rise | 18.22 | 4.159 | 0.228 |
+| tt, 25 C | fall | 12.91 | 3.536 | 0.274 |
+| ss, -40 C | rise | 1885 | 415.2 | 0.220 |
+| ss, -40 C | fall | 1208 | 309.3 | 0.256 |
 
-The worst delay into 4 fF is 187.2 ns for hadra_xor2_1 and 281.0 ns for hadra_xor2_2 at tt, and 17.48 us and 26.90 us at ss. hadra_xor2_2 is slower into a small load because of its third stage. By these figures it is the faster cell from about 12 fF at tt and 11 fF at ss.
+The worst delay into 4 fF is 177.4 ns for hadra_xor2_1 and 247.2 ns for hadra_xor2_2 at tt, and 14.61 us and 21.46 us at ss. hadra_xor2_2 is slower into a small load because of its third stage. By these figures it is the faster cell from about 9 fF at both corners.
 
 ## Cross-check
 
@@ -17,12 +17,12 @@ tests/drive.test runs the bench on the extracted hadra_xor2_2 at tt beside a sep
 
 | figure | bench | deck | off |
 |---|---|---|---|
-| slope_rise_ns_per_ff (A with B at 0) | 3.904 | 3.903 | +0.03 % |
-| slope_fall_ns_per_ff (A with B at 0) | 3.611 | 3.611 | +0.01 % |
-| delay_ns (B falling with A at 1, rise of X) | 281.0 | 281.1 | -0.02 % |
+| slope_rise_ns_per_ff (A with B at 0) | 4.159 | 4.16 | -0.00 % |
+| slope_fall_ns_per_ff (A with B at 0) | 3.536 | 3.536 | -0.00 % |
+| delay_ns (B falling with A at 1, rise of X) | 247.2 | 247.3 | -0.01 % |
 
-The other edge lies 8 % (slopes) and 13 % (delay) away, so an exchanged edge would show. The tests hold each figure within 5 % of its own edge and nearer its own edge than the other.
+The tests hold each figure within 5 % of its own edge and nearer its own edge than the other. The other edge of a slope lies 15 % to 18 % away, so an exchanged slope would fail both tests. For the delay, the fall of X on the same arc (236.7 ns) lies only 4.5 % away, inside the 5 %, so there only the test of the nearer edge, drive-5.6, would catch an exchanged edge.
 
 ## Commands
 
-The figures come from `make check` on the merged tree of this issue, in the notes of its `signoff run signoff/hadra.toml` spec check (stretch rows xor2_*_slope_*), its goals xor2_2_*_slope_ratio_* and the logs under build/signoff/hadra/spec/drive_xor2_*/, and the cross-check from the drive-5.1 to drive-5.7 lines of its test stage.
+The figures come from `make check` at commit d649a3d on 2026-12-20, after the cells were sized by the loop, in the notes of its `signoff run signoff/hadra.toml` spec check (stretch rows xor2_*_slope_*), its goals xor2_2_*_slope_ratio_* and the logs under build/signoff/hadra/spec/drive_xor2_*/, and the cross-check from the drive-5.1 to drive-5.7 lines of its test stage.

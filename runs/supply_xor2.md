@@ -20,12 +20,12 @@ The noise margins come from DC transfer curves at the corner's supply, one for e
 
 | cell | corner | vmin_v (V) | nm_v (V) | nm_low_v (V) | nm_high_v (V) | dc_vmin_v (V) | step_ns |
 |---|---|---|---|---|---|---|---|
-| hadra_xor2_1 | tt, 25 C | 0.31 | 0.1522 | 0.2494 | 0.1522 | 0.21 | 18106.5 |
-| hadra_xor2_1 | ss, -40 C | 0.37 | 0.1854 | 0.2393 | 0.1854 | 0.12 | 1.94865e+06 |
-| hadra_xor2_2 | tt, 25 C | 0.27 | 0.1920 | 0.2886 | 0.1920 | 0.18 | 27248 |
-| hadra_xor2_2 | ss, -40 C | 0.34 | 0.2115 | 0.2728 | 0.2115 | 0.11 | 2.89122e+06 |
+| hadra_xor2_1 | tt, 25 C | 0.31 | 0.1576 | 0.2466 | 0.1576 | 0.21 | 17360.5 |
+| hadra_xor2_1 | ss, -40 C | 0.36 | 0.1824 | 0.2441 | 0.1824 | 0.14 | 1.71827e+06 |
+| hadra_xor2_2 | tt, 25 C | 0.27 | 0.1982 | 0.2830 | 0.1982 | 0.18 | 23623.7 |
+| hadra_xor2_2 | ss, -40 C | 0.34 | 0.2135 | 0.2724 | 0.2135 | 0.12 | 2.31984e+06 |
 
-Both cells meet the specification (vmin_v at most 0.40 V at ss, nm_v at least 0.10 V at tt and ss). The high-level margin is the smaller one in every case. For hadra_xor2_1 it is set by B with A at 1 at both corners, and for hadra_xor2_2 by B with A at 0 at tt and by A with B at 1 at ss. The walk of hadra_xor2_1 at ss fails at 0.36 V on the step to A = B = 1, where X falls through the series pair of nfet_01v8_lvt and sits at 0.038 V at the end of the step, 2 mV outside the band.
+Both cells meet the specification (vmin_v at most 0.40 V at ss, nm_v at least 0.10 V at tt and ss). The high-level margin is the smaller one in every case. For hadra_xor2_1 it is set by B with A at 1 at both corners, and for hadra_xor2_2 by A with B at 0 at tt and by B with A at 1 at ss. The walk of hadra_xor2_1 at ss fails at 0.35 V on the step to A = B = 1, where X falls through the series pair of nfet_01v8_lvt and sits at 0.048 V at the end of the step, 13 mV outside the band.
 
 The step comes from the Liberty that `make lib` wrote into build/lib (hadra__tt_025C_0v50.lib and hadra__ss_n40C_0v50.lib, equal to the committed copies in lib/). nm_v, nm_low_v, nm_high_v and dc_vmin_v do not read the Liberty. Without a Liberty in build/lib the bench fails.
 
@@ -44,17 +44,17 @@ tests/supply.test runs the bench's transfer-curve routine on a minimum inverter 
 | ss | NM_L | 0.2425 | 0.2432 |
 | ss | NM_H | 0.1709 | 0.1711 |
 
-vmin is checked with a second simulation for hadra_xor2_1 at ss. The test runs the bench with the Liberty in build/lib for vmin_v and step_ns, and then a deck written apart from the bench, tests/cases/supply_check_walk.sp, which walks A and B through 00, 01, 11 and 10 and back to 00 and judges X at the end of each step against 10 % of the supply. It takes the netlist, the step and the load from the test, and walks 10 mV under vmin_v and every 10 mV from vmin_v to 0.50 V in one ngspice process. The test reads the step (100 times the slowest delay at the first slew and the middle load, 1.94865e+06 ns) and the load (5.44 fF) from the Liberty with char/liberty.tcl, and the step equals the bench's.
+vmin is checked with a second simulation for hadra_xor2_1 at ss. The test runs the bench with the Liberty in build/lib for vmin_v and step_ns, and then a deck written apart from the bench, tests/cases/supply_check_walk.sp, which walks A and B through 00, 01, 11 and 10 and back to 00 and judges X at the end of each step against 10 % of the supply. It takes the netlist, the step and the load from the test, and walks 10 mV under vmin_v and every 10 mV from vmin_v to 0.50 V in one ngspice process. The test reads the step (100 times the slowest delay at the first slew and the middle load, 1.71827e+06 ns) and the load from the Liberty with char/liberty.tcl, and the step equals the bench's. The test does not print the load. It is the middle load of the ss tables, 5.14 fF, as the lib stage of the same run printed them.
 
 | supply (V) | X at the end of steps 00, 01, 11, 10, 00 (V) | walk |
 |---|---|---|
-| 0.36 | 0.0000, 0.3600, 0.0384, 0.3600, 0.0000 | fails |
-| 0.37 | 0.0000, 0.3700, 0.0017, 0.3700, 0.0000 | passes |
+| 0.35 | 0.0000, 0.3499, 0.0480, 0.3500, 0.0000 | fails |
+| 0.36 | 0.0000, 0.3600, 0.0029, 0.3600, 0.0000 | passes |
 
-The walk passes at every 10 mV from 0.37 V to 0.50 V. A stand-in cell whose X sits at given levels holds the deck's band: 0.0499 and 0.4501 V pass at 0.50 V, and 0.0501, -0.0501, 0.4499 and 0.5501 V each fail. hadra_xor2_2 is not walked by the deck.
+The walk passes at every 10 mV from 0.36 V to 0.50 V. A stand-in cell whose X sits at given levels holds the deck's band: 0.0499 and 0.4501 V pass at 0.50 V, and 0.0501, -0.0501, 0.4499 and 0.5501 V each fail. hadra_xor2_2 is not walked by the deck.
 
 The unit tests of the Liberty reading in tests/supply.test use two small stand-in files, tests/cases/supply_standin_tt.lib and tests/cases/supply_standin_ss.lib, so that they do not depend on a build.
 
 ## Commands
 
-The results come from the `signoff run signoff/hadra.toml` of `make check` on 2026-12-20 at the merge of the finer characterisation step (Liberty stepped at a two-thousandth of each window), in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 4.3 s to 5.9 s, with six or seven transients in eight or nine ngspice runs. The cross-checks come from the supply-12.1 to supply-13.11 lines of `tclsh tests/supply.test`, run after `make lib`. The tests of vmin take 8 s in 16 ngspice runs: the bench's eight, one run of the deck with 15 transients and seven short runs on the stand-in.
+The results come from the `signoff run signoff/hadra.toml` of `make check` at commit d649a3d on 2026-12-20, after the cells were sized by the loop, in the logs under build/signoff/hadra/spec/supply_xor2_*/. Each run of the bench took 7.8 s to 12.0 s, with six or seven transients in eight or nine ngspice runs. The cross-checks come from the supply-12.1 to supply-13.11 lines of the test stage of the same run, which follows its lib stage. The tests of vmin make 16 ngspice runs, which are the bench's eight, one run of the deck with 16 transients and seven short runs on the stand-in. Their time is not printed by this run.
