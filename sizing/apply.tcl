@@ -109,6 +109,23 @@ proc hadra::apply::rewrite {text sizes source} {
     return [join $lines \n]
 }
 
+# Write the committed CDL of a cell with the widths of a vector to a file
+proc hadra::apply::write_cdl {root cell sizes target} {
+    set source [file join $root cells $cell $cell.cdl]
+    if {![file readable $source]} {
+        error "apply: cannot read $source"
+    }
+    set channel [open $source r]
+    set text [read -nonewline $channel]
+    close $channel
+    set result [rewrite $text $sizes $source]
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts $channel $result
+    close $channel
+    return $target
+}
+
 # Write a cell's CDL from a width vector
 #
 # With no folder the committed CDL is rewritten in place; otherwise the
@@ -134,24 +151,12 @@ proc hadra::apply::main {argv} {
             error $usage
         }
     }
-    set source [file join $root cells $cell $cell.cdl]
-    if {![file readable $source]} {
-        error "apply: cannot read $source"
-    }
-    set channel [open $source r]
-    set text [read -nonewline $channel]
-    close $channel
-
-    set result [rewrite $text [read_sizes $sizes_path] $source]
     if {$folder eq ""} {
-        set target $source
+        set target [file join $root cells $cell $cell.cdl]
     } else {
         set target [file join $folder $cell $cell.cdl]
-        file mkdir [file dirname $target]
     }
-    set channel [open $target w]
-    puts $channel $result
-    close $channel
+    write_cdl $root $cell [read_sizes $sizes_path] $target
     puts "apply: $cell from [file tail $sizes_path] to $target"
 }
 

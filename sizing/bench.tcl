@@ -30,22 +30,6 @@ namespace eval hadra::sizing {
     }
 }
 
-# Return a corner of the specification by name
-proc hadra::sizing::corner {name} {
-    variable root
-    foreach corner [hadra::char::read_corners [file join $root signoff hadra.limits.toml]] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "sizing: no corner $name in the specification"
-}
-
-# Format seconds for ngspice
-proc hadra::sizing::seconds {ns} {
-    return [format %.6e [expr {$ns * 1e-9}]]
-}
-
 # Write the lines of the driven instances
 #
 # Every input of an instance goes through its own inverter on the
@@ -99,17 +83,17 @@ proc hadra::sizing::transient_lines {model instances vdd} {
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set stop [seconds [expr {0.9999 * $window_ns}]]
+    set stop [hadra::char::seconds [expr {0.9999 * $window_ns}]]
     set lines {}
     foreach instance $instances {
         set tag [dict get $instance tag]
         set start [expr {(1 - [dict get $instance start]) * $vdd}]
         set end [expr {$vdd - $start}]
         lappend lines [format "alter @vin_%s\[pwl\] = \[ 0 %g %s %g %s %g %s %g \]" $tag $start \
-            [seconds $edge] $start [seconds [expr {$edge + $ramp}]] $end [seconds [expr {2 * $window_ns}]] $end]
+            [hadra::char::seconds $edge] $start [hadra::char::seconds [expr {$edge + $ramp}]] $end [hadra::char::seconds [expr {2 * $window_ns}]] $end]
     }
-    lappend lines "tran [seconds [expr {$window_ns / $steps_per_window}]] [seconds $window_ns] 0\
-        [seconds [expr {$window_ns / $most_per_window}]]"
+    lappend lines "tran [hadra::char::seconds [expr {$window_ns / $steps_per_window}]] [hadra::char::seconds $window_ns] 0\
+        [hadra::char::seconds [expr {$window_ns / $most_per_window}]]"
 
     foreach instance $instances {
         set tag [dict get $instance tag]
@@ -133,7 +117,7 @@ proc hadra::sizing::transient_lines {model instances vdd} {
         set k 0
         foreach other [dict keys [dict get $instance before]] {
             set level "v(out_${tag}_[lsearch -exact $outputs $other])"
-            lappend lines "meas tran vb_${tag}_$k find $level at=[seconds [expr {0.99 * $edge}]]" \
+            lappend lines "meas tran vb_${tag}_$k find $level at=[hadra::char::seconds [expr {0.99 * $edge}]]" \
                 "meas tran ve_${tag}_$k find $level at=$stop"
             incr k
         }
@@ -230,7 +214,7 @@ proc hadra::sizing::reduce {values instances vdd} {
 # Returns the figures of reduce with leakage_w (mean over the input
 # states) and nm_v (the least noise margin).
 proc hadra::sizing::typical {folder model netlist} {
-    set corner [corner tt]
+    set corner [hadra::char::corner tt]
     set vdd [dict get $corner vdd]
     set cell [dict get $model module]
     file mkdir $folder
@@ -261,7 +245,7 @@ proc hadra::sizing::typical {folder model netlist} {
 
 # Return the least noise margin at the slow corner
 proc hadra::sizing::slow_noise {folder model netlist} {
-    set corner [corner ss]
+    set corner [hadra::char::corner ss]
     set vdd [dict get $corner vdd]
     file mkdir $folder
     set header [hadra::corner::header [file join $folder header_ss.spice] \
@@ -292,7 +276,7 @@ proc hadra::sizing::full_rail {folder model netlist} {
 
 # Return the load slopes of the drive bench at one corner
 proc hadra::sizing::slopes {folder model netlist corner_name} {
-    set corner [corner $corner_name]
+    set corner [hadra::char::corner $corner_name]
     file mkdir $folder
     set header [hadra::corner::header [file join $folder header_$corner_name.spice] \
         [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]]

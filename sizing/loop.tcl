@@ -181,13 +181,16 @@ proc hadra::loop::flavour_text {sizes} {
     return [join $parts]
 }
 
-# Write a width vector as a sizes file
-proc hadra::loop::write_sizes {path cell sizes comment} {
+# Write a width vector as a sizes file, with its log row when given
+proc hadra::loop::write_sizes {path cell sizes comment {row ""}} {
     set lines [list "# $cell width vector" {*}[lmap line $comment {string cat "# " $line}] "set sizes \{"]
     dict for {group entry} $sizes {
         lappend lines "    $group \{$entry\}"
     }
     lappend lines "\}"
+    if {$row ne ""} {
+        lappend lines "set log_row $row"
+    }
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -231,15 +234,7 @@ proc hadra::loop::evaluate {cell folder sizes settings} {
     }
 
     # write the CDL and extract against it
-    if {[catch {
-        set channel [open [file join $root cells $cell $cell.cdl] r]
-        set text [read -nonewline $channel]
-        close $channel
-        file mkdir [file join $folder $cell]
-        set channel [open [file join $folder $cell $cell.cdl] w]
-        puts $channel [hadra::apply::rewrite $text $sizes $cell.cdl]
-        close $channel
-    } message]} {
+    if {[catch {hadra::apply::write_cdl $root $cell $sizes [file join $folder $cell $cell.cdl]} message]} {
         return [dict replace $result reason "apply: $message"]
     }
     set here [pwd]
@@ -546,7 +541,6 @@ proc hadra::loop::run_jobs {cell jobs settings workers} {
     variable processes
     set running 0
     set queue $jobs
-    set channels {}
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $workers} {
             set queue [lassign $queue job]
@@ -599,15 +593,14 @@ proc hadra::loop::child_output {channel folder} {
     append messages($folder) $text
     if {[eof $channel]} {
         fconfigure $channel -blocking 1
-        if {[catch {close $channel} message]} {
-            if {$message ne "child process exited abnormally"} {
+        if {[catch {close $channel} message] && $message ne "child process exited abnormally"} {
             append messages($folder) "\n$message"
-        }
         }
         incr running -1
     }
 }
 
+# Return the last line that a child printed
 proc hadra::loop::child_message {folder} {
     variable messages
     if {![info exists messages($folder)]} {
@@ -723,8 +716,8 @@ proc hadra::loop::steps {groups widths {signs ""}} {
 #
 # The most favourable vector has the widest nfets and the narrowest lvt
 # pull-ups. Its CDL, with each group's model and length from its flavour,
-# is held to full rail at ff, sf and fs. Returns an empty string when it
-# holds, or else the reason.
+# is held to full rail at ff, sf and fs. Returns a result for the log, as
+# screen_netlist does.
 proc hadra::loop::screen {cell pattern lvt groups start folder} {
     variable root
     set widths {}
@@ -741,14 +734,7 @@ proc hadra::loop::screen {cell pattern lvt groups start folder} {
     }
     set sizes [vector $groups $widths $lvt]
     file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $root cells $cell $cell.cdl] r]
-    set text [read -nonewline $channel]
-    close $channel
-    set netlist [file join $folder $cell.cdl]
-    set channel [open $netlist w]
-    puts $channel [hadra::apply::rewrite $text $sizes $cell.cdl]
-    close $channel
+    set netlist [hadra::apply::write_cdl $root $cell $sizes [file join $folder $cell.cdl]]
     return [screen_netlist $folder [hadra::function::cell_model $root $cell loop] $netlist $sizes]
 }
 
@@ -816,14 +802,8 @@ proc hadra::loop::search {pattern lvt groups settings run_folder workers} {
         }
 
         # restart from the pattern's best point
-        set best ""
-        foreach r $rows {
-            if {[dict get $r pattern] eq $pattern && [dict get $r feasible] eq "yes" \
-                    && ($best eq "" || [dict get $r j_fj_ns] < [dict get $best j_fj_ns])} {
-                set best $r
-            }
-        }
-        set found [row_sizes $best]
+        set own [lmap r $rows {if {[dict get $r pattern] ne $pattern} continue; set r}]
+        set found [row_sizes [best $own "the rows of $pattern"]]
         set start [lmap group [dict keys $groups] {dict get $found $group w}]
         set signs [lmap group [dict keys $groups] {expr {rand() < 0.5 ? -1 : 1}}]
     }
@@ -928,14 +908,12 @@ proc hadra::loop::size {cell options} {
     # keep the best row
     set best [best $rows $log_path]
     set sizes [row_sizes $best]
+    set log_name [expr {$out eq "" ? "runs/sizing/$cell.csv" : $log_path}]
     write_sizes $result_path $cell $sizes [list \
-        "Written by sizing/loop.tcl from row [dict get $best index] of runs/sizing/$cell.csv, the feasible" \
-        "candidate with the least J; do not edit."]
-    set channel [open $result_path a]
-    puts $channel "set log_row [dict get $best index]"
-    close $channel
+        "Written by sizing/loop.tcl from row [dict get $best index] of $log_name, the feasible" \
+        "candidate with the least J; do not edit."] [dict get $best index]
     if {$out eq ""} {
-        exec tclsh [file join $root sizing apply.tcl] $cell
+        hadra::apply::write_cdl $root $cell $sizes [file join $root cells $cell $cell.cdl]
     }
     puts [format "loop: best is row %d (%s), J %s fJ ns, D %s ns, E %s fJ" [dict get $best index] \
         [dict get $best pattern] [dict get $best j_fj_ns] [dict get $best delay_ns] [dict get $best energy_fj]]

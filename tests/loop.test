@@ -23,6 +23,24 @@ proc changed {cell group w} {
     return $sizes
 }
 
+# Run a script and return what it printed, printing it too
+proc capture {script} {
+    set saved [interp alias {} puts]
+    rename ::puts ::real_puts
+    proc ::puts {args} {
+        append ::captured [lindex $args end] \n
+        ::real_puts {*}$args
+    }
+    set ::captured ""
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::puts {}
+        rename ::real_puts ::puts
+    }
+    return $::captured
+}
+
 # Put stand-ins for Magic and ngspice first on PATH that note each call
 proc stand_ins {folder} {
     file mkdir $folder
@@ -321,6 +339,43 @@ test loop-5.4 {the search stops with an error the loop catches once the count is
     rename saved_run_jobs hadra::loop::run_jobs
     file delete -force $folder
 } -result {1 {HADRA LOOP SPENT} {loop: 1 candidates evaluated}}
+
+# Return J = 100 for every candidate, so that the descent stops at once
+proc flat_jobs {cell jobs settings workers} {
+    lmap job $jobs {
+        lassign $job folder pattern sizes
+        dict create vector [hadra::loop::vector_text $sizes] flavours [hadra::loop::flavour_text $sizes] \
+            area_um2 12.512 delay_ns 200 energy_fj 1.4 leakage_pw 4.4 nm_tt_v 0.15 nm_ss_v 0.18 \
+            full_rail pass j_fj_ns 100.0 feasible yes reason ""
+    }
+}
+
+test loop-5.5 {a descent that stops before the count starts again, and ends when a restart adds nothing} -setup {
+    set folder [scratch loop-restart]
+    rename hadra::loop::run_jobs saved_run_jobs
+    rename flat_jobs hadra::loop::run_jobs
+    set hadra::loop::cell hadra_xor2_1
+    set hadra::loop::rows {}
+    set hadra::loop::evaluated 0
+    set hadra::loop::calls 0
+    set hadra::loop::budget 25
+    set hadra::loop::log_path [file join $folder log.csv]
+    expr {srand(1)}
+} -body {
+    set groups [hadra::loop::groups hadra_xor2_1]
+    set output [capture {hadra::loop::search all_pfet_01v8 {} $groups [hadra::loop::settings hadra_xor2_1] $folder 1}]
+    set rows [hadra::loop::read_log [file join $folder log.csv]]
+    set refused [lmap row $rows {hadra::loop::refusal $groups [hadra::loop::row_sizes $row]}]
+    # with every J equal each restart is from the start again, whose 20
+    # signed vertices are all that a restart can add, so the search ends
+    # at 21 rows when a restart finds nothing new
+    list [regexp {round 1 stopped \(ok\)} $output] [regexp {round 2 stopped} $output] \
+        [regexp {stopped \(ok\) after 0 new candidates} $output] [llength $rows] [lsort -unique $refused]
+} -cleanup {
+    rename hadra::loop::run_jobs flat_jobs
+    rename saved_run_jobs hadra::loop::run_jobs
+    file delete -force $folder
+} -result {1 1 1 21 {{}}}
 
 # pin delay against the Liberty
 #
