@@ -7,9 +7,13 @@ source [file join [file dirname [file normalize [info script]]] drive.tcl]
 
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # hadra cell, kit cell, and each hadra pin's kit pin where they differ;
+    # the kit's a22o and o22a pair A1 with A2 and B1 with B2
     variable pairs {
-        hadra_xor2_1 sky130_fd_sc_hd__xor2_1
-        hadra_xor2_2 sky130_fd_sc_hd__xor2_2
+        hadra_xor2_1 sky130_fd_sc_hd__xor2_1 {}
+        hadra_xor2_2 sky130_fd_sc_hd__xor2_2 {}
+        hadra_lingh_1 sky130_fd_sc_hd__a22o_1 {A2 A1 B2 A2 A1 B1 B1 B2 H X}
+        hadra_hypq_1 sky130_fd_sc_hd__o22a_1 {A2 A1 B2 A2 A1 B1 B1 B2 Q X}
     }
     variable corners {tt 25 ss -40}
     variable ramps_ns {tt 50 ss 5000}
@@ -68,6 +72,40 @@ proc kit::copy_subckt {library cell path} {
     puts $channel [join $found \n]
     close $channel
     return $path
+}
+
+# Wrap a kit cell in a subckt with the hadra cell's pin names
+#
+# pins maps each hadra pin to the kit pin that takes its role; a pin not
+# named keeps its name. Appends the wrapper to the netlist file and
+# returns its name.
+proc kit::wrap {netlist kit_cell model pins} {
+    set ports [hadra::spice::ports $netlist $kit_cell kit]
+    set names [concat [dict get $model inputs] [dict get $model outputs] {VGND VNB VPB VPWR}]
+    set roles [dict create]
+    foreach name $names {
+        set role [expr {[dict exists $pins $name] ? [dict get $pins $name] : $name}]
+        if {$role ni $ports} {
+            error "kit: $kit_cell has no port $role for $name"
+        }
+        if {[dict exists $roles $role]} {
+            error "kit: $name and [dict get $roles $role] both take port $role of $kit_cell"
+        }
+        dict set roles $role $name
+    }
+    foreach port $ports {
+        if {![dict exists $roles $port]} {
+            error "kit: port $port of $kit_cell has no role"
+        }
+    }
+    set wrapper ${kit_cell}_pins
+    set channel [open $netlist a]
+    puts $channel "\n* $kit_cell with the pin names of [dict get $model module]"
+    puts $channel ".subckt $wrapper $names"
+    puts $channel "xkit [lmap port $ports {dict get $roles $port}] $kit_cell"
+    puts $channel ".ends"
+    close $channel
+    return $wrapper
 }
 
 # Return the nodes of one edge instance in port order
@@ -372,6 +410,31 @@ proc kit::measure {folder cell model netlist process ramp_ns header} {
     return $result
 }
 
+# Return a macro's area in um2 from its LEF SIZE
+proc kit::area {lef cell} {
+    if {![file readable $lef]} {
+        error "kit: cannot read LEF $lef"
+    }
+    set channel [open $lef r]
+    set text [read $channel]
+    close $channel
+    set pattern "MACRO\\s+$cell\\s*\\n(.*?)\\nEND\\s+$cell\\M"
+    if {![regexp $pattern $text -> body]} {
+        error "kit: $lef has no macro $cell"
+    }
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
+        || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "kit: macro $cell in $lef has no readable SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+# Return the kit's cell LEF
+proc kit::kit_lef {} {
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    return [file join $::env(PDK_ROOT) $pdk libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+}
+
 # Round a number to the given significant digits without an exponent
 proc kit::significant {value digits} {
     if {$value == 0} {
@@ -406,6 +469,7 @@ proc kit::table {hadra_cell kit_cell hadra kit} {
         energy_fj "energy per output transition (fJ)"
         leakage_pw "leakage (pW)"
         capacitance_ff "input capacitance (fF)"
+        area_um2 "area (um2)"
         window_ns "window (ns)"
     } {
         set a [dict get $hadra $key]
@@ -433,7 +497,7 @@ proc kit::main {} {
     foreach {process temp} $corners {
         set ramp [dict get $ramps_ns $process]
         lappend tables "" "## $process, $temp C, ramp $ramp ns (20 % to 80 %), load $load_ff fF, $vdd V"
-        foreach {hadra_cell kit_cell} $pairs {
+        foreach {hadra_cell kit_cell pins} $pairs {
             set model [hadra::function::cell_model $root $hadra_cell kit]
             set netlist [file join $root build extracted $hadra_cell.spice]
             if {![file isfile $netlist]} {
@@ -448,7 +512,13 @@ proc kit::main {} {
             file mkdir $run
             set header [hadra::corner::header [file join $run header.spice] $process $temp $vdd]
             set copy [copy_subckt $library $kit_cell [file join $run $kit_cell.spice]]
-            set kit [measure $run $kit_cell $model $copy $process $ramp $header]
+            set measured $kit_cell
+            if {[llength $pins]} {
+                set measured [wrap $copy $kit_cell $model $pins]
+            }
+            set kit [measure $run $measured $model $copy $process $ramp $header]
+            dict set hadra area_um2 [area [file join $root lef $hadra_cell.lef] $hadra_cell]
+            dict set kit area_um2 [area [kit_lef] $kit_cell]
 
             lappend tables "" {*}[table $hadra_cell $kit_cell $hadra $kit]
         }

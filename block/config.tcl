@@ -9,12 +9,13 @@ set results [file join $build block]
 set tech_lef $platform/lef/sky130_fd_sc_hd.tlef
 set kit_lef $platform/lef/sky130_fd_sc_hd_merged.lef
 set site_lef lef/hadra_site.lef
+set liberty lib/hadra__tt_025C_0v50.lib
 set cells [lsort [lmap folder [glob -types d cells/*] {file tail $folder}]]
 set verilog rtl/sampler.v
 
 # floorplan in um; the core starts on a 5.44 um row pair
-set die_area {0 0 60.72 43.52}
-set core_area {5.52 10.88 55.2 32.64}
+set die_area {0 0 88.32 43.52}
+set core_area {5.52 10.88 82.8 32.64}
 set tap_master sky130_fd_sc_hd__tapvpwrvgnd_1
 set tap_distance 14
 set fill_masters {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
@@ -28,6 +29,8 @@ set columns {
     {{y0 x0} {x1 y1}}
     {{t0 y2} {y3 t1}}
     {{x2 t2} {t3 x3}}
+    {{g0 k0} {k1 g1}}
+    {{k2 g2} {g3 k3}}
 }
 
 # hadra taps, which have no logic and so are added by the floorplan
@@ -58,15 +61,19 @@ proc block_threads {} {
     return [exec nproc]
 }
 
-# Read the kit's and the cells' LEF
+# Read the kit's and the cells' LEF, and the committed typical Liberty
+#
+# The Liberty gives every logic master a cell when the netlist is linked,
+# which without it warns ORD-2011 once for each hadra master.
 proc read_views {} {
-    global tech_lef kit_lef site_lef cells build
+    global tech_lef kit_lef site_lef cells build liberty
     read_lef $tech_lef
     read_lef $kit_lef
     read_lef $site_lef
     foreach cell $cells {
         read_lef [file join $build lef $cell.lef]
     }
+    read_liberty $liberty
 }
 
 # Read the block's checks

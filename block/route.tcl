@@ -5,6 +5,10 @@ set start [clock seconds]
 read_db $results/3_place.odb
 set_thread_count [block_threads]
 
+# Read the Liberty, so that global routing has its timing and does not warn
+# GRT-0300 that it has none
+read_liberty $liberty
+
 # route
 set_routing_layers -signal [join $routing_layers -]
 global_route -verbose

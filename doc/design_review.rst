@@ -676,3 +676,110 @@ changed. Row L6 was found while the loop was built.
        limit, rounded inward.
      - loop-3.7 and loop-3.10.
      - in place
+
+Found while drawing the initial stage
+-------------------------------------
+
+Drawing hadra_lingh_1 and hadra_hypq_1 and adding them to the sampler
+block showed the cases below, each met on this machine by the check or
+run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 26 26 14 8
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+     - Status
+   * - I1
+     - The painter numbered the supply ports for two-input cells only
+     - high
+     - hadra::frame gave VGND, VNB, VPB and VPWR the port indices 3 to 6,
+       which the signal pins of a four-input cell (A1, A2, B1, B2 and H,
+       1 to 5) also take. Painted that way, hadra_lingh_1's LEF held no
+       PIN for B1, B2 or H, and ``signoff run --only lvs,lef`` failed both
+       checks: the LEF's pins disagreed with the CDL's port order, and
+       three ports had no PIN.
+     - hadra::frame takes the index of VGND as an argument (3 by default)
+       and numbers VNB, VPB and VPWR after it, so that every port takes
+       its place in the CDL's alphabetical order. Both new generators pass
+       6.
+     - The lvs and lef checks of sign-off on every cell.
+     - in place
+   * - I2
+     - The kit's a22o and o22a pair their pins differently
+     - medium
+     - sky130_fd_sc_hd__a22o_1 gives X = A1 & A2 | B1 & B2, where
+       hadra_lingh_1 gives H = A2 & B2 | A1 & B1, so the kit bench's
+       connection by pin name would compare different functions.
+     - benches/kit.tcl names, for each pair, the kit pin that takes the
+       role of each hadra pin, and wraps the kit cell in a subckt with the
+       hadra pin names.
+     - kit-7.1 to 7.4 (the wrapper and its refusals), and kit-7.5, which
+       evaluates each kit function through its map in all 16 input states
+       against the hadra model.
+     - in place
+   * - I3
+     - The sampler's floorplan had only three tap columns
+     - medium
+     - The kit's taps sit in both halves of a double row only in the first
+       and last double rows of the core, where tapcell adds the taps of the
+       boundary rows. The 49.68 um core had three such columns, and a core
+       twice as high still had three, while the two new cells need two
+       more columns to meet taps and fill on both edges.
+     - The core is 77.28 um wide, which gives five columns, and the new
+       cells sit in pairs on each side of the fourth and fifth.
+     - block-3.1 in tests/block.test on the routed sampler, and the routed
+       check of sign-off.
+     - in place
+   * - I4
+     - The block flow ran with no Liberty and warned
+     - low
+     - block/floorplan.tcl linked rtl/sampler.v with LEF alone, and
+       OpenROAD warned ORD-2011 ("LEF master ... has no liberty cell")
+       once for each hadra master. Global routing warned GRT-0300, that
+       timing is not available.
+     - The floorplan and the routing step read the committed typical
+       Liberty. The detailed router's DRT-0349 warnings, one for each
+       LEF58_ENCLOSURE rule of the platform's technology LEF, remain,
+       because that file is the kit's.
+     - block-7.1 in tests/block.test finds no warning in the log of any
+       step of the block, and block-7.2 finds one in a log that holds it.
+     - in place
+   * - I5
+     - Gates 0.43 um apart break poly.4 where neighbouring fingers differ
+       a little
+     - high
+     - The first hadra_hypq_1 set its gate columns 0.43 um apart. The
+       painter draws each finger's diffusion 0.325 um either side of its
+       gate, so where neighbouring fingers differ in width, the wider
+       one's diffusion ends 0.03 um from the other gate's poly. The
+       vectors drawn by hand passed, but the loop's best (neighbours of
+       0.71 and 0.69 um, 0.56 and 0.55 um) failed sign-off's drc, abutment
+       and routed checks with poly.4 (poly to diffusion under 0.075 um).
+     - Neighbouring gates of both generators sit 0.475 um apart or more.
+       The hadra_hypq_1 generator was redrawn, checked on near-equal
+       neighbours, and the cell sized again.
+     - The drc, abutment and routed checks of sign-off on the committed
+       vectors.
+     - in place
+   * - I6
+     - The loop's pin slews of the four-input cells lie under the
+       Liberty's slew index
+     - medium
+     - The loop's minimum inverter drives the light pins of hadra_lingh_1
+       and hadra_hypq_1 (about 1.4 fF) with 13 to 21 ns slews, and the tt
+       Liberty's index starts at 20.8 ns, the fastest output slew of any
+       cell at 1 fF. hadra::liberty::table_at refuses to extrapolate, so
+       loop_runs-3.3 stopped with an error on these cells.
+     - hadra::loop::liberty_offsets reports a group whose slew lies off the
+       table as having no Liberty figure, and liberty_check fails it as it
+       fails a group off by more than 5 %.
+     - loop-6.9 to 6.11 in tests/loop.test. loop_runs-3.3.hadra_lingh_1
+       and loop_runs-3.3.hadra_hypq_1 report every group off the table and
+       are listed misses under the pending row plan:loop:pin_delay.
+     - partly in place

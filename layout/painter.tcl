@@ -166,8 +166,10 @@ proc hadra::lane {half} {
 #
 # A logic cell takes the kit's implant frame and labels its wells as VPB
 # and VNB; a tap cell draws its own implants and ties both wells to the
-# rails.
-proc hadra::frame {name nsites {kind logic}} {
+# rails. The supply ports take port indices from vgnd upward (VGND, VNB,
+# VPB, VPWR), so that with the signal pins every port is numbered in the
+# schematic's alphabetical order.
+proc hadra::frame {name nsites {kind logic} {vgnd 3}} {
     variable cell
     variable width
     variable gates
@@ -212,15 +214,15 @@ proc hadra::frame {name nsites {kind logic}} {
     if {$kind eq "tap"} {
         set xl 0.05
     }
-    label_port VGND metal1 $xl 0.0 inout ground 3 abutment
-    label_port VGND metal1 $xl $cell_h inout ground 3 abutment
-    label_port VPWR metal1 $xl $half_h inout power 6 abutment
+    label_port VGND metal1 $xl 0.0 inout ground $vgnd abutment
+    label_port VGND metal1 $xl $cell_h inout ground $vgnd abutment
+    label_port VPWR metal1 $xl $half_h inout power [expr {$vgnd + 3}] abutment
     if {$kind eq "tap"} {
         property LEFclass "CORE WELLTAP"
         return
     }
-    label_port VPB nwell 0.1 [expr {$y0 + 0.1}] inout power 5
-    label_port VNB pwell $xl 0.2 inout ground 4
+    label_port VPB nwell 0.1 [expr {$y0 + 0.1}] inout power [expr {$vgnd + 2}]
+    label_port VNB pwell $xl 0.2 inout ground [expr {$vgnd + 1}]
 
     # implants across the full width, as the kit's frame draws them
     set out $::hadra::rules::nsdm_out

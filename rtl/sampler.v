@@ -4,12 +4,15 @@
 `default_nettype none
 
 // Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
-// hadra_xor2_2. The floorplan adds four hadra_tap_1 (block/config.tcl),
-// which have no logic, so that the netlist reads into OpenSTA and Yosys
-// with the Liberty alone.
+// hadra_xor2_2, and the Ling pseudogenerate h and hyperpropagate q of each
+// group of four inputs. The floorplan adds four hadra_tap_1
+// (block/config.tcl), which have no logic, so that the netlist reads into
+// OpenSTA and Yosys with the Liberty alone.
 module sampler (
     input  wire [15:0] a,
-    output wire        p
+    output wire        p,
+    output wire [3:0]  h,
+    output wire [3:0]  q
 );
 
     wire [7:0] first;
@@ -38,6 +41,16 @@ module sampler (
 
     // output
     hadra_xor2_2 z0 (.X(p), .A(third[0]), .B(third[1]));
+
+    // initial stage of each group of four inputs
+    hadra_lingh_1 g0 (.H(h[0]), .A2(a[1]),  .B2(a[0]),  .A1(a[3]),  .B1(a[2]));
+    hadra_lingh_1 g1 (.H(h[1]), .A2(a[5]),  .B2(a[4]),  .A1(a[7]),  .B1(a[6]));
+    hadra_lingh_1 g2 (.H(h[2]), .A2(a[9]),  .B2(a[8]),  .A1(a[11]), .B1(a[10]));
+    hadra_lingh_1 g3 (.H(h[3]), .A2(a[13]), .B2(a[12]), .A1(a[15]), .B1(a[14]));
+    hadra_hypq_1  k0 (.Q(q[0]), .A2(a[1]),  .B2(a[0]),  .A1(a[3]),  .B1(a[2]));
+    hadra_hypq_1  k1 (.Q(q[1]), .A2(a[5]),  .B2(a[4]),  .A1(a[7]),  .B1(a[6]));
+    hadra_hypq_1  k2 (.Q(q[2]), .A2(a[9]),  .B2(a[8]),  .A1(a[11]), .B1(a[10]));
+    hadra_hypq_1  k3 (.Q(q[3]), .A2(a[13]), .B2(a[12]), .A1(a[15]), .B1(a[14]));
 
 endmodule
 

@@ -927,7 +927,9 @@ proc hadra::loop::size {cell options} {
 # instance and the Liberty's table at that instance's pin slew and the
 # bench's load. Returns one dict a group of name, edge, pin_delay_ns,
 # pin_slew_ns, liberty_ns and offset (the pin delay over the Liberty's,
-# less one).
+# less one). A pin slew or load outside the table has no Liberty figure:
+# its group has empty liberty_ns and offset and the table's refusal in
+# outside, and it is never within tolerance.
 proc hadra::loop::liberty_offsets {library cell arcs} {
     set load_pf [expr {$::hadra::sizing::load_ff / 1000.0}]
     set tables [hadra::liberty::delay_tables $library $cell]
@@ -955,16 +957,37 @@ proc hadra::loop::liberty_offsets {library cell arcs} {
         if {[llength $found] != 1} {
             error "loop: the Liberty of $cell has [llength $found] $edge tables for $pin to $output ($sense), not one"
         }
-        set expected [hadra::liberty::table_at [lindex $found 0] [dict get $arc pin_slew_ns] $load_pf]
-        lappend offsets [dict create name [dict get $arc name] edge $edge \
-            pin_delay_ns [dict get $arc pin_delay_ns] pin_slew_ns [dict get $arc pin_slew_ns] \
-            liberty_ns $expected offset [expr {[dict get $arc pin_delay_ns] / $expected - 1}]]
+        set offset [dict create name [dict get $arc name] edge $edge \
+            pin_delay_ns [dict get $arc pin_delay_ns] pin_slew_ns [dict get $arc pin_slew_ns]]
+        if {[catch {hadra::liberty::table_at [lindex $found 0] [dict get $arc pin_slew_ns] $load_pf} expected]} {
+            if {![string match "liberty: * lies outside the table's range *" $expected]} {
+                error $expected
+            }
+            lappend offsets [dict merge $offset [dict create liberty_ns "" offset "" outside $expected]]
+            continue
+        }
+        lappend offsets [dict merge $offset [dict create liberty_ns $expected \
+            offset [expr {[dict get $arc pin_delay_ns] / $expected - 1}]]]
     }
     return $offsets
 }
 
+# Tell whether one offset from liberty_offsets is off the Liberty
+proc hadra::loop::off_liberty {offset} {
+    variable liberty_tolerance
+    if {[dict exists $offset outside]} {
+        return 1
+    }
+    return [expr {abs([dict get $offset offset]) > $liberty_tolerance}]
+}
+
 # Describe one offset from liberty_offsets
 proc hadra::loop::offset_line {offset} {
+    if {[dict exists $offset outside]} {
+        return [format "%s %s: pin delay %.4g ns at %.4g ns slew, no Liberty figure (%s)" \
+            [dict get $offset name] [dict get $offset edge] [dict get $offset pin_delay_ns] \
+            [dict get $offset pin_slew_ns] [dict get $offset outside]]
+    }
     return [format "%s %s: pin delay %.4g ns at %.4g ns slew, Liberty %.4g ns, %+.2f %%" \
         [dict get $offset name] [dict get $offset edge] [dict get $offset pin_delay_ns] \
         [dict get $offset pin_slew_ns] [dict get $offset liberty_ns] [expr {100 * [dict get $offset offset]}]]
@@ -981,7 +1004,7 @@ proc hadra::loop::liberty_check {library cell arcs} {
     foreach offset [liberty_offsets $library $cell $arcs] {
         set line [offset_line $offset]
         lappend lines $line
-        if {abs([dict get $offset offset]) > $liberty_tolerance} {
+        if {[off_liberty $offset]} {
             lappend misses $line
         }
     }

@@ -234,7 +234,7 @@ proc parity {netlist} {
     lindex [regexp -inline {sampler_tb: \d+ vectors, \d+ wrong} [dict get $result stdout]] 0
 }
 
-test block-6.1 {the sampler gives the parity of every input vector} -body {
+test block-6.1 {the sampler gives the parity, h and q of every input vector} -body {
     parity [file join $root rtl sampler.v]
 } -result {sampler_tb: 65536 vectors, 0 wrong}
 
@@ -254,6 +254,23 @@ test block-6.2 {a sampler with one input wired twice is told apart} -setup {
     file delete -force [file dirname $path]
 } -result {1 {sampler_tb: 65536 vectors, 32768 wrong}}
 
+test block-6.4 {a sampler with A2 and B1 of one hypq swapped is told apart} -setup {
+    set channel [open [file join $root rtl sampler.v] r]
+    set text [read $channel]
+    close $channel
+    set wrong [string map {{k0 (.Q(q[0]), .A2(a[1]),  .B2(a[0]),  .A1(a[3]),  .B1(a[2]))}
+        {k0 (.Q(q[0]), .A2(a[2]),  .B2(a[0]),  .A1(a[3]),  .B1(a[1]))}} $text]
+    set path [file join [scratch block-swapped] sampler.v]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $wrong
+    close $channel
+} -body {
+    list [expr {$wrong ne $text}] [parity $path]
+} -cleanup {
+    file delete -force [file dirname $path]
+} -result {1 {sampler_tb: 65536 vectors, 16384 wrong}}
+
 test block-6.3 {a missing netlist fails} -body {
     string match "exit *" [parity [file join $cases nothing.v]]
 } -result 1
@@ -270,5 +287,38 @@ test block-4.2 {a 1 nm gap does not cover, in either order} -body {
 test block-4.3 {a cover 1 nm short of either end fails} -body {
     list [hadra::block::covers {{1 20}} 0 20] [hadra::block::covers {{0 19}} 0 20]
 } -result {0 0}
+
+# step logs
+proc warnings {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lsearch -all -inline -regexp $lines {^\[WARNING }
+}
+
+# The detailed router warns DRT-0349 for each LEF58_ENCLOSURE rule of the
+# platform's technology LEF, which it cannot read; that file is the kit's.
+test block-7.1 {no step of the block warns but on the platform's technology LEF} -body {
+    set found {}
+    foreach step {floorplan pdn place route} {
+        foreach line [warnings [file join $results $step.log]] {
+            if {![string match {\[WARNING DRT-0349\] LEF58_ENCLOSURE with no CUTCLASS *} $line]} {
+                lappend found "$step: $line"
+            }
+        }
+    }
+    set found
+} -result {}
+
+test block-7.2 {a warning in a log is found} -body {
+    warnings [file join $cases warned.txt]
+} -result {{[WARNING ORD-2011] LEF master hadra_lingh_1 has no liberty cell.}}
+
+test block-7.3 {a missing log fails} -body {
+    warnings [file join $results nothing.log]
+} -returnCodes error -match glob -result {no log at */nothing.log}
 
 cleanupTests

@@ -127,13 +127,14 @@ test kit-4.5 {no edges fail} -body {
 
 # table
 test kit-5.1 {a stuck figure has no ratio} -body {
-    set hadra {delay_ns 187.3 energy_fj 1.057 leakage_pw 0.0002216 capacitance_ff 2.589 window_ns 410998}
-    set kit {delay_ns {does not switch} energy_fj {does not switch} leakage_pw 0.02203 capacitance_ff 1.962 window_ns 2000000}
+    set hadra {delay_ns 187.3 energy_fj 1.057 leakage_pw 0.0002216 capacitance_ff 2.589 area_um2 12.512 window_ns 410998}
+    set kit {delay_ns {does not switch} energy_fj {does not switch} leakage_pw 0.02203 capacitance_ff 1.962 area_um2 8.7584 window_ns 2000000}
     lrange [kit::table hadra_xor2_1 sky130_fd_sc_hd__xor2_1 $hadra $kit] 2 end
 } -result {{| worst delay (ns) | 187.3 | does not switch | - |}\
     {| energy per output transition (fJ) | 1.057 | does not switch | - |}\
     {| leakage (pW) | 0.0002216 | 0.02203 | 0.0101 |}\
     {| input capacitance (fF) | 2.589 | 1.962 | 1.32 |}\
+    {| area (um2) | 12.51 | 8.758 | 1.43 |}\
     {| window (ns) | 410998 | 2000000 |  |}}
 
 # kit netlist
@@ -176,5 +177,97 @@ test kit-6.6 {a port without a role fails} -body {
 test kit-6.7 {a missing port fails} -body {
     kit::check_ports {A VGND VNB VPB VPWR X} $xor2_model kit_xor2
 } -returnCodes error -result {kit: kit_xor2 has no port B}
+
+# kit pins by role
+set lingh_model [hadra::function::read_model [file join $root cells hadra_lingh_1 hadra_lingh_1.v]]
+set lingh_pins {A2 A1 B2 A2 A1 B1 B1 B2 H X}
+
+# Wrap the case's AND-OR cell and return the wrapper's lines
+proc wrapped {pins {cell kit_ao22_1}} {
+    global cases lingh_model
+    set folder [scratch kit-wrap]
+    file mkdir $folder
+    set path [kit::copy_subckt [file join $cases kit_and_or.spice] $cell [file join $folder ao22.spice]]
+    try {
+        set name [kit::wrap $path $cell $lingh_model $pins]
+        set channel [open $path r]
+        set lines [lrange [split [string trim [read $channel]] \n] end-2 end]
+        close $channel
+        return [list $name {*}$lines]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test kit-7.1 {a wrapper gives each kit pin its hadra role} -body {
+    wrapped $lingh_pins
+} -result {kit_ao22_1_pins {.subckt kit_ao22_1_pins A1 A2 B1 B2 H VGND VNB VPB VPWR} {xkit A2 B2 A1 B1 VGND VNB VPB VPWR H kit_ao22_1} .ends}
+
+test kit-7.2 {two hadra pins on one kit pin fail} -body {
+    wrapped {A2 A1 B2 A1 A1 B1 B1 B2 H X}
+} -returnCodes error -result {kit: B2 and A2 both take port A1 of kit_ao22_1}
+
+test kit-7.3 {a kit pin that no hadra pin takes fails} -body {
+    wrapped $lingh_pins kit_ao22_sleep
+} -returnCodes error -result {kit: port SLEEP of kit_ao22_sleep has no role}
+
+test kit-7.4 {a role that the kit cell lacks fails} -body {
+    wrapped {A2 A1 B2 A2 A1 B1 B1 B3 H X}
+} -returnCodes error -result {kit: kit_ao22_1 has no port B3 for B1}
+
+# The kit's a22o gives X = A1 & A2 | B1 & B2 and its o22a
+# X = (A1 | A2) & (B1 | B2), from the kit's cell descriptions.
+proc kit_function {cell levels} {
+    dict with levels {
+        switch -- $cell {
+            sky130_fd_sc_hd__a22o_1 {return [expr {($A1 & $A2) | ($B1 & $B2)}]}
+            sky130_fd_sc_hd__o22a_1 {return [expr {($A1 | $A2) & ($B1 | $B2)}]}
+        }
+    }
+    error "no function for $cell"
+}
+
+test kit-7.5 {through its pins each kit cell gives the hadra function in every state} -body {
+    set wrong {}
+    foreach {hadra_cell kit_cell pins} $kit::pairs {
+        if {![llength $pins]} {
+            continue
+        }
+        set model [hadra::function::read_model [file join $root cells $hadra_cell $hadra_cell.v]]
+        set output [lindex [dict get $model outputs] 0]
+        set tree [dict get $model expressions $output]
+        foreach state [hadra::function::states [dict get $model inputs]] {
+            set levels [dict create]
+            dict for {name level} $state {
+                dict set levels [dict get $pins $name] $level
+            }
+            if {[kit_function $kit_cell $levels] != [hadra::function::evaluate $tree $state]} {
+                lappend wrong "$hadra_cell $state"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# areas from LEF
+test kit-8.1 {a hadra cell's area comes from its LEF} -body {
+    format %.4f [kit::area [file join $root lef hadra_xor2_1.lef] hadra_xor2_1]
+} -result 12.5120
+
+test kit-8.2 {a kit cell's area comes from the kit's LEF} -body {
+    format %.4f [kit::area [kit::kit_lef] sky130_fd_sc_hd__a22o_1]
+} -result 8.7584
+
+test kit-8.3 {the next macro's SIZE is not taken for a macro without one} -body {
+    kit::area [file join $cases kit_garbled.lef] kit_wide_1
+} -returnCodes error -match glob -result {kit: macro kit_wide_1 in */kit_garbled.lef has no readable SIZE}
+
+test kit-8.4 {a macro missing from the LEF fails} -body {
+    kit::area [file join $cases kit_garbled.lef] kit_tall_1
+} -returnCodes error -match glob -result {kit: */kit_garbled.lef has no macro kit_tall_1}
+
+test kit-8.5 {a missing LEF fails} -body {
+    kit::area [file join $cases nothing.lef] kit_wide_1
+} -returnCodes error -match glob -result {kit: cannot read LEF */nothing.lef}
 
 cleanupTests

@@ -426,6 +426,38 @@ test loop-6.8 {no arcs fail} -body {
     hadra::loop::liberty_check $library hadra_xor2_1 {}
 } -returnCodes error -result {loop: no arcs to hold to the Liberty of hadra_xor2_1}
 
+# Return the first slew of the table that liberty_arc reads
+proc first_slew {library} {
+    foreach table [hadra::liberty::delay_tables $library hadra_xor2_1] {
+        if {[dict get $table related] eq "A" && [dict get $table sense] eq "positive_unate" \
+                && [dict get $table edge] eq "rise"} {
+            return [lindex [dict get $table table index_1] 0]
+        }
+    }
+}
+
+test loop-6.9 {a pin slew 0.1 ns under the table's first slew has no Liberty figure and fails} -body {
+    set arc [dict replace [liberty_arc $library 1.0] pin_slew_ns [expr {[first_slew $library] - 0.1}]]
+    hadra::loop::liberty_check $library hadra_xor2_1 [list $arc]
+} -returnCodes error -match glob -result {*off the Liberty by more than 5 %*no Liberty figure (liberty: index_1 value * lies outside the table's range *}
+
+test loop-6.10 {a pin slew on the table's first slew is compared} -body {
+    set arc [dict replace [liberty_arc $library 1.0] pin_slew_ns [first_slew $library]]
+    set offset [lindex [hadra::loop::liberty_offsets $library hadra_xor2_1 [list $arc]] 0]
+    list [dict exists $offset outside] [string is double -strict [dict get $offset offset]] \
+        [hadra::loop::off_liberty $offset]
+} -result {0 1 0}
+
+test loop-6.11 {an out-of-range group fails beside a group within tolerance, in either order} -body {
+    set inside [liberty_arc $library 1.0]
+    set outside [dict replace [liberty_arc $library 1.0 fall] pin_slew_ns [expr {[first_slew $library] - 0.1}]]
+    lmap arcs [list [list $inside $outside] [list $outside $inside]] {
+        lmap offset [hadra::loop::liberty_offsets $library hadra_xor2_1 $arcs] {
+            list [dict get $offset edge] [hadra::loop::off_liberty $offset]
+        }
+    }
+} -result {{{rise 0} {fall 1}} {{fall 1} {rise 0}}}
+
 # CDL widths
 test loop-7.1 {every committed CDL holds the widths, models and lengths of its sizes.tcl} -body {
     set stale {}

@@ -264,22 +264,27 @@ test loop_runs-3.1 {delay, pin delay, pin slew and energy of one edge against a 
     file delete -force $folder
 } -result {1 1 1 1}
 
+# every cell that the loop sizes
+set sized [lsort [lmap path [glob -directory [file join $root sizing] hadra_*.tcl] {
+    file rootname [file tail $path]
+}]]
+
 test loop_runs-3.2 {the loop's leakage of each committed cell lies within 1 % of the typical Liberty} -body {
     set library [hadra::liberty::read [file join $root lib hadra__tt_025C_0v50.lib]]
-    lmap cell {hadra_xor2_1 hadra_xor2_2} {
+    lmap cell $sized {
         set result [committed_row $cell]
         set liberty [hadra::liberty::attribute [hadra::liberty::child $library cell $cell] cell_leakage_power]
         set own [dict get $result leakage_pw]
         puts [format "  %s: loop %.4f pW, Liberty %.4f pW" $cell $own $liberty]
         expr {abs($own - $liberty) <= 0.01 * $liberty}
     }
-} -result {1 1}
+} -result [lrepeat [llength $sized] 1]
 
 # the loop's pin delay against the Liberty at the same slew and load
 #
 # Each test returns the arc groups whose pin delay lies more than 5 % from
 # the typical Liberty, as name, edge and offset.
-foreach cell {hadra_xor2_1 hadra_xor2_2} {
+foreach cell $sized {
     test loop_runs-3.3.$cell "the pin delays of the committed $cell lie within 5 % of the Liberty" -body {
         set result [committed_row $cell]
         set offsets [hadra::loop::liberty_offsets \
@@ -287,7 +292,13 @@ foreach cell {hadra_xor2_1 hadra_xor2_2} {
         set over {}
         foreach offset $offsets {
             puts "  [hadra::loop::offset_line $offset]"
-            if {abs([dict get $offset offset]) > $hadra::loop::liberty_tolerance} {
+            if {![hadra::loop::off_liberty $offset]} {
+                continue
+            }
+            if {[dict exists $offset outside]} {
+                lappend over [format "%s %s slew %.4g ns off the table" [dict get $offset name] \
+                    [dict get $offset edge] [dict get $offset pin_slew_ns]]
+            } else {
                 lappend over [format "%s %s %+.2f %%" [dict get $offset name] [dict get $offset edge] \
                     [expr {100 * [dict get $offset offset]}]]
             }

@@ -140,7 +140,7 @@ set started [clock milliseconds]
 
 test skew-4.1 {the logic cells are found and the tap is left out} -body {
     lmap entry $library {dict get $entry cell}
-} -result {hadra_xor2_1 hadra_xor2_2}
+} -result {hadra_hypq_1 hadra_lingh_1 hadra_xor2_1 hadra_xor2_2}
 
 # Measure the library at one corner
 #

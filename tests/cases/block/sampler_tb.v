@@ -1,4 +1,4 @@
-// Sampler parity testbench
+// Sampler testbench
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -7,20 +7,34 @@ module sampler_tb;
 
     reg  [15:0] a;
     wire        p;
+    wire [3:0]  h;
+    wire [3:0]  q;
+    reg  [3:0]  h_model;
+    reg  [3:0]  q_model;
     integer     vector;
+    integer     group;
     integer     wrong;
 
-    sampler dut (.a(a), .p(p));
+    sampler dut (.a(a), .p(p), .h(h), .q(q));
 
-    // Apply every input vector and compare p with the parity of a
+    // Model h and q of each group of four inputs
+    always @* begin
+        for (group = 0; group < 4; group = group + 1) begin
+            h_model[group] = a[4*group+1] & a[4*group] | a[4*group+3] & a[4*group+2];
+            q_model[group] = (a[4*group+1] | a[4*group]) & (a[4*group+3] | a[4*group+2]);
+        end
+    end
+
+    // Apply every input vector and compare p with the parity of a, and h
+    // and q with the model
     initial begin
         wrong = 0;
         for (vector = 0; vector < 65536; vector = vector + 1) begin
             a = vector;
             #2000;
-            if (p !== ^a) begin
+            if (p !== ^a || h !== h_model || q !== q_model) begin
                 if (wrong < 4)
-                    $display("sampler_tb: a = %h gives p = %b", a, p);
+                    $display("sampler_tb: a = %h gives p = %b, h = %b, q = %b", a, p, h, q);
                 wrong = wrong + 1;
             end
         end

@@ -12,9 +12,13 @@ Each cell is painted in Magic by the shared painter in layout/ from a width vect
 |---|---|---|---|
 | hadra_xor2_1 | X = A ^ B | 5 | 12.51 |
 | hadra_xor2_2 | X = A ^ B, twice the drive | 7 | 17.52 |
+| hadra_lingh_1 | H = A2 & B2 \| A1 & B1 | 5 | 12.51 |
+| hadra_hypq_1 | Q = (A2 \| B2) & (A1 \| B1) | 5 | 12.51 |
 | hadra_tap_1 | well tap | 1 | 2.50 |
 
 hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers. Its delay rises with load at 0.22 to 0.27 times the rate of hadra_xor2_1 on both edges at both corners, which the sizing loop and sign-off hold under 0.5 through the drive bench (runs/drive_xor2.md).
+
+hadra_lingh_1 and hadra_hypq_1 are the cells of the adder's initial stage. hadra_lingh_1 is an AOI22 and hadra_hypq_1 an OAI22, each followed by an output inverter. At equal total width a two-level NAND2 (NOR2) form has a 17 % (20 %) lower energy-delay product into 4 fF at tt, but a 7 % (6 %) higher one into 8 fF, and its twelve devices do not fit five sites (runs/initial_stage_topology.md). At tt into 4 fF each is about 12 times as fast as the kit's a22o_1 or o22a_1 at 1.43 times its area (runs/kit_initial_stage.md).
 
 hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
 
@@ -22,8 +26,9 @@ Every logic cell has the following ports.
 
 | port | direction | layer | use |
 |---|---|---|---|
-| A, B | input | li1 | data inputs |
-| X | output | li1 | data output |
+| A, B | input | li1 | data inputs of the XOR2 cells |
+| A1, A2, B1, B2 | input | li1 | data inputs of hadra_lingh_1 and hadra_hypq_1 |
+| X, H, Q | output | li1 | data output |
 | VPWR | supply | met1 | middle rail, centred on y = 2.72 um |
 | VGND | ground | met1 | both outer rails, centred on y = 0 and y = 5.44 um, joined by the level above |
 | VPB | bias | nwell | body of the pfets |
@@ -81,9 +86,9 @@ Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky1
 
 hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. Leave it out of the netlist and add it in the floorplan, as block/floorplan.tcl does for the sampler. OpenSTA makes a black box of a tap that a netlist names, with warning 198, and Yosys stops on it when it reads the Liberty alone. OpenROAD times a placed database that holds taps with no warning, since the LEF gives their master.
 
-Yosys cannot map a design onto the library yet. `abc -liberty lib/hadra__tt_025C_0v50.lib` stops with "Library with only 1 cell classes cannot be used", because abc needs an inverter, a buffer and a NAND2-type gate at least, and the library holds only the XOR2 function so far. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
+Yosys cannot map a design onto the library yet. The library holds the XOR2, AND-OR and OR-AND functions of the adder's first stages but no inverter, buffer or NAND2, which abc needs, and `abc -liberty lib/hadra__tt_025C_0v50.lib` on an AND-OR function ends with "ABC failed with status B" in the Yosys on this machine. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
 
-The sampler's flow in block/ reads no Liberty. It places and routes by the LEF alone and runs no timing, so read the Liberty of a corner into OpenROAD or OpenSTA to time a path.
+The sampler's flow in block/ reads the committed typical Liberty only so that the netlist links with a cell for every master. It places and routes by the LEF and runs no timing, so read the Liberty of a corner into OpenROAD or OpenSTA to time a path.
 
 ## Liberty
 
@@ -106,10 +111,10 @@ For each cell and corner the characteriser first probes the cell. It runs one ng
 
 | bench | what it gives | where it gates |
 |---|---|---|
-| benches/drive.tcl | delay against load of each output edge, worst arc (runs/drive_xor2.md) | sign-off goals: the slope of hadra_xor2_2 at most half that of hadra_xor2_1 |
+| benches/drive.tcl | delay against load of each output edge, worst arc (runs/drive_xor2.md), for a cell that comes in two drives; hadra_lingh_1 and hadra_hypq_1 have one drive and no drive bench | sign-off goals: the slope of hadra_xor2_2 at most half that of hadra_xor2_1 |
 | benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md) | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
-| benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V (runs/kit_xor2.md) | printed, not gated |
+| benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V, with both areas (runs/kit_xor2.md, runs/kit_initial_stage.md) | printed, not gated |
 
 The vmin of hadra_xor2_1 at ss is compared with a second simulation that does not use the bench. tests/cases/supply_check_walk.sp walks A and B through 00, 01, 11 and 10 with the bench's step and load from the ss Liberty, and it must fail 10 mV under vmin_v and pass at every 10 mV from vmin_v to 0.50 V (tests/supply.test, supply-13.x).
 
@@ -137,6 +142,8 @@ The search is tcllib's Nelder-Mead on the widths snapped to 0.01 um, one run for
 |---|---|---|---|---|---|
 | hadra_xor2_1 | all pfet_01v8 | lvt in the NOR2 stack, lvt in the AOI21 stack | 60 and 2 screens | 304.1 | runs/sizing/hadra_xor2_1.md |
 | hadra_xor2_2 | all pfet_01v8 | lvt in the OAI21 stack | 60 and 1 screen | 591.3 | runs/sizing/hadra_xor2_2.md |
+| hadra_lingh_1 | all pfet_01v8 | lvt in the whole AOI22 pull-up, lvt in its A2 and B2 pull-ups | 60 (49 measured) and 2 screens | 432.5 | runs/sizing/hadra_lingh_1.md |
+| hadra_hypq_1 | all pfet_01v8 | lvt in both OAI22 stacks, lvt in the A2-B2 stack | 60 (49 measured) and 2 screens | 436.8 | runs/sizing/hadra_hypq_1.md |
 
 | command | what it does |
 |---|---|
@@ -144,21 +151,23 @@ The search is tcllib's Nelder-Mead on the widths snapped to 0.01 um, one run for
 | `make resim` | repaints, extracts and measures each sized cell's committed vector in build/resim/ and fails unless J lies within 2 % of its logged row. `make resim CELL=NAME` runs one cell. |
 | `tclsh sizing/loop.tcl size NAME --count N --out FOLDER` | a trial run that writes its log and vector into FOLDER and leaves the cell alone |
 
-The loop prints its patterns, count and expected core-hours before it starts, and its rows, ngspice decks and time at the end. A candidate costs about 10 s of one core for hadra_xor2_1 and 30 s for hadra_xor2_2, which also runs the drive bench twice.
+The loop prints its patterns, count and expected core-hours before it starts, and its rows, ngspice decks and time at the end. A candidate costs about 10 s of one core for hadra_xor2_1, 30 s for hadra_xor2_2, which also runs the drive bench twice, and about 40 s for hadra_lingh_1 and hadra_hypq_1 (42 and 38 s), whose four inputs give twelve arcs and sixteen input states.
 
 ## Sampler block
 
-The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
+The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the Ling pseudogenerate and hyperpropagate of each group of four inputs through four hadra_lingh_1 and four hadra_hypq_1. The floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
 
 | port | direction | use |
 |---|---|---|
 | a[15:0] | input | data inputs |
 | p | output | parity of a |
+| h[3:0] | output | h[i] = a[4i+1] & a[4i] \| a[4i+3] & a[4i+2] |
+| q[3:0] | output | q[i] = (a[4i+1] \| a[4i]) & (a[4i+3] \| a[4i+2]) |
 | VPWR, VGND | supply | met4 straps |
 
 | step | script | what it does |
 |---|---|---|
-| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1 and six fixed pairs of hadra cells |
+| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1 and ten fixed pairs of hadra cells |
 | pdn | block/pdn.tcl | met1 rails at fixed heights, met4 straps, and the rail check |
 | place | block/place.tcl | global and detailed placement of the other hadra cells, then the kit's fill cells in every gap |
 | route | block/route.tcl | global and detailed routing, and the master and junction checks |
@@ -166,7 +175,7 @@ The sampler block shows the cells placed and routed with the kit's taps and fill
 
 The rails are drawn by the block's own grid: VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um. The platform's followpins cannot be used, because they read each hadra_dbl row as VGND below and VPWR above and so put VPWR on every second VGND rail. No resizer step runs, since with the kit's logic cells excluded it stops with RSZ-0022, and with them allowed it puts 1.8 V buffers into a 0.5 V block.
 
-Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds three columns where kit taps sit in both halves of a double row and sets a pair of hadra cells on each side of each column (block/config.tcl). The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
+Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds the columns where kit taps sit in both halves of a double row and sets a pair of hadra cells on each side of five of them (block/config.tcl). The kit's taps line up in both halves only in the first and last double rows of the core, where tapcell adds the taps of the boundary rows, so the count of such columns grows with the core's width and not with its height. The core is therefore 77.28 um wide and four double rows high, which gives five columns. The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
 
 The flow stops when one of its own checks (block/checks.tcl) fails.
 
@@ -176,7 +185,7 @@ The flow stops when one of its own checks (block/checks.tcl) fails.
 | masters | build/block/6_final.odb | an instance is neither a hadra cell nor the kit's tapvpwrvgnd_1, fill or conb_1 |
 | junctions | build/block/6_final.odb | a hadra cell of the library does not abut another hadra cell, or does not abut the kit's tap and fill on both edges in both halves of its row |
 
-tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a.
+tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a and a model of h and q.
 
 ## Building and checking
 
@@ -194,7 +203,7 @@ The suite includes the full-rail test, tests/skew.test. It holds the output of e
 | `make block` | `make cells`, then places and routes the sampler block into build/block/ |
 | `make test` | `make lib` and `make block`, then the tcltest suite |
 | `make signoff` | `make lib` and `make block`, then `signoff run signoff/hadra.toml` |
-| `make kit` | `make extract`, then each hadra cell beside the kit's nearest cell at 0.5 V at tt and ss, printed and not gated (runs/kit_xor2.md) |
+| `make kit` | `make extract`, then each hadra cell beside the kit's nearest cell at 0.5 V at tt and ss, printed and not gated (runs/kit_xor2.md, runs/kit_initial_stage.md) |
 | `make views` | `make lib`, then copies build/lef/*.lef and build/lib/*.lib over the committed LEF and Liberty, and writes the specify delays of each Verilog model from lib/hadra__tt_025C_0v50.lib |
 | `make size CELL=NAME` | the sizing loop on one cell (see Sizing) |
 | `make resim` | each sized cell's committed vector measured again, within 2 % of its logged J |
@@ -223,4 +232,4 @@ The LEF in lef/ and the Liberty in lib/ are rebuilt by every build and compared 
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the other eight cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the other six cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
