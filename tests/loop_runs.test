@@ -283,7 +283,8 @@ test loop_runs-3.2 {the loop's leakage of each committed cell lies within 1 % of
 # the loop's pin delay against the Liberty at the same slew and load
 #
 # Each test returns the arc groups whose pin delay lies more than 5 % from
-# the typical Liberty, as name, edge and offset.
+# the typical Liberty, as name, edge and offset, and those whose pin slew
+# lies off the Liberty's table, as name, edge and slew.
 foreach cell $sized {
     test loop_runs-3.3.$cell "the pin delays of the committed $cell lie within 5 % of the Liberty" -body {
         set result [committed_row $cell]
