@@ -1,8 +1,6 @@
 # Kit bench
 
-foreach part {corner function spice} {
-    source [file join [file dirname [file dirname [file normalize [info script]]]] char $part.tcl]
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] char characterise.tcl]
 source [file join [file dirname [file normalize [info script]]] drive.tcl]
 
 namespace eval kit {
@@ -410,25 +408,6 @@ proc kit::measure {folder cell model netlist process ramp_ns header} {
     return $result
 }
 
-# Return a macro's area in um2 from its LEF SIZE
-proc kit::area {lef cell} {
-    if {![file readable $lef]} {
-        error "kit: cannot read LEF $lef"
-    }
-    set channel [open $lef r]
-    set text [read $channel]
-    close $channel
-    set pattern "MACRO\\s+$cell\\s*\\n(.*?)\\nEND\\s+$cell\\M"
-    if {![regexp $pattern $text -> body]} {
-        error "kit: $lef has no macro $cell"
-    }
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
-        || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "kit: macro $cell in $lef has no readable SIZE"
-    }
-    return [expr {$width * $height}]
-}
-
 # Return the kit's cell LEF
 proc kit::kit_lef {} {
     set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
@@ -517,8 +496,8 @@ proc kit::main {} {
                 set measured [wrap $copy $kit_cell $model $pins]
             }
             set kit [measure $run $measured $model $copy $process $ramp $header]
-            dict set hadra area_um2 [area [file join $root lef $hadra_cell.lef] $hadra_cell]
-            dict set kit area_um2 [area [kit_lef] $kit_cell]
+            dict set hadra area_um2 [hadra::char::area [file join $root lef $hadra_cell.lef] $hadra_cell]
+            dict set kit area_um2 [hadra::char::area [kit_lef] $kit_cell]
 
             lappend tables "" {*}[table $hadra_cell $kit_cell $hadra $kit]
         }

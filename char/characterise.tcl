@@ -873,7 +873,10 @@ proc hadra::char::measure {setup folder grid probe} {
 
 # Liberty entries
 
-# Read a cell's area from its LEF
+# Read a cell's area from the SIZE of its macro in a LEF
+#
+# The SIZE is taken from inside MACRO CELL ... END CELL, so that a LEF of
+# many macros, as the kit's is, gives the named one's.
 proc hadra::char::area {lef cell} {
     if {![file isfile $lef]} {
         error "char: $lef not found"
@@ -881,11 +884,12 @@ proc hadra::char::area {lef cell} {
     set channel [open $lef r]
     set text [read $channel]
     close $channel
-    if {![regexp -line "^\\s*MACRO\\s+$cell\\s*$" $text]} {
+    if {![regexp "MACRO\\s+$cell\\s*\\n(.*?)\\nEND\\s+$cell\\M" $text -> body]} {
         error "char: $lef has no macro $cell"
     }
-    if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "char: $lef has no SIZE line"
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "char: macro $cell in $lef has no readable SIZE"
     }
     return [expr {$width * $height}]
 }

@@ -233,7 +233,7 @@ test kit-7.5 {through its pins each kit cell gives the hadra function in every s
         if {![llength $pins]} {
             continue
         }
-        set model [hadra::function::read_model [file join $root cells $hadra_cell $hadra_cell.v]]
+        set model [hadra::function::cell_model $root $hadra_cell kit-7.5]
         set output [lindex [dict get $model outputs] 0]
         set tree [dict get $model expressions $output]
         foreach state [hadra::function::states [dict get $model inputs]] {
@@ -248,26 +248,5 @@ test kit-7.5 {through its pins each kit cell gives the hadra function in every s
     }
     set wrong
 } -result {}
-
-# areas from LEF
-test kit-8.1 {a hadra cell's area comes from its LEF} -body {
-    format %.4f [kit::area [file join $root lef hadra_xor2_1.lef] hadra_xor2_1]
-} -result 12.5120
-
-test kit-8.2 {a kit cell's area comes from the kit's LEF} -body {
-    format %.4f [kit::area [kit::kit_lef] sky130_fd_sc_hd__a22o_1]
-} -result 8.7584
-
-test kit-8.3 {the next macro's SIZE is not taken for a macro without one} -body {
-    kit::area [file join $cases kit_garbled.lef] kit_wide_1
-} -returnCodes error -match glob -result {kit: macro kit_wide_1 in */kit_garbled.lef has no readable SIZE}
-
-test kit-8.4 {a macro missing from the LEF fails} -body {
-    kit::area [file join $cases kit_garbled.lef] kit_tall_1
-} -returnCodes error -match glob -result {kit: */kit_garbled.lef has no macro kit_tall_1}
-
-test kit-8.5 {a missing LEF fails} -body {
-    kit::area [file join $cases nothing.lef] kit_wide_1
-} -returnCodes error -match glob -result {kit: cannot read LEF */nothing.lef}
 
 cleanupTests
