@@ -25,6 +25,17 @@ namespace eval hadra::char {
 
     variable settle_band 0.1
     variable ramp_per_slew [expr {1.0 / 0.6}]
+
+    # the sizing loop's input drive: a minimum inverter fed by a 50 ns
+    # ramp, into 4 fF on every output
+    variable loop_driver {
+        ".subckt hadra_loop_inv in out vpwr"
+        "xn out in 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15"
+        "xp out in vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"
+        ".ends hadra_loop_inv"
+    }
+    variable loop_input_slew_ns 50.0
+    variable loop_load_ff 4.0
 }
 
 # Corners
@@ -172,13 +183,25 @@ proc hadra::char::round3 {value} {
     return [expr {double([format %.3g $value])}]
 }
 
+# Round down to three significant digits
+proc hadra::char::round3_down {value} {
+    set rounded [round3 $value]
+    if {$rounded > $value} {
+        set unit [expr {10.0 ** (floor(log10($value)) - 2)}]
+        set rounded [round3 [expr {$rounded - $unit}]]
+    }
+    return $rounded
+}
+
 # Return n points from low to high in equal ratios
+#
+# The first point is rounded down, so that it never lies above low.
 proc hadra::char::geometric {low high count} {
     if {!($low > 0) || !($high > $low)} {
         error "char: a grid needs 0 < low < high, not $low to $high"
     }
-    set points {}
-    for {set k 0} {$k < $count} {incr k} {
+    set points [list [round3_down $low]]
+    for {set k 1} {$k < $count} {incr k} {
         lappend points [round3 [expr {$low * pow($high / $low, double($k) / ($count - 1))}]]
     }
     return $points
@@ -188,8 +211,9 @@ proc hadra::char::geometric {low high count} {
 #
 # Loads run from the least load to a fanout of eight of the largest input
 # with its wire. Slews run from the fastest output slew that a cell gives
-# at the least load, driven by its own slew, to the slowest output slew
-# at the largest load. Returns a dict of slews_ns and loads_ff.
+# at the least load, driven by its own slew, or the least pin slew of
+# the sizing loop's drive where that is faster, to the slowest output
+# slew at the largest load. Returns a dict of slews_ns and loads_ff.
 proc hadra::char::grid {probes} {
     variable least_load_ff
     variable fanout
@@ -223,8 +247,103 @@ proc hadra::char::grid {probes} {
             }
         }
     }
+    dict for {cell probe} $probes {
+        if {![dict exists $probe driver_ns]} {
+            error "char: the probe of $cell has no pin slew of the loop's drive"
+        }
+        set driver_ns [dict get $probe driver_ns]
+        if {![string is double -strict $driver_ns] || !($driver_ns > 0)} {
+            error "char: the loop's pin slew '$driver_ns' of $cell is not a time above zero"
+        }
+        set fastest [expr {min($fastest, $driver_ns)}]
+    }
     return [dict create slews_ns [geometric $fastest $slowest $points] \
         loads_ff [geometric $least_load_ff $most_load $points]]
+}
+
+# Return the least slew that the sizing loop's drive gives a cell's pins
+#
+# Every instance of the cell's arcs drives its pin through the loop's
+# inverter from the loop's ramp, with the other inputs on their levels
+# and the loop's load on every output. Returns a dict of slew_ns (the
+# least 20 to 80 % slew at a pin), arc (the instance that gives it) and
+# runs (the count of ngspice runs). The first window is window_ns when
+# given.
+proc hadra::char::driver_slew {setup folder {window_ns ""}} {
+    variable loop_driver
+    variable loop_input_slew_ns
+    variable loop_load_ff
+    variable first_window_ns
+    variable window_tries
+    variable window_factor
+    variable steps_per_window
+    variable ramp_per_slew
+    set model [dict get $setup model]
+    set ports [dict get $setup ports]
+    set vdd [dict get $setup vdd]
+    set cell [dict get $model module]
+    set instances [hadra::function::edges $model [hadra::function::arcs $model] char]
+    set outputs [dict get $model outputs]
+    set ramp [expr {$loop_input_slew_ns * $ramp_per_slew}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+
+    # find a window that holds the slowest pin edge
+    set window [expr {$window_ns eq "" ? $first_window_ns : $window_ns}]
+    for {set try 1} {1} {incr try} {
+        set lines [list "* sizing loop's drive of $cell" ".include [dict get $setup header]" \
+            ".include [dict get $setup options]" ".include [dict get $setup netlist]" \
+            ".option method=gear chgtol=1e-16 trtol=0.15" {*}$loop_driver "vhigh high 0 $vdd"]
+        set edge [expr {$window / 50.0}]
+        set measures {}
+        foreach instance $instances {
+            set tag [dict get $instance tag]
+            set pin [lindex [dict get $instance arc] 0]
+            set start [expr {(1 - [dict get $instance start]) * $vdd}]
+            set end [expr {$vdd - $start}]
+            lappend lines "vdd_$tag supply_$tag 0 $vdd" "vinv_$tag drivers_$tag 0 $vdd" \
+                [format "vdrive_%s drive_%s 0 pwl(0 %g %s %g %s %g)" $tag $tag $start [seconds $edge] $start \
+                    [seconds [expr {$edge + $ramp}]] $end] \
+                "xinv_$tag drive_$tag in_$tag drivers_$tag hadra_loop_inv" \
+                "x_$tag [join [nodes $ports $model $tag $pin [levels $model $instance]]] $cell"
+            for {set o 0} {$o < [llength $outputs]} {incr o} {
+                lappend lines "cl_${tag}_$o out_${tag}_$o 0 ${loop_load_ff}f"
+            }
+            set pin_edge [expr {[dict get $instance start] ? "fall" : "rise"}]
+            lassign [expr {$pin_edge eq "rise" ? [list $low $high] : [list $high $low]}] first second
+            lappend measures "meas tran s_$tag trig v(in_$tag) val=$first $pin_edge=1 targ v(in_$tag) val=$second $pin_edge=1"
+        }
+        set step [seconds [expr {$window / $steps_per_window}]]
+        lappend lines .control "tran $step [seconds $window] 0 $step" {*}$measures quit .endc .end
+        set path [file join $folder $cell.driver$try.sp]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        set values [hadra::spice::values [hadra::spice::run $path char]]
+
+        set least ""
+        set slowest 0.0
+        foreach instance $instances {
+            set slew [expr {[hadra::spice::value $values s_[dict get $instance tag] char] * 1e9}]
+            if {!($slew > 0)} {
+                error "char: the loop's drive of $cell gives a pin slew of $slew ns"
+            }
+            if {$least eq "" || $slew < [lindex $least 0]} {
+                set least [list $slew "[hadra::function::arc_name [dict get $instance arc]] ([dict get $instance edge])"]
+            }
+            set slowest [expr {max($slowest, $slew)}]
+        }
+
+        # keep a window of 20 to 80 times the ramp and the slowest slew
+        set edge_ns [expr {$ramp + $slowest}]
+        if {$window >= $window_factor * $edge_ns && $window <= 4 * $window_factor * $edge_ns} {
+            return [dict create slew_ns [lindex $least 0] arc [lindex $least 1] runs $try]
+        }
+        if {$try == $window_tries} {
+            error "char: the loop's drive of $cell at [dict get $setup corner] fits no window after $try tries"
+        }
+        set window [expr {2 * $window_factor * $edge_ns}]
+    }
 }
 
 # Energy
@@ -726,7 +845,13 @@ proc hadra::char::probe {setup folder} {
     dict for {pin values} $charge {
         dict set input_ff $pin [expr {1e15 * [tcl::mathop::+ {*}$values] / [llength $values]}]
     }
+
+    # pin slews of the sizing loop's drive
+    set driver [driver_slew $setup $folder $window]
+    incr processes [dict get $driver runs]
+    incr transients [dict get $driver runs]
     return [dict create leakage $leakage input_ff $input_ff slews $slews delays $delays \
+        driver_ns [dict get $driver slew_ns] driver_arc [dict get $driver arc] \
         processes $processes transients $transients]
 }
 
@@ -1113,6 +1238,10 @@ proc hadra::char::main {arguments} {
         set probes [dict create]
         foreach cell $cells {
             dict set probes $cell [load [file join $folder $cell.probe]]
+        }
+        dict for {cell probe} $probes {
+            puts [format "char: %s %s: the loop's drive gives a %.4g ns pin slew at least, on %s" \
+                [dict get $corner name] $cell [dict get $probe driver_ns] [dict get $probe driver_arc]]
         }
         set grid [grid $probes]
         save [file join $folder grid] $grid

@@ -8,8 +8,8 @@ source [file join $hadra_sizing_root benches drive.tcl]
 
 namespace eval hadra::sizing {
     variable root $::hadra_sizing_root
-    variable load_ff 4.0
-    variable input_slew_ns 50.0
+    variable load_ff $::hadra::char::loop_load_ff
+    variable input_slew_ns $::hadra::char::loop_input_slew_ns
     variable window_ns 5000.0
 
     # Print a five-thousandth of the window and cap the internal step at a
@@ -22,12 +22,7 @@ namespace eval hadra::sizing {
     variable cycle_delays 20.0
 
     # the fixed minimum inverter that drives every input
-    variable driver {
-        ".subckt hadra_loop_inv in out vpwr"
-        "xn out in 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15"
-        "xp out in vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"
-        ".ends hadra_loop_inv"
-    }
+    variable driver $::hadra::char::loop_driver
 }
 
 # Write the lines of the driven instances

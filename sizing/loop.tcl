@@ -21,6 +21,11 @@ namespace eval hadra::loop {
     variable liberty_tolerance 0.05
     variable call_factor 20
 
+    # Each figure of the log has six significant digits, so a J worked out
+    # from a row's delay, energy and leakage lies within about 2e-5 of the
+    # J written beside them.
+    variable j_rounding 3e-5
+
     # state of one run
     variable cell ""
     variable rows {}
@@ -228,9 +233,9 @@ proc hadra::loop::evaluate {cell folder sizes settings} {
         return [dict replace $result reason "paint: $area"]
     }
     dict set result area_um2 $area
-    set cap [area_cap $cell]
-    if {$area > $cap + 1e-9} {
-        return [dict replace $result reason [format "area: %.3f um2 over the %.3f um2 cap" $area $cap]]
+    set reason [area_reason $area [area_cap $cell]]
+    if {$reason ne ""} {
+        return [dict replace $result reason $reason]
     }
 
     # write the CDL and extract against it
@@ -287,13 +292,9 @@ proc hadra::loop::evaluate {cell folder sizes settings} {
     }
 
     # judge
-    set floor [noise_floor $cell]
-    foreach corner {tt ss} {
-        set margin [dict get $result nm_${corner}_v]
-        if {$margin < $floor} {
-            return [dict replace $result reason [format "noise: %.3f V at %s, under the %.2f V floor" \
-                $margin $corner $floor]]
-        }
+    set reason [noise_reason $result [noise_floor $cell]]
+    if {$reason ne ""} {
+        return [dict replace $result reason $reason]
     }
     if {[llength [dict get $figures(rail) misses]]} {
         return [dict replace $result reason "full rail: [join [dict get $figures(rail) misses] {; }]"]
@@ -305,6 +306,36 @@ proc hadra::loop::evaluate {cell folder sizes settings} {
     set j [hadra::sizing::objective [dict get $result delay_ns] [dict get $figures(tt) energy_j] \
         [dict get $figures(tt) leakage_w]]
     return [dict replace $result j_fj_ns $j feasible yes reason ""]
+}
+
+# Return why an area is over the cap, or an empty string
+proc hadra::loop::area_reason {area cap} {
+    if {$area > $cap + 1e-9} {
+        return [format "area: %.3f um2 over the %.3f um2 cap" $area $cap]
+    }
+    return ""
+}
+
+# Return why the least noise margin of tt and ss is under the floor
+#
+# result holds nm_tt_v and nm_ss_v. Returns an empty string when both
+# margins reach the floor.
+proc hadra::loop::noise_reason {result floor} {
+    set least ""
+    foreach corner {tt ss} {
+        set margin [dict get $result nm_${corner}_v]
+        if {![string is double -strict $margin]} {
+            error "loop: noise margin '$margin' at $corner is not a number"
+        }
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin $corner]
+        }
+    }
+    lassign $least margin corner
+    if {$margin < $floor} {
+        return [format "noise: %.3f V at %s, under the %.2f V floor" $margin $corner $floor]
+    }
+    return ""
 }
 
 # Return the last line of a tool's message
@@ -403,12 +434,14 @@ proc hadra::loop::write_log {path rows} {
 #
 # A missing file, a header other than the log's, a row with the wrong
 # count of fields, an index out of sequence, a figure that is not a
-# number, a feasible row without a finite J or with a reason, and an
-# infeasible row with a finite J or without a reason all fail. So does a
-# last line without its newline, which an interrupted write leaves.
+# number, a feasible row without a finite J, with a reason or with a J
+# other than its delay, energy and leakage give, and an infeasible row
+# with a finite J or without a reason all fail. So does a last line
+# without its newline, which an interrupted write leaves.
 proc hadra::loop::read_log {path} {
     variable columns
     variable numbers
+    variable j_rounding
     if {![file isfile $path]} {
         error "loop: log $path not found"
     }
@@ -456,6 +489,13 @@ proc hadra::loop::read_log {path} {
                 }
                 if {[dict get $row full_rail] ne "pass" || [dict get $row reason] ne ""} {
                     error "loop: $where is feasible with full rail '[dict get $row full_rail]' and reason '[dict get $row reason]'"
+                }
+
+                # work J out from the row's own figures
+                set own [hadra::sizing::objective [dict get $row delay_ns] \
+                    [expr {[dict get $row energy_fj] * 1e-15}] [expr {[dict get $row leakage_pw] * 1e-12}]]
+                if {abs($j - $own) > $j_rounding * $own} {
+                    error [format "loop: %s has J %s, where its delay, energy and leakage give %.6g" $where $j $own]
                 }
             }
             no {
@@ -1029,7 +1069,9 @@ proc hadra::loop::committed {path} {
 # Measure a committed width vector again
 #
 # Repaints and extracts it in a fresh folder, and fails unless it is
-# feasible with J within the tolerance of its logged row.
+# feasible with J, the worst delay, the switching energy, the input
+# inverters' energy and the leakage each within the tolerance of its
+# logged row.
 proc hadra::loop::resim {cell options} {
     variable root
     variable resim_tolerance
@@ -1062,14 +1104,24 @@ proc hadra::loop::resim {cell options} {
     if {[dict get $result feasible] ne "yes"} {
         error "loop: $cell is infeasible when measured again: [dict get $result reason]"
     }
-    set j [dict get $result j_fj_ns]
-    set logged_j [dict get $row j_fj_ns]
-    set change [expr {($j - $logged_j) / $logged_j}]
-    puts [format "resim: %s J %.6g fJ ns against %.6g in row %d, %+.2f %%" $cell $j $logged_j $index \
-        [expr {100 * $change}]]
-    if {abs($change) > $resim_tolerance} {
-        error [format "loop: %s J moved %+.2f %% from row %d, more than %g %%" $cell [expr {100 * $change}] \
-            $index [expr {100 * $resim_tolerance}]]
+    set moved {}
+    foreach {column name unit} {j_fj_ns J "fJ ns" delay_ns "worst delay" ns energy_fj "switching energy" fJ
+            input_fj "input inverters' energy" fJ leakage_pw leakage pW} {
+        if {![dict exists $result $column] || ![string is double -strict [dict get $result $column]]} {
+            error "loop: the measurement of $cell gives no $name"
+        }
+        set value [dict get $result $column]
+        set logged_value [dict get $row $column]
+        set change [expr {($value - $logged_value) / $logged_value}]
+        puts [format "resim: %s %s %.6g %s against %.6g in row %d, %+.2f %%" $cell $name $value $unit \
+            $logged_value $index [expr {100 * $change}]]
+        if {abs($change) > $resim_tolerance} {
+            lappend moved [format "%s %+.2f %%" $name [expr {100 * $change}]]
+        }
+    }
+    if {[llength $moved]} {
+        error [format "loop: %s moved from row %d by more than %g %%: %s" $cell $index \
+            [expr {100 * $resim_tolerance}] [join $moved {, }]]
     }
     puts [format "resim: %s in %.1f s" $cell [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
@@ -1094,7 +1146,7 @@ proc hadra::loop::evaluate_child {cell folder} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set usage "loop: usage: tclsh sizing/loop.tcl size CELL ?--count N? ?--out FOLDER? ?--workers N? | resim CELL"
+    set usage "loop: usage: tclsh sizing/loop.tcl size CELL ?--count N? ?--out FOLDER? ?--workers N? | resim CELL ?--log FILE? ?--sizes FILE?"
     set code [catch {
         set rest [lassign $::argv command cell]
         if {$cell eq ""} {

@@ -62,15 +62,15 @@ proc restore_path {} {
 # log and best row
 test loop-1.1 {the best row has the least J with the least first} -body {
     best_of least_first.csv
-} -result {1 286}
+} -result {1 290.259}
 
 test loop-1.2 {the best row has the least J with the least last} -body {
     best_of least_last.csv
-} -result {3 286}
+} -result {3 290.259}
 
 test loop-1.3 {the earlier of two equal rows is the best} -body {
     best_of tie.csv
-} -result {1 286}
+} -result {1 290.259}
 
 test loop-1.4 {a log with no feasible row fails} -body {
     best_of none_feasible.csv
@@ -118,6 +118,37 @@ test loop-1.13 {a written log reads back with the same rows} -setup {
     file delete -force [file dirname $path]
 } -result 1
 
+# Write least_first.csv with another J in row 1 and read it
+proc log_with_j {j} {
+    set folder [scratch loop-j]
+    file mkdir $folder
+    set channel [open [file join $::cases least_first.csv] r]
+    set text [read $channel]
+    close $channel
+    set path [file join $folder log.csv]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list ,290.259,yes, ,$j,yes,] $text]
+    close $channel
+    try {
+        return [llength [hadra::loop::read_log $path]]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test loop-1.14 {a feasible row whose J is not its own E D fails} -body {
+    # row 1: (1.3 fJ + 4.4 pW x 20 x 220 ns) x 220 ns = 290.259 fJ ns
+    best_of written_j.csv
+} -returnCodes error -match glob -result {*written_j.csv:2 has J 286, where its delay, energy and leakage give 290.259}
+
+test loop-1.15 {a J 1.7e-5 over its row's figures passes and one 4.1e-5 over fails} -body {
+    list [log_with_j 290.264] [catch {log_with_j 290.271} message] $message
+} -match glob -result {3 1 {*:2 has J 290.271, where*give 290.259}}
+
+test loop-1.16 {a J 1.7e-5 under its row's figures passes and one 4.1e-5 under fails} -body {
+    list [log_with_j 290.254] [catch {log_with_j 290.247} message] $message
+} -match glob -result {3 1 {*:2 has J 290.247, where*give 290.259}}
+
 # objective
 test loop-2.1 {J is E D with twenty delays of leakage, by hand} -body {
     # 1 fJ + 5 pW x 20 x 200 ns = 1.02 fJ, times 200 ns
@@ -131,6 +162,36 @@ test loop-2.2 {a negative energy fails} -body {
 test loop-2.3 {a garbled delay fails} -body {
     hadra::sizing::objective nan 1e-15 5e-12
 } -returnCodes error -result {sizing: delay 'nan' is not a number at or above zero}
+
+# area cap and noise floor
+test loop-2.4 {an area 0.001 um2 over the cap is refused} -body {
+    hadra::loop::area_reason 12.518 12.517
+} -result {area: 12.518 um2 over the 12.517 um2 cap}
+
+test loop-2.5 {an area 0.001 um2 under the cap passes} -body {
+    hadra::loop::area_reason 12.517 12.518
+} -result {}
+
+test loop-2.6 {a margin of 0.099 V at tt beside 0.101 V at ss is refused at tt} -body {
+    hadra::loop::noise_reason {nm_tt_v 0.099 nm_ss_v 0.101} 0.10
+} -result {noise: 0.099 V at tt, under the 0.10 V floor}
+
+test loop-2.7 {a margin of 0.099 V at ss beside 0.101 V at tt is refused at ss} -body {
+    hadra::loop::noise_reason {nm_tt_v 0.101 nm_ss_v 0.099} 0.10
+} -result {noise: 0.099 V at ss, under the 0.10 V floor}
+
+test loop-2.8 {margins of 0.101 V at both corners pass} -body {
+    hadra::loop::noise_reason {nm_tt_v 0.101 nm_ss_v 0.101} 0.10
+} -result {}
+
+test loop-2.9 {the lesser of two margins under the floor is reported, in either order} -body {
+    list [hadra::loop::noise_reason {nm_tt_v 0.05 nm_ss_v 0.08} 0.10] \
+        [hadra::loop::noise_reason {nm_tt_v 0.08 nm_ss_v 0.05} 0.10]
+} -result {{noise: 0.050 V at tt, under the 0.10 V floor} {noise: 0.050 V at ss, under the 0.10 V floor}}
+
+test loop-2.10 {a missing margin fails} -body {
+    hadra::loop::noise_reason {nm_tt_v 0.15 nm_ss_v {}} 0.10
+} -returnCodes error -result {loop: noise margin '' at ss is not a number}
 
 # vector check
 test loop-3.1 {a 0.70 um nfet group in 0.515 um fingers is refused as 0.35 um fingers} -body {
@@ -195,6 +256,40 @@ test loop-3.9 {a vector with the wrong finger count is logged before Magic runs}
     file delete -force $folder
 } -result {{vector: group aoi_c_p: 1.6 um folds into 2 fingers, and the generator draws 1} 0}
 
+# Evaluate a changed vector of hadra_xor2_1 with stand-ins on PATH and
+# return the tools that it called
+proc tools_called {group w} {
+    set folder [scratch loop-called]
+    stand_ins [file join $folder bin]
+    try {
+        hadra::loop::evaluate hadra_xor2_1 [file join $folder c1] [changed hadra_xor2_1 $group $w] \
+            [hadra::loop::settings hadra_xor2_1]
+        set calls [file join $folder bin calls]
+        if {![file exists $calls]} {
+            return {}
+        }
+        set channel [open $calls r]
+        set called [lsort -unique [split [string trim [read $channel]] \n]]
+        close $channel
+        return $called
+    } finally {
+        restore_path
+        file delete -force $folder
+    }
+}
+
+test loop-3.11 {a vector with a 0.40 um finger reaches neither Magic nor ngspice} -body {
+    tools_called nor_a_n 0.40
+} -result {}
+
+test loop-3.12 {a vector with a 1.60 um pfet in one finger, over the painter's limit, reaches neither} -body {
+    tools_called nor_a_p 1.60
+} -result {}
+
+test loop-3.13 {a vector inside its bounds reaches Magic} -body {
+    tools_called nor_a_n 0.44
+} -result {magic}
+
 # simplex steps
 test loop-4.1 {steps are a quarter of each range and at least two grid steps} -body {
     hadra::loop::steps {a {row n fingers 1} b {row p fingers 1}} {0.44 0.60}
@@ -219,8 +314,8 @@ test loop-4.5 {a start outside the bounds fails} -body {
 # search with a stand-in measurement
 #
 # The stand-in gives J = 100 plus 1000 times the squared distance from a
-# target vector, and makes the first vertex of the starting simplex
-# infeasible.
+# target vector, as the energy at a 200 ns delay without leakage, and
+# makes the first vertex of the starting simplex infeasible.
 proc stand_in_jobs {cell jobs settings workers} {
     set target {0.50 0.49 0.70 0.55 0.47 0.45 0.44 0.90 0.62 0.75}
     set results {}
@@ -229,7 +324,7 @@ proc stand_in_jobs {cell jobs settings workers} {
         set widths [lmap {group entry} $sizes {dict get $entry w}]
         set result [dict create vector [hadra::loop::vector_text $sizes] \
             flavours [hadra::loop::flavour_text $sizes] area_um2 12.512 delay_ns 200 \
-            energy_fj 1.4 leakage_pw 4.4 nm_tt_v 0.15 nm_ss_v 0.18 full_rail pass]
+            input_fj 0.4 leakage_pw 0.0 nm_tt_v 0.15 nm_ss_v 0.18 full_rail pass]
         if {[lindex $widths 0] == 0.48} {
             lappend results [dict replace $result full_rail fail j_fj_ns inf feasible no \
                 reason "full rail: stand-in miss at fs, 100 C"]
@@ -239,7 +334,8 @@ proc stand_in_jobs {cell jobs settings workers} {
         foreach w $widths t $target {
             set sum [expr {$sum + ($w - $t) ** 2}]
         }
-        lappend results [dict replace $result j_fj_ns [expr {100 + 1000 * $sum}] feasible yes reason ""]
+        set j [expr {100 + 1000 * $sum}]
+        lappend results [dict replace $result energy_fj [expr {$j / 200.0}] j_fj_ns $j feasible yes reason ""]
     }
     return $results
 }
@@ -340,12 +436,13 @@ test loop-5.4 {the search stops with an error the loop catches once the count is
     file delete -force $folder
 } -result {1 {HADRA LOOP SPENT} {loop: 1 candidates evaluated}}
 
-# Return J = 100 for every candidate, so that the descent stops at once
+# Return J = 100 for every candidate, 0.5 fJ at 200 ns without leakage,
+# so that the descent stops at once
 proc flat_jobs {cell jobs settings workers} {
     lmap job $jobs {
         lassign $job folder pattern sizes
         dict create vector [hadra::loop::vector_text $sizes] flavours [hadra::loop::flavour_text $sizes] \
-            area_um2 12.512 delay_ns 200 energy_fj 1.4 leakage_pw 4.4 nm_tt_v 0.15 nm_ss_v 0.18 \
+            area_um2 12.512 delay_ns 200 energy_fj 0.5 input_fj 0.2 leakage_pw 0.0 nm_tt_v 0.15 nm_ss_v 0.18 \
             full_rail pass j_fj_ns 100.0 feasible yes reason ""
     }
 }
@@ -503,11 +600,27 @@ test loop-7.7 {a sizes file that sets no vector fails} -body {
 
 # re-simulation with a stand-in measurement
 #
-# The stand-in gives J at a set ratio to row 1 of least_first.csv (286).
-proc resim_with {ratio sizes} {
+# The stand-in scales the figures of row 1 of least_first.csv (D 220 ns,
+# E 1.3 fJ, input 0.4 fJ, P 4.4 pW, J 290.259 fJ ns) and works its J out
+# from them. A scale left out is 1, and a figure scaled by "none" is
+# missing.
+proc resim_with {scales sizes} {
+    set figures [dict create delay_ns 220.0 energy_fj 1.3 input_fj 0.4 leakage_pw 4.4]
+    dict for {column scale} $scales {
+        if {$scale eq "none"} {
+            dict unset figures $column
+        } else {
+            dict set figures $column [expr {[dict get $figures $column] * $scale}]
+        }
+    }
+    set j 290.259
+    if {[dict exists $figures leakage_pw]} {
+        set j [hadra::sizing::objective [dict get $figures delay_ns] [expr {[dict get $figures energy_fj] * 1e-15}] \
+            [expr {[dict get $figures leakage_pw] * 1e-12}]]
+    }
     rename hadra::loop::evaluate saved_evaluate
     proc hadra::loop::evaluate {cell folder sizes settings} [list return \
-        [dict create feasible yes j_fj_ns [expr {286 * $ratio}] arcs {}]]
+        [dict merge $figures [dict create feasible yes j_fj_ns $j arcs {}]]]
     try {
         hadra::loop::resim hadra_xor2_1 [list --log [file join $::cases least_first.csv] \
             --sizes [file join $::cases $sizes]]
@@ -517,28 +630,52 @@ proc resim_with {ratio sizes} {
     }
 }
 
-test loop-8.1 {a J 1.9 % over the logged one passes} -body {
-    resim_with 1.019 resim_sizes.tcl
+test loop-8.1 {energies and leakage 1.9 % over the logged ones pass} -body {
+    resim_with {energy_fj 1.019 input_fj 1.019 leakage_pw 1.019} resim_sizes.tcl
 } -result {}
 
-test loop-8.2 {a J 2.1 % over the logged one fails} -body {
-    resim_with 1.021 resim_sizes.tcl
-} -returnCodes error -result {loop: hadra_xor2_1 J moved +2.10 % from row 1, more than 2 %}
+test loop-8.12 {a delay, input energy and leakage 1.9 % under the logged ones pass} -body {
+    resim_with {delay_ns 0.981 input_fj 0.981 leakage_pw 0.981} resim_sizes.tcl
+} -result {}
 
-test loop-8.3 {a J 2.1 % under the logged one fails} -body {
-    resim_with 0.979 resim_sizes.tcl
-} -returnCodes error -result {loop: hadra_xor2_1 J moved -2.10 % from row 1, more than 2 %}
+test loop-8.2 {a switching energy 2.15 % over moves J 2.1 % and fails} -body {
+    resim_with {energy_fj 1.0215} resim_sizes.tcl
+} -returnCodes error -result {loop: hadra_xor2_1 moved from row 1 by more than 2 %: J +2.12 %, switching energy +2.15 %}
+
+test loop-8.3 {a switching energy 2.15 % under moves J 2.1 % and fails} -body {
+    resim_with {energy_fj 0.9785} resim_sizes.tcl
+} -returnCodes error -result {loop: hadra_xor2_1 moved from row 1 by more than 2 %: J -2.12 %, switching energy -2.15 %}
+
+test loop-8.7 {a delay 10 % over with the energy 9.1 % under holds J and fails} -body {
+    resim_with {delay_ns 1.10 energy_fj 0.909} resim_sizes.tcl
+} -returnCodes error -result {loop: hadra_xor2_1 moved from row 1 by more than 2 %: worst delay +10.00 %, switching energy -9.10 %}
+
+test loop-8.8 {an input inverters' energy 2.1 % over fails} -body {
+    resim_with {input_fj 1.021} resim_sizes.tcl
+} -returnCodes error -result {loop: hadra_xor2_1 moved from row 1 by more than 2 %: input inverters' energy +2.10 %}
+
+test loop-8.9 {a leakage 2.1 % under fails} -body {
+    resim_with {leakage_pw 0.979} resim_sizes.tcl
+} -returnCodes error -result {loop: hadra_xor2_1 moved from row 1 by more than 2 %: leakage -2.10 %}
+
+test loop-8.10 {a delay 2.1 % over fails} -body {
+    resim_with {delay_ns 1.021} resim_sizes.tcl
+} -returnCodes error -match glob -result {loop: hadra_xor2_1 moved from row 1 by more than 2 %: J +2.* %, worst delay +2.10 %}
+
+test loop-8.11 {a measurement without a leakage fails} -body {
+    resim_with {leakage_pw none} resim_sizes.tcl
+} -returnCodes error -result {loop: the measurement of hadra_xor2_1 gives no leakage}
 
 test loop-8.4 {a committed vector other than its row's fails} -body {
-    resim_with 1.0 resim_other_sizes.tcl
+    resim_with {} resim_other_sizes.tcl
 } -returnCodes error -match glob -result {loop: *resim_other_sizes.tcl differs from row 1 of *least_first.csv}
 
 test loop-8.5 {a committed vector that names no row fails} -body {
-    resim_with 1.0 resim_no_row.tcl
+    resim_with {} resim_no_row.tcl
 } -returnCodes error -match glob -result {loop: *resim_no_row.tcl names no log row}
 
 test loop-8.6 {a committed vector of an infeasible row fails} -body {
-    resim_with 1.0 resim_infeasible_row.tcl
+    resim_with {} resim_infeasible_row.tcl
 } -returnCodes error -match glob -result {loop: row 3 of *least_first.csv is not feasible}
 
 # load slopes against the weaker cell

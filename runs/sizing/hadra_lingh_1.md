@@ -4,7 +4,7 @@ hadra_lingh_1 is an AOI22 (HN = !(A2 & B2 | A1 & B1)) driving an output inverter
 
 | pattern | pull-ups with pfet_01v8_lvt | outcome |
 |---|---|---|
-| all_pfet_01v8 | none | 60 evaluations: 49 measured and feasible, 11 refused before painting because a finger fell under 0.42 um |
+| all_pfet_01v8 | none | 60 evaluations: 49 measured and feasible, 11 refused before painting: ten because a finger fell under 0.42 um, and row 46 because its 1.01 um aoi_a2_p folds into two fingers where the generator draws one |
 | lvt_aoi22_stack | aoi_a2_p, aoi_b2_p, aoi_a1_p, aoi_b1_p | refused by the screen: with A1 = 0, A2 = 1, B1 = 0 and B2 = 1, H sits at 0.000 V at fs and -40 C where it should be high, because the off A2 and B2 pull-ups lift HN against the A2-B2 stack |
 | lvt_aoi22_upper | aoi_a2_p, aoi_b2_p | refused by the screen in the same state, at the same corner and level |
 
