@@ -212,7 +212,8 @@ proc hadra::sizing::reduce {values instances vdd} {
 # Measure a cell at the typical corner
 #
 # Returns the figures of reduce with leakage_w (mean over the input
-# states) and nm_v (the least noise margin).
+# states), leakage_states (a dict of each input state, as a dict of pin to
+# level, to its leakage in W) and nm_v (the least noise margin).
 proc hadra::sizing::typical {folder model netlist} {
     set corner [hadra::char::corner tt]
     set vdd [dict get $corner vdd]
@@ -237,6 +238,7 @@ proc hadra::sizing::typical {folder model netlist} {
         set total [expr {$total + $watts}]
     }
     dict set result leakage_w [expr {$total / ([llength $leakage] / 2)}]
+    dict set result leakage_states $leakage
     set noise [supply::least [supply::noise_margins $table $arcs $vectors $vdd]]
     dict set result nm_v [dict get $noise nm_v]
     dict set result nm_worst [dict get $noise worst]

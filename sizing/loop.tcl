@@ -265,6 +265,7 @@ proc hadra::loop::evaluate {cell folder sizes settings} {
     dict set result energy_fj [expr {[dict get $figures(tt) energy_j] * 1e15}]
     dict set result input_fj [expr {[dict get $figures(tt) input_j] * 1e15}]
     dict set result leakage_pw [expr {[dict get $figures(tt) leakage_w] * 1e12}]
+    dict set result leakage_states [dict get $figures(tt) leakage_states]
     dict set result nm_tt_v [dict get $figures(tt) nm_v]
     dict set result nm_ss_v $figures(ss)
     dict set result full_rail [expr {[llength [dict get $figures(rail) misses]] ? "fail" : "pass"}]

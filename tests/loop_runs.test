@@ -339,6 +339,134 @@ test loop_runs-3.4 {a straight ramp at the loop's pin slew gives the Liberty's d
     file delete -force $folder
 } -result {1 1}
 
+# one input state's leakage against a deck of its own
+#
+# loop_runs-3.2 holds the loop's mean leakage to the Liberty's, but both
+# come from the same leakage lines and reducer, so a fault in those passes.
+# tests/cases/loop/leak_op.sp takes the operating point of the committed
+# hadra_xor2_1 with A = 0 and B = 1 from ideal sources of its own, and the
+# power from its supply current must lie within 5 % of the loop's figure
+# for that state and of the tt Liberty's leakage_power group "!A&B".
+set leakage_tolerance 0.05
+
+# Return the power of the deck's supply current, in W
+proc deck_leakage {values vdd} {
+    set current [hadra::spice::value $values supply_a "leakage deck"]
+    return [expr {-$vdd * $current}]
+}
+
+# Compare a leakage with a reference
+#
+# Returns 1 when own lies within tolerance of reference, as a share of it.
+# Either figure at or below zero fails, so that a wrong sign cannot pass.
+proc leakage_agrees {own reference tolerance} {
+    foreach {name value} [list own $own reference $reference] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+            error "leakage: $name '$value' is not a power above zero"
+        }
+    }
+    return [expr {abs($own - $reference) <= $tolerance * $reference}]
+}
+
+# Return the leakage of the one leakage_power group of a cell with this when, in W
+proc liberty_state_leakage {library cell when} {
+    set unit [hadra::liberty::attribute $library leakage_power_unit]
+    if {$unit ne "1pW"} {
+        error "leakage: leakage_power_unit is $unit, not 1pW"
+    }
+    set found {}
+    foreach group [hadra::liberty::children [hadra::liberty::child $library cell $cell] leakage_power] {
+        if {[dict exists [dict get $group attributes] when] && [hadra::liberty::attribute $group when] eq $when} {
+            lappend found [hadra::liberty::attribute $group value]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "leakage: $cell has [llength $found] leakage_power groups with when \"$when\" where one was expected"
+    }
+    return [expr {[lindex $found 0] * 1e-12}]
+}
+
+test loop_runs-3.5 {the leakage of hadra_xor2_1 at A=0 B=1 lies within 5 % of a deck of its own} -setup {
+    set folder [scratch loop-leak-op]
+    file mkdir $folder
+    file copy [file join $cases loop leak_op.sp] [file join $root char options.spice] $folder
+    hadra::corner::header [file join $folder header.spice] tt 25 0.5
+} -body {
+    set result [committed_row hadra_xor2_1]
+    set netlist [file join [dict get $result folder] hadra_xor2_1.spice]
+
+    # check the port order that the deck's instance line assumes
+    set ports [hadra::spice::ports $netlist hadra_xor2_1 "leakage deck"]
+    if {$ports ne {A B VGND VNB VPB VPWR X}} {
+        error "leakage deck: hadra_xor2_1 has ports $ports, not A B VGND VNB VPB VPWR X"
+    }
+    set channel [open [file join $folder cell.spice] w]
+    puts $channel ".include $netlist"
+    close $channel
+    set values [hadra::spice::values [hadra::spice::run [file join $folder leak_op.sp] "leakage deck"]]
+    set x [hadra::spice::value $values x_v "leakage deck"]
+    puts [format "  deck: I(vpwr) %.5g A, n-well %.3g A, B source %.3g A, X at %.4f V" \
+        [hadra::spice::value $values supply_a "leakage deck"] [hadra::spice::value $values well_a "leakage deck"] \
+        [hadra::spice::value $values input_b_a "leakage deck"] $x]
+
+    # P = -VDD x I(vpwr) = -0.5 V x -7.4277e-12 A = 3.7139e-12 W, as the deck
+    # gave on the committed hadra_xor2_1
+    set deck [deck_leakage $values 0.5]
+    set loop [dict get [dict get $result leakage_states] {A 0 B 1}]
+    set liberty [liberty_state_leakage [hadra::liberty::read [file join $root lib hadra__tt_025C_0v50.lib]] \
+        hadra_xor2_1 !A&B]
+    puts [format "  A=0 B=1: deck %.4f pW, loop %.4f pW (%+.2f %%), Liberty !A&B %.4f pW (%+.2f %%)" \
+        [expr {$deck * 1e12}] [expr {$loop * 1e12}] [expr {100 * ($loop / $deck - 1)}] \
+        [expr {$liberty * 1e12}] [expr {100 * ($liberty / $deck - 1)}]]
+    list [expr {abs($x - 0.5) <= 0.05}] [leakage_agrees $loop $deck $leakage_tolerance] \
+        [leakage_agrees $liberty $deck $leakage_tolerance]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1}
+
+test loop_runs-3.6 {the leakage comparison passes 5 % and refuses just over it, a factor of 2 and a wrong sign} -body {
+    set deck [deck_leakage [hadra::spice::values "supply_a = -7.4277e-12\n"] 0.5]
+    set verdicts {}
+    foreach factor {1 1.049 1.051 0.951 0.949 2 0.5} {
+        set own [expr {$factor * $deck}]
+        set verdict [leakage_agrees $own $deck $leakage_tolerance]
+        puts [format "  %.5g W against %.5g W: %d" $own $deck $verdict]
+        lappend verdicts $verdict
+    }
+    foreach {own reference} [list [expr {-$deck}] $deck $deck [expr {-$deck}] 0 $deck $deck nan] {
+        set code [catch {leakage_agrees $own $reference $leakage_tolerance} message]
+        puts "  $own against $reference: $message"
+        lappend verdicts $code
+    }
+    set verdicts
+} -result {1 1 0 1 0 0 0 1 1 1 1}
+
+test loop_runs-3.7 {a missing or garbled print of the leakage deck fails} -body {
+    lmap text {"well_a = 5.4e-16\nx_v = 0.5\n" "supply_a = -7.4277e-12x\n" "supply_a = nan\n"
+            "supply_a =\n" ""} {
+        set code [catch {deck_leakage [hadra::spice::values $text] 0.5} message]
+        puts "  [string map [list \n |] $text]: $message"
+        set code
+    }
+} -result {1 1 1 1 1}
+
+test loop_runs-3.8 {a when that no leakage_power group or two groups name fails} -body {
+    set library [hadra::liberty::read [file join $root lib hadra__tt_025C_0v50.lib]]
+    set twice [hadra::liberty::parse "library (x) \{\n leakage_power_unit : \"1pW\";\n cell (c) \{\n\
+        leakage_power () \{\n when : \"!A&B\";\n value : 1;\n \}\n\
+        leakage_power () \{\n when : \"!A&B\";\n value : 2;\n \}\n \}\n\}" twice]
+    set other_unit [hadra::liberty::parse "library (x) \{\n leakage_power_unit : \"1nW\";\n cell (c) \{\n\
+        leakage_power () \{\n when : \"!A&B\";\n value : 1;\n \}\n \}\n\}" other_unit]
+    set verdicts {}
+    foreach {tree cell when} [list $library hadra_xor2_1 B&!A $library hadra_xor2_1 !B&A \
+            $library hadra_xor2_1 !a&b $twice c !A&B $other_unit c !A&B] {
+        set code [catch {liberty_state_leakage $tree $cell $when} message]
+        puts "  $cell $when: $message"
+        lappend verdicts $code
+    }
+    set verdicts
+} -result {1 1 1 1 1}
+
 foreach {cell result} $committed_rows {
     file delete -force [dict get $result folder]
 }

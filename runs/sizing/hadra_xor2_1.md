@@ -46,6 +46,10 @@ The loop also measures each arc at the cell's own pin, whose 20 % to 80 % slew t
 
 Every arc is slower through the inverter than the Liberty says, most where the pin rises, which the inverter's weaker pull-up makes with a long tail above 80 %. loop_runs-3.4 drives A of the same extracted cell with a straight ramp of the loop's 29.0 ns slew (tests/cases/loop/ramp_edge.sp) and gets 156.2 ns against the Liberty's 156.0 ns, so the Liberty holds for the waveform that it is made for, and the gap comes from the shape of the inverter's output. loop_runs-3.1 holds the loop's own figures of that edge to a deck of its own (tests/cases/loop/check_edge.sp): delay 216.7 against 217.0 ns, pin delay 165.6 against 165.7 ns, pin slew 29.0 against 28.9 ns and energy 2.217 against 2.206 fJ.
 
+## Leakage against a deck of its own
+
+The loop and the Liberty take leakage from the same bench lines and reducer, so loop_runs-3.2 cannot catch a fault that both share. loop_runs-3.5 takes the operating point of the same extracted cell with A at 0 V and B at 0.5 V from ideal sources of its own (tests/cases/loop/leak_op.sp). Under `taskset -c 6,7 tclsh tests/all.tcl tests loop_runs.test` the supply draws -7.4277 pA, so the power is -0.5 V x -7.4277 pA = 3.7139 pW. The loop gives 3.7138 pW for that state and the tt Liberty's leakage_power group "!A&B" 3.7138 pW, both within 0.01 % of the deck and inside the test's 5 %. The n-well carries 0.54 fA of the supply current, and the source on B carries none.
+
 ## Kit bench after sizing
 
 `make kit` (benches/kit.tcl) on the sized cell, beside sky130_fd_sc_hd__xor2_1 from the kit's SPICE netlist, both at 0.5 V into 4 fF with a straight input ramp (50 ns at tt, 5 us at ss). The ratio is hadra_xor2_1 over the kit cell. The kit cell does not switch at ss.
