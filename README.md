@@ -40,6 +40,84 @@ Every cell LEF gives its supply rails SHAPE ABUTMENT, as the kit's LEF does. Mag
 
 Each cell's sources are in cells/NAME/: the CDL (NAME.cdl), the layout generator (NAME.tcl), the width vector (sizes.tcl, written by the sizing loop) and the Verilog model (NAME.v). The Verilog model is the one place where a cell's pins and logic function are written. The benches read their arcs from it through char/function.tcl. The build and the tests take the list of cells from the folders under cells/, and sign-off compares every LEF that the build writes with its committed copy, so a new cell needs its folder, its name in signoff/hadra.toml and its row here.
 
+## Using the cells
+
+You need only the committed views in the table below, and no build.
+
+| view | file |
+|---|---|
+| site | lef/hadra_site.lef |
+| cell LEF | lef/NAME.lef |
+| Liberty at tt, 25 C, 0.50 V | lib/hadra__tt_025C_0v50.lib |
+| Liberty at ss, -40 C, 0.50 V | lib/hadra__ss_n40C_0v50.lib |
+| Verilog model | cells/NAME/NAME.v |
+
+Read the LEF in this order: the technology LEF, $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef, then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. OpenROAD reads these files with no warning, and OpenSTA links rtl/sampler.v with both Liberty files with no warning (tests/views.test).
+
+Write the netlist of hadra cells by hand, as rtl/sampler.v does, since Yosys cannot map onto the library yet (see the end of this section).
+
+### Simulation
+
+The Verilog models carry the delays of the tt Liberty only, a rise and a fall delay for each path at the Liberty's middle slew and load. Icarus applies them only under `-gspecify`. Without it every output switches in the same instant as its input (views-verilog-specify in tests/views.test). The sampler's testbench runs with the delays and no warning as follows, and prints `sampler_tb: 65536 vectors, 0 wrong`.
+
+    iverilog -Wall -gspecify -o sampler.vvp tests/cases/block/sampler_tb.v rtl/sampler.v cells/*/*.v
+    vvp -n sampler.vvp
+
+### Timing
+
+block/sampler.sdc constrains the sampler and is the example for a block of your own. Its key lines are these.
+
+    create_clock -name virtual_clock -period 200000
+    set_input_delay 0 -clock virtual_clock [all_inputs]
+    set_output_delay 0 -clock virtual_clock [all_outputs]
+    set_driving_cell -lib_cell hadra_xor2_1 -pin X [all_inputs]
+    set_load 0.004 [all_outputs]
+
+Give every input a driving cell and every output a load. Loads are in pF, the Liberty's unit, so 0.004 is 4 fF. hadra_xor2_1 is the weaker XOR2 and drives the sampler's first level, and the slew it gives each input lies inside the index of both Liberty files. The virtual clock times the paths from the inputs to the outputs, and its period of 200 us holds the routed sampler at ss.
+
+OpenSTA reads an input with no driving cell at 0 ns and an output with no load at 0 pF. Both lie under the first entry of each Liberty's index, and OpenSTA extrapolates the tables without a warning. At tt this puts the delay of each arc of hadra_xor2_2 8.0 to 14.8 % under the table's first entry (`tclsh runs/bare_port.tcl`). OpenSTA also takes the driving cell's own input at 0 ns, but that moves the slew the driving cell gives by under 0.01 % (the same script).
+
+Time both corners in one OpenSTA run as follows.
+
+    define_corners tt ss
+    read_liberty -corner tt lib/hadra__tt_025C_0v50.lib
+    read_liberty -corner ss lib/hadra__ss_n40C_0v50.lib
+    read_verilog rtl/sampler.v
+    link_design sampler
+    read_sdc block/sampler.sdc
+    report_checks -corner tt
+    report_checks -corner ss
+
+| corner | worst arrival, netlist alone (ns) | worst arrival, routed with its SPEF (ns) |
+|---|---|---|
+| tt | 999 | 1480 |
+| ss | 99578 | 153753 |
+
+The figures come from views-sta-timing and views-sta-routed in tests/views.test. Each fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 57 pins at each corner under the index (views-sta-bare).
+
+### Parasitics
+
+The routed sampler's parasitics reach OpenSTA only through a SPEF. After `extract_parasitics` in OpenROAD, `report_parasitic_annotation` finds all 39 drivers without parasitics, and still after `write_spef`. They have their parasitics only once the SPEF is read (views-rc-annotation). After `make block`, write the SPEF in OpenROAD
+
+    read_db build/block/6_final.odb
+    read_liberty lib/hadra__tt_025C_0v50.lib
+    extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+    write_spef sampler.spef
+
+and add `read_spef sampler.spef` after `read_sdc` in the OpenSTA run. `report_parasitic_annotation` then finds no driver without parasitics. The extraction gives one set of parasitics, which both corners read. .gitignore keeps SPEF files out of the repository.
+
+### Floorplan, taps and rails
+
+The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`. Draw the met1 rails at fixed heights, as block/pdn.tcl does, with VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um, each 0.48 um wide. The platform's followpins cannot be used, because they put VPWR on every second VGND rail (see Sampler block).
+
+The sampler's wells are tapped by the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, which `tapcell -distance 14` in block/floorplan.tcl sets in the unithd rows, and by four hadra_tap_1 at fixed places (block/config.tcl). In build/block/6_final.def the kit's taps stand 27.6 um apart along an inner unithd row and 13.8 um apart from one row to the next, and every 13.8 um in the first and last rows. No script places hadra_tap_1 at a spacing, so a block of hadra rows alone has no tap spacing that the project has checked.
+
+hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. Leave it out of the netlist and add it in the floorplan, as block/floorplan.tcl does for the sampler. OpenSTA makes a black box of a tap that a netlist names, with warning 198, and Yosys stops on it when it reads the Liberty alone. OpenROAD times a placed database that holds taps with no warning, since the LEF gives their master.
+
+Yosys cannot map a design onto the library yet. The library holds the XOR2, AND-OR and OR-AND functions of the adder's first stages but no inverter, buffer or NAND2, which abc needs, and `abc -liberty lib/hadra__tt_025C_0v50.lib` on an AND-OR function ends with "ABC failed with status B" in the Yosys on this machine.
+
+The sampler's flow in block/ reads the committed typical Liberty only so that the netlist links with a cell for every master. It places and routes by the LEF and runs no timing.
+
 ## Setting up
 
 You need the following tools on PATH.
@@ -74,21 +152,6 @@ Set the following variables before you build.
 | SIGNOFF ERROR | the configuration could not be read |
 
 Two commands cover the normal work. `make` builds the library: it paints, extracts and characterises every cell into build/. `make check` builds the library and the sampler block, runs the test suite, measures each sized cell again (`make resim`) and then runs `signoff run`. Today `make check` ends with SIGNOFF OPEN and exits 0, because signoff/pending still holds rows for the cells, benches and faults that are not built yet (see Open items). The test suite passes with the listed misses of tests/misses.txt, which it prints.
-
-## Using the cells in a block
-
-Read the LEF in this order: the technology LEF (sky130_fd_sc_hd.tlef of the sky130hd platform, or the kit's own), then lef/hadra_site.lef, which declares the hadra_dbl site, then lef/NAME.lef of each cell. If the block holds the kit's taps, fill or conb_1, read the kit's cell LEF after the technology LEF. OpenROAD reads these files with no warning. OpenSTA links rtl/sampler.v with both Liberty files, and Icarus compiles it with the cell models under `-Wall`, each with no warning (tests/views.test). The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`, and the power rails must be drawn at fixed heights, because the platform's followpins put VPWR on every second VGND rail (see Sampler block).
-
-| corner | Liberty |
-|---|---|
-| tt, 25 C, 0.50 V | lib/hadra__tt_025C_0v50.lib |
-| ss, -40 C, 0.50 V | lib/hadra__ss_n40C_0v50.lib |
-
-hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. Leave it out of the netlist and add it in the floorplan, as block/floorplan.tcl does for the sampler. OpenSTA makes a black box of a tap that a netlist names, with warning 198, and Yosys stops on it when it reads the Liberty alone. OpenROAD times a placed database that holds taps with no warning, since the LEF gives their master.
-
-Yosys cannot map a design onto the library yet. The library holds the XOR2, AND-OR and OR-AND functions of the adder's first stages but no inverter, buffer or NAND2, which abc needs, and `abc -liberty lib/hadra__tt_025C_0v50.lib` on an AND-OR function ends with "ABC failed with status B" in the Yosys on this machine. Write the netlist of hadra cells by hand, as rtl/sampler.v does.
-
-The sampler's flow in block/ reads the committed typical Liberty only so that the netlist links with a cell for every master. It places and routes by the LEF and runs no timing, so read the Liberty of a corner into OpenROAD or OpenSTA to time a path.
 
 ## Liberty
 
