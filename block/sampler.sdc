@@ -1,18 +1,13 @@
 # Sampler timing constraints
 
-# Time the paths from the inputs to the outputs against a virtual clock.
-# The routed sampler's slowest path takes about 1.5 us at tt and 154 us
-# at ss, so the period of 200 us holds both corners.
+# Time inputs to outputs against a virtual clock. Its period of 200 us
+# holds the routed sampler's slowest path at ss.
 create_clock -name virtual_clock -period 200000
 set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 
-# Drive every input from the X output of hadra_xor2_1, the cell that drives
-# the sampler's own inner nets, so that each input pin sees a slew inside
-# the Liberty's index at both corners. An input with no driving cell is
-# read at 0 ns, under the index.
+# Drive every input from hadra_xor2_1 and load every output with 4 fF,
+# given in pF as the Liberty gives loads. OpenSTA reads a port without
+# them at 0 ns or 0 pF, under the first entry of the Liberty's index.
 set_driving_cell -lib_cell hadra_xor2_1 -pin X [all_inputs]
-
-# Load every output with 4 fF, given in pF as the Liberty's unit is. An
-# output with no load is read at 0 pF, under the index.
 set_load 0.004 [all_outputs]

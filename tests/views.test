@@ -315,7 +315,7 @@ proc specify_rise {flags} {
     lsearch -inline -glob [split [dict get $simulated stdout] \n] "views_specify_tb: X = 1 at *"
 }
 
-# the rise delay of A to X in the model
+# read the model's A to X rise
 set text [read [set channel [open cells/hadra_xor2_2/hadra_xor2_2.v r]]][close $channel]
 if {![regexp {\(A => X\) = \(([0-9.]+), [0-9.]+\);} $text -> model_rise]} {
     error "cells/hadra_xor2_2/hadra_xor2_2.v has no A to X specify delay"
@@ -450,9 +450,10 @@ proc liberty_corners {} {
 
 # Write the OpenSTA script of a timing run
 #
-# The script prints each section under a line that starts with "sta:",
-# the pins with the least and greatest slew of every cell input pin in ns
-# and load of every cell output in pF, over both edges and min and max.
+# The script prints each section under a line that starts with "sta:".
+# Its pins section gives the least and greatest slew of every cell input
+# pin in ns, and load of every cell output in pF, over both edges and over
+# min and max.
 proc timing_script {path corners netlist sdc spef} {
     set lines [list "define_corners [dict keys $corners]"]
     dict for {corner liberty} $corners {
@@ -573,7 +574,7 @@ proc time_sampler {corners netlist sdc {spef ""}} {
         }
     }
 
-    # Split the output into its sections
+    # split the output into sections
     set sections [dict create]
     set section ""
     foreach line $lines {
@@ -600,7 +601,7 @@ proc time_sampler {corners netlist sdc {spef ""}} {
         }
     }
 
-    # every driver annotated
+    # check every driver's parasitics
     if {$spef ne "" && [dict exists $sections annotation]} {
         set text [join [dict get $sections annotation] \n]
         if {![regexp {Found (\d+) unannotated drivers} $text -> bare]
@@ -611,7 +612,7 @@ proc time_sampler {corners netlist sdc {spef ""}} {
         }
     }
 
-    # worst path of each corner
+    # read each corner's worst path
     set paths [dict create]
     foreach corner [dict keys $corners] {
         if {![dict exists $sections "worst path $corner"]} {
@@ -625,7 +626,7 @@ proc time_sampler {corners netlist sdc {spef ""}} {
         dict set paths $corner $path
     }
 
-    # slews and loads against the index
+    # hold slews and loads to the index
     set counts [dict create]
     if {[dict exists $sections pins]} {
         foreach entry [dict get $sections pins] {
@@ -699,6 +700,8 @@ proc off_pins {problems} {
     }]
 }
 
+# The 57 pins at each corner are the 48 cell inputs on the sampler's
+# inputs and the 9 cell outputs on its outputs.
 test views-sta-bare "without the SDC every port is read at 0 ns and 0 pF, under the index at both corners" -body {
     puts "    views: timing rtl/sampler.v with no SDC at [join [dict keys $corners] { and }]"
     set problems [dict get [time_sampler $corners rtl/sampler.v ""] problems]
@@ -756,7 +759,8 @@ proc limits_sdc {path rise fall least greatest} {
     close $channel
 }
 
-# the first and last entries of the slew index of hadra_xor2_1's A and the load index of hadra_xor2_2's X at tt
+# Take the ends of the tt index of hadra_xor2_1's A slews and hadra_xor2_2's
+# X loads, and values a thousandth past them
 set tt [dict create tt [dict get $corners tt]]
 lassign [dict get [liberty_ranges [dict get $tt tt]] hadra_xor2_1 A] first_slew last_slew
 lassign [dict get [liberty_ranges [dict get $tt tt]] hadra_xor2_2 X] first_load last_load

@@ -75,7 +75,7 @@ block/sampler.sdc constrains the sampler and is the example for a block of your 
 
 Give every input a driving cell and every output a load. Loads are in pF, the Liberty's unit, so 0.004 is 4 fF. hadra_xor2_1 is the weaker XOR2 and drives the sampler's first level, and the slew it gives each input lies inside the index of both Liberty files. The virtual clock times the paths from the inputs to the outputs, and its period of 200 us holds the routed sampler at ss.
 
-OpenSTA reads an input with no driving cell at 0 ns and an output with no load at 0 pF. Both lie under the first entry of each Liberty's index, and OpenSTA extrapolates the tables without a warning. At tt this puts the delay of each arc of hadra_xor2_2 8.0 to 14.8 % under the table's first entry (`tclsh runs/bare_port.tcl`). OpenSTA also takes the driving cell's own input at 0 ns, but that moves the slew the driving cell gives by under 0.01 % (the same script).
+OpenSTA reads an input with neither a driving cell nor an input transition at 0 ns, and an output with no load at 0 pF. Both lie under the first entry of each Liberty's index, and OpenSTA extrapolates the tables without a warning. At tt this puts the delay of each arc of hadra_xor2_2 8.0 to 14.8 % under the table's first entry (`tclsh runs/bare_port.tcl`). OpenSTA also takes the driving cell's own input at 0 ns, but that moves the slew the driving cell gives by under 0.01 % (the same script).
 
 Time both corners in one OpenSTA run as follows.
 
@@ -93,7 +93,7 @@ Time both corners in one OpenSTA run as follows.
 | tt | 999 | 1480 |
 | ss | 99578 | 153753 |
 
-The figures come from views-sta-timing and views-sta-routed in tests/views.test. Each fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 57 pins at each corner under the index (views-sta-bare).
+Each arrival holds the driving cell's delay into the input. The figures come from views-sta-timing and views-sta-routed in tests/views.test, and each test fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 57 pins at each corner under the index (views-sta-bare).
 
 ### Parasitics
 
@@ -110,7 +110,7 @@ and add `read_spef sampler.spef` after `read_sdc` in the OpenSTA run. `report_pa
 
 The floorplan needs `initialize_floorplan -additional_sites hadra_dbl`. Draw the met1 rails at fixed heights, as block/pdn.tcl does, with VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um, each 0.48 um wide. The platform's followpins cannot be used, because they put VPWR on every second VGND rail (see Sampler block).
 
-The sampler's wells are tapped by the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, which `tapcell -distance 14` in block/floorplan.tcl sets in the unithd rows, and by four hadra_tap_1 at fixed places (block/config.tcl). In build/block/6_final.def the kit's taps stand 27.6 um apart along an inner unithd row and 13.8 um apart from one row to the next, and every 13.8 um in the first and last rows. No script places hadra_tap_1 at a spacing, so a block of hadra rows alone has no tap spacing that the project has checked.
+The sampler's wells are tapped by the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, which `tapcell -distance 14` in block/floorplan.tcl sets in the unithd rows, and by four hadra_tap_1 at fixed places (block/config.tcl). In build/block/6_final.def the kit's taps sit 27.6 um apart in each inner unithd row, shifted by 13.8 um from one row to the next, and 13.8 um apart in the first and last rows. No script places hadra_tap_1 at a spacing, so a block of hadra rows alone has no tap spacing that the project has checked.
 
 hadra_tap_1 has no Liberty cell, because it has no logic, as the kit's own taps have none. Leave it out of the netlist and add it in the floorplan, as block/floorplan.tcl does for the sampler. OpenSTA makes a black box of a tap that a netlist names, with warning 198, and Yosys stops on it when it reads the Liberty alone. OpenROAD times a placed database that holds taps with no warning, since the LEF gives their master.
 
