@@ -36,6 +36,12 @@ namespace eval hadra::char {
     }
     variable loop_input_slew_ns 50.0
     variable loop_load_ff 4.0
+
+    # Start the slew index 2 % under the least pin slew of the loop's
+    # drive. The loop's bench gives the same pins slews up to 2 % apart
+    # from this deck's (loop_runs-3.9), and on hadra_lingh_1 its 13.19998
+    # ns fell under an index rounded down from this deck's 13.20 ns.
+    variable driver_margin 0.98
 }
 
 # Corners
@@ -211,10 +217,12 @@ proc hadra::char::geometric {low high count} {
 #
 # Loads run from the least load to a fanout of eight of the largest input
 # with its wire. Slews run from the fastest output slew that a cell gives
-# at the least load, driven by its own slew, or the least pin slew of
-# the sizing loop's drive where that is faster, to the slowest output
-# slew at the largest load. Returns a dict of slews_ns and loads_ff.
+# at the least load, driven by its own slew, or 2 % under the least pin
+# slew of the sizing loop's drive where that is faster, to the slowest
+# output slew at the largest load. Returns a dict of slews_ns and
+# loads_ff.
 proc hadra::char::grid {probes} {
+    variable driver_margin
     variable least_load_ff
     variable fanout
     variable wire_ff_per_fanout
@@ -255,7 +263,7 @@ proc hadra::char::grid {probes} {
         if {![string is double -strict $driver_ns] || !($driver_ns > 0)} {
             error "char: the loop's pin slew '$driver_ns' of $cell is not a time above zero"
         }
-        set fastest [expr {min($fastest, $driver_ns)}]
+        set fastest [expr {min($fastest, $driver_margin * $driver_ns)}]
     }
     return [dict create slews_ns [geometric $fastest $slowest $points] \
         loads_ff [geometric $least_load_ff $most_load $points]]

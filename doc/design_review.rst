@@ -779,7 +779,103 @@ run named beside it.
      - hadra::loop::liberty_offsets reports a group whose slew lies off the
        table as having no Liberty figure, and liberty_check fails it as it
        fails a group off by more than 5 %.
-     - loop-6.9 to 6.11 in tests/loop.test. loop_runs-3.3.hadra_lingh_1
-       and loop_runs-3.3.hadra_hypq_1 report every group off the table and
-       are listed misses under the pending row plan:loop:pin_delay.
-     - partly in place
+     - loop-6.9 to 6.11 in tests/loop.test. Since the Liberty's index was
+       moved under the loop's pin slews (row T4),
+       loop_runs-3.3.hadra_lingh_1 and loop_runs-3.3.hadra_hypq_1 pass.
+     - in place
+
+Repairs after the third review
+------------------------------
+
+A third review of the sizing loop and of the views as a user finds them
+found the faults below. Each was mended at its cause, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Repair
+     - Covered by
+   * - T1
+     - The loop's area check changed to ``$area > 100 * $cap`` and its
+       noise check to ``$margin < 0`` still passed every loop test.
+     - The two checks are hadra::loop::area_reason and
+       hadra::loop::noise_reason, which takes the lesser margin of tt and
+       ss.
+     - loop-2.4 to 2.10 in tests/loop.test: 12.518 against a 12.517 um2
+       cap and the reverse, 0.099 V at tt beside 0.101 V at ss and the
+       reverse, both corners under the floor in either order, and a
+       missing margin.
+   * - T2
+     - The planted fault loop_finger_check_gone changed only a message,
+       because every width inside a group's bounds also passes
+       hadra::plan, so the vector was still refused before Magic ran.
+     - The fault now takes the vector check out of the loop's evaluation,
+       and the loop keeps both of its checks. The test that catches it
+       puts stand-ins for Magic and ngspice on PATH and fails when either
+       is called.
+     - loop-3.11 (a 0.40 um finger) and loop-3.12 (a 1.60 um pfet in one
+       finger), with loop-3.13 showing that a vector inside its bounds
+       does reach the stand-in Magic. The fault's entry in
+       signoff/hadra.toml expects loop-3.11 to fail.
+   * - T3
+     - The loop's leakage was held only to the Liberty's, which comes
+       from the same bench lines and reducer.
+     - tests/cases/loop/leak_op.sp takes the operating point of the
+       committed hadra_xor2_1 with A at 0 and B at 1 from sources of its
+       own, and the test multiplies its supply current by the supply by
+       hand.
+     - loop_runs-3.5 to 3.8 in tests/loop_runs.test. The deck, the loop
+       and the tt Liberty agree within 0.01 %.
+   * - T4
+     - The tt Liberty's slew index started at 20.8 ns, while the loop's
+       inverter drives the pins of hadra_lingh_1 and hadra_hypq_1 with
+       13.2 to 20.8 ns, so none of their arc groups had a Liberty figure.
+     - The characteriser measures the least pin slew that the loop's
+       inverter gives every cell at each corner, and starts the index 2 %
+       under it, rounded down. The tt index now starts at 12.9 ns and the
+       ss index at 1150 ns. The sampler's timing is run with a driving
+       cell and output loads (block/sampler.sdc).
+     - char-5.7 to 5.11 in tests/char.test, loop_runs-3.9 (the
+       characteriser's least pin slew of hadra_xor2_1 against the loop's),
+       loop_runs-3.3 for each sized cell, and views-sta-timing,
+       views-sta-routed and views-sta-bare in tests/views.test.
+   * - T5
+     - ``make resim`` held J alone, so a delay 10 % high with an energy
+       9.1 % low passed.
+     - resim holds J, the worst delay, the switching energy, the input
+       inverters' energy and the leakage each within 2 %.
+     - loop-8.1 to 8.12 in tests/loop.test, loop-8.7 being the review's
+       case.
+   * - T6
+     - The log reader took J as written, and a case log held J = 286
+       where its figures give 290.26.
+     - read_log works J out from each feasible row's delay, energy and
+       leakage and refuses a row more than 3e-5 off, three halves of the
+       rounding bound of six significant digits. The case logs were
+       mended.
+     - loop-1.14 to 1.16 in tests/loop.test.
+   * - T7
+     - Three texts were stale: the refusals of hadra_lingh_1, the pending
+       row on pfet_01v8_lvt, and the usage line of ``resim``.
+     - runs/sizing/hadra_lingh_1.md names row 46's fold, the pending row
+       names the four cells whose lvt patterns the screen refused, and
+       the usage line gives --log and --sizes.
+     - The texts themselves.
+   * - T8
+     - No pending row named the datasheets, which no cell has yet.
+     - signoff/pending holds a plan:datasheet row for each drawn cell.
+     - signoff/pending.
+   * - T9
+     - The README left out what a user of the cells needs: the views
+       alone, the technology LEF, ``-gspecify``, an SDC with driving
+       cells and loads, the SPEF of the routed block and the taps and
+       rails.
+     - The README's section "Using the cells" gives each, with the
+       commands that were run from a clean clone.
+     - views-verilog-specify, views-sta-timing, views-sta-bare,
+       views-bare-port, views-rc-annotation and views-sta-routed in
+       tests/views.test.

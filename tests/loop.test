@@ -477,17 +477,17 @@ test loop-5.5 {a descent that stops before the count starts again, and ends when
 # pin delay against the Liberty
 #
 # Each case puts one arc at a given ratio to the typical Liberty's table
-# of hadra_xor2_1 at a 30 ns pin slew and 4 fF.
+# of hadra_xor2_1 at a pin slew of 30 ns, unless given, and 4 fF.
 set library [hadra::liberty::read [file join $root lib hadra__tt_025C_0v50.lib]]
-proc liberty_arc {library ratio {edge rise}} {
+proc liberty_arc {library ratio {edge rise} {slew 30.0}} {
     foreach table [hadra::liberty::delay_tables $library hadra_xor2_1] {
         if {[dict get $table related] eq "A" && [dict get $table sense] eq "positive_unate" \
                 && [dict get $table edge] eq $edge} {
-            set delay [hadra::liberty::table_at [dict get $table table] 30.0 0.004]
+            set delay [hadra::liberty::table_at [dict get $table table] $slew 0.004]
         }
     }
     return [dict create name {A to X with B=0} arc {A X {B 0} positive} edge $edge \
-        delay_ns 250.0 pin_delay_ns [expr {$ratio * $delay}] pin_slew_ns 30.0 slew_ns 100.0]
+        delay_ns 250.0 pin_delay_ns [expr {$ratio * $delay}] pin_slew_ns $slew slew_ns 100.0]
 }
 
 test loop-6.1 {a pin delay 4.9 % over the Liberty passes} -body {
@@ -539,7 +539,7 @@ test loop-6.9 {a pin slew 0.1 ns under the table's first slew has no Liberty fig
 } -returnCodes error -match glob -result {*off the Liberty by more than 5 %*no Liberty figure (liberty: index_1 value * lies outside the table's range *}
 
 test loop-6.10 {a pin slew on the table's first slew is compared} -body {
-    set arc [dict replace [liberty_arc $library 1.0] pin_slew_ns [first_slew $library]]
+    set arc [liberty_arc $library 1.0 rise [first_slew $library]]
     set offset [lindex [hadra::loop::liberty_offsets $library hadra_xor2_1 [list $arc]] 0]
     list [dict exists $offset outside] [string is double -strict [dict get $offset offset]] \
         [hadra::loop::off_liberty $offset]

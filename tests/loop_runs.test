@@ -467,6 +467,33 @@ test loop_runs-3.8 {a when that no leakage_power group or two groups name fails}
     set verdicts
 } -result {1 1 1 1 1}
 
+# the characteriser's figure of the loop's drive against the loop's own
+#
+# char/characterise.tcl starts each slew index at the least pin slew that
+# the loop's inverter gives any cell, measured in a deck of its own. The
+# loop measures the same pins in its bench, beside leakage, noise and the
+# other inputs' inverters.
+test loop_runs-3.9 {the characteriser's least pin slew of hadra_xor2_1 lies within 2 % of the loop's} -setup {
+    set folder [scratch loop-driver-slew]
+    file mkdir $folder
+} -body {
+    set result [committed_row hadra_xor2_1]
+    set least ""
+    foreach arc [dict get $result arcs] {
+        if {$least eq "" || [dict get $arc pin_slew_ns] < [dict get $least pin_slew_ns]} {
+            set least $arc
+        }
+    }
+    set setup [hadra::char::setup_from [hadra::function::read_model [file join $root cells hadra_xor2_1 hadra_xor2_1.v]] \
+        [file join [dict get $result folder] hadra_xor2_1.spice] [hadra::char::corner tt] $folder]
+    set driver [hadra::char::driver_slew $setup $folder]
+    puts [format "  loop %.4g ns on %s (%s), characteriser %.4g ns on %s" [dict get $least pin_slew_ns] \
+        [dict get $least name] [dict get $least edge] [dict get $driver slew_ns] [dict get $driver arc]]
+    expr {abs([dict get $driver slew_ns] / [dict get $least pin_slew_ns] - 1) <= 0.02}
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
 foreach {cell result} $committed_rows {
     file delete -force [dict get $result folder]
 }

@@ -710,8 +710,8 @@ test views-sta-bare "without the SDC every port is read at 0 ns and 0 pF, under 
         [expr {{x0/A under} in $pins}] [expr {{z0/X under} in $pins}] [expr {{y0/A under} in $pins}]
 } -result {{{ss load under} {ss slew under} {tt load under} {tt slew under}} 57 57 1 1 0}
 
-test views-bare-port "runs/bare_port.tcl puts every arc of hadra_xor2_2 at tt under the table's first entry at 0 ns and 0 pF" -body {
-    set result [run tclsh runs/bare_port.tcl]
+test views-bare-port "benches/bare_port.tcl puts every arc of hadra_xor2_2 at tt under the table's first entry at 0 ns and 0 pF" -body {
+    set result [run tclsh benches/bare_port.tcl]
     set summary [lsearch -inline -glob [split [dict get $result stdout] \n] "bare_port: hadra_xor2_2 at 0 ns and 0 pF lies *"]
     puts "    $summary"
     if {![regexp {lies ([0-9.]+) to ([0-9.]+) % under} $summary -> least most]} {
@@ -721,9 +721,9 @@ test views-bare-port "runs/bare_port.tcl puts every arc of hadra_xor2_2 at tt un
         [llength [lsearch -all -glob [split [dict get $result stdout] \n] "bare_port: at * the driving cell's input at 0 ns moves*"]]
 } -result {0 1 2}
 
-test views-bare-port-missing "runs/bare_port.tcl fails on a missing Liberty, a garbled Liberty and an unknown cell" -body {
+test views-bare-port-missing "benches/bare_port.tcl fails on a missing Liberty, a garbled Liberty and an unknown cell" -body {
     lmap arguments {{hadra_xor2_2 lib/hadra__none.lib} {hadra_xor2_2 tests/cases/liberty_junk.lib} {hadra_none_1}} {
-        set result [run tclsh runs/bare_port.tcl {*}$arguments]
+        set result [run tclsh benches/bare_port.tcl {*}$arguments]
         list [dict get $result code] [lindex [split [dict get $result stderr] \n] 0]
     }
 } -match glob -result {{1 {liberty: lib/hadra__none.lib not found}} {1 {liberty: *liberty_junk.lib*}} {1 {liberty: 0 groups cell (hadra_none_1) where one was expected}}}

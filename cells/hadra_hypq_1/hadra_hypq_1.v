@@ -23,10 +23,10 @@ module hadra_hypq_1 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A1 => Q) = (270.0940, 291.9620);
-        (A2 => Q) = (303.4750, 298.3810);
-        (B1 => Q) = (263.6640, 275.9090);
-        (B2 => Q) = (289.1360, 277.8600);
+        (A1 => Q) = (254.9330, 278.4140);
+        (A2 => Q) = (286.4370, 284.6720);
+        (B1 => Q) = (248.5990, 263.8460);
+        (B2 => Q) = (272.0500, 265.9260);
     endspecify
 endmodule
 `endcelldefine

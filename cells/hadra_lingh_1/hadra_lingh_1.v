@@ -23,10 +23,10 @@ module hadra_lingh_1 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A1 => H) = (278.6470, 250.8810);
-        (A2 => H) = (296.2820, 296.8470);
-        (B1 => H) = (267.0490, 256.9980);
-        (B2 => H) = (283.9630, 291.0300);
+        (A1 => H) = (262.2310, 238.2540);
+        (A2 => H) = (279.9520, 282.2850);
+        (B1 => H) = (251.8980, 244.1130);
+        (B2 => H) = (268.7440, 276.3930);
     endspecify
 endmodule
 `endcelldefine

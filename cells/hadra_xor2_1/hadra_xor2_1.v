@@ -21,8 +21,8 @@ module hadra_xor2_1 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A => X) = (240.3980, 223.1970);
-        (B => X) = (240.5190, 205.8590);
+        (A => X) = (223.4210, 209.5260);
+        (B => X) = (223.5670, 193.6750);
     endspecify
 endmodule
 `endcelldefine

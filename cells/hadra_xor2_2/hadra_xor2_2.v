@@ -21,8 +21,8 @@ module hadra_xor2_2 (
 
     // path delays in ns from the typical Liberty at its middle slew and load, written by char/specify.tcl
     specify
-        (A => X) = (292.1900, 293.1230);
-        (B => X) = (293.4130, 282.5390);
+        (A => X) = (277.5740, 276.7510);
+        (B => X) = (278.8710, 267.4530);
     endspecify
 endmodule
 `endcelldefine

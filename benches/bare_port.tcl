@@ -7,7 +7,7 @@
 # the input slews of the sampler under block/sampler.sdc with the driving
 # cell's own input at 0 ns, as OpenSTA takes it, and at the first entry.
 #
-#     tclsh runs/bare_port.tcl ?CELL? ?LIBERTY?
+#     tclsh benches/bare_port.tcl ?CELL? ?LIBERTY?
 #
 # The defaults are hadra_xor2_2 and lib/hadra__tt_025C_0v50.lib. Run it
 # from the repository root with sta on PATH.
@@ -182,7 +182,7 @@ proc driving_input {folder} {
 # take the cell and Liberty from the command line
 lassign [list hadra_xor2_2 lib/hadra__tt_025C_0v50.lib] cell liberty
 if {[llength $argv] > 2} {
-    puts "usage: tclsh runs/bare_port.tcl ?CELL? ?LIBERTY?"
+    puts "usage: tclsh benches/bare_port.tcl ?CELL? ?LIBERTY?"
     exit 1
 }
 if {[llength $argv] > 0} {

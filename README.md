@@ -75,7 +75,7 @@ block/sampler.sdc constrains the sampler and is the example for a block of your 
 
 Give every input a driving cell and every output a load. Loads are in pF, the Liberty's unit, so 0.004 is 4 fF. hadra_xor2_1 is the weaker XOR2 and drives the sampler's first level, and the slew it gives each input lies inside the index of both Liberty files. The virtual clock times the paths from the inputs to the outputs, and its period of 200 us holds the routed sampler at ss.
 
-OpenSTA reads an input with neither a driving cell nor an input transition at 0 ns, and an output with no load at 0 pF. Both lie under the first entry of each Liberty's index, and OpenSTA extrapolates the tables without a warning. At tt this puts the delay of each arc of hadra_xor2_2 8.0 to 14.8 % under the table's first entry (`tclsh runs/bare_port.tcl`). OpenSTA also takes the driving cell's own input at 0 ns, but that moves the slew the driving cell gives by under 0.01 % (the same script).
+OpenSTA reads an input with neither a driving cell nor an input transition at 0 ns, and an output with no load at 0 pF. Both lie under the first entry of each Liberty's index, and OpenSTA extrapolates the tables without a warning. At tt this puts the delay of each arc of hadra_xor2_2 5.9 to 11.6 % under the table's first entry (`tclsh benches/bare_port.tcl`). OpenSTA also takes the driving cell's own input at 0 ns, but that moves the slew the driving cell gives by under 0.01 % (the same script).
 
 Time both corners in one OpenSTA run as follows.
 
@@ -90,8 +90,8 @@ Time both corners in one OpenSTA run as follows.
 
 | corner | worst arrival, netlist alone (ns) | worst arrival, routed with its SPEF (ns) |
 |---|---|---|
-| tt | 999 | 1480 |
-| ss | 99578 | 153753 |
+| tt | 1000 | 1479 |
+| ss | 99598 | 153740 |
 
 Each arrival holds the driving cell's delay into the input. The figures come from views-sta-timing and views-sta-routed in tests/views.test, and each test fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 57 pins at each corner under the index (views-sta-bare).
 
@@ -162,7 +162,7 @@ The library is characterised at two corners, both at 0.5 V, by the project's own
 | typical | tt | 25 C | lib/hadra__tt_025C_0v50.lib |
 | slow | ss | -40 C | lib/hadra__ss_n40C_0v50.lib |
 
-Units are 1 ns, 1 pF, 1 V and 1 pW, because leakage at 0.5 V is far below the kit's 1 nW unit. Delays are taken at 50 % of the swing and slews from 20 % to 80 %, with a straight input ramp. Each table is 5 input slews by 5 loads. The loads run from 1 fF to a fanout of eight of the largest input capacitance with 1 fF of wire for each fanout, and the slews from the fastest output slew that a cell gives at 1 fF to the slowest at the largest load, so the slow corner's slews reach tens of microseconds.
+Units are 1 ns, 1 pF, 1 V and 1 pW, because leakage at 0.5 V is far below the kit's 1 nW unit. Delays are taken at 50 % of the swing and slews from 20 % to 80 %, with a straight input ramp. Each table is 5 input slews by 5 loads. The loads run from 1 fF to a fanout of eight of the largest input capacitance with 1 fF of wire for each fanout, and the slews to the slowest output slew at the largest load, so the slow corner's slews reach tens of microseconds. The slews start at the fastest output slew that a cell gives at 1 fF, or 2 % under the least slew that the sizing loop's minimum inverter gives any cell's pin where that is faster, rounded down, so that every pin slew of the loop's bench has a Liberty figure. In `make lib` on the commit that added this sentence, the tt index starts at 12.9 ns, under the 13.2 ns that the inverter gives B1 of hadra_lingh_1, and the ss index at 1150 ns.
 
 Each input, output and sense has its own timing group. An XOR2 therefore has a positive and a negative arc from each input, each measured in the one side state that gives it. Where several side states give the same arc, the slowest at the middle grid point is measured. Internal energy is given for each input and sense, with the side state as its `when`. The load's C V2 is taken off every output that rises, because VPWR charges those loads, and off no falling output. An input edge can move several outputs, and a tool adds the entries of every output that switches, so the energy of each edge is attributed once. An output that the edge moves alone in its own measurement keeps that energy. An output measured together with such an output keeps what is left, shared equally with any other output that is never measured switching alone. The entries of the switching outputs therefore add up to the measured energy in every side state that was measured, and an entry may come out negative, which Liberty allows. Each transient is stepped at a two-thousandth of its window, which brings a rise energy of 45 aJ on a stand-in cell within 2 % of a check deck (char-15.1 in tests/char.test). Leakage is given for every input state with its `when`, and the cell's figure is their mean. Pin capacitance is the charge drawn through the input source over the swing, at the least slew and load.
 

@@ -39,7 +39,7 @@ In a `make signoff` run on the working copy of the commit that added this file, 
 
 ## Pin delay against the Liberty
 
-As for hadra_lingh_1, the loop's minimum inverter drives each pin of hadra_hypq_1 with a slew under the 20.8 ns at which the tt Liberty's slew index starts, so none of the eight arc groups has a Liberty figure at the loop's slew. loop_runs-3.3.hadra_hypq_1 reports each group as off the table and is a listed miss, under the pending row plan:loop:pin_delay.
+The loop's minimum inverter drives each pin of hadra_hypq_1 with a slew of 13.8 to 20.0 ns, which the tt Liberty's slew index now covers from 12.9 ns. In `tclsh tests/all.tcl` on the commit that rebuilt the Liberty on this index, loop_runs-3.3.hadra_hypq_1 passes: every group lies 1.4 to 4.0 % over the Liberty, the most being B2 to Q rising at 19.7 ns (212.7 against 204.4 ns).
 
 ## Kit bench
 

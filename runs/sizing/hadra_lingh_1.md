@@ -37,7 +37,7 @@ In a `make signoff` run on the working copy of the commit that added this file, 
 
 ## Pin delay against the Liberty
 
-The loop's minimum inverter drives each pin of hadra_lingh_1 with a 20 % to 80 % slew of 13.2 to 20.8 ns, because the cell's inputs are light (1.44 fF at tt). The tt Liberty's slew index starts at 20.8 ns, the fastest output slew of any cell of the library at 1 fF, so none of the eight arc groups has a Liberty figure at the loop's slew. loop_runs-3.3.hadra_lingh_1 reports each group as off the table and is a listed miss, under the pending row plan:loop:pin_delay.
+The loop's minimum inverter drives each pin of hadra_lingh_1 with a 20 % to 80 % slew of 13.2 to 20.8 ns, because the cell's inputs are light (1.30 to 1.61 fF at tt). The tt Liberty's slew index now starts at 12.9 ns, 2 % under the least pin slew of the loop's inverter, so each of the eight arc groups has a Liberty figure. In `tclsh tests/all.tcl` on the commit that rebuilt the Liberty on this index, loop_runs-3.3.hadra_lingh_1 passes: every group lies 1.5 to 4.0 % over the Liberty, the most being A2 to H rising at 20.8 ns (221.3 against 212.8 ns).
 
 ## Kit bench
 
