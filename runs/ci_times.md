@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit c03d96c, which added hadra_lingh_1 and hadra_hypq_1, run on 2026-12-20 with an empty HOME, the 2-core run first and the 8-core run after it on an otherwise idle machine. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the two new cells.
+These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit a6af335, which rebuilt the Liberty on a slew index that starts under the sizing loop's pin slews, run on 2026-12-20 with an empty HOME, the 8-core run first and the 2-core run after it. During the 2-core run, helpers drew layouts and ran a topology study on other cores of the machine, so its figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
 
 ## .ci/run stages
 
@@ -11,19 +11,19 @@ Each stage prints its own time. The figures come from
 
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
-| install and tool check | 0 | 1 | 0.0 | |
-| paint and LEF (`make cells`) | 4 | 3 | 0.1 | 4, with extraction |
-| extract (`make extract`) | 2 | 3 | 0.1 | (above) |
-| characterisation, two corners (`make lib`) | 127 | 338 | 11.3 | 20 |
-| place and route of the sampler (`make block`) | 14 | 23 | 0.8 | 6 |
-| tests (`make test`, 613 tests: 609 passed and four listed misses) | 309 | 432 | 14.4 | 6, and the sizing loop's share below |
-| re-simulation of the sized cells (`make resim`) | 118 | 159 | 5.3 | (the sizing loop's share) |
-| `signoff run`, faults included | 42 | 118 | 3.9 | 50 |
-| whole .ci/run | 616 | 1077 | 35.9 | 120 (60 minutes on 2 cores) |
+| install and tool check | 0 | 0 | 0.0 | |
+| paint and LEF (`make cells`) | 3 | 4 | 0.1 | 4, with extraction |
+| extract (`make extract`) | 3 | 4 | 0.1 | (above) |
+| characterisation, two corners (`make lib`) | 117 | 474 | 15.8 | 20 |
+| place and route of the sampler (`make block`) | 18 | 25 | 0.8 | 6 |
+| tests (`make test`, 664 tests: 662 passed and two listed misses) | 381 | 507 | 16.9 | 6, and the sizing loop's share below |
+| re-simulation of the sized cells (`make resim`) | 145 | 146 | 4.9 | (the sizing loop's share) |
+| `signoff run`, faults included | 43 | 101 | 3.4 | 50 |
+| whole .ci/run | 710 | 1261 | 42.0 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The whole run on 2 cores took 18 minutes of its 60. The earlier runs of three cells at 9a8db01 took 610 s on 8 cores and 696 s on 2, and at d649a3d 566 s and 724 s.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The whole run on 2 cores took 21 minutes of its 60. The run at c03d96c took 616 s on 8 cores and 1077 s on 2.
 
-The two new cells roughly doubled the characterisation stage. Each takes about 90 s of one core at tt and 110 s at ss, against 46 to 69 s for an XOR2 cell, because its twelve arcs need a scan of side states and one more process. Four cells now take 11.3 of the 20 core-minutes that the plan gives ten, so at this rate the plan's ten cells would take about 28, over the stage's budget. The next cells must be characterised more cheaply, or the budget revisited, before the library reaches ten cells. The test stage, at 14.4 core-minutes, holds its budget of 6 and the sizing loop's share below it only together with that share (16 core-minutes).
+The characterisation stage grew from 338 s to 474 s on 2 cores. Each probe now also runs the sizing loop's inverter into every pin of its cell at each corner, so that the slew index can start under the loop's pin slews, and that adds about 25 s of one core for each four-input cell and corner. Four cells now take 15.8 of the 20 core-minutes that the plan gives ten, so the next cells must be characterised more cheaply, or the budget revisited, before the library grows much further. The test stage, at 16.9 core-minutes, is over its budget of 6 together with the sizing loop's share below.
 
 ## Sizing loop
 
