@@ -880,7 +880,7 @@ test views-rc-annotation "after extract_parasitics and after write_spef every dr
 } -match regexp -result {^\{\} (\d+) \1 0$}
 
 test views-rc-missing "a missing routed database fails" -body {
-    routed_spef build/block/none.odb /tmp/none.spef
+    routed_spef build/block/none.odb [file join [scratch views-rc-missing] none.spef]
 } -returnCodes error -result {build/block/none.odb not found; run make block first}
 
 test views-sta-routed "OpenSTA times the routed sampler with its SPEF under block/sampler.sdc at both corners with every slew and load inside the index" -setup {

@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit a6af335, which rebuilt the Liberty on a slew index that starts under the sizing loop's pin slews, run on 2026-12-20 with an empty HOME, the 8-core run first and the 2-core run after it. During the 2-core run, helpers drew layouts and ran a topology study on other cores of the machine, so its figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
+These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit a6af335, which rebuilt the Liberty on a slew index that starts under the sizing loop's pin slews, run on 2026-12-20 with an empty HOME, the 8-core run first and the 2-core run after it. During the 2-core run, layout checks of the next cells and a topology study ran on other cores of the machine, so its figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
 
 ## .ci/run stages
 
