@@ -49,6 +49,19 @@ test function-1.4 {the tap cell has no signals and no arcs} -body {
     list [dict get $model inputs] [dict get $model outputs] [hadra::function::arcs $model]
 } -result {{} {} {}}
 
+test function-1.5 {the model of hadra_r3_1 reads as R = RTOP | RMID | QFLEX & RBOT} -body {
+    set model [hadra::function::read_model cells/hadra_r3_1/hadra_r3_1.v]
+    dict with model {
+        list $module $inputs $outputs $power $expressions
+    }
+} -result {hadra_r3_1 {QFLEX RBOT RMID RTOP} R {VPWR VGND VPB VNB}\
+    {R {or {or {pin RTOP} {pin RMID}} {and {pin QFLEX} {pin RBOT}}}}}
+
+test function-1.6 {QFLEX and RBOT of hadra_r3_1 switch R only with each other high and RTOP and RMID low} -body {
+    set model [hadra::function::read_model cells/hadra_r3_1/hadra_r3_1.v]
+    list [pin_arcs $model QFLEX] [pin_arcs $model RBOT] [llength [pin_arcs $model RTOP]]
+} -result {{{QFLEX R {RBOT 1 RMID 0 RTOP 0} positive}} {{RBOT R {QFLEX 1 RMID 0 RTOP 0} positive}} 3}
+
 # expressions
 test function-2.1 {& binds tighter than ^, and ^ tighter than |} -body {
     hadra::function::parse "A | B ^ C & D" {A B C D} here

@@ -140,4 +140,74 @@ test paint-5.3 {a track 0.085 um from the poly contacts is refused} -setup {
     set ::hadra::rules::track_y0 $saved
 } -returnCodes error -result {hadra: the li1 track at 1.245 um is too far from the channel at 1.16 um}
 
+# R part of hadra_r3_1 drawn at an offset
+#
+# The part is drawn in an interpreter of its own, where box and paint
+# record each rectangle in place of Magic.
+proc r3_drawing {x0 {drop ""}} {
+    global root
+    set reader [interp create]
+    try {
+        $reader eval {
+            set painted {}
+            proc box {args} {set ::here [lrange $args 1 end]}
+            proc paint {type} {lappend ::painted [list $type {*}$::here]}
+        }
+        $reader eval [list source [file join $root layout painter.tcl]]
+        $reader eval [list source [file join $root cells hadra_r3_1 hadra_r3_1.tcl]]
+        set w [dict create]
+        set kind [dict create]
+        foreach group [dict keys [$reader eval cell_groups]] {
+            dict set w $group [expr {[string match *_n $group] ? 0.46 : 0.70}]
+            dict set kind $group [expr {[string match *_n $group] ? "nfetlvt" : "scpfet"}]
+        }
+        if {$drop ne ""} {
+            dict unset w $drop
+        }
+        set pins [$reader eval [list r3_part $w $kind $x0]]
+        set rects [$reader eval {set painted}]
+        set gates [$reader eval {set ::hadra::gates}]
+    } finally {
+        interp delete $reader
+    }
+    return [list $rects $gates $pins]
+}
+
+# Move each x of a drawing, with its unit, left by dx
+proc r3_moved {drawing dx} {
+    lassign $drawing rects gates pins
+    set rects [lmap r $rects {
+        lassign $r type x1 y1 x2 y2
+        list $type [format %.3fum [expr {[string trimright $x1 um] - $dx}]] $y1 \
+            [format %.3fum [expr {[string trimright $x2 um] - $dx}]] $y2
+    }]
+    set gates [lmap g $gates {
+        lassign $g type x1 y1 x2 y2
+        list $type [format %.3f [expr {$x1 - $dx}]] $y1 [format %.3f [expr {$x2 - $dx}]] $y2
+    }]
+    set pins [lmap p $pins {
+        lassign $p name x y class
+        list $name [format %.3f [expr {$x - $dx}]] $y $class
+    }]
+    return [list $rects $gates $pins]
+}
+
+test paint-6.1 {the R part drawn 0.46 um right is its drawing at 0 moved 0.46 um} -body {
+    set here [r3_drawing 0.0]
+    set moved [r3_moved [r3_drawing 0.46] 0.46]
+    list [llength [lindex $here 0]] [expr {[r3_moved $here 0.0] eq $moved}]
+} -match glob -result {[1-9]* 1}
+
+test paint-6.2 {the R part returns its five pins on crossings, moved with it} -body {
+    lmap pin [lindex [r3_drawing 0.46] 2] {
+        lassign $pin name x y class
+        format "%s %.3f %.3f %s" $name $x $y $class
+    }
+} -result {{QFLEX 1.610 4.250 input} {R 0.690 1.870 output} {RBOT 2.070 4.250 input}\
+    {RMID 2.070 1.190 input} {RTOP 1.610 1.190 input}}
+
+test paint-6.3 {the R part refuses a width map without inv_p} -body {
+    r3_drawing 0.0 inv_p
+} -returnCodes error -result {key "inv_p" not known in dictionary}
+
 cleanupTests

@@ -14,6 +14,7 @@ Each cell is painted in Magic by the shared painter in layout/ from a width vect
 | hadra_xor2_2 | X = A ^ B, twice the drive | 7 | 17.52 |
 | hadra_lingh_1 | H = A2 & B2 \| A1 & B1 | 5 | 12.51 |
 | hadra_hypq_1 | Q = (A2 \| B2) & (A1 \| B1) | 5 | 12.51 |
+| hadra_r3_1 | R = RTOP \| RMID \| QFLEX & RBOT | 5 | 12.51 |
 | hadra_tap_1 | well tap | 1 | 2.50 |
 
 hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers. Its delay rises with load at 0.22 to 0.27 times the rate of hadra_xor2_1 on both edges at both corners, which the sizing loop and sign-off hold under 0.5 through the drive bench (runs/drive_xor2.md).
@@ -28,7 +29,8 @@ Every logic cell has the following ports.
 |---|---|---|---|
 | A, B | input | li1 | data inputs of the XOR2 cells |
 | A1, A2, B1, B2 | input | li1 | data inputs of hadra_lingh_1 and hadra_hypq_1 |
-| X, H, Q | output | li1 | data output |
+| RTOP, RMID, RBOT, QFLEX | input | li1 | data inputs of hadra_r3_1 |
+| X, H, Q, R | output | li1 | data output |
 | VPWR | supply | met1 | middle rail, centred on y = 2.72 um |
 | VGND | ground | met1 | both outer rails, centred on y = 0 and y = 5.44 um, joined by the level above |
 | VPB | bias | nwell | body of the pfets |
