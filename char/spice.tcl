@@ -5,9 +5,10 @@ namespace eval hadra::spice {}
 # Run ngspice in batch on a deck and return its output
 #
 # The output is kept beside the deck as DECK.log. A non-zero exit, a
-# signal, any Error line and any unknown command fail the run, because
-# ngspice exits 0 after an error inside .control, such as a measure out of
-# its interval. who names the caller in each message. ngspice runs in the
+# signal, any Error line, any unknown command and an operating point taken
+# from a transient fail the run, because ngspice exits 0 after an error
+# inside .control, such as a measure out of its interval, and after a
+# transient operating point that stops short of DC. who names the caller in each message. ngspice runs in the
 # deck's folder, because at some corners BSIM4 writes its parameter
 # warnings to bsim4v5.out in the folder it runs in.
 proc hadra::spice::run {deck who} {
@@ -41,6 +42,11 @@ proc hadra::spice::run {deck who} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*error\M} $line] || [string match "*no such command*" $line]} {
             error "$who: ngspice reported an error on $deck: [string trim $line]"
+        }
+
+        # refuse an operating point that ngspice took from a transient
+        if {[string match "*Transient op started*" $line]} {
+            error "$who: ngspice found no operating point on $deck by Newton, gmin or source stepping"
         }
     }
     return $output

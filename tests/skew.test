@@ -124,6 +124,16 @@ test skew-3.5 {a garbled level in the ngspice output fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {skew: ngspice on *skew_fs.sp prints l0_1_0 as '4.9e-0.3', not a number}
 
+test skew-3.7 {an operating point that ngspice takes from a transient fails} -setup {
+    set folder [scratch skew-transient-op]
+    fake_ngspice [file join $folder bin] "echo 'Warning: source stepping failed'\necho 'Note: Transient op started'\necho 'Note: Transient op finished successfully'\necho 'l0_0_0 = 0.5'\necho 'l0_1_0 = 0.184'\nexit 0"
+} -body {
+    skew::measure $folder sf [list $planted] {-40}
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -returnCodes error -match glob -result {skew: ngspice found no operating point on *skew_sf.sp by Newton, gmin or source stepping}
+
 test skew-3.6 {a pfet_01v8_lvt inverter does not hold its low output at fs} -setup {
     set folder [scratch skew-planted]
 } -body {
@@ -140,7 +150,7 @@ set started [clock milliseconds]
 
 test skew-4.1 {the logic cells are found and the tap is left out} -body {
     lmap entry $library {dict get $entry cell}
-} -result {hadra_hypq_1 hadra_lingh_1 hadra_xor2_1 hadra_xor2_2}
+} -result {hadra_hypq_1 hadra_lingh_1 hadra_r3_1 hadra_xor2_1 hadra_xor2_2}
 
 # Measure the library at one corner
 #
