@@ -11,7 +11,7 @@ MACRO hadra_r3_1
   PIN QFLEX
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.157500 ;
+    ANTENNAGATEAREA 0.142500 ;
     PORT
       LAYER li1 ;
         RECT 0.935 4.335 1.105 4.445 ;
@@ -22,18 +22,18 @@ MACRO hadra_r3_1
   PIN R
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.491400 ;
+    ANTENNADIFFAREA 0.335400 ;
     PORT
       LAYER li1 ;
-        RECT 0.115 1.730 0.345 2.400 ;
-        RECT 0.115 0.755 0.285 1.730 ;
+        RECT 0.115 1.785 0.345 2.420 ;
+        RECT 0.115 0.755 0.285 1.785 ;
         RECT 0.115 0.425 0.345 0.755 ;
     END
   END R
   PIN RBOT
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.157500 ;
+    ANTENNAGATEAREA 0.162000 ;
     PORT
       LAYER li1 ;
         RECT 1.415 4.335 1.585 4.445 ;
@@ -44,7 +44,7 @@ MACRO hadra_r3_1
   PIN RMID
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.198000 ;
+    ANTENNAGATEAREA 0.199500 ;
     PORT
       LAYER li1 ;
         RECT 1.415 1.275 1.585 1.325 ;
@@ -55,7 +55,7 @@ MACRO hadra_r3_1
   PIN RTOP
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.198000 ;
+    ANTENNAGATEAREA 0.205500 ;
     PORT
       LAYER li1 ;
         RECT 0.935 1.275 1.105 1.325 ;
@@ -106,7 +106,7 @@ MACRO hadra_r3_1
     PORT
       LAYER li1 ;
         RECT 0.000 2.635 2.300 2.805 ;
-        RECT 0.755 1.730 0.925 2.635 ;
+        RECT 0.755 2.090 0.925 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 2.300 2.960 ;
     END
@@ -119,11 +119,11 @@ MACRO hadra_r3_1
         RECT 0.380 4.615 0.890 4.785 ;
         RECT 0.380 3.745 0.550 4.615 ;
         RECT 1.895 3.945 2.065 4.445 ;
-        RECT 0.720 3.085 0.890 3.545 ;
-        RECT 1.175 3.085 1.345 3.915 ;
+        RECT 0.720 3.045 0.890 3.545 ;
+        RECT 1.175 3.045 1.345 3.915 ;
         RECT 1.630 3.775 2.065 3.945 ;
-        RECT 1.630 3.085 1.800 3.775 ;
-        RECT 1.690 1.680 1.860 2.350 ;
+        RECT 1.630 3.100 1.800 3.775 ;
+        RECT 1.690 1.675 1.860 2.345 ;
         RECT 0.455 0.995 0.625 1.325 ;
         RECT 1.895 1.245 2.065 1.325 ;
         RECT 1.895 1.075 2.145 1.245 ;

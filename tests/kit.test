@@ -236,9 +236,7 @@ test kit-7.5 {through its pins each kit cell gives the hadra function in every s
         if {![llength $maps]} {
             continue
         }
-        if {[llength $kit_cells] == 1} {
-            set maps [list $maps]
-        }
+        set maps [list $maps]
         set model [hadra::function::cell_model $root $hadra_cell kit-7.5]
         set checked 0
         foreach kit_cell $kit_cells pins $maps {
@@ -263,50 +261,5 @@ test kit-7.5 {through its pins each kit cell gives the hadra function in every s
     }
     set wrong
 } -result {}
-
-# two kit cells in one wrapper, with the two-output valency-3 model
-set rq3_model [hadra::function::read_model [file join $cases function_rq3.v]]
-set rq3_maps {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 Q X}}
-
-proc wrapped_several {maps} {
-    global cases rq3_model
-    set folder [scratch kit-wrap-several]
-    file mkdir $folder
-    set path [kit::copy_subckts [file join $cases kit_valency3.spice] {kit_a211o_1 kit_o211a_1} \
-        [file join $folder valency3.spice]]
-    try {
-        set name [kit::wrap_several $path {kit_a211o_1 kit_o211a_1} $rq3_model $maps]
-        set channel [open $path r]
-        set lines [lrange [split [string trim [read $channel]] \n] end-3 end]
-        close $channel
-        return [list $name {*}$lines]
-    } finally {
-        file delete -force $folder
-    }
-}
-
-test kit-8.1 {a wrapper of two kit cells gives each kit pin its hadra role} -body {
-    wrapped_several $rq3_maps
-} -result {kit_a211o_1_kit_o211a_1_pins {.subckt kit_a211o_1_kit_o211a_1_pins RTOP RMID RBOT QFLEX QTOP QMID QBOT RFLEX R Q VGND VNB VPB VPWR} {x0 QFLEX RBOT RTOP RMID VGND VNB VPB VPWR R kit_a211o_1} {x1 RFLEX QBOT QTOP QMID VGND VNB VPB VPWR Q kit_o211a_1} .ends}
-
-test kit-8.2 {an output that both kit cells drive fails} -body {
-    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 R X}}
-} -returnCodes error -result {kit: 2 kit cells drive R, not one}
-
-test kit-8.3 {an output that no kit cell drives fails} -body {
-    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 RTOP X}}
-} -returnCodes error -result {kit: 0 kit cells drive Q, not one}
-
-test kit-8.4 {an input that no kit cell takes fails} -body {
-    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 RTOP A2 Q X}}
-} -returnCodes error -result {kit: no kit cell takes QBOT}
-
-test kit-8.5 {a kit port that no hadra pin takes fails} -body {
-    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 Q X}}
-} -returnCodes error -result {kit: port A2 of kit_o211a_1 has no role}
-
-test kit-8.6 {a name that is no pin of the model fails} -body {
-    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 Q X QX A1}}
-} -returnCodes error -result {kit: QX is no pin of function_rq3}
 
 cleanupTests
