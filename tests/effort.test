@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests helpers.tcl]
 source [file join $root benches effort.tcl]
+source [file join $root sizing apply.tcl]
 
 # fit
 test effort-1.1 {a fit of points on a line gives its slope and intercept} -body {
@@ -64,5 +65,101 @@ test effort-3.2 {rise and fall are averaged and fitted against the load over the
         0_fall {arc {A Y {} negative} edge fall delays {10 16 28 40}}}}] 0]
     lmap key {slope_ns intercept_ns rise_slope_ns fall_slope_ns} {format %.3f [dict get $line $key]}
 } -result {6.000 5.000 6.000 6.000}
+
+# hand comparison on the committed hadra_r3_1
+#
+# A two-stage cell's delay grows with its load through the output
+# inverter alone, so g = Cpin / Cref x D, where D is the reference
+# inverter's slope per unit of drive of the output inverter:
+# D = (s_rise x 0.84 / wp + s_fall x 0.42 / wn) / (s_rise + s_fall). With
+# the committed inverter (wn 0.44, wp 0.42 um) and the reference slopes
+# 8.019 and 6.807 ns, D = (16.04 + 6.50) / 14.83 = 1.520. From the gate
+# widths (RTOP 0.42 + 0.95 um against 1.26 um) g = 1.087 x 1.520 = 1.65;
+# from the pins' capacitance in the Liberty (RTOP 1.607 fF against the
+# reference's 1.105 fF) g = 1.454 x 1.520 = 2.21.
+set hand_pins {RTOP {0.42 0.95} RMID {0.42 0.91} QFLEX {0.48 0.47} RBOT {0.50 0.58}}
+
+proc r3_efforts {} {
+    global root
+    set folder [scratch effort-hand]
+    try {
+        lassign [effort::reference [file join $folder reference]] model_path netlist_path
+        set corner [hadra::char::corner tt]
+        set setup [hadra::char::setup_from [hadra::function::read_model $model_path] $netlist_path $corner \
+            [file join $folder reference]]
+        set measured [effort::measure $setup [file join $folder reference]]
+        set reference [lindex [effort::lines $measured] 0]
+        set reference_ff [dict get $measured input_ff A]
+        file mkdir [file join $folder cell]
+        set library [hadra::liberty::read [file join $root lib hadra__tt_025C_0v50.lib]]
+        set setup [hadra::char::setup hadra_r3_1 $corner [file join $folder cell]]
+        set measured [effort::measure $setup [file join $folder cell] $library]
+        set efforts [effort::efforts [effort::lines $measured] [dict get $reference slope_ns]]
+        return [list $reference $reference_ff [dict get $measured input_ff] $efforts]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+# Return each pin's g from the widths and from the Liberty's capacitance
+proc hand_efforts {reference reference_ff input_ff} {
+    global root hand_pins
+    set sizes [hadra::apply::read_sizes [file join $root cells hadra_r3_1 sizes.tcl]]
+    set wn [dict get $sizes inv_n w]
+    set wp [dict get $sizes inv_p w]
+    set rise [dict get $reference rise_slope_ns]
+    set fall [dict get $reference fall_slope_ns]
+    set drive [expr {($rise * 0.84 / $wp + $fall * 0.42 / $wn) / ($rise + $fall)}]
+    set hand [dict create]
+    dict for {pin widths} $hand_pins {
+        lassign $widths n p
+        if {[dict get $sizes aoi_[string tolower $pin]_n w] != $n || [dict get $sizes aoi_[string tolower $pin]_p w] != $p} {
+            error "the widths of $pin are no longer [list $n $p] um"
+        }
+        dict set hand $pin [list [expr {($n + $p) / 1.26 * $drive}] \
+            [expr {[dict get $input_ff $pin] / $reference_ff * $drive}]]
+    }
+    return $hand
+}
+
+set effort_run [r3_efforts]
+lassign $effort_run effort_reference effort_reference_ff effort_input_ff effort_r3
+set effort_hand [hand_efforts $effort_reference $effort_reference_ff $effort_input_ff]
+set effort_measured [dict create]
+foreach effort $effort_r3 {
+    dict set effort_measured [dict get $effort pin] [dict get $effort g]
+    puts [format "    %s: g %.3f, by hand from widths %.3f, from capacitance %.3f" [dict get $effort pin] \
+        [dict get $effort g] {*}[dict get $effort_hand [dict get $effort pin]]]
+}
+
+test effort-4.1 {each pin's g lies within 8 % of the hand figure from its capacitance} -body {
+    lmap pin [dict keys $hand_pins] {
+        expr {abs([dict get $effort_measured $pin] / [lindex [dict get $effort_hand $pin] 1] - 1) <= 0.08}
+    }
+} -result {1 1 1 1}
+
+test effort-4.2 {each pin's g lies between one and 1.75 times the hand figure from its gate widths} -body {
+    # the pins carry 1.16 to 1.43 fF a um of gate width in the Liberty
+    # against the reference inverter's 0.88 fF a um in the probe
+    lmap pin [dict keys $hand_pins] {
+        set ratio [expr {[dict get $effort_measured $pin] / [lindex [dict get $effort_hand $pin] 0]}]
+        expr {$ratio >= 1.0 && $ratio <= 1.75}
+    }
+} -result {1 1 1 1}
+
+test effort-4.3 {a g twice or half the measured one lies outside 8 % of the hand figure} -body {
+    lmap scale {2.0 0.5} {
+        expr {abs($scale * [dict get $effort_measured RTOP] / [lindex [dict get $effort_hand RTOP] 1] - 1) <= 0.08}
+    }
+} -result {0 0}
+
+test effort-4.4 {an upper input taken for a lower one lies outside 8 %, in either order} -body {
+    list [expr {abs([dict get $effort_measured QFLEX] / [lindex [dict get $effort_hand RTOP] 1] - 1) <= 0.08}] \
+        [expr {abs([dict get $effort_measured RTOP] / [lindex [dict get $effort_hand QFLEX] 1] - 1) <= 0.08}]
+} -result {0 0}
+
+test effort-4.5 {RMID taken for RTOP lies outside 8 %} -body {
+    expr {abs([dict get $effort_measured RMID] / [lindex [dict get $effort_hand RTOP] 1] - 1) <= 0.08}
+} -result 0
 
 cleanupTests
