@@ -5,14 +5,17 @@
 
 // Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
 // hadra_xor2_2, and the Ling pseudogenerate h and hyperpropagate q of each
-// group of four inputs. The floorplan adds four hadra_tap_1
+// group of four inputs. Three hadra_r3_1 combine h and q over three
+// groups as the Jackson recursion does, the third on the output of the
+// second. The floorplan adds four hadra_tap_1
 // (block/config.tcl), which have no logic, so that the netlist reads into
 // OpenSTA and Yosys with the Liberty alone.
 module sampler (
     input  wire [15:0] a,
     output wire        p,
     output wire [3:0]  h,
-    output wire [3:0]  q
+    output wire [3:0]  q,
+    output wire [2:0]  r
 );
 
     wire [7:0] first;
@@ -51,6 +54,11 @@ module sampler (
     hadra_hypq_1  k1 (.Q(q[1]), .A2(a[5]),  .B2(a[4]),  .A1(a[7]),  .B1(a[6]));
     hadra_hypq_1  k2 (.Q(q[2]), .A2(a[9]),  .B2(a[8]),  .A1(a[11]), .B1(a[10]));
     hadra_hypq_1  k3 (.Q(q[3]), .A2(a[13]), .B2(a[12]), .A1(a[15]), .B1(a[14]));
+
+    // R of groups 3 to 1 and 2 to 0, then of all four on the second
+    hadra_r3_1 r0 (.R(r[0]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(h[1]));
+    hadra_r3_1 r1 (.R(r[1]), .RTOP(h[2]), .RMID(h[1]), .QFLEX(q[1]), .RBOT(h[0]));
+    hadra_r3_1 r2 (.R(r[2]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(r[1]));
 
 endmodule
 

@@ -234,42 +234,51 @@ proc parity {netlist} {
     lindex [regexp -inline {sampler_tb: \d+ vectors, \d+ wrong} [dict get $result stdout]] 0
 }
 
-test block-6.1 {the sampler gives the parity, h and q of every input vector} -body {
+test block-6.1 {the sampler gives the parity, h, q and r of every input vector} -body {
     parity [file join $root rtl sampler.v]
 } -result {sampler_tb: 65536 vectors, 0 wrong}
 
-test block-6.2 {a sampler with one input wired twice is told apart} -setup {
+# Run the testbench on a copy of the sampler with texts replaced
+#
+# map holds pairs of a text and its replacement. Returns how many of the
+# texts occur exactly once in the netlist, so that a stale or loose
+# pattern is never taken for a wiring the testbench passes, and the
+# testbench's count.
+proc rewired {name map} {
+    global root
     set channel [open [file join $root rtl sampler.v] r]
     set text [read $channel]
     close $channel
-    set wrong [string map {{.B(a[15])} {.B(a[14])}} $text]
-    set path [file join [scratch block-wrong] sampler.v]
-    file mkdir [file dirname $path]
+    set once 0
+    foreach {from to} $map {
+        if {[llength [regexp -all -inline -indices ***=$from $text]] == 1} {
+            incr once
+        }
+    }
+    set folder [scratch $name]
+    file mkdir $folder
+    set path [file join $folder sampler.v]
     set channel [open $path w]
-    puts -nonewline $channel $wrong
+    puts -nonewline $channel [string map $map $text]
     close $channel
-} -body {
-    list [expr {$wrong ne $text}] [parity $path]
-} -cleanup {
-    file delete -force [file dirname $path]
+    set result [list $once [parity $path]]
+    file delete -force $folder
+    return $result
+}
+
+test block-6.2 {a sampler with one input wired twice is told apart} -body {
+    rewired block-wrong {{.B(a[15])} {.B(a[14])}}
 } -result {1 {sampler_tb: 65536 vectors, 32768 wrong}}
 
-test block-6.4 {a sampler with A2 and B1 of one hypq swapped is told apart} -setup {
-    set channel [open [file join $root rtl sampler.v] r]
-    set text [read $channel]
-    close $channel
-    set wrong [string map {{k0 (.Q(q[0]), .A2(a[1]),  .B2(a[0]),  .A1(a[3]),  .B1(a[2]))}
-        {k0 (.Q(q[0]), .A2(a[2]),  .B2(a[0]),  .A1(a[3]),  .B1(a[1]))}} $text]
-    set path [file join [scratch block-swapped] sampler.v]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $wrong
-    close $channel
-} -body {
-    list [expr {$wrong ne $text}] [parity $path]
-} -cleanup {
-    file delete -force [file dirname $path]
+test block-6.4 {a sampler with A2 and B1 of one hypq swapped is told apart} -body {
+    rewired block-swapped {{k0 (.Q(q[0]), .A2(a[1]),  .B2(a[0]),  .A1(a[3]),  .B1(a[2]))}
+        {k0 (.Q(q[0]), .A2(a[2]),  .B2(a[0]),  .A1(a[3]),  .B1(a[1]))}}
 } -result {1 {sampler_tb: 65536 vectors, 16384 wrong}}
+
+test block-6.5 {a sampler with RMID and QFLEX of one r3 swapped is told apart} -body {
+    rewired block-swapped-r3 {{r0 (.R(r[0]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(h[1]))}
+        {r0 (.R(r[0]), .RTOP(h[3]), .RMID(q[2]), .QFLEX(h[2]), .RBOT(h[1]))}}
+} -result {1 {sampler_tb: 65536 vectors, 7776 wrong}}
 
 test block-6.3 {a missing netlist fails} -body {
     string match "exit *" [parity [file join $cases nothing.v]]

@@ -9,32 +9,37 @@ module sampler_tb;
     wire        p;
     wire [3:0]  h;
     wire [3:0]  q;
+    wire [2:0]  r;
     reg  [3:0]  h_model;
     reg  [3:0]  q_model;
+    reg  [2:0]  r_model;
     integer     vector;
     integer     group;
     integer     wrong;
 
-    sampler dut (.a(a), .p(p), .h(h), .q(q));
+    sampler dut (.a(a), .p(p), .h(h), .q(q), .r(r));
 
-    // Model h and q of each group of four inputs
+    // Model h and q of each group of four inputs, and R from them
     always @* begin
         for (group = 0; group < 4; group = group + 1) begin
             h_model[group] = a[4*group+1] & a[4*group] | a[4*group+3] & a[4*group+2];
             q_model[group] = (a[4*group+1] | a[4*group]) & (a[4*group+3] | a[4*group+2]);
         end
+        r_model[0] = h_model[3] | h_model[2] | q_model[2] & h_model[1];
+        r_model[1] = h_model[2] | h_model[1] | q_model[1] & h_model[0];
+        r_model[2] = h_model[3] | h_model[2] | q_model[2] & r_model[1];
     end
 
-    // Apply every input vector and compare p with the parity of a, and h
-    // and q with the model
+    // Apply every input vector and compare p with the parity of a, and the
+    // other outputs with the model
     initial begin
         wrong = 0;
         for (vector = 0; vector < 65536; vector = vector + 1) begin
             a = vector;
             #2000;
-            if (p !== ^a || h !== h_model || q !== q_model) begin
+            if (p !== ^a || h !== h_model || q !== q_model || r !== r_model) begin
                 if (wrong < 4)
-                    $display("sampler_tb: a = %h gives p = %b, h = %b, q = %b", a, p, h, q);
+                    $display("sampler_tb: a = %h gives p = %b, h = %b, q = %b, r = %b", a, p, h, q, r);
                 wrong = wrong + 1;
             end
         end

@@ -220,7 +220,7 @@ The loop prints its patterns, count and expected core-hours before it starts, an
 
 ## Sampler block
 
-The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the Ling pseudogenerate and hyperpropagate of each group of four inputs through four hadra_lingh_1 and four hadra_hypq_1. The floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
+The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the Ling pseudogenerate and hyperpropagate of each group of four inputs through four hadra_lingh_1 and four hadra_hypq_1. Three hadra_r3_1 combine these over three groups as the Jackson recursion does. The floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
 
 | port | direction | use |
 |---|---|---|
@@ -228,11 +228,12 @@ The sampler block shows the cells placed and routed with the kit's taps and fill
 | p | output | parity of a |
 | h[3:0] | output | h[i] = a[4i+1] & a[4i] \| a[4i+3] & a[4i+2] |
 | q[3:0] | output | q[i] = (a[4i+1] \| a[4i]) & (a[4i+3] \| a[4i+2]) |
+| r[2:0] | output | R of hadra_r3_1: r[0] = h[3] \| h[2] \| q[2] & h[1], r[1] = h[2] \| h[1] \| q[1] & h[0], r[2] = h[3] \| h[2] \| q[2] & r[1] |
 | VPWR, VGND | supply | met4 straps |
 
 | step | script | what it does |
 |---|---|---|
-| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1 and ten fixed pairs of hadra cells |
+| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1, ten fixed pairs of hadra cells and three hadra_r3_1 at one more column |
 | pdn | block/pdn.tcl | met1 rails at fixed heights, met4 straps, and the rail check |
 | place | block/place.tcl | global and detailed placement of the other hadra cells, then the kit's fill cells in every gap |
 | route | block/route.tcl | global and detailed routing, and the master and junction checks |
@@ -240,7 +241,7 @@ The sampler block shows the cells placed and routed with the kit's taps and fill
 
 The rails are drawn by the block's own grid: VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um. The platform's followpins cannot be used, because they read each hadra_dbl row as VGND below and VPWR above and so put VPWR on every second VGND rail. No resizer step runs, since with the kit's logic cells excluded it stops with RSZ-0022, and with them allowed it puts 1.8 V buffers into a 0.5 V block.
 
-Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds the columns where kit taps sit in both halves of a double row and sets a pair of hadra cells on each side of five of them (block/config.tcl). The kit's taps line up in both halves only in the first and last double rows of the core, where tapcell adds the taps of the boundary rows, so the count of such columns grows with the core's width and not with its height. The core is therefore 77.28 um wide and four double rows high, which gives five columns. The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
+Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds the columns where kit taps sit in both halves of a double row and sets fixed hadra cells on each side of six of them (block/config.tcl). The kit's taps line up in both halves only in the first and last double rows of the core, where tapcell adds the taps of the boundary rows, so the count of such columns grows with the core's width and not with its height. Each 13.8 um of width adds a column, so the core is 91.08 um wide and four double rows high, which gives six columns, in a die of 102.12 x 43.52 um. The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. Five columns hold a pair on each side. Two instances of a cell have only four edges, too few for taps and fill on both sides and another hadra cell, so hadra_r3_1 has three, two before its column and one after it. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
 
 The flow stops when one of its own checks (block/checks.tcl) fails.
 
@@ -250,7 +251,7 @@ The flow stops when one of its own checks (block/checks.tcl) fails.
 | masters | build/block/6_final.odb | an instance is neither a hadra cell nor the kit's tapvpwrvgnd_1, fill or conb_1 |
 | junctions | build/block/6_final.odb | a hadra cell of the library does not abut another hadra cell, or does not abut the kit's tap and fill on both edges in both halves of its row |
 
-tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a and a model of h and q.
+tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a and a model of the other outputs. A copy with two pins of a hadra_hypq_1 or a hadra_r3_1 swapped must fail it.
 
 ## Building and checking
 
