@@ -1,8 +1,8 @@
 # Sampler timing constraints
 
-# Time inputs to outputs against a virtual clock. Its period of 200 us
+# Time inputs to outputs against a virtual clock. Its period of 300 us
 # holds the routed sampler's slowest path at ss.
-create_clock -name virtual_clock -period 200000
+create_clock -name virtual_clock -period 300000
 set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 

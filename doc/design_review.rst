@@ -161,8 +161,10 @@ that does not exist yet, and the folder where it will be built is named.
      - ``make lib`` prints processes, transients and time for each cell
        and corner: 4 processes and 29 transients each, 1.4 core-minutes
        for both xor2 cells at both corners on two cores (runs/ci_times.md).
-       tests/char.test, char-1.x, holds the slowest-state choice. The
-       budget of hadra_rq3_1 waits for that cell.
+       tests/char.test, char-1.x, holds the slowest-state choice.
+       hadra_r3_1 takes 7 processes and 32 transients at each corner, 116 s
+       and 113 s of one core. The budget of hadra_rq3_1 waits for that
+       cell, which is not in the library yet (row V2).
      - partly in place
    * - 9
      - CI was budgeted for 8 cores only
@@ -187,8 +189,11 @@ that does not exist yet, and the folder where it will be built is named.
      - sizing/hadra_xor2_1.tcl and sizing/hadra_xor2_2.tcl state the count
        (60 evaluations a pattern) and the seconds a candidate, and the loop
        prints patterns, count and expected core-hours before it starts and
-       rows, ngspice decks and elapsed time at the end (runs/sizing/). The
-       log of hadra_rq3_1 waits for that cell.
+       rows, ngspice decks and elapsed time at the end (runs/sizing/).
+       sizing/hadra_r3_1.tcl states 60 a pattern at 42 s a candidate, 2.10
+       core-hours for three patterns, and runs/sizing/hadra_r3_1.csv holds
+       60 evaluations of the one pattern that passed its screen. The log of
+       hadra_rq3_1 waits for that cell (row V2).
      - partly in place
    * - 11
      - The supply sweep had no time bound
@@ -879,3 +884,58 @@ eased.
      - views-verilog-specify, views-sta-timing, views-sta-bare,
        views-bare-port, views-rc-annotation and views-sta-routed in
        tests/views.test.
+
+Found while drawing the valency-3 cells
+---------------------------------------
+
+Drawing hadra_r3_1 and hadra_rq3_1 showed the cases below, each met on
+this machine by the check or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 26 26 14 8
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+     - Status
+   * - V1
+     - Operating points at -40 C fell back on a transient
+     - high
+     - The full-rail deck of hadra_r3_1 alone at sf and -40 C failed
+       Newton, gmin and source stepping, and ngspice took its operating
+       point from a transient that left R 0.17 V off its rail. The bench
+       read that level as the cell's, so the loop refused its start.
+     - char/options.spice gives Newton 10000 iterations at an operating
+       point (about 4000 were needed), and hadra::spice::run fails any run
+       in which ngspice started a transient operating point.
+     - skew-3.7 in tests/skew.test (a stand-in ngspice that reports the
+       transient operating point), and skew-4.2 to 4.4 on every cell.
+     - in place
+   * - V2
+     - hadra_rq3_1's 256 input states do not fit the benches' decks
+     - high
+     - The characteriser and the sizing bench hold one instance a leakage
+       state in the deck of their transients. ngspice read 64 instances of
+       hadra_rq3_1 in 41 s and 128 in 174 s, and the first probe of the
+       cell ran 14 minutes in 5 GB.
+     - Not landed. One instance whose input sources are altered before
+       each operating point gives the 256 states in 1.7 s, and on
+       hadra_lingh_1 it agrees with the deck of one instance a state
+       within 0.0004 %.
+     - The pending row plan:cell:hadra_rq3_1.
+     - open
+   * - V3
+     - The transfer curves of hadra_rq3_1's Q part do not converge at ss
+     - high
+     - With Newton's default of 100 iterations, two points of the DC sweep
+       of the eight Q arcs at ss and -40 C fell back on a transient
+       operating point, which the benches refuse (row V1). With 10000
+       iterations the same sweep ran over 300 s.
+     - Not found yet.
+     - The pending row plan:cell:hadra_rq3_1.
+     - open
+

@@ -21,6 +21,8 @@ hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay
 
 hadra_lingh_1 and hadra_hypq_1 are the cells of the adder's initial stage. hadra_lingh_1 is an AOI22 and hadra_hypq_1 an OAI22, each followed by an output inverter. At equal total width a two-level NAND2 (NOR2) form has a 17 % (20 %) lower energy-delay product into 4 fF at tt, but a 7 % (6 %) higher one into 8 fF, and its twelve devices do not fit five sites (runs/initial_stage_topology.md). At tt into 4 fF each is about 12 times as fast as the kit's a22o_1 or o22a_1 at 1.43 times its area (runs/kit_initial_stage.md).
 
+hadra_r3_1 is the valency-3 gray cell of the adder's second and third stages (Jackson Adders, slide 19, Jackson Recursions), an AOI211 followed by an output inverter. At equal total width a two-level NAND2 of NOR2 and NAND2 has a 13 % lower energy-delay product into 8 fF at tt, but its twelve devices do not fit five sites (runs/valency3_topology.md). Its logical effort, 1.91 to 2.33 by input, is in runs/effort_valency3.md. hadra_rq3_1, the black cell with outputs R and Q, is drawn but not yet in the library (see Open items).
+
 hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
 
 Every logic cell has the following ports.
@@ -69,13 +71,13 @@ The Verilog models carry the delays of the tt Liberty only, a rise and a fall de
 
 block/sampler.sdc constrains the sampler and is the example for a block of your own. Its key lines are these.
 
-    create_clock -name virtual_clock -period 200000
+    create_clock -name virtual_clock -period 300000
     set_input_delay 0 -clock virtual_clock [all_inputs]
     set_output_delay 0 -clock virtual_clock [all_outputs]
     set_driving_cell -lib_cell hadra_xor2_1 -pin X [all_inputs]
     set_load 0.004 [all_outputs]
 
-Give every input a driving cell and every output a load. Loads are in pF, the Liberty's unit, so 0.004 is 4 fF. hadra_xor2_1 is the weaker XOR2 and drives the sampler's first level, and the slew it gives each input lies inside the index of both Liberty files. The virtual clock times the paths from the inputs to the outputs, and its period of 200 us holds the routed sampler at ss.
+Give every input a driving cell and every output a load. Loads are in pF, the Liberty's unit, so 0.004 is 4 fF. hadra_xor2_1 is the weaker XOR2 and drives the sampler's first level, and the slew it gives each input lies inside the index of both Liberty files. The virtual clock times the paths from the inputs to the outputs, and its period of 300 us holds the routed sampler at ss.
 
 OpenSTA reads an input with neither a driving cell nor an input transition at 0 ns, and an output with no load at 0 pF. Both lie under the first entry of each Liberty's index, and OpenSTA extrapolates the tables without a warning. At tt this puts the delay of each arc of hadra_xor2_2 5.9 to 11.6 % under the table's first entry (`tclsh benches/bare_port.tcl`). OpenSTA also takes the driving cell's own input at 0 ns, but that moves the slew the driving cell gives by under 0.01 % (the same script).
 
@@ -92,14 +94,14 @@ Time both corners in one OpenSTA run as follows.
 
 | corner | worst arrival, netlist alone (ns) | worst arrival, routed with its SPEF (ns) |
 |---|---|---|
-| tt | 1000 | 1479 |
-| ss | 99598 | 153740 |
+| tt | 1019 | 2275 |
+| ss | 109519 | 258538 |
 
-Each arrival holds the driving cell's delay into the input. The figures come from views-sta-timing and views-sta-routed in tests/views.test, and each test fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 57 pins at each corner under the index (views-sta-bare).
+Each arrival holds the driving cell's delay into the input. The figures come from views-sta-timing and views-sta-routed in tests/views.test, and each test fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 53 pins at each corner under the index (views-sta-bare).
 
 ### Parasitics
 
-The routed sampler's parasitics reach OpenSTA only through a SPEF. After `extract_parasitics` in OpenROAD, `report_parasitic_annotation` finds all 39 drivers without parasitics, and still after `write_spef`. They have their parasitics only once the SPEF is read (views-rc-annotation). After `make block`, write the SPEF in OpenROAD
+The routed sampler's parasitics reach OpenSTA only through a SPEF. After `extract_parasitics` in OpenROAD, `report_parasitic_annotation` finds all 42 drivers without parasitics, and still after `write_spef`. They have their parasitics only once the SPEF is read (views-rc-annotation). After `make block`, write the SPEF in OpenROAD
 
     read_db build/block/6_final.odb
     read_liberty lib/hadra__tt_025C_0v50.lib
@@ -157,7 +159,7 @@ Two commands cover the normal work. `make` builds the library: it paints, extrac
 
 ## Liberty
 
-The library is characterised at two corners, both at 0.5 V, by the project's own characteriser, char/characterise.tcl. It simulates the netlist that `signoff extract` writes, which is the netlist that sign-off simulates again, with the kit's combined models and gmin = 1e-18 S from char/options.spice.
+The library is characterised at two corners, both at 0.5 V, by the project's own characteriser, char/characterise.tcl. It simulates the netlist that `signoff extract` writes, which is the netlist that sign-off simulates again, with the kit's combined models and gmin = 1e-18 S from char/options.spice. The same file gives Newton 10000 iterations at an operating point (itl1), because the off currents at sf and -40 C are so small that it converges slowly, and every bench refuses a run in which ngspice took an operating point from a transient.
 
 | corner | process | temperature | file |
 |---|---|---|---|
@@ -179,7 +181,9 @@ For each cell and corner the characteriser first probes the cell. It runs one ng
 | benches/drive.tcl | delay against load of each output edge, worst arc (runs/drive_xor2.md), for a cell that comes in two drives; hadra_lingh_1 and hadra_hypq_1 have one drive and no drive bench | sign-off goals: the slope of hadra_xor2_2 at most half that of hadra_xor2_1 |
 | benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md) | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
-| benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V, with both areas (runs/kit_xor2.md, runs/kit_initial_stage.md) | printed, not gated |
+| benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V, with both areas (runs/kit_xor2.md, runs/kit_initial_stage.md, runs/kit_valency3.md) | printed, not gated |
+| benches/effort.tcl | logical effort g and parasitic delay p of each pin of hadra_r3_1 against a reference inverter, beside slide 21 of Jackson Adders (runs/effort_valency3.md); a hand comparison is in runs/effort_valency3_hand.md | printed, not gated |
+| benches/bare_port.tcl | how far under a Liberty table's first entry OpenSTA reads a port with no driving cell or load | printed, not gated |
 
 The vmin of hadra_xor2_1 at ss is compared with a second simulation that does not use the bench. tests/cases/supply_check_walk.sp walks A and B through 00, 01, 11 and 10 with the bench's step and load from the ss Liberty, and it must fail 10 mV under vmin_v and pass at every 10 mV from vmin_v to 0.50 V (tests/supply.test, supply-13.x).
 
@@ -209,11 +213,12 @@ The search is tcllib's Nelder-Mead on the widths snapped to 0.01 um, one run for
 | hadra_xor2_2 | all pfet_01v8 | lvt in the OAI21 stack | 60 and 1 screen | 591.3 | runs/sizing/hadra_xor2_2.md |
 | hadra_lingh_1 | all pfet_01v8 | lvt in the whole AOI22 pull-up, lvt in its A2 and B2 pull-ups | 60 (49 measured) and 2 screens | 432.5 | runs/sizing/hadra_lingh_1.md |
 | hadra_hypq_1 | all pfet_01v8 | lvt in both OAI22 stacks, lvt in the A2-B2 stack | 60 (49 measured) and 2 screens | 436.8 | runs/sizing/hadra_hypq_1.md |
+| hadra_r3_1 | all pfet_01v8 | lvt in the whole AOI211 pull-up, lvt in its RTOP and RMID pull-ups | 60 (47 measured) and 2 screens | 585.6 | runs/sizing/hadra_r3_1.md |
 
 | command | what it does |
 |---|---|
 | `make size CELL=NAME` | runs the loop on one cell, appends to its log, and writes its sizes.tcl and CDL widths. Run `make views` after it. |
-| `make resim` | repaints, extracts and measures each sized cell's committed vector in build/resim/ and fails unless J lies within 2 % of its logged row. `make resim CELL=NAME` runs one cell. |
+| `make resim` | repaints, extracts and measures each sized cell's committed vector in build/resim/ and fails unless J, the worst delay, the switching energy, the input inverters' energy and the leakage each lie within 2 % of its logged row. `make resim CELL=NAME` runs one cell. |
 | `tclsh sizing/loop.tcl size NAME --count N --out FOLDER` | a trial run that writes its log and vector into FOLDER and leaves the cell alone |
 
 The loop prints its patterns, count and expected core-hours before it starts, and its rows, ngspice decks and time at the end. A candidate costs about 10 s of one core for hadra_xor2_1, 30 s for hadra_xor2_2, which also runs the drive bench twice, and about 40 s for hadra_lingh_1 and hadra_hypq_1 (42 and 38 s), whose four inputs give twelve arcs and sixteen input states.
@@ -298,4 +303,4 @@ The LEF in lef/ and the Liberty in lib/ are rebuilt by every build and compared 
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort bench, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the other six cells and the 18-bit adder are not built yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort of hadra_rq3_1, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the datasheets, hadra_rq3_1 and the other four cells, and the 18-bit adder are not built yet. hadra_rq3_1 is drawn in ten sites, but its transfer curves at ss and -40 C do not converge without a transient operating point, which the benches refuse, so it is not in the library yet. doc/design_review.rst shows how each finding of the design review is handled.
