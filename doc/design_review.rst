@@ -934,7 +934,9 @@ this machine by the check or run named beside it.
      - With Newton's default of 100 iterations, two points of the DC sweep
        of the eight Q arcs at ss and -40 C fell back on a transient
        operating point, which the benches refuse (row V1). With 10000
-       iterations the same sweep ran over 300 s.
+       iterations the same sweep ran over 300 s. The sweep of each of the
+       eight arcs alone converges with the default, so the failure comes
+       from holding them in one circuit.
      - Not found yet.
      - The pending row plan:cell:hadra_rq3_1.
      - open
