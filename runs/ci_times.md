@@ -1,6 +1,6 @@
 # CI times
 
-These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main at commit a6af335, which rebuilt the Liberty on a slew index that starts under the sizing loop's pin slews, run on 2026-12-20 with an empty HOME, the 8-core run first and the 2-core run after it. During the 2-core run, layout checks of the next cells and a topology study ran on other cores of the machine, so its figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
+These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1, hadra_r3_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main with an empty HOME, run on 2026-12-20: the 8-core run at commit d6547d3, which added hadra_r3_1 to the sampler, and the 2-core run after it at 4c8a0dd, which changed only the design review. During both runs other work ran on the machine's other cores, so the figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
 
 ## .ci/run stages
 
@@ -12,18 +12,18 @@ Each stage prints its own time. The figures come from
 | stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
 | install and tool check | 0 | 0 | 0.0 | |
-| paint and LEF (`make cells`) | 3 | 4 | 0.1 | 4, with extraction |
-| extract (`make extract`) | 3 | 4 | 0.1 | (above) |
-| characterisation, two corners (`make lib`) | 117 | 474 | 15.8 | 20 |
-| place and route of the sampler (`make block`) | 18 | 25 | 0.8 | 6 |
-| tests (`make test`, 664 tests: 662 passed and two listed misses) | 381 | 507 | 16.9 | 6, and the sizing loop's share below |
-| re-simulation of the sized cells (`make resim`) | 145 | 146 | 4.9 | (the sizing loop's share) |
-| `signoff run`, faults included | 43 | 101 | 3.4 | 50 |
-| whole .ci/run | 710 | 1261 | 42.0 | 120 (60 minutes on 2 cores) |
+| paint and LEF (`make cells`) | 6 | 4 | 0.1 | 4, with extraction |
+| extract (`make extract`) | 3 | 3 | 0.1 | (above) |
+| characterisation, two corners (`make lib`) | 233 | 425 | 14.2 | 20 |
+| place and route of the sampler (`make block`) | 13 | 11 | 0.4 | 6 |
+| tests (`make test`, 692 tests: 689 passed and three listed misses) | 493 | 530 | 17.7 | 6, and the sizing loop's share below |
+| re-simulation of the sized cells (`make resim`) | 141 | 203 | 6.8 | (the sizing loop's share) |
+| `signoff run`, faults included | 63 | 166 | 5.5 | 50 |
+| whole .ci/run | 952 | 1342 | 44.7 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The whole run on 2 cores took 21 minutes of its 60. The run at c03d96c took 616 s on 8 cores and 1077 s on 2.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The whole run on 2 cores took 22 minutes of its 60. The run at a6af335, with four logic cells, took 710 s on 8 cores and 1261 s on 2.
 
-The characterisation stage grew from 338 s to 474 s on 2 cores. Each probe now also runs the sizing loop's inverter into every pin of its cell at each corner, so that the slew index can start under the loop's pin slews, and that adds about 25 s of one core for each four-input cell and corner. Four cells now take 15.8 of the 20 core-minutes that the plan gives ten, so the next cells must be characterised more cheaply, or the budget revisited, before the library grows much further. The test stage, at 16.9 core-minutes, is over its budget of 6 together with the sizing loop's share below.
+The characteriser's own figures of the 2-core run add up to 825 s of one core for the five logic cells at both corners (hadra_r3_1 88 s at tt and 85 s at ss), 13.8 of the 20 core-minutes that the plan gives ten cells. hadra_r3_1 adds about three core-minutes, and a cell of eight inputs and two outputs such as hadra_rq3_1 will add more, so the stage needs to be made cheaper, or its budget revisited, before the library grows much further. The test stage, at 17.7 core-minutes, is over its budget of 6 together with the sizing loop's share below.
 
 ## Sizing loop
 
