@@ -8,9 +8,10 @@ namespace eval hadra::spice {}
 # signal, any Error line, any unknown command and an operating point taken
 # from a transient fail the run, because ngspice exits 0 after an error
 # inside .control, such as a measure out of its interval, and after a
-# transient operating point that stops short of DC. who names the caller in each message. ngspice runs in the
-# deck's folder, because at some corners BSIM4 writes its parameter
-# warnings to bsim4v5.out in the folder it runs in.
+# transient operating point that stops short of DC. who names the caller
+# in each message. ngspice runs in the deck's folder, because at some
+# corners BSIM4 writes its parameter warnings to bsim4v5.out in the folder
+# it runs in.
 proc hadra::spice::run {deck who} {
     set deck [file normalize $deck]
     set here [pwd]
