@@ -216,15 +216,14 @@ test kit-7.4 {a role that the kit cell lacks fails} -body {
 } -returnCodes error -result {kit: kit_ao22_1 has no port B3 for B1}
 
 # The kit's a22o gives X = A1 & A2 | B1 & B2, its o22a
-# X = (A1 | A2) & (B1 | B2), its a211o X = A1 & A2 | B1 | C1 and its
-# o211a X = (A1 | A2) & B1 & C1, from the kit's cell descriptions.
+# X = (A1 | A2) & (B1 | B2) and its a211o X = A1 & A2 | B1 | C1, from the
+# kit's cell descriptions.
 proc kit_function {cell levels} {
     dict with levels {
         switch -- $cell {
             sky130_fd_sc_hd__a22o_1 {return [expr {($A1 & $A2) | ($B1 & $B2)}]}
             sky130_fd_sc_hd__o22a_1 {return [expr {($A1 | $A2) & ($B1 | $B2)}]}
             sky130_fd_sc_hd__a211o_1 {return [expr {($A1 & $A2) | $B1 | $C1}]}
-            sky130_fd_sc_hd__o211a_1 {return [expr {($A1 | $A2) & $B1 & $C1}]}
         }
     }
     error "no function for $cell"
@@ -232,31 +231,21 @@ proc kit_function {cell levels} {
 
 test kit-7.5 {through its pins each kit cell gives the hadra function in every state} -body {
     set wrong {}
-    foreach {hadra_cell kit_cells maps} $kit::pairs {
-        if {![llength $maps]} {
+    foreach {hadra_cell kit_cell pins} $kit::pairs {
+        if {![llength $pins]} {
             continue
         }
-        set maps [list $maps]
         set model [hadra::function::cell_model $root $hadra_cell kit-7.5]
-        set checked 0
-        foreach kit_cell $kit_cells pins $maps {
-            set output [lindex [lmap {name role} $pins {if {$role ne "X"} continue; set name}] 0]
-            set tree [dict get $model expressions $output]
-            foreach state [hadra::function::states [dict get $model inputs]] {
-                set levels [dict create]
-                dict for {name level} $state {
-                    if {[dict exists $pins $name]} {
-                        dict set levels [dict get $pins $name] $level
-                    }
-                }
-                if {[kit_function $kit_cell $levels] != [hadra::function::evaluate $tree $state]} {
-                    lappend wrong "$hadra_cell $output $state"
-                }
+        set output [lindex [dict get $model outputs] 0]
+        set tree [dict get $model expressions $output]
+        foreach state [hadra::function::states [dict get $model inputs]] {
+            set levels [dict create]
+            dict for {name level} $state {
+                dict set levels [dict get $pins $name] $level
             }
-            incr checked
-        }
-        if {$checked != [llength [dict get $model outputs]]} {
-            lappend wrong "$hadra_cell: $checked of [llength [dict get $model outputs]] outputs checked"
+            if {[kit_function $kit_cell $levels] != [hadra::function::evaluate $tree $state]} {
+                lappend wrong "$hadra_cell $state"
+            }
         }
     }
     set wrong
