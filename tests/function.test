@@ -62,6 +62,21 @@ test function-1.6 {QFLEX and RBOT of hadra_r3_1 switch R only with each other hi
     list [pin_arcs $model QFLEX] [pin_arcs $model RBOT] [llength [pin_arcs $model RTOP]]
 } -result {{{QFLEX R {RBOT 1 RMID 0 RTOP 0} positive}} {{RBOT R {QFLEX 1 RMID 0 RTOP 0} positive}} 3}
 
+test function-1.7 {the model of hadra_rq3_1 reads as R and Q of the valency-3 cell} -body {
+    set model [hadra::function::read_model cells/hadra_rq3_1/hadra_rq3_1.v]
+    dict with model {
+        list $module $inputs $outputs $power $expressions
+    }
+} -result {hadra_rq3_1 {QBOT QFLEX QMID QTOP RBOT RFLEX RMID RTOP} {Q R} {VPWR VGND VPB VNB}\
+    {Q {and {and {pin QTOP} {pin QMID}} {or {pin RFLEX} {pin QBOT}}}\
+    R {or {or {pin RTOP} {pin RMID}} {and {pin QFLEX} {pin RBOT}}}}}
+
+test function-1.8 {RFLEX of hadra_rq3_1 switches Q alone, and QFLEX switches R alone} -body {
+    set model [hadra::function::read_model cells/hadra_rq3_1/hadra_rq3_1.v]
+    list [pin_arcs $model RFLEX] [pin_arcs $model QFLEX] \
+        [llength [hadra::function::arcs $model]]
+} -result {{{RFLEX Q {QBOT 0 QMID 1 QTOP 1} positive}} {{QFLEX R {RBOT 1 RMID 0 RTOP 0} positive}} 16}
+
 # expressions
 test function-2.1 {& binds tighter than ^, and ^ tighter than |} -body {
     hadra::function::parse "A | B ^ C & D" {A B C D} here

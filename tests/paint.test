@@ -140,11 +140,11 @@ test paint-5.3 {a track 0.085 um from the poly contacts is refused} -setup {
     set ::hadra::rules::track_y0 $saved
 } -returnCodes error -result {hadra: the li1 track at 1.245 um is too far from the channel at 1.16 um}
 
-# R part of hadra_r3_1 drawn at an offset
+# Part of a generator drawn at an offset
 #
 # The part is drawn in an interpreter of its own, where box and paint
 # record each rectangle in place of Magic.
-proc r3_drawing {x0 {drop ""}} {
+proc part_drawing {cell part x0 {drop ""}} {
     global root
     set reader [interp create]
     try {
@@ -154,7 +154,7 @@ proc r3_drawing {x0 {drop ""}} {
             proc paint {type} {lappend ::painted [list $type {*}$::here]}
         }
         $reader eval [list source [file join $root layout painter.tcl]]
-        $reader eval [list source [file join $root cells hadra_r3_1 hadra_r3_1.tcl]]
+        $reader eval [list source [file join $root cells $cell $cell.tcl]]
         set w [dict create]
         set kind [dict create]
         foreach group [dict keys [$reader eval cell_groups]] {
@@ -164,13 +164,18 @@ proc r3_drawing {x0 {drop ""}} {
         if {$drop ne ""} {
             dict unset w $drop
         }
-        set pins [$reader eval [list r3_part $w $kind $x0]]
+        set pins [$reader eval [list $part $w $kind $x0]]
         set rects [$reader eval {set painted}]
         set gates [$reader eval {set ::hadra::gates}]
     } finally {
         interp delete $reader
     }
     return [list $rects $gates $pins]
+}
+
+# R part of hadra_r3_1 drawn at an offset
+proc r3_drawing {x0 {drop ""}} {
+    return [part_drawing hadra_r3_1 r3_part $x0 $drop]
 }
 
 # Move each x of a drawing, with its unit, left by dx
@@ -209,5 +214,42 @@ test paint-6.2 {the R part returns its five pins on crossings, moved with it} -b
 test paint-6.3 {the R part refuses a width map without inv_p} -body {
     r3_drawing 0.0 inv_p
 } -returnCodes error -result {key "inv_p" not known in dictionary}
+
+# Q part of hadra_rq3_1 drawn at an offset
+proc q_drawing {x0 {drop ""}} {
+    return [part_drawing hadra_rq3_1 q_part $x0 $drop]
+}
+
+test paint-7.1 {the Q part drawn 2.30 um right is its drawing at 0 moved 2.30 um} -body {
+    set here [q_drawing 0.0]
+    set moved [r3_moved [q_drawing 2.30] 2.30]
+    list [llength [lindex $here 0]] [expr {[r3_moved $here 0.0] eq $moved}]
+} -match glob -result {[1-9]* 1}
+
+test paint-7.2 {the Q part returns its five pins on crossings, moved with it} -body {
+    lmap pin [lindex [q_drawing 2.30] 2] {
+        lassign $pin name x y class
+        hadra::crossing $x $y
+        format "%s %.3f %.3f %s" $name $x $y $class
+    }
+} -result {{Q 2.530 0.510 output} {QBOT 3.910 1.190 input} {QMID 3.910 4.250 input}\
+    {QTOP 2.990 4.250 input} {RFLEX 3.450 1.190 input}}
+
+test paint-7.3 {the Q part refuses a width map without inv_q_p} -body {
+    q_drawing 0.0 inv_q_p
+} -returnCodes error -result {key "inv_q_p" not known in dictionary}
+
+test paint-7.4 {hadra_rq3_1 draws the ten groups of hadra_r3_1 and ten of its Q part} -setup {
+    set reader [interp create]
+} -body {
+    $reader eval [list source [file join $root cells hadra_rq3_1 hadra_rq3_1.tcl]]
+    set groups [$reader eval cell_groups]
+    set r3 [$reader eval r3_groups]
+    set q [$reader eval q_groups]
+    list [dict size $groups] [dict size $r3] [dict size $q] \
+        [expr {[lsort [dict keys $groups]] eq [lsort [concat [dict keys $r3] [dict keys $q]]]}]
+} -cleanup {
+    interp delete $reader
+} -result {20 10 10 1}
 
 cleanupTests

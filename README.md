@@ -15,13 +15,16 @@ Each cell is painted in Magic by the shared painter in layout/ from a width vect
 | hadra_lingh_1 | H = A2 & B2 \| A1 & B1 | 5 | 12.51 |
 | hadra_hypq_1 | Q = (A2 \| B2) & (A1 \| B1) | 5 | 12.51 |
 | hadra_r3_1 | R = RTOP \| RMID \| QFLEX & RBOT | 5 | 12.51 |
+| hadra_rq3_1 | R = RTOP \| RMID \| QFLEX & RBOT, Q = QTOP & QMID & (RFLEX \| QBOT) | 10 | 25.02 |
 | hadra_tap_1 | well tap | 1 | 2.50 |
 
 hadra_xor2_1 is a NOR2 driving an AOI21. At equal device widths its energy-delay product is 40 % lower than that of a NAND2, OAI21 and output inverter at tt into 4 fF, and it leaves room in five sites for fingers of unequal width (runs/xor2_topology.md). hadra_xor2_2 is a NAND2 and an OAI21 followed by an output inverter of two fingers. Its delay rises with load at 0.22 to 0.27 times the rate of hadra_xor2_1 on both edges at both corners, which the sizing loop and sign-off hold under 0.5 through the drive bench (runs/drive_xor2.md).
 
 hadra_lingh_1 and hadra_hypq_1 are the cells of the adder's initial stage. hadra_lingh_1 is an AOI22 and hadra_hypq_1 an OAI22, each followed by an output inverter. At equal total width a two-level NAND2 (NOR2) form has a 17 % (20 %) lower energy-delay product into 4 fF at tt, but a 7 % (6 %) higher one into 8 fF, and its twelve devices do not fit five sites (runs/initial_stage_topology.md). At tt into 4 fF each is about 12 times as fast as the kit's a22o_1 or o22a_1 at 1.43 times its area (runs/kit_initial_stage.md).
 
-hadra_r3_1 is the valency-3 gray cell of the adder's second and third stages (Jackson Adders, slide 19, Jackson Recursions), an AOI211 followed by an output inverter. At equal total width a two-level NAND2 of NOR2 and NAND2 has a 13 % lower energy-delay product into 8 fF at tt, but its twelve devices do not fit five sites (runs/valency3_topology.md). Its logical effort, 1.91 to 2.33 by input, is in runs/effort_valency3.md. hadra_rq3_1, the black cell with outputs R and Q, is drawn but not yet in the library (see Open items).
+hadra_r3_1 is the valency-3 gray cell of the adder's second and third stages (Jackson Adders, slide 19, Jackson Recursions), an AOI211 followed by an output inverter. At equal total width a two-level NAND2 of NOR2 and NAND2 has a 13 % lower energy-delay product into 8 fF at tt, but its twelve devices do not fit five sites (runs/valency3_topology.md). Its logical effort, 1.91 to 2.33 by input, is in runs/effort_valency3.md.
+
+hadra_rq3_1 has two outputs. Its left five sites hold the same AOI211 and output inverter as hadra_r3_1, and its right five an OAI211 and output inverter for Q. RFLEX is a pin of its own, and a block that needs RFLEX = RTOP ties the two pins together.
 
 hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
 
@@ -31,7 +34,8 @@ Every logic cell has the following ports.
 |---|---|---|---|
 | A, B | input | li1 | data inputs of the XOR2 cells |
 | A1, A2, B1, B2 | input | li1 | data inputs of hadra_lingh_1 and hadra_hypq_1 |
-| RTOP, RMID, RBOT, QFLEX | input | li1 | data inputs of hadra_r3_1 |
+| RTOP, RMID, RBOT, QFLEX | input | li1 | data inputs of hadra_r3_1 and hadra_rq3_1 |
+| QTOP, QMID, QBOT, RFLEX | input | li1 | data inputs of hadra_rq3_1 |
 | X, H, Q, R | output | li1 | data output |
 | VPWR | supply | met1 | middle rail, centred on y = 2.72 um |
 | VGND | ground | met1 | both outer rails, centred on y = 0 and y = 5.44 um, joined by the level above |
