@@ -6,13 +6,19 @@ source [file join [file dirname [file normalize [info script]]] drive.tcl]
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # hadra cell, kit cell, and each hadra pin's kit pin where they differ;
-    # the kit's a22o and o22a pair A1 with A2 and B1 with B2
+    # the kit's a22o and o22a pair A1 with A2 and B1 with B2. A hadra cell
+    # beside two kit cells together names both, with a map for each, and
+    # each map names every pin that its kit cell takes.
     variable pairs {
         hadra_xor2_1 sky130_fd_sc_hd__xor2_1 {}
         hadra_xor2_2 sky130_fd_sc_hd__xor2_2 {}
         hadra_lingh_1 sky130_fd_sc_hd__a22o_1 {A2 A1 B2 A2 A1 B1 B1 B2 H X}
         hadra_hypq_1 sky130_fd_sc_hd__o22a_1 {A2 A1 B2 A2 A1 B1 B1 B2 Q X}
         hadra_r3_1 sky130_fd_sc_hd__a211o_1 {RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X}
+        hadra_rq3_1 {sky130_fd_sc_hd__a211o_1 sky130_fd_sc_hd__o211a_1} {
+            {RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X}
+            {QTOP B1 QMID C1 RFLEX A1 QBOT A2 Q X}
+        }
     }
     variable corners {tt 25 ss -40}
     variable ramps_ns {tt 50 ss 5000}
@@ -73,6 +79,22 @@ proc kit::copy_subckt {library cell path} {
     return $path
 }
 
+# Copy several subckts of a netlist into one file
+proc kit::copy_subckts {library cells path} {
+    set texts {}
+    foreach cell $cells {
+        copy_subckt $library $cell $path.part
+        set channel [open $path.part r]
+        lappend texts [read -nonewline $channel]
+        close $channel
+    }
+    file delete $path.part
+    set channel [open $path w]
+    puts $channel [join $texts \n]
+    close $channel
+    return $path
+}
+
 # Wrap a kit cell in a subckt with the hadra cell's pin names
 #
 # pins maps each hadra pin to the kit pin that takes its role; a pin not
@@ -102,6 +124,63 @@ proc kit::wrap {netlist kit_cell model pins} {
     puts $channel "\n* $kit_cell with the pin names of [dict get $model module]"
     puts $channel ".subckt $wrapper $names"
     puts $channel "xkit [lmap port $ports {dict get $roles $port}] $kit_cell"
+    puts $channel ".ends"
+    close $channel
+    return $wrapper
+}
+
+# Wrap several kit cells in one subckt with the hadra cell's pin names
+#
+# maps holds, for each kit cell, the kit pin of every hadra pin that it
+# takes; the supplies keep their names. Every kit port needs a role, every
+# hadra input a kit cell and every output exactly one. Appends the wrapper
+# to the netlist file and returns its name.
+proc kit::wrap_several {netlist kit_cells model maps} {
+    set supplies {VGND VNB VPB VPWR}
+    set names [concat [dict get $model inputs] [dict get $model outputs] $supplies]
+    set taken [dict create]
+    set instances {}
+    foreach kit_cell $kit_cells pins $maps {
+        set ports [hadra::spice::ports $netlist $kit_cell kit]
+        set roles [dict create]
+        foreach supply $supplies {
+            dict set roles $supply $supply
+        }
+        dict for {name role} $pins {
+            if {$name ni $names} {
+                error "kit: $name is no pin of [dict get $model module]"
+            }
+            if {$role ni $ports} {
+                error "kit: $kit_cell has no port $role for $name"
+            }
+            if {[dict exists $roles $role]} {
+                error "kit: $name and [dict get $roles $role] both take port $role of $kit_cell"
+            }
+            dict set roles $role $name
+            dict lappend taken $name $kit_cell
+        }
+        foreach port $ports {
+            if {![dict exists $roles $port]} {
+                error "kit: port $port of $kit_cell has no role"
+            }
+        }
+        lappend instances "x[llength $instances] [lmap port $ports {dict get $roles $port}] $kit_cell"
+    }
+    foreach name [dict get $model inputs] {
+        if {![dict exists $taken $name]} {
+            error "kit: no kit cell takes $name"
+        }
+    }
+    foreach name [dict get $model outputs] {
+        if {![dict exists $taken $name] || [llength [dict get $taken $name]] != 1} {
+            error "kit: [expr {[dict exists $taken $name] ? [llength [dict get $taken $name]] : 0}] kit cells drive $name, not one"
+        }
+    }
+    set wrapper [join $kit_cells _]_pins
+    set channel [open $netlist a]
+    puts $channel "\n* [join $kit_cells { and }] with the pin names of [dict get $model module]"
+    puts $channel ".subckt $wrapper $names"
+    puts $channel [join $instances \n]
     puts $channel ".ends"
     close $channel
     return $wrapper
@@ -488,19 +567,25 @@ proc kit::main {} {
             set header [hadra::corner::header [file join $run header.spice] $process $temp $vdd]
             set hadra [measure $run $hadra_cell $model $netlist $process $ramp $header]
 
-            set run [file join $folder $process $kit_cell]
+            set run [file join $folder $process [join $kit_cell _]]
             file mkdir $run
             set header [hadra::corner::header [file join $run header.spice] $process $temp $vdd]
-            set copy [copy_subckt $library $kit_cell [file join $run $kit_cell.spice]]
-            set measured $kit_cell
-            if {[llength $pins]} {
-                set measured [wrap $copy $kit_cell $model $pins]
+            set copy [file join $run [join $kit_cell _].spice]
+            if {[llength $kit_cell] > 1} {
+                copy_subckts $library $kit_cell $copy
+                set measured [wrap_several $copy $kit_cell $model $pins]
+            } else {
+                copy_subckt $library $kit_cell $copy
+                set measured $kit_cell
+                if {[llength $pins]} {
+                    set measured [wrap $copy $kit_cell $model $pins]
+                }
             }
             set kit [measure $run $measured $model $copy $process $ramp $header]
             dict set hadra area_um2 [hadra::char::area [file join $root lef $hadra_cell.lef] $hadra_cell]
-            dict set kit area_um2 [hadra::char::area [kit_lef] $kit_cell]
+            dict set kit area_um2 [tcl::mathop::+ {*}[lmap cell $kit_cell {hadra::char::area [kit_lef] $cell}]]
 
-            lappend tables "" {*}[table $hadra_cell $kit_cell $hadra $kit]
+            lappend tables "" {*}[table $hadra_cell [join $kit_cell " + "] $hadra $kit]
         }
     }
     puts [join $tables \n]

@@ -35,6 +35,12 @@ namespace eval hadra::char {
         ".ends hadra_loop_inv"
     }
     variable loop_input_slew_ns 50.0
+
+    # A cell with more input states than this takes its leakage in an
+    # ngspice process of its own. Every leakage instance stays in the
+    # circuit through the transients of its deck, and with the 256 states
+    # of hadra_rq3_1 the first probe ran 14 minutes in 5 GB.
+    variable most_states_together 16
     variable loop_load_ff 4.0
 
     # Start the slew index 2 % under the least pin slew of the loop's
@@ -513,6 +519,46 @@ proc hadra::char::instance_lines {model ports instances vdd} {
     return $lines
 }
 
+# Write a deck that takes the leakage of every input state from one instance
+#
+# Each state is an operating point of its own, after its input sources are
+# altered, so that a cell of many states needs no instance a state: ngspice
+# reads 64 instances of hadra_rq3_1 in 41 s and 128 in 174 s. The leakage
+# is the power of the supply and of the inputs held high, as in
+# leakage_lines.
+proc hadra::char::leakage_deck {path model ports vdd header netlist options} {
+    set cell [dict get $model module]
+    set inputs [dict get $model inputs]
+    set nodes [dict create]
+    foreach name $inputs {
+        dict set nodes $name leak_in_$name
+    }
+    set lines [list "* leakage of $cell" ".include $header" ".include $options" ".include $netlist" \
+        "vleak leak_supply 0 $vdd" \
+        "xleak [join [hadra::spice::nodes $ports $model leak_supply $nodes leak_out char]] $cell"]
+    foreach name $inputs {
+        lappend lines "vli_$name leak_in_$name 0 0"
+    }
+    lappend lines .control
+    set k 0
+    foreach state [hadra::function::states $inputs] {
+        set high {}
+        dict for {name level} $state {
+            lappend lines "alter vli_$name = [expr {$level * $vdd}]"
+            if {$level} {
+                lappend high "i(vli_$name)"
+            }
+        }
+        lappend lines op "let leak_$k = -$vdd * ([join [list i(vleak) {*}$high] { + }])" "print leak_$k" \
+            "destroy all"
+        incr k
+    }
+    lappend lines quit .endc .end
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # Write the lines that hold one instance per input state, for leakage
 proc hadra::char::leakage_lines {model ports vdd} {
     set cell [dict get $model module]
@@ -747,6 +793,12 @@ proc hadra::char::setup_from {model netlist corner folder} {
         netlist $netlist options [file join $root char options.spice] corner [dict get $corner name]]
 }
 
+# Tell whether a model's leakage takes a process of its own
+proc hadra::char::leakage_apart {model} {
+    variable most_states_together
+    return [expr {[llength [hadra::function::states [dict get $model inputs]]] > $most_states_together}]
+}
+
 # Run one deck and return its values
 proc hadra::char::simulate {setup path instances points leakage} {
     dict with setup {
@@ -798,13 +850,21 @@ proc hadra::char::probe {setup folder} {
     set transients 0
 
     # find the window
+    set apart [leakage_apart $model]
     set window $first_window_ns
     for {set try 1} {1} {incr try} {
         set point [dict create slew_ns [expr {$window / 1e4}] load_ff $least_load_ff window_ns $window]
-        set values [simulate $setup [file join $folder $cell.probe$try.sp] $instances [list find $point] [expr {$try == 1}]]
+        set values [simulate $setup [file join $folder $cell.probe$try.sp] $instances [list find $point] \
+            [expr {$try == 1 && !$apart}]]
         incr processes
         incr transients
-        if {$try == 1} {
+        if {$try == 1 && $apart} {
+            set deck [file join $folder $cell.leakage.sp]
+            leakage_deck $deck $model [dict get $setup ports] [dict get $setup vdd] [dict get $setup header] \
+                [dict get $setup netlist] [dict get $setup options]
+            set leakage [leakage [hadra::spice::values [hadra::spice::run $deck char]] $model]
+            incr processes
+        } elseif {$try == 1} {
             set leakage [leakage $values $model]
         }
         set figures [reduce $values $instances [dict get $setup vdd] $point find]

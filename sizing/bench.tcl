@@ -124,19 +124,25 @@ proc hadra::sizing::transient_lines {model instances vdd} {
 #
 # One ngspice process holds the operating points of every input state for
 # leakage, the transfer curves of the supply bench for the noise margins,
-# and the transient of the driven instances.
+# and the transient of the driven instances. A cell whose leakage takes a
+# process of its own (hadra::char::leakage_apart) leaves its states out.
 proc hadra::sizing::typical_deck {path model ports instances arcs vdd header netlist options table} {
     variable driver
     set cell [dict get $model module]
+    set leakage [expr {![hadra::char::leakage_apart $model]}]
     lassign [supply::noise_lines $model $ports $arcs $vdd $table] noise noise_control vectors
     set lines [list "* sizing bench $cell" ".include $header" ".include $options" ".include $netlist" \
         ".option method=gear chgtol=1e-16 trtol=0.15" {*}$driver "vhigh high 0 $vdd"]
     lappend lines {*}[driven_lines $model $ports $instances $vdd]
-    lappend lines {*}[hadra::char::leakage_lines $model $ports $vdd]
+    if {$leakage} {
+        lappend lines {*}[hadra::char::leakage_lines $model $ports $vdd]
+    }
     lappend lines {*}$noise .control op
-    set count [llength [hadra::function::states [dict get $model inputs]]]
-    for {set k 0} {$k < $count} {incr k} {
-        lappend lines "let leak_$k = -$vdd * (i(vleak_$k) + i(vlh_$k))" "print leak_$k"
+    if {$leakage} {
+        set count [llength [hadra::function::states [dict get $model inputs]]]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend lines "let leak_$k = -$vdd * (i(vleak_$k) + i(vlh_$k))" "print leak_$k"
+        }
     }
     lappend lines "destroy all" {*}$noise_control "destroy all"
     lappend lines {*}[transient_lines $model $instances $vdd] quit .endc .end
@@ -225,6 +231,14 @@ proc hadra::sizing::typical {folder model netlist} {
     set vectors [typical_deck $deck $model $ports $instances $arcs $vdd $header \
         [file normalize $netlist] [file join $::hadra::sizing::root char options.spice] $table]
     set values [hadra::spice::values [hadra::spice::run $deck sizing]]
+
+    # take leakage from a deck of its own where the states are many
+    if {[hadra::char::leakage_apart $model]} {
+        set leakage_deck [file join $folder leakage.sp]
+        hadra::char::leakage_deck $leakage_deck $model $ports $vdd $header [file normalize $netlist] \
+            [file join $::hadra::sizing::root char options.spice]
+        set values [dict merge $values [hadra::spice::values [hadra::spice::run $leakage_deck sizing]]]
+    }
 
     set result [reduce $values $instances $vdd]
     set leakage [hadra::char::leakage $values $model]

@@ -216,14 +216,15 @@ test kit-7.4 {a role that the kit cell lacks fails} -body {
 } -returnCodes error -result {kit: kit_ao22_1 has no port B3 for B1}
 
 # The kit's a22o gives X = A1 & A2 | B1 & B2, its o22a
-# X = (A1 | A2) & (B1 | B2) and its a211o X = A1 & A2 | B1 | C1, from the
-# kit's cell descriptions.
+# X = (A1 | A2) & (B1 | B2), its a211o X = A1 & A2 | B1 | C1 and its
+# o211a X = (A1 | A2) & B1 & C1, from the kit's cell descriptions.
 proc kit_function {cell levels} {
     dict with levels {
         switch -- $cell {
             sky130_fd_sc_hd__a22o_1 {return [expr {($A1 & $A2) | ($B1 & $B2)}]}
             sky130_fd_sc_hd__o22a_1 {return [expr {($A1 | $A2) & ($B1 | $B2)}]}
             sky130_fd_sc_hd__a211o_1 {return [expr {($A1 & $A2) | $B1 | $C1}]}
+            sky130_fd_sc_hd__o211a_1 {return [expr {($A1 | $A2) & $B1 & $C1}]}
         }
     }
     error "no function for $cell"
@@ -231,24 +232,81 @@ proc kit_function {cell levels} {
 
 test kit-7.5 {through its pins each kit cell gives the hadra function in every state} -body {
     set wrong {}
-    foreach {hadra_cell kit_cell pins} $kit::pairs {
-        if {![llength $pins]} {
+    foreach {hadra_cell kit_cells maps} $kit::pairs {
+        if {![llength $maps]} {
             continue
         }
+        if {[llength $kit_cells] == 1} {
+            set maps [list $maps]
+        }
         set model [hadra::function::cell_model $root $hadra_cell kit-7.5]
-        set output [lindex [dict get $model outputs] 0]
-        set tree [dict get $model expressions $output]
-        foreach state [hadra::function::states [dict get $model inputs]] {
-            set levels [dict create]
-            dict for {name level} $state {
-                dict set levels [dict get $pins $name] $level
+        set checked 0
+        foreach kit_cell $kit_cells pins $maps {
+            set output [lindex [lmap {name role} $pins {if {$role ne "X"} continue; set name}] 0]
+            set tree [dict get $model expressions $output]
+            foreach state [hadra::function::states [dict get $model inputs]] {
+                set levels [dict create]
+                dict for {name level} $state {
+                    if {[dict exists $pins $name]} {
+                        dict set levels [dict get $pins $name] $level
+                    }
+                }
+                if {[kit_function $kit_cell $levels] != [hadra::function::evaluate $tree $state]} {
+                    lappend wrong "$hadra_cell $output $state"
+                }
             }
-            if {[kit_function $kit_cell $levels] != [hadra::function::evaluate $tree $state]} {
-                lappend wrong "$hadra_cell $state"
-            }
+            incr checked
+        }
+        if {$checked != [llength [dict get $model outputs]]} {
+            lappend wrong "$hadra_cell: $checked of [llength [dict get $model outputs]] outputs checked"
         }
     }
     set wrong
 } -result {}
+
+# two kit cells in one wrapper, with the two-output valency-3 model
+set rq3_model [hadra::function::read_model [file join $cases function_rq3.v]]
+set rq3_maps {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 Q X}}
+
+proc wrapped_several {maps} {
+    global cases rq3_model
+    set folder [scratch kit-wrap-several]
+    file mkdir $folder
+    set path [kit::copy_subckts [file join $cases kit_valency3.spice] {kit_a211o_1 kit_o211a_1} \
+        [file join $folder valency3.spice]]
+    try {
+        set name [kit::wrap_several $path {kit_a211o_1 kit_o211a_1} $rq3_model $maps]
+        set channel [open $path r]
+        set lines [lrange [split [string trim [read $channel]] \n] end-3 end]
+        close $channel
+        return [list $name {*}$lines]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test kit-8.1 {a wrapper of two kit cells gives each kit pin its hadra role} -body {
+    wrapped_several $rq3_maps
+} -result {kit_a211o_1_kit_o211a_1_pins {.subckt kit_a211o_1_kit_o211a_1_pins RTOP RMID RBOT QFLEX QTOP QMID QBOT RFLEX R Q VGND VNB VPB VPWR} {x0 QFLEX RBOT RTOP RMID VGND VNB VPB VPWR R kit_a211o_1} {x1 RFLEX QBOT QTOP QMID VGND VNB VPB VPWR Q kit_o211a_1} .ends}
+
+test kit-8.2 {an output that both kit cells drive fails} -body {
+    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 R X}}
+} -returnCodes error -result {kit: 2 kit cells drive R, not one}
+
+test kit-8.3 {an output that no kit cell drives fails} -body {
+    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 RTOP X}}
+} -returnCodes error -result {kit: 0 kit cells drive Q, not one}
+
+test kit-8.4 {an input that no kit cell takes fails} -body {
+    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 RTOP A2 Q X}}
+} -returnCodes error -result {kit: no kit cell takes QBOT}
+
+test kit-8.5 {a kit port that no hadra pin takes fails} -body {
+    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 Q X}}
+} -returnCodes error -result {kit: port A2 of kit_o211a_1 has no role}
+
+test kit-8.6 {a name that is no pin of the model fails} -body {
+    wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 Q X QX A1}}
+} -returnCodes error -result {kit: QX is no pin of function_rq3}
 
 cleanupTests
