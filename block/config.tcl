@@ -14,8 +14,8 @@ set cells [lsort [lmap folder [glob -types d cells/*] {file tail $folder}]]
 set verilog rtl/sampler.v
 
 # floorplan in um; the core starts on a 5.44 um row pair
-set die_area {0 0 102.12 43.52}
-set core_area {5.52 10.88 96.6 32.64}
+set die_area {0 0 115.92 43.52}
+set core_area {5.52 10.88 110.4 32.64}
 set tap_master sky130_fd_sc_hd__tapvpwrvgnd_1
 set tap_distance 14
 set fill_masters {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
@@ -26,7 +26,7 @@ set fill_masters {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_h
 # Each cell next to the column abuts taps in both halves and each outer
 # cell abuts fill, so every cell meets taps and fill on both of its edges.
 # Two instances have four edges, too few for taps and fill on both sides
-# and another hadra cell, so hadra_r3_1 has three.
+# and another hadra cell, so the hadra_r3_1 and hadra_rq3_1 have three.
 set columns {
     {{y0 x0} {x1 y1}}
     {{t0 y2} {y3 t1}}
@@ -34,6 +34,7 @@ set columns {
     {{x2 t2} {t3 x3}}
     {{g0 k0} {k1 g1}}
     {{k2 g2} {g3 k3}}
+    {{rq0 rq1} {rq2}}
 }
 
 # hadra taps, which have no logic and so are added by the floorplan

@@ -5,9 +5,9 @@
 
 // Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
 // hadra_xor2_2, and the Ling pseudogenerate h and hyperpropagate q of each
-// group of four inputs. Three hadra_r3_1 combine h and q over three
-// groups as the Jackson recursion does, the third on the output of the
-// second. The floorplan adds four hadra_tap_1
+// group of four inputs. Three hadra_r3_1 and three hadra_rq3_1 combine h
+// and q over three groups as the Jackson recursion does, the third of each
+// on the outputs of the second. The floorplan adds four hadra_tap_1
 // (block/config.tcl), which have no logic, so that the netlist reads into
 // OpenSTA and Yosys with the Liberty alone.
 module sampler (
@@ -15,7 +15,9 @@ module sampler (
     output wire        p,
     output wire [3:0]  h,
     output wire [3:0]  q,
-    output wire [2:0]  r
+    output wire [2:0]  r,
+    output wire [2:0]  rq_r,
+    output wire [2:0]  rq_q
 );
 
     wire [7:0] first;
@@ -59,6 +61,18 @@ module sampler (
     hadra_r3_1 r0 (.R(r[0]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(h[1]));
     hadra_r3_1 r1 (.R(r[1]), .RTOP(h[2]), .RMID(h[1]), .QFLEX(q[1]), .RBOT(h[0]));
     hadra_r3_1 r2 (.R(r[2]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(r[1]));
+
+    // R and Q of groups 3 to 1 and 2 to 0, then of all four on the second
+    //
+    // The first two take RFLEX from RBOT's net. The third takes it from
+    // h[1], which no other pin of that cell uses, so that the testbench
+    // tells RFLEX apart from RTOP and RBOT.
+    hadra_rq3_1 rq0 (.R(rq_r[0]), .Q(rq_q[0]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(h[1]),
+        .QTOP(q[3]), .QMID(q[2]), .RFLEX(h[1]), .QBOT(q[1]));
+    hadra_rq3_1 rq1 (.R(rq_r[1]), .Q(rq_q[1]), .RTOP(h[2]), .RMID(h[1]), .QFLEX(q[1]), .RBOT(h[0]),
+        .QTOP(q[2]), .QMID(q[1]), .RFLEX(h[0]), .QBOT(q[0]));
+    hadra_rq3_1 rq2 (.R(rq_r[2]), .Q(rq_q[2]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(rq_r[1]),
+        .QTOP(q[3]), .QMID(q[2]), .RFLEX(h[1]), .QBOT(rq_q[1]));
 
 endmodule
 

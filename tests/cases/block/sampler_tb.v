@@ -10,16 +10,20 @@ module sampler_tb;
     wire [3:0]  h;
     wire [3:0]  q;
     wire [2:0]  r;
+    wire [2:0]  rq_r;
+    wire [2:0]  rq_q;
     reg  [3:0]  h_model;
     reg  [3:0]  q_model;
     reg  [2:0]  r_model;
+    reg  [2:0]  rq_r_model;
+    reg  [2:0]  rq_q_model;
     integer     vector;
     integer     group;
     integer     wrong;
 
-    sampler dut (.a(a), .p(p), .h(h), .q(q), .r(r));
+    sampler dut (.a(a), .p(p), .h(h), .q(q), .r(r), .rq_r(rq_r), .rq_q(rq_q));
 
-    // Model h and q of each group of four inputs, and R from them
+    // Model h and q of each group of four inputs, and R and Q from them
     always @* begin
         for (group = 0; group < 4; group = group + 1) begin
             h_model[group] = a[4*group+1] & a[4*group] | a[4*group+3] & a[4*group+2];
@@ -28,6 +32,10 @@ module sampler_tb;
         r_model[0] = h_model[3] | h_model[2] | q_model[2] & h_model[1];
         r_model[1] = h_model[2] | h_model[1] | q_model[1] & h_model[0];
         r_model[2] = h_model[3] | h_model[2] | q_model[2] & r_model[1];
+        rq_r_model = r_model;
+        rq_q_model[0] = q_model[3] & q_model[2] & (h_model[1] | q_model[1]);
+        rq_q_model[1] = q_model[2] & q_model[1] & (h_model[0] | q_model[0]);
+        rq_q_model[2] = q_model[3] & q_model[2] & (h_model[1] | rq_q_model[1]);
     end
 
     // Apply every input vector and compare p with the parity of a, and the
@@ -37,9 +45,11 @@ module sampler_tb;
         for (vector = 0; vector < 65536; vector = vector + 1) begin
             a = vector;
             #2000;
-            if (p !== ^a || h !== h_model || q !== q_model || r !== r_model) begin
+            if (p !== ^a || h !== h_model || q !== q_model || r !== r_model
+                    || rq_r !== rq_r_model || rq_q !== rq_q_model) begin
                 if (wrong < 4)
-                    $display("sampler_tb: a = %h gives p = %b, h = %b, q = %b, r = %b", a, p, h, q, r);
+                    $display("sampler_tb: a = %h gives p = %b, h = %b, q = %b, r = %b, rq_r = %b, rq_q = %b",
+                        a, p, h, q, r, rq_r, rq_q);
                 wrong = wrong + 1;
             end
         end
