@@ -11,6 +11,18 @@ namespace eval skew {
     variable band 0.1
     variable options [file join [file dirname [file dirname [file normalize [info script]]]] \
         char options.spice]
+
+    # A cell with more input vectors than this has one instance whose
+    # input sources are altered before each operating point. ngspice read
+    # 64 instances of hadra_rq3_1 in 41 s and 128 in 174 s (design review,
+    # row V2).
+    variable most_instances 16
+}
+
+# Tell whether a cell's vectors share one instance
+proc skew::shared {model} {
+    variable most_instances
+    return [expr {[llength [hadra::function::states [dict get $model inputs]]] > $most_instances}]
 }
 
 # Name an input vector in messages
@@ -82,24 +94,36 @@ proc skew::nodes {ports model instance} {
 # Write the deck of one process corner
 #
 # Every instance has its own supply and input sources. Each temperature
-# is an operating point of its own inside the one ngspice process.
+# is an operating point of its own inside the one ngspice process. A
+# shared cell (skew::shared) has one instance, xs and its cell's place in
+# cells, and an operating point for each of its vectors, whose levels are
+# printed under the names of that vector's instance.
 proc skew::deck {path cells instances vdd temps header options} {
     set lines [list "* full-rail bench" ".include $header" ".include $options"]
     set models [dict create]
     set ports [dict create]
+    set places [dict create]
     foreach entry $cells {
         set cell [dict get $entry cell]
         set netlist [file normalize [dict get $entry netlist]]
         dict set ports $cell [hadra::spice::ports $netlist $cell skew]
         dict set models $cell [dict get $entry model]
+        dict set places $cell [dict size $places]
         lappend lines ".include $netlist"
     }
 
-    # add one instance per cell and vector
+    # add one instance per vector, or one per shared cell
+    set apart {}
+    set together {}
     foreach instance $instances {
         set cell [dict get $instance cell]
-        set k [dict get $instance index]
         set model [dict get $models $cell]
+        if {[shared $model]} {
+            lappend apart $instance
+            continue
+        }
+        lappend together $instance
+        set k [dict get $instance index]
         lappend lines "x$k [join [nodes [dict get $ports $cell] $model $instance]] $cell"
         lappend lines "vp$k p$k 0 $vdd"
         set i 0
@@ -108,18 +132,52 @@ proc skew::deck {path cells instances vdd temps header options} {
             incr i
         }
     }
+    dict for {cell c} $places {
+        set model [dict get $models $cell]
+        if {![shared $model]} {
+            continue
+        }
+        set inputs [dict create]
+        set i 0
+        foreach name [dict get $model inputs] {
+            dict set inputs $name s${c}_$i
+            lappend lines "vs${c}_$i s${c}_$i 0 0"
+            incr i
+        }
+        lappend lines "xs$c [join [hadra::spice::nodes [dict get $ports $cell] $model ps$c $inputs os$c skew]]\
+            $cell" "vps$c ps$c 0 $vdd"
+    }
 
     # print every output at each temperature
     lappend lines .control
     set t 0
     foreach temp $temps {
-        lappend lines "option temp=$temp" op
-        foreach instance $instances {
+        lappend lines "option temp=$temp"
+        if {[llength $together]} {
+            lappend lines op
+        }
+        foreach instance $together {
             set k [dict get $instance index]
             for {set o 0} {$o < [dict size [dict get $instance expected]]} {incr o} {
                 set name [value_name $t $k $o]
                 lappend lines "let $name = v(o${k}_$o)" "print $name"
             }
+        }
+        lappend lines "destroy all"
+        foreach instance $apart {
+            set cell [dict get $instance cell]
+            set c [dict get $places $cell]
+            set i 0
+            foreach name [dict get $models $cell inputs] {
+                lappend lines "alter vs${c}_$i = [expr {[dict get $instance levels $name] * $vdd}]"
+                incr i
+            }
+            lappend lines op
+            for {set o 0} {$o < [dict size [dict get $instance expected]]} {incr o} {
+                set name [value_name $t [dict get $instance index] $o]
+                lappend lines "let $name = v(os${c}_$o)" "print $name"
+            }
+            lappend lines "destroy all"
         }
         incr t
     }
@@ -195,7 +253,8 @@ proc skew::names {instances temps} {
 
 # Measure every cell and vector at one process corner
 #
-# Runs one ngspice process in folder and returns the rows.
+# Runs one ngspice process in folder for the cells of one instance a
+# vector and one for each shared cell, and returns the rows.
 proc skew::measure {folder process cells {temps ""}} {
     variable vdd
     variable options
@@ -210,11 +269,34 @@ proc skew::measure {folder process cells {temps ""}} {
     set header [hadra::corner::header [file join $folder header_$process.spice] \
         $process [lindex $temps 0] $vdd]
     set instances [instances $cells]
-    set deck [file join $folder skew_$process.sp]
-    deck $deck $cells $instances $vdd $temps $header $options
 
-    set output [hadra::spice::run $deck skew]
-    set values [read_levels $output [names $instances $temps] "ngspice on $deck"]
+    # run the cells of one instance a vector together, and each shared cell apart
+    set groups {}
+    set together {}
+    foreach entry $cells {
+        if {[shared [dict get $entry model]]} {
+            lappend groups [list $entry]
+        } else {
+            lappend together $entry
+        }
+    }
+    if {[llength $together]} {
+        set groups [linsert $groups 0 $together]
+    }
+    set values [dict create]
+    set g 0
+    foreach group $groups {
+        set names [lmap entry $group {dict get $entry cell}]
+        set chosen [lmap instance $instances {
+            if {[dict get $instance cell] ni $names} continue
+            set instance
+        }]
+        set deck [file join $folder [expr {$g ? "skew_${process}_$g.sp" : "skew_$process.sp"}]]
+        deck $deck $group $chosen $vdd $temps $header $options
+        set output [hadra::spice::run $deck skew]
+        set values [dict merge $values [read_levels $output [names $chosen $temps] "ngspice on $deck"]]
+        incr g
+    }
     return [rows $values $instances $process $temps]
 }
 

@@ -371,13 +371,24 @@ proc supply::noise_margins {table arcs vectors vdd} {
 }
 
 # Return the noise margins of every arc at one supply
+#
+# Each arc's transfer curve runs in a deck of its own. On hadra_rq3_1 at
+# ss and -40 C the sweep of one Q arc took about 4 Newton iterations a
+# point, but 2 and 4 Q arcs in one deck took 8 and 40, and all 8 ran
+# over 300 s.
 proc supply::noise {folder model ports arcs vdd includes} {
-    set deck [file join $folder noise.sp]
-    set table [file join $folder noise.txt]
-    file delete $table
-    set vectors [noise_deck $deck $model $ports $arcs $vdd $includes $table]
-    run $deck
-    return [noise_margins $table $arcs $vectors $vdd]
+    set margins {}
+    set k 0
+    foreach arc $arcs {
+        set deck [file join $folder noise_$k.sp]
+        set table [file join $folder noise_$k.txt]
+        file delete $table
+        set vectors [noise_deck $deck $model $ports [list $arc] $vdd $includes $table]
+        run $deck
+        lappend margins {*}[noise_margins $table [list $arc] $vectors $vdd]
+        incr k
+    }
+    return $margins
 }
 
 # Write the deck of the operating points against the supply

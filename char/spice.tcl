@@ -4,28 +4,40 @@ namespace eval hadra::spice {}
 
 # Run ngspice in batch on a deck and return its output
 #
-# The output is kept beside the deck as DECK.log. A non-zero exit, a
-# signal, any Error line, any unknown command and an operating point taken
-# from a transient fail the run, because ngspice exits 0 after an error
-# inside .control, such as a measure out of its interval, and after a
-# transient operating point that stops short of DC. who names the caller
-# in each message. ngspice runs in the deck's folder, because at some
-# corners BSIM4 writes its parameter warnings to bsim4v5.out in the folder
-# it runs in.
+# Returns what ngspice wrote to its standard output. Its error stream is
+# read apart, because a model warning written there between the halves
+# of a printed value split 4.999998e-01 into 4.999998 and e-01 on the
+# full-rail deck of hadra_rq3_1 at ff. Both streams are kept beside the
+# deck as DECK.log. A non-zero exit, a signal, any Error line, any unknown
+# command and an operating point taken from a transient fail the run,
+# because ngspice exits 0 after an error inside .control, such as a
+# measure out of its interval, and after a transient operating point that
+# stops short of DC. who names the caller in each message. ngspice runs
+# in the deck's folder, because at some corners BSIM4 writes its parameter
+# warnings to bsim4v5.out in the folder it runs in.
 proc hadra::spice::run {deck who} {
     set deck [file normalize $deck]
+    set errors $deck.stderr
     set here [pwd]
     cd [file dirname $deck]
     try {
-        set failed [catch {exec ngspice -b $deck 2>@1} output status]
+        set failed [catch {exec ngspice -b $deck 2> $errors} output status]
     } finally {
         cd $here
     }
+    set stderr ""
+    if {[file isfile $errors]} {
+        set channel [open $errors r]
+        set stderr [read $channel]
+        close $channel
+        file delete $errors
+    }
     set channel [open $deck.log w]
     puts $channel $output
+    puts $channel $stderr
     close $channel
-
     if {$failed} {
+        append output \n $stderr
         set code [dict get $status -errorcode]
         switch -- [lindex $code 0] {
             CHILDKILLED - CHILDSUSP {
@@ -40,7 +52,7 @@ proc hadra::spice::run {deck who} {
             }
         }
     }
-    foreach line [split $output \n] {
+    foreach line [split $output\n$stderr \n] {
         if {[regexp -nocase {^\s*error\M} $line] || [string match "*no such command*" $line]} {
             error "$who: ngspice reported an error on $deck: [string trim $line]"
         }

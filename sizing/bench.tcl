@@ -123,33 +123,32 @@ proc hadra::sizing::transient_lines {model instances vdd} {
 # Write the deck of the typical corner
 #
 # One ngspice process holds the operating points of every input state for
-# leakage, the transfer curves of the supply bench for the noise margins,
-# and the transient of the driven instances. A cell whose leakage takes a
-# process of its own (hadra::char::leakage_apart) leaves its states out.
-proc hadra::sizing::typical_deck {path model ports instances arcs vdd header netlist options table} {
+# leakage and the transient of the driven instances. A cell whose leakage
+# takes a process of its own (hadra::char::leakage_apart) leaves its
+# states out. The transfer curves run apart, one deck an arc
+# (supply::noise).
+proc hadra::sizing::typical_deck {path model ports instances vdd header netlist options} {
     variable driver
     set cell [dict get $model module]
     set leakage [expr {![hadra::char::leakage_apart $model]}]
-    lassign [supply::noise_lines $model $ports $arcs $vdd $table] noise noise_control vectors
     set lines [list "* sizing bench $cell" ".include $header" ".include $options" ".include $netlist" \
         ".option method=gear chgtol=1e-16 trtol=0.15" {*}$driver "vhigh high 0 $vdd"]
     lappend lines {*}[driven_lines $model $ports $instances $vdd]
     if {$leakage} {
         lappend lines {*}[hadra::char::leakage_lines $model $ports $vdd]
     }
-    lappend lines {*}$noise .control op
+    lappend lines .control op
     if {$leakage} {
         set count [llength [hadra::function::states [dict get $model inputs]]]
         for {set k 0} {$k < $count} {incr k} {
             lappend lines "let leak_$k = -$vdd * (i(vleak_$k) + i(vlh_$k))" "print leak_$k"
         }
     }
-    lappend lines "destroy all" {*}$noise_control "destroy all"
+    lappend lines "destroy all"
     lappend lines {*}[transient_lines $model $instances $vdd] quit .endc .end
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    return $vectors
 }
 
 # Reduce the transient's measures
@@ -226,17 +225,15 @@ proc hadra::sizing::typical {folder model netlist} {
     set arcs [hadra::function::arcs $model]
     set instances [hadra::function::edges $model $arcs sizing]
     set deck [file join $folder typical.sp]
-    set table [file join $folder noise_tt.txt]
-    file delete $table
-    set vectors [typical_deck $deck $model $ports $instances $arcs $vdd $header \
-        [file normalize $netlist] [file join $::hadra::sizing::root char options.spice] $table]
+    set options [file join $::hadra::sizing::root char options.spice]
+    typical_deck $deck $model $ports $instances $vdd $header [file normalize $netlist] $options
     set values [hadra::spice::values [hadra::spice::run $deck sizing]]
 
     # take leakage from a deck of its own where the states are many
     if {[hadra::char::leakage_apart $model]} {
         set leakage_deck [file join $folder leakage.sp]
         hadra::char::leakage_deck $leakage_deck $model $ports $vdd $header [file normalize $netlist] \
-            [file join $::hadra::sizing::root char options.spice]
+            $options
         set values [dict merge $values [hadra::spice::values [hadra::spice::run $leakage_deck sizing]]]
     }
 
@@ -248,7 +245,10 @@ proc hadra::sizing::typical {folder model netlist} {
     }
     dict set result leakage_w [expr {$total / ([llength $leakage] / 2)}]
     dict set result leakage_states $leakage
-    set noise [supply::least [supply::noise_margins $table $arcs $vectors $vdd]]
+    set noise_folder [file join $folder noise_tt]
+    file mkdir $noise_folder
+    set noise [supply::least [supply::noise $noise_folder $model $ports $arcs $vdd \
+        [list $header $options [file normalize $netlist]]]]
     dict set result nm_v [dict get $noise nm_v]
     dict set result nm_worst [dict get $noise worst]
     return $result

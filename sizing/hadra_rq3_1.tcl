@@ -24,8 +24,8 @@ set loop {
         lvt_oai211_stack {oai_rflex_p oai_qbot_p}
     }
     count 40
-    short_count 14
+    short_count 22
     seed 1
     reference ""
-    core_s 90
+    core_s 100
 }

@@ -134,6 +134,38 @@ test skew-3.7 {an operating point that ngspice takes from a transient fails} -se
     file delete -force $folder
 } -returnCodes error -match glob -result {skew: ngspice found no operating point on *skew_sf.sp by Newton, gmin or source stepping}
 
+test skew-3.8 {a warning on the error stream does not split a printed level} -setup {
+    set folder [scratch skew-split-level]
+    fake_ngspice [file join $folder bin] "echo 'l0_0_0 = 0.5'\nprintf 'l0_1_0 = 4.999998'\necho 'Warning: A2 = 1.06629 is larger than 1.' >&2\necho 'e-01'\nexit 0"
+} -body {
+    lmap row [skew::measure $folder fs [list $planted] {25}] {dict get $row level}
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -result {0.5 4.999998e-01}
+
+test skew-3.9 {one instance whose sources are altered gives the levels of one instance a vector} -setup {
+    set folder [scratch skew-shared]
+    set saved $skew::most_instances
+} -body {
+    set levels {}
+    foreach most [list $saved 1] {
+        set skew::most_instances $most
+        set rows [skew::measure [file join $folder $most] fs [list $planted] {-40 100}]
+        lappend levels [lmap row $rows {format %.6f [dict get $row level]}]
+    }
+    set decks [glob -directory [file join $folder 1] skew_*.sp]
+    set channel [open [lindex $decks 0] r]
+    set deck [read $channel]
+    close $channel
+    puts "    one instance a vector: [lindex $levels 0]; shared: [lindex $levels 1]"
+    list [expr {[lindex $levels 0] eq [lindex $levels 1]}] [llength [lindex $levels 0]] \
+        [regexp -all -line {^alter } $deck]
+} -cleanup {
+    set skew::most_instances $saved
+    file delete -force $folder
+} -result {1 4 4}
+
 test skew-3.6 {a pfet_01v8_lvt inverter does not hold its low output at fs} -setup {
     set folder [scratch skew-planted]
 } -body {
@@ -150,7 +182,7 @@ set started [clock milliseconds]
 
 test skew-4.1 {the logic cells are found and the tap is left out} -body {
     lmap entry $library {dict get $entry cell}
-} -result {hadra_hypq_1 hadra_lingh_1 hadra_r3_1 hadra_xor2_1 hadra_xor2_2}
+} -result {hadra_hypq_1 hadra_lingh_1 hadra_r3_1 hadra_rq3_1 hadra_xor2_1 hadra_xor2_2}
 
 # Measure the library at one corner
 #
