@@ -228,9 +228,10 @@ proc kit::seconds {ns} {
 #
 # Each edge instance starts from the operating point and sees one input
 # ramp. The leakage instances hold every input state in DC and are read
-# from the operating point before the transient. A delay is measured only
-# where the output passes half the supply, because ngspice reports a
-# measure that finds no crossing as an error.
+# from the operating point before the transient; a cell whose leakage
+# takes decks of its own (hadra::char::leakage_apart) has none here. A
+# delay is measured only where the output passes half the supply, because
+# ngspice reports a measure that finds no crossing as an error.
 proc kit::deck {path cell model ports instances vdd window_ns ramp_ns header netlist options} {
     variable steps
     variable load_ff
@@ -256,27 +257,10 @@ proc kit::deck {path cell model ports instances vdd window_ns ramp_ns header net
         lappend lines "cload$tag out${tag}_$loaded 0 ${load_ff}f"
     }
 
-    # add leakage instances
-    set states [hadra::function::states $inputs]
-    set k 0
-    foreach state $states {
-        lappend lines "xl$k [join [leakage_nodes $ports $model $k]] $cell" "vlp$k lp$k 0 $vdd"
-        set i 0
-        foreach name $inputs {
-            lappend lines "vli${k}_$i li${k}_$i 0 [expr {[dict get $state $name] * $vdd}]"
-            incr i
-        }
-        incr k
-    }
-
-    # read leakage at the operating point
-    lappend lines .control op
-    for {set k 0} {$k < [llength $states]} {incr k} {
-        lappend lines "let ls$k = i(vlp$k)" "print ls$k"
-        for {set i 0} {$i < [llength $inputs]} {incr i} {
-            lappend lines "let la${k}_$i = i(vli${k}_$i)" "print la${k}_$i"
-        }
-    }
+    # add leakage instances and read them at the operating point
+    set last [expr {[hadra::char::leakage_apart $model] ? -1 : "end"}]
+    lassign [leakage_lines $cell $model $ports $vdd 0 $last] circuit control
+    lappend lines {*}$circuit .control op {*}$control
 
     # measure each edge
     lappend lines "tran [seconds [expr {$window_ns / $steps}]] [seconds $stop]"
@@ -302,6 +286,49 @@ proc kit::deck {path cell model ports instances vdd window_ns ramp_ns header net
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# Return the leakage instances of states first to last and their prints
+#
+# Returns the circuit lines and the control lines.
+proc kit::leakage_lines {cell model ports vdd first last} {
+    set inputs [dict get $model inputs]
+    set circuit {}
+    set control {}
+    set k $first
+    foreach state [lrange [hadra::function::states $inputs] $first $last] {
+        lappend circuit "xl$k [join [leakage_nodes $ports $model $k]] $cell" "vlp$k lp$k 0 $vdd"
+        lappend control "let ls$k = i(vlp$k)" "print ls$k"
+        set i 0
+        foreach name $inputs {
+            lappend circuit "vli${k}_$i li${k}_$i 0 [expr {[dict get $state $name] * $vdd}]"
+            lappend control "let la${k}_$i = i(vli${k}_$i)" "print la${k}_$i"
+            incr i
+        }
+        incr k
+    }
+    return [list $circuit $control]
+}
+
+# Write the leakage decks of a cell with many input states
+#
+# Each deck holds the leakage instances of at most the characteriser's
+# most_states_together states and reads them at one operating point.
+# Returns the paths of the decks, stem_0.sp and on.
+proc kit::leakage_decks {stem cell model ports vdd header netlist options} {
+    set most $::hadra::char::most_states_together
+    set count [llength [hadra::function::states [dict get $model inputs]]]
+    set decks {}
+    for {set first 0} {$first < $count} {incr first $most} {
+        lassign [leakage_lines $cell $model $ports $vdd $first [expr {$first + $most - 1}]] circuit control
+        set path ${stem}_[llength $decks].sp
+        set channel [open $path w]
+        puts $channel [join [list "* kit bench $cell leakage" ".include $header" ".include $options" \
+            ".include $netlist" {*}$circuit .control op {*}$control quit .endc .end] \n]
+        close $channel
+        lappend decks $path
+    }
+    return $decks
 }
 
 # Return the edges that do not switch
@@ -447,8 +474,16 @@ proc kit::simulate {folder cell model ports instances window_ns ramp_ns header n
     deck $deck $cell $model $ports $instances $vdd $window_ns $ramp_ns $header $netlist \
         [file join $root char options.spice]
 
-    set output [hadra::spice::run $deck kit]
-    return [hadra::spice::values $output]
+    set values [hadra::spice::values [hadra::spice::run $deck kit]]
+
+    # take leakage from decks of their own where the states are many
+    if {[hadra::char::leakage_apart $model]} {
+        foreach deck [leakage_decks [file join $folder kit_leakage] $cell $model $ports $vdd $header $netlist \
+                [file join $root char options.spice]] {
+            set values [dict merge $values [hadra::spice::values [hadra::spice::run $deck kit]]]
+        }
+    }
+    return $values
 }
 
 # Measure one cell at one corner

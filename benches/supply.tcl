@@ -11,6 +11,10 @@ namespace eval supply {
     variable lowest_mv 100
     variable highest_mv 500
     variable sweep_step_v 0.001
+    # most instances in one deck of operating points; ngspice read 64
+    # instances of hadra_rq3_1 in 41 s and 128 in 174 s (design review,
+    # row V2)
+    variable most_instances 16
     variable transients 0
     variable runs 0
 }
@@ -456,21 +460,28 @@ proc supply::held_from {rows model vectors} {
 # Return the lowest supply on the grid at which every operating point holds
 #
 # Every vector of the inputs has an instance, and one sweep of the supply
-# gives their outputs on the grid.
+# gives their outputs on the grid. The vectors run most_instances to a
+# deck, and the supply holds from the highest of the decks' lowest.
 proc supply::dc_vmin {folder model ports includes} {
     variable grid_mv
     variable lowest_mv
     variable highest_mv
-    set vectors [hadra::function::states [dict get $model inputs]]
-    set deck [file join $folder dc.sp]
-    set table [file join $folder dc.txt]
-    file delete $table
-    set columns [dc_deck $deck $model $ports $vectors $includes $table]
-    run $deck
-    set rows [read_table $table [list v-sweep {*}$columns]]
-    check_sweep $rows $table [expr {$lowest_mv / 1000.0}] [expr {$highest_mv / 1000.0}] \
-        [expr {$grid_mv / 1000.0}]
-    return [held_from $rows $model $vectors]
+    variable most_instances
+    set states [hadra::function::states [dict get $model inputs]]
+    set vmin 0.0
+    for {set first 0; set k 0} {$first < [llength $states]} {incr first $most_instances; incr k} {
+        set vectors [lrange $states $first [expr {$first + $most_instances - 1}]]
+        set deck [file join $folder dc_$k.sp]
+        set table [file join $folder dc_$k.txt]
+        file delete $table
+        set columns [dc_deck $deck $model $ports $vectors $includes $table]
+        run $deck
+        set rows [read_table $table [list v-sweep {*}$columns]]
+        check_sweep $rows $table [expr {$lowest_mv / 1000.0}] [expr {$highest_mv / 1000.0}] \
+            [expr {$grid_mv / 1000.0}]
+        set vmin [expr {max($vmin, [held_from $rows $model $vectors])}]
+    }
+    return [format %.2f $vmin]
 }
 
 # Return a Liberty unit in the bench's unit

@@ -519,52 +519,54 @@ proc hadra::char::instance_lines {model ports instances vdd} {
     return $lines
 }
 
-# Write a deck that takes the leakage of every input state from one instance
+# Write the leakage decks of a cell with many input states
 #
-# Each state is an operating point of its own, after its input sources are
-# altered, so that a cell of many states needs no instance a state: ngspice
-# reads 64 instances of hadra_rq3_1 in 41 s and 128 in 174 s. The leakage
-# is the power of the supply and of the inputs held high, as in
-# leakage_lines.
-proc hadra::char::leakage_deck {path model ports vdd header netlist options} {
+# Each deck holds one instance for each of at most most_states_together
+# states, as leakage_lines writes them, and reads them at one operating
+# point. ngspice read 64 instances of hadra_rq3_1 in 41 s and 128 in
+# 174 s. One instance whose sources were altered before each operating
+# point started Newton from the last state's solution, and at ss and
+# -40 C it stopped within abstol with some states 1e-13 W below zero.
+# Returns the paths of the decks, stem_0.sp and on.
+proc hadra::char::leakage_decks {stem model ports vdd header netlist options} {
+    variable most_states_together
     set cell [dict get $model module]
-    set inputs [dict get $model inputs]
-    set nodes [dict create]
-    foreach name $inputs {
-        dict set nodes $name leak_in_$name
-    }
-    set lines [list "* leakage of $cell" ".include $header" ".include $options" ".include $netlist" \
-        "vleak leak_supply 0 $vdd" \
-        "xleak [join [hadra::spice::nodes $ports $model leak_supply $nodes leak_out char]] $cell"]
-    foreach name $inputs {
-        lappend lines "vli_$name leak_in_$name 0 0"
-    }
-    lappend lines .control
-    set k 0
-    foreach state [hadra::function::states $inputs] {
-        set high {}
-        dict for {name level} $state {
-            lappend lines "alter vli_$name = [expr {$level * $vdd}]"
-            if {$level} {
-                lappend high "i(vli_$name)"
-            }
+    set count [llength [hadra::function::states [dict get $model inputs]]]
+    set decks {}
+    for {set first 0} {$first < $count} {incr first $most_states_together} {
+        set last [expr {min($count, $first + $most_states_together) - 1}]
+        set lines [list "* leakage of $cell, states $first to $last" ".include $header" ".include $options" \
+            ".include $netlist" {*}[leakage_lines $model $ports $vdd $first $last] .control op]
+        for {set k $first} {$k <= $last} {incr k} {
+            lappend lines "let leak_$k = -$vdd * (i(vleak_$k) + i(vlh_$k))" "print leak_$k"
         }
-        lappend lines op "let leak_$k = -$vdd * ([join [list i(vleak) {*}$high] { + }])" "print leak_$k" \
-            "destroy all"
-        incr k
+        lappend lines quit .endc .end
+        set path ${stem}_[llength $decks].sp
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        lappend decks $path
     }
-    lappend lines quit .endc .end
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    return $decks
+}
+
+# Run the leakage decks of a cell with many input states and return their values
+proc hadra::char::leakage_values {stem model ports vdd header netlist options who} {
+    set values [dict create]
+    foreach deck [leakage_decks $stem $model $ports $vdd $header $netlist $options] {
+        set values [dict merge $values [hadra::spice::values [hadra::spice::run $deck $who]]]
+    }
+    return $values
 }
 
 # Write the lines that hold one instance per input state, for leakage
-proc hadra::char::leakage_lines {model ports vdd} {
+#
+# first and last bound the states, counted from zero, by default all.
+proc hadra::char::leakage_lines {model ports vdd {first 0} {last end}} {
     set cell [dict get $model module]
     set lines {}
-    set k 0
-    foreach state [hadra::function::states [dict get $model inputs]] {
+    set k $first
+    foreach state [lrange [hadra::function::states [dict get $model inputs]] $first $last] {
         set inputs [dict create]
         dict for {name level} $state {
             dict set inputs $name [expr {$level ? "leak_high_$k" : "0"}]
@@ -859,11 +861,10 @@ proc hadra::char::probe {setup folder} {
         incr processes
         incr transients
         if {$try == 1 && $apart} {
-            set deck [file join $folder $cell.leakage.sp]
-            leakage_deck $deck $model [dict get $setup ports] [dict get $setup vdd] [dict get $setup header] \
-                [dict get $setup netlist] [dict get $setup options]
-            set leakage [leakage [hadra::spice::values [hadra::spice::run $deck char]] $model]
-            incr processes
+            set stem [file join $folder $cell.leakage]
+            set leakage [leakage [leakage_values $stem $model [dict get $setup ports] [dict get $setup vdd] \
+                [dict get $setup header] [dict get $setup netlist] [dict get $setup options] char] $model]
+            incr processes [llength [glob ${stem}_*.sp]]
         } elseif {$try == 1} {
             set leakage [leakage $values $model]
         }

@@ -9,11 +9,12 @@ namespace eval hadra::spice {}
 # of a printed value split 4.999998e-01 into 4.999998 and e-01 on the
 # full-rail deck of hadra_rq3_1 at ff. Both streams are kept beside the
 # deck as DECK.log. A non-zero exit, a signal, any Error line, any unknown
-# command and an operating point taken from a transient fail the run,
-# because ngspice exits 0 after an error inside .control, such as a
-# measure out of its interval, and after a transient operating point that
-# stops short of DC. who names the caller in each message. ngspice runs
-# in the deck's folder, because at some corners BSIM4 writes its parameter
+# command, an operating point taken from a transient and a solver other
+# than KLU fail the run, because ngspice exits 0 after an error inside
+# .control, such as a measure out of its interval, and after a transient
+# operating point that stops short of DC, and char/options.spice names
+# the solver. who names the caller in each message. ngspice runs in
+# the deck's folder, because at some corners BSIM4 writes its parameter
 # warnings to bsim4v5.out in the folder it runs in.
 proc hadra::spice::run {deck who} {
     set deck [file normalize $deck]
@@ -60,6 +61,11 @@ proc hadra::spice::run {deck who} {
         # refuse an operating point that ngspice took from a transient
         if {[string match "*Transient op started*" $line]} {
             error "$who: ngspice found no operating point on $deck by Newton, gmin or source stepping"
+        }
+
+        # refuse a solver other than the one that char/options.spice asks for
+        if {[regexp {Using (.*) as Direct Linear Solver} $line -> solver] && $solver ne "KLU"} {
+            error "$who: ngspice solved $deck with $solver, not KLU"
         }
     }
     return $output

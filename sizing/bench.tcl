@@ -231,10 +231,8 @@ proc hadra::sizing::typical {folder model netlist} {
 
     # take leakage from a deck of its own where the states are many
     if {[hadra::char::leakage_apart $model]} {
-        set leakage_deck [file join $folder leakage.sp]
-        hadra::char::leakage_deck $leakage_deck $model $ports $vdd $header [file normalize $netlist] \
-            $options
-        set values [dict merge $values [hadra::spice::values [hadra::spice::run $leakage_deck sizing]]]
+        set values [dict merge $values [hadra::char::leakage_values [file join $folder leakage] $model $ports \
+            $vdd $header [file normalize $netlist] $options sizing]]
     }
 
     set result [reduce $values $instances $vdd]

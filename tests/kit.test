@@ -309,4 +309,40 @@ test kit-8.6 {a name that is no pin of the model fails} -body {
     wrapped_several {{RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X} {QTOP B1 QMID C1 RFLEX A1 QBOT A2 Q X QX A1}}
 } -returnCodes error -result {kit: QX is no pin of function_rq3}
 
+
+# leakage of many states in decks of their own
+#
+# The kit's a211o_1 under the pin names of hadra_r3_1 has 16 states,
+# which the bench holds in its deck of edges. Four leakage decks of four
+# states each must give the mean leakage of the one deck within 0.1 % at
+# ss, where the two differed by 0.012 %.
+test kit-9.1 {leakage decks of four states give the leakage of the deck of edges} -setup {
+    set folder [scratch kit-leakage-decks]
+    file mkdir $folder
+    set saved $hadra::char::most_states_together
+} -body {
+    set model [hadra::function::cell_model $root hadra_r3_1 test]
+    set netlist [kit::copy_subckt [kit::library] sky130_fd_sc_hd__a211o_1 [file join $folder a211o.spice]]
+    set cell [kit::wrap $netlist sky130_fd_sc_hd__a211o_1 $model {RTOP B1 RMID C1 QFLEX A1 RBOT A2 R X}]
+    set ports [hadra::spice::ports $netlist $cell test]
+    set header [hadra::corner::header [file join $folder header.spice] ss -40 0.5]
+    set options [file join $root char options.spice]
+    kit::deck [file join $folder states.sp] $cell $model $ports {} 0.5 1.0 0.1 $header $netlist $options
+    set whole [hadra::spice::values [hadra::spice::run [file join $folder states.sp] test]]
+    set hadra::char::most_states_together 4
+    set decks [kit::leakage_decks [file join $folder apart] $cell $model $ports 0.5 $header $netlist $options]
+    set apart [dict create]
+    foreach deck $decks {
+        set apart [dict merge $apart [hadra::spice::values [hadra::spice::run $deck test]]]
+    }
+    set found [lmap values [list $whole $apart] {kit::leakage $values [dict get $model inputs] 0.5}]
+    lassign $found one many
+    puts [format "    one deck %.6g pW, %d decks %.6g pW, %+.4f %%" $one [llength $decks] $many \
+        [expr {100.0 * ($many - $one) / $one}]]
+    list [llength $decks] [expr {abs($many - $one) < 1e-3 * $one && $one > 0}]
+} -cleanup {
+    set hadra::char::most_states_together $saved
+    file delete -force $folder
+} -result {4 1}
+
 cleanupTests

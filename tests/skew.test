@@ -134,6 +134,16 @@ test skew-3.7 {an operating point that ngspice takes from a transient fails} -se
     file delete -force $folder
 } -returnCodes error -match glob -result {skew: ngspice found no operating point on *skew_sf.sp by Newton, gmin or source stepping}
 
+test skew-3.10 {a run that ngspice solves with SPARSE fails} -setup {
+    set folder [scratch skew-sparse]
+    fake_ngspice [file join $folder bin] "echo 'Using SPARSE 1.3 as Direct Linear Solver'\necho 'l0_0_0 = 0.5'\necho 'l0_1_0 = 0.0'\nexit 0"
+} -body {
+    skew::measure $folder fs [list $planted] {25}
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -returnCodes error -match glob -result {skew: ngspice solved *skew_fs.sp with SPARSE 1.3, not KLU}
+
 test skew-3.8 {a warning on the error stream does not split a printed level} -setup {
     set folder [scratch skew-split-level]
     fake_ngspice [file join $folder bin] "echo 'l0_0_0 = 0.5'\nprintf 'l0_1_0 = 4.999998'\necho 'Warning: A2 = 1.06629 is larger than 1.' >&2\necho 'e-01'\nexit 0"
