@@ -4,7 +4,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval effort {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cells {hadra_r3_1}
+    variable cells {hadra_r3_1 hadra_rq3_1}
     variable corner tt
     variable loads_ff {2.0 4.0 8.0 12.0}
 

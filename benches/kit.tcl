@@ -313,7 +313,8 @@ proc kit::leakage_lines {cell model ports vdd first last} {
 # Write the leakage decks of a cell with many input states
 #
 # Each deck holds the leakage instances of at most the characteriser's
-# most_states_together states and reads them at one operating point.
+# most_states_together states and reads them at one operating point, with
+# the tolerances of hadra::char::leakage_decks.
 # Returns the paths of the decks, stem_0.sp and on.
 proc kit::leakage_decks {stem cell model ports vdd header netlist options} {
     set most $::hadra::char::most_states_together
@@ -324,7 +325,8 @@ proc kit::leakage_decks {stem cell model ports vdd header netlist options} {
         set path ${stem}_[llength $decks].sp
         set channel [open $path w]
         puts $channel [join [list "* kit bench $cell leakage" ".include $header" ".include $options" \
-            ".include $netlist" {*}$circuit .control op {*}$control quit .endc .end] \n]
+            ".include $netlist" ".option abstol=1e-21 vntol=1e-12" {*}$circuit .control op {*}$control \
+            quit .endc .end] \n]
         close $channel
         lappend decks $path
     }

@@ -29,12 +29,12 @@ set fill_masters {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_h
 # and another hadra cell, so the hadra_r3_1 and hadra_rq3_1 have three.
 set columns {
     {{y0 x0} {x1 y1}}
+    {{rq0 rq1} {rq2}}
     {{t0 y2} {y3 t1}}
-    {{r0 r1} {r2}}
     {{x2 t2} {t3 x3}}
+    {{r0 r1} {r2}}
     {{g0 k0} {k1 g1}}
     {{k2 g2} {g3 k3}}
-    {{rq0 rq1} {rq2}}
 }
 
 # hadra taps, which have no logic and so are added by the floorplan

@@ -524,9 +524,10 @@ proc hadra::char::instance_lines {model ports instances vdd} {
 # Each deck holds one instance for each of at most most_states_together
 # states, as leakage_lines writes them, and reads them at one operating
 # point. ngspice read 64 instances of hadra_rq3_1 in 41 s and 128 in
-# 174 s. One instance whose sources were altered before each operating
-# point started Newton from the last state's solution, and at ss and
-# -40 C it stopped within abstol with some states 1e-13 W below zero.
+# 174 s. At ss and -40 C that cell leaks about 5e-16 W a state, and with
+# ngspice's abstol of 1e-12 A and vntol of 1e-6 V eight of the states of
+# one deck came out near -7e-14 W; abstol 1e-21 A and vntol 1e-12 V gave
+# every state above zero, in 17 s a deck against 4 s.
 # Returns the paths of the decks, stem_0.sp and on.
 proc hadra::char::leakage_decks {stem model ports vdd header netlist options} {
     variable most_states_together
@@ -536,7 +537,8 @@ proc hadra::char::leakage_decks {stem model ports vdd header netlist options} {
     for {set first 0} {$first < $count} {incr first $most_states_together} {
         set last [expr {min($count, $first + $most_states_together) - 1}]
         set lines [list "* leakage of $cell, states $first to $last" ".include $header" ".include $options" \
-            ".include $netlist" {*}[leakage_lines $model $ports $vdd $first $last] .control op]
+            ".include $netlist" ".option abstol=1e-21 vntol=1e-12" \
+            {*}[leakage_lines $model $ports $vdd $first $last] .control op]
         for {set k $first} {$k <= $last} {incr k} {
             lappend lines "let leak_$k = -$vdd * (i(vleak_$k) + i(vlh_$k))" "print leak_$k"
         }

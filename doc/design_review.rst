@@ -163,8 +163,11 @@ that does not exist yet, and the folder where it will be built is named.
        for both xor2 cells at both corners on two cores (runs/ci_times.md).
        tests/char.test, char-1.x, holds the slowest-state choice.
        hadra_r3_1 takes 7 processes and 32 transients at each corner, 116 s
-       and 113 s of one core. The budget of hadra_rq3_1 waits for that
-       cell, which is not in the library yet (row V2).
+       and 121 s of one core. hadra_rq3_1 takes 23 processes (16 of them
+       leakage decks, row V2) and 32 transients at each corner, 645 s at
+       tt and 837 s at ss, and the six cells 2753 s, 45.9 core-minutes
+       against the plan's 20 (``make views`` at the commit that added
+       hadra_rq3_1); the pending row plan:char:budget keeps that open.
      - partly in place
    * - 9
      - CI was budgeted for 8 cores only
@@ -192,9 +195,15 @@ that does not exist yet, and the folder where it will be built is named.
        rows, ngspice decks and elapsed time at the end (runs/sizing/).
        sizing/hadra_r3_1.tcl states 60 a pattern at 42 s a candidate, 2.10
        core-hours for three patterns, and runs/sizing/hadra_r3_1.csv holds
-       60 evaluations of the one pattern that passed its screen. The log of
-       hadra_rq3_1 waits for that cell (row V2).
-     - partly in place
+       60 evaluations of the one pattern that passed its screen.
+       sizing/hadra_rq3_1.tcl states 40 a pattern at 100 s a candidate (one
+       evaluation of the start, measured before the run), 3.33 core-hours
+       for three patterns, and runs/sizing/hadra_rq3_1.csv holds 40
+       evaluations of the one pattern that passed its screen, in 1778 s on
+       six workers (runs/sizing/hadra_rq3_1.md). loop-5.4 and loop-10.x in
+       tests/loop.test and loop_runs-2.1 test that the loop holds to its
+       count, and ``make resim`` holds the row of hadra_rq3_1.
+     - in place
    * - 11
      - The supply sweep had no time bound
      - medium
@@ -922,12 +931,19 @@ this machine by the check or run named beside it.
        state in the deck of their transients. ngspice read 64 instances of
        hadra_rq3_1 in 41 s and 128 in 174 s, and the first probe of the
        cell ran 14 minutes in 5 GB.
-     - Not landed. One instance whose input sources are altered before
-       each operating point gives the 256 states in 1.7 s, and on
-       hadra_lingh_1 it agrees with the deck of one instance a state
-       within 0.0004 %.
-     - The pending row plan:cell:hadra_rq3_1.
-     - open
+     - A cell of more than 16 input states takes its leakage from decks of
+       16 instances each, apart from its transients, in the characteriser,
+       the sizing bench and the kit bench. The supply bench runs its
+       operating points 16 instances to a deck, and the full-rail bench
+       gives such a cell one instance whose sources are altered before
+       each operating point, in a deck of its own. One instance altered
+       for the leakage too was tried first: Newton then started from the
+       last state's solution, and at ss and -40 C it stopped within
+       abstol with states at -1.1e-13 W.
+     - char-19.1 and 19.2 in tests/char.test, kit-9.1 in tests/kit.test,
+       supply-10.11 and 12.3 in tests/supply.test, skew-3.9 in
+       tests/skew.test.
+     - in place
    * - V3
      - The transfer curves of hadra_rq3_1's Q part do not converge at ss
      - high
@@ -937,7 +953,54 @@ this machine by the check or run named beside it.
        iterations the same sweep ran over 300 s. The sweep of each of the
        eight arcs alone converges with the default, so the failure comes
        from holding them in one circuit.
-     - Not found yet.
-     - The pending row plan:cell:hadra_rq3_1.
+     - Each arc's transfer curve runs in a deck of its own: one Q arc took
+       about 4 Newton iterations a point, 2 and 4 Q arcs in one deck 8 and
+       40. The project's decks solve with KLU (row V5), with which the
+       sixteen arcs in one deck also ran in 5 s.
+     - supply-10.10 in tests/supply.test.
+     - in place
+   * - V4
+     - A model warning split a printed level
+     - high
+     - ngspice's error stream was read into its output, and on the
+       full-rail deck of hadra_rq3_1 at ff a BSIM4 parameter warning came
+       between the halves of 4.999998e-01. The bench read 4.999998 V and
+       reported R 4.5 V from its rail.
+     - hadra::spice::run reads the error stream apart, checks both
+       streams for errors, and returns the output alone.
+     - skew-3.8 in tests/skew.test (a stand-in ngspice that writes a
+       warning between the halves of a level).
+     - in place
+   * - V5
+     - SPARSE 1.3 fails the operating points of large decks at ss
+     - high
+     - The tran operating point of the characteriser's 32 probe instances
+       of hadra_rq3_1 at ss and -40 C failed Newton after 10000
+       iterations, gmin and source stepping, where each instance alone
+       converged in under 60 iterations. The conductances of off devices
+       at -40 C lie near gmin (1e-18 S), and SPARSE's pivoting leaves
+       errors on those nodes.
+     - char/options.spice asks for KLU, with which the 32 instances
+       converge in 48 iterations, and hadra::spice::run fails a run that
+       ngspice solves with another solver. On a typical-corner sizing deck
+       of hadra_rq3_1 the two solvers' delays and energies agree within
+       2e-5.
+     - skew-3.10 in tests/skew.test; every bench's run.
+     - in place
+   * - V6
+     - Leakage at ss lies at the solver's tolerance
+     - medium
+     - At ss and -40 C a cell leaks about 5e-16 W a state, far under
+       ngspice's abstol of 1e-12 A. With the default abstol and vntol,
+       eight of sixteen states in one leakage deck of hadra_rq3_1 came out
+       near -7e-14 W, and one state of hadra_lingh_1 leaks 12 % apart
+       between the deck of its transients and a leakage deck at abstol
+       1e-21 A and vntol 1e-12 V.
+     - The leakage decks of a cell of more than 16 states run at abstol
+       1e-21 A and vntol 1e-12 V, and a state below zero fails the
+       characteriser. The cells of 16 states or fewer still take their
+       leakage from the operating point of their transients' deck at the
+       default tolerances.
+     - char-19.2 in tests/char.test, a listed miss.
      - open
 

@@ -66,11 +66,11 @@ MACRO hadra_rq3_1
   PIN R
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.491400 ;
+    ANTENNADIFFAREA 0.432900 ;
     PORT
       LAYER li1 ;
-        RECT 0.115 1.730 0.345 2.400 ;
-        RECT 0.115 0.755 0.285 1.730 ;
+        RECT 0.115 1.785 0.345 2.305 ;
+        RECT 0.115 0.755 0.285 1.785 ;
         RECT 0.115 0.425 0.345 0.755 ;
     END
   END R
@@ -165,7 +165,7 @@ MACRO hadra_rq3_1
         RECT 2.960 2.805 3.130 3.390 ;
         RECT 3.870 2.805 4.040 3.390 ;
         RECT 0.000 2.635 4.600 2.805 ;
-        RECT 0.755 1.730 0.925 2.635 ;
+        RECT 0.755 1.975 0.925 2.635 ;
         RECT 3.055 1.730 3.225 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 4.600 2.960 ;

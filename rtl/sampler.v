@@ -5,9 +5,10 @@
 
 // Parity of sixteen inputs through alternate levels of hadra_xor2_1 and
 // hadra_xor2_2, and the Ling pseudogenerate h and hyperpropagate q of each
-// group of four inputs. Three hadra_r3_1 and three hadra_rq3_1 combine h
-// and q over three groups as the Jackson recursion does, the third of each
-// on the outputs of the second. The floorplan adds four hadra_tap_1
+// group of four inputs. Three hadra_r3_1 combine h and q over three
+// groups as the Jackson recursion does, the third on the output of the
+// second. Three hadra_rq3_1 take the first and second levels of the
+// parity tree. The floorplan adds four hadra_tap_1
 // (block/config.tcl), which have no logic, so that the netlist reads into
 // OpenSTA and Yosys with the Liberty alone.
 module sampler (
@@ -62,17 +63,20 @@ module sampler (
     hadra_r3_1 r1 (.R(r[1]), .RTOP(h[2]), .RMID(h[1]), .QFLEX(q[1]), .RBOT(h[0]));
     hadra_r3_1 r2 (.R(r[2]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(r[1]));
 
-    // R and Q of groups 3 to 1 and 2 to 0, then of all four on the second
+    // R and Q of the parity tree's first and second levels
     //
-    // The first two take RFLEX from RBOT's net. The third takes it from
-    // h[1], which no other pin of that cell uses, so that the testbench
-    // tells RFLEX apart from RTOP and RBOT.
-    hadra_rq3_1 rq0 (.R(rq_r[0]), .Q(rq_q[0]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(h[1]),
-        .QTOP(q[3]), .QMID(q[2]), .RFLEX(h[1]), .QBOT(q[1]));
-    hadra_rq3_1 rq1 (.R(rq_r[1]), .Q(rq_q[1]), .RTOP(h[2]), .RMID(h[1]), .QFLEX(q[1]), .RBOT(h[0]),
-        .QTOP(q[2]), .QMID(q[1]), .RFLEX(h[0]), .QBOT(q[0]));
-    hadra_rq3_1 rq2 (.R(rq_r[2]), .Q(rq_q[2]), .RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(rq_r[1]),
-        .QTOP(q[3]), .QMID(q[2]), .RFLEX(h[1]), .QBOT(rq_q[1]));
+    // rq0 takes the eight nets of the first level and rq1 the four of the
+    // second with four of the first; rq2 combines the outputs of rq0 with
+    // the first and second levels. Each input of a hadra_rq3_1 sits on a
+    // net that no other pin of that cell uses, so that the testbench tells
+    // every pin apart, no net takes more than three pins, and no path runs
+    // through more than three cells.
+    hadra_rq3_1 rq0 (.R(rq_r[0]), .Q(rq_q[0]), .RTOP(first[0]), .RMID(first[1]), .QFLEX(first[2]),
+        .RBOT(first[3]), .QTOP(first[4]), .QMID(first[5]), .RFLEX(first[6]), .QBOT(first[7]));
+    hadra_rq3_1 rq1 (.R(rq_r[1]), .Q(rq_q[1]), .RTOP(second[0]), .RMID(second[1]), .QFLEX(second[2]),
+        .RBOT(second[3]), .QTOP(first[0]), .QMID(first[2]), .RFLEX(first[4]), .QBOT(first[6]));
+    hadra_rq3_1 rq2 (.R(rq_r[2]), .Q(rq_q[2]), .RTOP(rq_r[0]), .RMID(rq_q[0]), .QFLEX(first[1]),
+        .RBOT(first[3]), .QTOP(first[5]), .QMID(first[7]), .RFLEX(second[0]), .QBOT(second[1]));
 
 endmodule
 

@@ -281,10 +281,9 @@ test block-6.5 {a sampler with RMID and QFLEX of one r3 swapped is told apart} -
 } -result {1 {sampler_tb: 65536 vectors, 7776 wrong}}
 
 test block-6.6 {a sampler with RTOP and RFLEX of one rq3 swapped is told apart} -body {
-    rewired block-swapped-rq3 {{.RTOP(h[3]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(rq_r[1]),}
-        {.RTOP(h[1]), .RMID(h[2]), .QFLEX(q[2]), .RBOT(rq_r[1]),}
-        {.RFLEX(h[1]), .QBOT(rq_q[1])} {.RFLEX(h[3]), .QBOT(rq_q[1])}}
-} -result {2 {sampler_tb: 65536 vectors, 17880 wrong}}
+    rewired block-swapped-rq3 {{.RTOP(first[0]), .RMID(first[1]),} {.RTOP(first[6]), .RMID(first[1]),}
+        {.RFLEX(first[6]), .QBOT(first[7])} {.RFLEX(first[0]), .QBOT(first[7])}}
+} -result {2 {sampler_tb: 65536 vectors, 14848 wrong}}
 
 test block-6.3 {a missing netlist fails} -body {
     string match "exit *" [parity [file join $cases nothing.v]]

@@ -162,4 +162,86 @@ test effort-4.5 {RMID taken for RTOP lies outside 8 %} -body {
     expr {abs([dict get $effort_measured RMID] / [lindex [dict get $effort_hand RTOP] 1] - 1) <= 0.08}
 } -result 0
 
+# hand comparison of hadra_rq3_1's propagate output
+#
+# Q comes from an OAI211 into the output inverter inv_q, so g = Cpin / Cref
+# x D as for R above, with D from inv_q's widths (0.46 and 0.80 um in the
+# committed vector): D = (8.019 x 0.84 / 0.80 + 6.807 x 0.42 / 0.46) /
+# 14.826 = 0.987. The measured g are the Q rows of runs/effort_valency3.md,
+# which `tclsh benches/effort.tcl --out runs/effort_valency3.md` wrote on
+# the commit that added hadra_rq3_1; the reference inverter is measured
+# above.
+
+# Return the g of each Q pin of hadra_rq3_1 from the committed report
+proc reported_q_efforts {} {
+    global root
+    set channel [open [file join $root runs effort_valency3.md] r]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach {- pin g} [regexp -all -inline -line {^\| hadra_rq3_1 \| Q \| (\w+) \| [^|]* \| ([0-9.]+) \|} $text] {
+        dict set found $pin $g
+    }
+    if {[dict size $found] != 4} {
+        error "runs/effort_valency3.md gives [dict size $found] Q pins of hadra_rq3_1, not 4"
+    }
+    return $found
+}
+
+# Return each Q pin's g from the Liberty's capacitance
+proc hand_q_efforts {reference reference_ff} {
+    global root
+    set sizes [hadra::apply::read_sizes [file join $root cells hadra_rq3_1 sizes.tcl]]
+    set wn [dict get $sizes inv_q_n w]
+    set wp [dict get $sizes inv_q_p w]
+    set rise [dict get $reference rise_slope_ns]
+    set fall [dict get $reference fall_slope_ns]
+    set drive [expr {($rise * 0.84 / $wp + $fall * 0.42 / $wn) / ($rise + $fall)}]
+    set library [hadra::liberty::read [file join $root lib hadra__tt_025C_0v50.lib]]
+    set model [hadra::function::cell_model $root hadra_rq3_1 test]
+    set input_ff [lindex [effort::from_liberty $library hadra_rq3_1 $model] 0]
+    set hand [dict create]
+    foreach pin {QTOP QMID RFLEX QBOT} {
+        dict set hand $pin [expr {[dict get $input_ff $pin] / $reference_ff * $drive}]
+    }
+    return $hand
+}
+
+set q_measured [reported_q_efforts]
+set q_hand [hand_q_efforts $effort_reference $effort_reference_ff]
+dict for {pin g} $q_measured {
+    puts [format "    hadra_rq3_1 %s to Q: g %.2f, by hand from capacitance %.3f" $pin $g [dict get $q_hand $pin]]
+}
+
+test effort-5.1 {each Q pin's g lies within 8 % of the hand figure from its capacitance} -body {
+    lmap pin {QTOP QMID RFLEX QBOT} {
+        expr {abs([dict get $q_measured $pin] / [dict get $q_hand $pin] - 1) <= 0.08}
+    }
+} -result {1 1 1 1}
+
+test effort-5.2 {a Q pin's g twice or half the reported one lies outside 8 % of the hand figure} -body {
+    lmap scale {2.0 0.5} {
+        expr {abs($scale * [dict get $q_measured QTOP] / [dict get $q_hand QTOP] - 1) <= 0.08}
+    }
+} -result {0 0}
+
+test effort-5.3 {QMID taken for RFLEX lies outside 8 %, in either order} -body {
+    list [expr {abs([dict get $q_measured QMID] / [dict get $q_hand RFLEX] - 1) <= 0.08}] \
+        [expr {abs([dict get $q_measured RFLEX] / [dict get $q_hand QMID] - 1) <= 0.08}]
+} -result {0 0}
+
+test effort-5.4 {a report without the four Q rows fails} -setup {
+    set saved $root
+    set root [scratch effort-report]
+    file mkdir [file join $root runs]
+    set channel [open [file join $root runs effort_valency3.md] w]
+    puts $channel "| hadra_rq3_1 | Q | QTOP | QBOT=0 QMID=1 RFLEX=1 | 1.37 | 22.12 |"
+    close $channel
+} -body {
+    reported_q_efforts
+} -cleanup {
+    file delete -force $root
+    set root $saved
+} -returnCodes error -result {runs/effort_valency3.md gives 1 Q pins of hadra_rq3_1, not 4}
+
 cleanupTests

@@ -23,13 +23,13 @@ test liberty-1.1 {both built libraries read, with the delay tables of each cell}
             error "$path not found; run make lib"
         }
         set library [hadra::liberty::read $path]
-        set counts [lmap cell {hadra_xor2_1 hadra_xor2_2 hadra_lingh_1 hadra_hypq_1 hadra_r3_1} {
+        set counts [lmap cell {hadra_xor2_1 hadra_xor2_2 hadra_lingh_1 hadra_hypq_1 hadra_r3_1 hadra_rq3_1} {
             llength [hadra::liberty::delay_tables $library $cell]
         }]
         puts "    $name: [join $counts { and }] delay tables"
         list [lindex [dict get $library names] 0] {*}$counts
     }
-} -result {{hadra__tt_025C_0v50 8 8 8 8 8} {hadra__ss_n40C_0v50 8 8 8 8 8}}
+} -result {{hadra__tt_025C_0v50 8 8 8 8 8 16} {hadra__ss_n40C_0v50 8 8 8 8 8 16}}
 
 test liberty-1.2 {both committed libraries read} -body {
     lmap name {hadra__tt_025C_0v50 hadra__ss_n40C_0v50} {

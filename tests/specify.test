@@ -154,7 +154,7 @@ test specify-3.1 {every specify delay of the committed models is the middle entr
         }
     }
     set compared
-} -result 32
+} -result 48
 
 test specify-3.2 {the model reader refuses a garbled delay} -setup {
     set folder [scratch specify-garbled]

@@ -700,16 +700,16 @@ proc off_pins {problems} {
     }]
 }
 
-# The 53 pins at each corner are the 48 cell inputs on the sampler's
-# inputs and the 5 cell outputs that drive its outputs alone (z0, k0, k3,
-# r0 and r2).
+# The 57 pins at each corner are the 48 cell inputs on the sampler's
+# inputs and the 9 cell outputs that drive its outputs alone (z0, k0, k3,
+# r0, r2 and both outputs of rq1 and rq2).
 test views-sta-bare "without the SDC every port is read at 0 ns and 0 pF, under the index at both corners" -body {
     puts "    views: timing rtl/sampler.v with no SDC at [join [dict keys $corners] { and }]"
     set problems [dict get [time_sampler $corners rtl/sampler.v ""] problems]
     set pins [off_pins $problems]
     list [off_index $problems] [llength [lsearch -all $problems "tt: *"]] [llength [lsearch -all $problems "ss: *"]] \
         [expr {{x0/A under} in $pins}] [expr {{z0/X under} in $pins}] [expr {{y0/A under} in $pins}]
-} -result {{{ss load under} {ss slew under} {tt load under} {tt slew under}} 53 53 1 1 0}
+} -result {{{ss load under} {ss slew under} {tt load under} {tt slew under}} 57 57 1 1 0}
 
 test views-bare-port "benches/bare_port.tcl puts every arc of hadra_xor2_2 at tt under the table's first entry at 0 ns and 0 pF" -body {
     set result [run tclsh benches/bare_port.tcl]
@@ -909,6 +909,6 @@ test views-sta-spef-garbled "a SPEF cut off inside its first net fails" -body {
 
 test views-sta-spef-partial "a SPEF of one net leaves the other drivers without parasitics and fails" -body {
     dict get [time_sampler $corners rtl/sampler.v block/sampler.sdc tests/cases/views_partial_spef.txt] problems
-} -result {{41 drivers without parasitics and 1 with some}}
+} -result {{47 drivers without parasitics and 1 with some}}
 
 cleanupTests

@@ -16,7 +16,7 @@ Xaoi_rmid_p P2 RMID P1 VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
 Xaoi_qflex_p RN QFLEX P2 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 Xaoi_rbot_p RN RBOT P2 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 Xinv_n R RN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15
-Xinv_p R RN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.80 l=0.15
+Xinv_p R RN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 
 * OAI211: QN = !(QTOP & QMID & (RFLEX | QBOT))
 Xoai_qtop_n QN QTOP QA VNB sky130_fd_pr__nfet_01v8_lvt w=0.50 l=0.15

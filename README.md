@@ -24,7 +24,7 @@ hadra_lingh_1 and hadra_hypq_1 are the cells of the adder's initial stage. hadra
 
 hadra_r3_1 is the valency-3 gray cell of the adder's second and third stages (Jackson Adders, slide 19, Jackson Recursions), an AOI211 followed by an output inverter. At equal total width a two-level NAND2 of NOR2 and NAND2 has a 13 % lower energy-delay product into 8 fF at tt, but its twelve devices do not fit five sites (runs/valency3_topology.md). Its logical effort, 1.91 to 2.33 by input, is in runs/effort_valency3.md.
 
-hadra_rq3_1 has two outputs. Its left five sites hold the same AOI211 and output inverter as hadra_r3_1, and its right five an OAI211 and output inverter for Q. RFLEX is a pin of its own, and a block that needs RFLEX = RTOP ties the two pins together.
+hadra_rq3_1 is the black cell of the same stages, with two outputs. Its left five sites hold the same AOI211 and output inverter as hadra_r3_1, and its right five an OAI211 and output inverter for Q. RFLEX is a pin of its own, and a block that needs RFLEX = RTOP ties the two pins together. Its logical effort is 1.35 to 1.64 to R and 1.20 to 1.46 to Q (runs/effort_valency3.md). At tt into 4 fF it is 12.6 times as fast as the kit's a211o_1 and o211a_1 together at 1.33 times their area (runs/kit_valency3.md).
 
 hadra_tap_1 is a well tap on the hadra_dbl site. It ties the substrate to VGND under both outer rails and the n-well to VPWR under the middle rail. Sign-off places each tapless cell between taps of its own height, and a block may use the tap in the same way.
 
@@ -186,7 +186,7 @@ For each cell and corner the characteriser first probes the cell. It runs one ng
 | benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md) | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
 | benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V, with both areas (runs/kit_xor2.md, runs/kit_initial_stage.md, runs/kit_valency3.md) | printed, not gated |
-| benches/effort.tcl | logical effort g and parasitic delay p of each pin of hadra_r3_1 against a reference inverter, beside slide 21 of Jackson Adders (runs/effort_valency3.md); a hand comparison is in runs/effort_valency3_hand.md | printed, not gated |
+| benches/effort.tcl | logical effort g and parasitic delay p of each pin of hadra_r3_1 and hadra_rq3_1 against a reference inverter, beside slide 21 of Jackson Adders (runs/effort_valency3.md); a hand comparison is in runs/effort_valency3_hand.md | printed, not gated |
 | benches/bare_port.tcl | how far under a Liberty table's first entry OpenSTA reads a port with no driving cell or load | printed, not gated |
 
 The vmin of hadra_xor2_1 at ss is compared with a second simulation that does not use the bench. tests/cases/supply_check_walk.sp walks A and B through 00, 01, 11 and 10 with the bench's step and load from the ss Liberty, and it must fail 10 mV under vmin_v and pass at every 10 mV from vmin_v to 0.50 V (tests/supply.test, supply-13.x).
@@ -202,7 +202,7 @@ Each candidate runs in a folder of its own under build/sizing/NAME/.
 | check | every group folds into the generator's finger count, each finger from 0.42 um to the painter's limit, within its bounds | refused, before anything is painted |
 | paint | layout/paint.sh, and the area from the LEF | over the area cap |
 | extract | sizing/apply.tcl writes the candidate's CDL into the folder, and `signoff extract signoff/hadra.toml NAME -D layout_dir=FOLDER/gds -D cdl_dir=FOLDER` extracts and matches the layout against it | the tool fails |
-| tt | one ngspice process: every arc and edge with each input driven through a minimum inverter (nfet_01v8_lvt 0.42 um, pfet_01v8 0.84 um) from a 50 ns ramp (20 % to 80 %) into 4 fF, the leakage of every input state, and the transfer curves of benches/supply.tcl | a noise margin under 0.10 V |
+| tt | one ngspice process: every arc and edge with each input driven through a minimum inverter (nfet_01v8_lvt 0.42 um, pfet_01v8 0.84 um) from a 50 ns ramp (20 % to 80 %) into 4 fF and the leakage of every input state (for a cell of more than 16 states, decks of 16 states of their own); then the transfer curves of benches/supply.tcl, one deck an arc | a noise margin under 0.10 V |
 | ss | the noise margins of benches/supply.tcl | a noise margin under 0.10 V |
 | full rail | benches/skew.tcl at ff, sf and fs, at -40 C, 25 C and 100 C | an output more than 10 % from its rail |
 | drive | benches/drive.tcl at tt and ss, for a cell with a weaker cell named | a load slope over half the weaker cell's, on either edge at either corner |
@@ -218,6 +218,7 @@ The search is tcllib's Nelder-Mead on the widths snapped to 0.01 um, one run for
 | hadra_lingh_1 | all pfet_01v8 | lvt in the whole AOI22 pull-up, lvt in its A2 and B2 pull-ups | 60 (49 measured) and 2 screens | 432.5 | runs/sizing/hadra_lingh_1.md |
 | hadra_hypq_1 | all pfet_01v8 | lvt in both OAI22 stacks, lvt in the A2-B2 stack | 60 (49 measured) and 2 screens | 436.8 | runs/sizing/hadra_hypq_1.md |
 | hadra_r3_1 | all pfet_01v8 | lvt in the whole AOI211 pull-up, lvt in its RTOP and RMID pull-ups | 60 (47 measured) and 2 screens | 585.6 | runs/sizing/hadra_r3_1.md |
+| hadra_rq3_1 | all pfet_01v8 | lvt in the whole AOI211 pull-up, lvt in the OAI211's RFLEX and QBOT pull-ups | 40 (33 measured) and 2 screens | 633.9 | runs/sizing/hadra_rq3_1.md |
 
 | command | what it does |
 |---|---|
@@ -225,11 +226,11 @@ The search is tcllib's Nelder-Mead on the widths snapped to 0.01 um, one run for
 | `make resim` | repaints, extracts and measures each sized cell's committed vector in build/resim/ and fails unless J, the worst delay, the switching energy, the input inverters' energy and the leakage each lie within 2 % of its logged row. `make resim CELL=NAME` runs one cell. |
 | `tclsh sizing/loop.tcl size NAME --count N --out FOLDER` | a trial run that writes its log and vector into FOLDER and leaves the cell alone |
 
-The loop prints its patterns, count and expected core-hours before it starts, and its rows, ngspice decks and time at the end. A candidate costs about 10 s of one core for hadra_xor2_1, 30 s for hadra_xor2_2, which also runs the drive bench twice, and about 40 s for hadra_lingh_1 and hadra_hypq_1 (42 and 38 s), whose four inputs give twelve arcs and sixteen input states.
+The loop prints its patterns, count and expected core-hours before it starts, and its rows, ngspice decks and time at the end. A candidate costs about 10 s of one core for hadra_xor2_1, 30 s for hadra_xor2_2, which also runs the drive bench twice, about 40 s for hadra_lingh_1 and hadra_hypq_1 (42 and 38 s), whose four inputs give twelve arcs and sixteen input states, and about 100 s for hadra_rq3_1, whose eight inputs give 256 input states.
 
 ## Sampler block
 
-The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the Ling pseudogenerate and hyperpropagate of each group of four inputs through four hadra_lingh_1 and four hadra_hypq_1. Three hadra_r3_1 combine these over three groups as the Jackson recursion does. The floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
+The sampler block shows the cells placed and routed with the kit's taps and fill. rtl/sampler.v gives the parity of sixteen inputs through ten hadra_xor2_1 and five hadra_xor2_2, and the Ling pseudogenerate and hyperpropagate of each group of four inputs through four hadra_lingh_1 and four hadra_hypq_1. Three hadra_r3_1 combine these over three groups as the Jackson recursion does, and three hadra_rq3_1 take the first and second levels of the parity tree. The floorplan adds four hadra_tap_1. `make block` runs it through OpenROAD on the sky130hd platform files under FLOW_HOME, and the routed check of `signoff run` passes DRC (KLayout and Magic) and LVS on its GDS. It stays the routed block until the adder exists.
 
 | port | direction | use |
 |---|---|---|
@@ -238,11 +239,12 @@ The sampler block shows the cells placed and routed with the kit's taps and fill
 | h[3:0] | output | h[i] = a[4i+1] & a[4i] \| a[4i+3] & a[4i+2] |
 | q[3:0] | output | q[i] = (a[4i+1] \| a[4i]) & (a[4i+3] \| a[4i+2]) |
 | r[2:0] | output | R of hadra_r3_1: r[0] = h[3] \| h[2] \| q[2] & h[1], r[1] = h[2] \| h[1] \| q[1] & h[0], r[2] = h[3] \| h[2] \| q[2] & r[1] |
+| rq_r[2:0], rq_q[2:0] | output | R and Q of hadra_rq3_1 on f[i] = a[2i] ^ a[2i+1] and s[i] = f[2i] ^ f[2i+1]: rq_r[0] = f[0] \| f[1] \| f[2] & f[3], rq_q[0] = f[4] & f[5] & (f[6] \| f[7]), rq_r[1] = s[0] \| s[1] \| s[2] & s[3], rq_q[1] = f[0] & f[2] & (f[4] \| f[6]), rq_r[2] = rq_r[0] \| rq_q[0] \| f[1] & f[3], rq_q[2] = f[5] & f[7] & (s[0] \| s[1]) |
 | VPWR, VGND | supply | met4 straps |
 
 | step | script | what it does |
 |---|---|---|
-| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1, ten fixed pairs of hadra cells and three hadra_r3_1 at one more column |
+| floorplan | block/floorplan.tcl | unithd rows with a hadra_dbl row over every pair of them (`initialize_floorplan -additional_sites hadra_dbl`), pins on met2 and met3, the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 at its 14 um distance, four hadra_tap_1, ten fixed pairs of hadra cells, and three hadra_r3_1 and three hadra_rq3_1 at two more columns |
 | pdn | block/pdn.tcl | met1 rails at fixed heights, met4 straps, and the rail check |
 | place | block/place.tcl | global and detailed placement of the other hadra cells, then the kit's fill cells in every gap |
 | route | block/route.tcl | global and detailed routing, and the master and junction checks |
@@ -250,7 +252,7 @@ The sampler block shows the cells placed and routed with the kit's taps and fill
 
 The rails are drawn by the block's own grid: VGND at the core bottom plus 5.44 k um and VPWR at the core bottom plus 2.72 + 5.44 k um. The platform's followpins cannot be used, because they read each hadra_dbl row as VGND below and VPWR above and so put VPWR on every second VGND rail. No resizer step runs, since with the kit's logic cells excluded it stops with RSZ-0022, and with them allowed it puts 1.8 V buffers into a 0.5 V block.
 
-Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds the columns where kit taps sit in both halves of a double row and sets fixed hadra cells on each side of six of them (block/config.tcl). The kit's taps line up in both halves only in the first and last double rows of the core, where tapcell adds the taps of the boundary rows, so the count of such columns grows with the core's width and not with its height. Each 13.8 um of width adds a column, so the core is 91.08 um wide and four double rows high, which gives six columns, in a die of 102.12 x 43.52 um. The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. Five columns hold a pair on each side. Two instances of a cell have only four edges, too few for taps and fill on both sides and another hadra cell, so hadra_r3_1 has three, two before its column and one after it. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
+Only the kit's tap, fill and conb_1 cells may sit in the block, because every other kit cell holds hvt FETs that break lvtn.9 beside a hadra cell. The floorplan finds the columns where kit taps sit in both halves of a double row and sets fixed hadra cells on each side of six of them (block/config.tcl). The kit's taps line up in both halves only in the first and last double rows of the core, where tapcell adds the taps of the boundary rows, so the count of such columns grows with the core's width and not with its height. Each 13.8 um of width adds a column, so the core is 104.88 um wide and four double rows high, which gives seven columns, in a die of 115.92 x 43.52 um. The cell next to a column abuts taps in both halves, and the outer cell of a pair abuts fill in both halves, so each cell of the library meets another hadra cell and meets taps and fill on its left and on its right edge. Five columns hold a pair on each side. Two instances of a cell have only four edges, too few for taps and fill on both sides and another hadra cell, so hadra_r3_1 and hadra_rq3_1 have three each, two before their column and one after it. The hadra_rq3_1 column sits next to the first columns of the parity tree, whose nets it takes, because with its inputs on h and q the routed nets of hadra_lingh_1 and hadra_hypq_1 carried 28 to 32 fF, over the Liberty's last load entry. The other hadra cells are placed by the placer with one free site on each side, which the fill takes.
 
 The flow stops when one of its own checks (block/checks.tcl) fails.
 
@@ -260,7 +262,7 @@ The flow stops when one of its own checks (block/checks.tcl) fails.
 | masters | build/block/6_final.odb | an instance is neither a hadra cell nor the kit's tapvpwrvgnd_1, fill or conb_1 |
 | junctions | build/block/6_final.odb | a hadra cell of the library does not abut another hadra cell, or does not abut the kit's tap and fill on both edges in both halves of its row |
 
-tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a and a model of the other outputs. A copy with two pins of a hadra_hypq_1 or a hadra_r3_1 swapped must fail it.
+tests/block.test runs each check on the built databases and on cases that must fail, among them the platform's followpins grid (tests/cases/block/followpins.tcl) and a kit decap or buffer added to the final database. It also simulates the sampler's netlist over all 65,536 input vectors against the parity of a and a model of the other outputs. A copy with two pins of a hadra_hypq_1, a hadra_r3_1 or a hadra_rq3_1 swapped must fail it.
 
 ## Building and checking
 
@@ -307,4 +309,4 @@ The LEF in lef/ and the Liberty in lib/ are rebuilt by every build and compared 
 
 ## Open items
 
-signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the effort of hadra_rq3_1, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the datasheets, hadra_rq3_1 and the other four cells, and the 18-bit adder are not built yet. hadra_rq3_1 is drawn in ten sites, but its transfer curves at ss and -40 C do not converge without a transient operating point, which the benches refuse, so it is not in the library yet. doc/design_review.rst shows how each finding of the design review is handled.
+signoff/pending lists every item that is not met yet, one row each with its reason (for example `hadra:spec:lingh_1_vmin`). The kit bench's column from the kit cells' extracted layout, the painting of pfet_01v8_lvt gates at L = 0.35 um for a pull-up pattern that passes the loop's screen, the datasheets, the other four cells and the 18-bit adder are not built yet, and the characterisation of the library takes 45.9 core-minutes against the plan's 20 (plan:char:budget). doc/design_review.rst shows how each finding of the design review is handled.

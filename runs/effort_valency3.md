@@ -10,12 +10,20 @@ Each pin is driven by a 20.0 ns ramp (20 % to 80 %) at tt, 25 C, 0.5 V, and its 
 | hadra_r3_1 | R | RBOT | QFLEX=1 RMID=0 RTOP=0 | 1.91 | 22.78 |
 | hadra_r3_1 | R | RMID | QFLEX=1 RBOT=0 RTOP=0 | 2.22 | 24.91 |
 | hadra_r3_1 | R | RTOP | QFLEX=1 RBOT=0 RMID=0 | 2.33 | 26.07 |
+| hadra_rq3_1 | Q | QBOT | QMID=1 QTOP=1 RFLEX=0 | 1.43 | 26.36 |
+| hadra_rq3_1 | Q | QMID | QBOT=0 QTOP=1 RFLEX=1 | 1.20 | 23.13 |
+| hadra_rq3_1 | Q | QTOP | QBOT=0 QMID=1 RFLEX=1 | 1.37 | 22.12 |
+| hadra_rq3_1 | Q | RFLEX | QBOT=0 QMID=1 QTOP=1 | 1.46 | 28.35 |
+| hadra_rq3_1 | R | QFLEX | RBOT=1 RMID=0 RTOP=0 | 1.46 | 22.17 |
+| hadra_rq3_1 | R | RBOT | QFLEX=1 RMID=0 RTOP=0 | 1.35 | 23.36 |
+| hadra_rq3_1 | R | RMID | QFLEX=1 RBOT=0 RTOP=0 | 1.59 | 25.72 |
+| hadra_rq3_1 | R | RTOP | QFLEX=1 RBOT=0 RMID=0 | 1.64 | 26.85 |
 
 Slide 21 of Jackson Adders (Logical Effort of Valency-3) gives these figures of its circuits, beside the greatest g and p of each output here.
 
-| figure | PG | RQ compound | RQ simpler | hadra_r3_1 |
-|---|---|---|---|---|
-| G generate | 4 | 2.67 | 2.22 | 2.33 |
-| P generate | 5 | 4.33 | 4 | 26.07 |
-| G propagate | 1.67 | 3.33 | 2.77 | - |
-| P propagate | 4 | 4.66 | 4 | - |
+| figure | PG | RQ compound | RQ simpler | hadra_r3_1 | hadra_rq3_1 |
+|---|---|---|---|---|---|
+| G generate | 4 | 2.67 | 2.22 | 2.33 | 1.64 |
+| P generate | 5 | 4.33 | 4 | 26.07 | 26.85 |
+| G propagate | 1.67 | 3.33 | 2.77 | - | 1.46 |
+| P propagate | 4 | 4.66 | 4 | - | 28.35 |
