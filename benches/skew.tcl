@@ -253,8 +253,7 @@ proc skew::names {instances temps} {
 
 # Measure every cell and vector at one process corner
 #
-# Runs one ngspice process in folder for the cells of one instance a
-# vector and one for each shared cell, and returns the rows.
+# Runs one ngspice process in folder for each cell, and returns the rows.
 proc skew::measure {folder process cells {temps ""}} {
     variable vdd
     variable options
@@ -270,19 +269,12 @@ proc skew::measure {folder process cells {temps ""}} {
         $process [lindex $temps 0] $vdd]
     set instances [instances $cells]
 
-    # run the cells of one instance a vector together, and each shared cell apart
-    set groups {}
-    set together {}
-    foreach entry $cells {
-        if {[shared [dict get $entry model]]} {
-            lappend groups [list $entry]
-        } else {
-            lappend together $entry
-        }
-    }
-    if {[llength $together]} {
-        set groups [linsert $groups 0 $together]
-    }
+    # run each cell in a deck of its own
+    #
+    # With KLU the operating point of the five cells of 16 vectors or fewer
+    # in one deck at fs and 25 C fell back on a transient, where each cell
+    # in a deck of its own converges.
+    set groups [lmap entry $cells {list $entry}]
     set values [dict create]
     set g 0
     foreach group $groups {

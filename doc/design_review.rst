@@ -984,9 +984,14 @@ this machine by the check or run named beside it.
        converge in 48 iterations, and hadra::spice::run fails a run that
        ngspice solves with another solver. On a typical-corner sizing deck
        of hadra_rq3_1 the two solvers' delays and energies agree within
-       2e-5.
-     - skew-3.10 in tests/skew.test; every bench's run.
-     - in place
+       2e-5. With KLU the full-rail deck of the five cells of 16 vectors
+       or fewer together fell back on a transient at fs and 25 C, so the
+       full-rail bench gives each cell a deck of its own; its worst levels
+       at ff, sf and fs are those of the one deck under SPARSE.
+     - skew-3.10 in tests/skew.test; skew-4.x on every cell; every
+       bench's run.
+     - partly in place: SPARSE failed one deck and KLU another, so each
+       large deck stays a risk
    * - V6
      - Leakage at ss lies at the solver's tolerance
      - medium

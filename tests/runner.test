@@ -160,7 +160,8 @@ test runner-crash {a crash of ngspice on the library's fs deck fails the suite, 
     set env(PATH) $path
     file delete -force $folder
 } -result {1 {{FAIL skew-4.4.hadra_hypq_1: raised an error} {FAIL skew-4.4.hadra_lingh_1: raised an error}\
-    {FAIL skew-4.4.hadra_r3_1: raised an error} {FAIL skew-4.4.hadra_xor2_1: raised an error}\
-    {FAIL skew-4.4.hadra_xor2_2: raised an error} {29 passed, 5 failed}} 1}
+    {FAIL skew-4.4.hadra_r3_1: raised an error} {FAIL skew-4.4.hadra_rq3_1: raised an error}\
+    {FAIL skew-4.4.hadra_xor2_1: raised an error} {FAIL skew-4.4.hadra_xor2_2: raised an error}\
+    {34 passed, 6 failed}} 1}
 
 cleanupTests
