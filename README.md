@@ -268,7 +268,7 @@ tests/block.test runs each check on the built databases and on cases that must f
 
 To build every cell, run `make` from the repository root. It paints each cell in Magic through layout/paint.sh, writes its GDS, .mag and LEF into build/, runs `signoff extract signoff/hadra.toml` on every cell, and characterises every logic cell at both corners into build/lib/.
 
-To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells, runs a short sizing loop on hadra_xor2_1 and ends with a line of the form `N passed, N failed`, then `make resim`, and then `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole of .ci/run takes about ten minutes on 8 cores and eighteen on 2 (runs/ci_times.md).
+To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells, runs a short sizing loop on hadra_xor2_1 and ends with a line of the form `N passed, N failed`, then `make resim`, and then `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole of .ci/run takes about 40 minutes on 6 cores and 52 on 2 (runs/ci_times.md).
 
 The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. The first hadra_xor2_1 failed skew-4.4 at fs and 100 C, where X sat at 0.089 V with A and B high. The sizing loop holds every candidate to full rail, and the sized cell passes.
 

@@ -1,29 +1,29 @@
 # CI times
 
-These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1, hadra_r3_1 and hadra_tap_1, measured on this 8-core machine and on two of its cores under `taskset -c 0,1`. The .ci/run figures come from fresh clones of main with an empty HOME, run on 2026-12-20: the 8-core run at commit d6547d3, which added hadra_r3_1 to the sampler, and the 2-core run after it at 4c8a0dd, which changed only the design review. During both runs other work ran on the machine's other cores, so the figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
+These are the times of the build, characterisation, sampler block, tests, sizing re-simulations and sign-off of hadra_xor2_1, hadra_xor2_2, hadra_lingh_1, hadra_hypq_1, hadra_r3_1, hadra_rq3_1 and hadra_tap_1, measured on this 8-core machine. The .ci/run figures come from two fresh clones of main at commit 15812fc, each with an empty HOME, run at the same time on 2026-12-21: one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two cores). Each shared the machine with the other, so the figures are an upper bound. The per-cell sign-off tables further down come from commit cf69b56 in the working copy and were not measured again, so they hold no row for the later cells.
 
 ## .ci/run stages
 
 Each stage prints its own time. The figures come from
 
-    CI=true bash .ci/run
+    CI=true taskset -c 2-7 bash .ci/run
     CI=true taskset -c 0,1 bash .ci/run
 
-| stage | 8 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
+| stage | 6 cores (s) | 2 cores (s) | core-minutes at 2 cores | budget (core-minutes) |
 |---|---|---|---|---|
-| install and tool check | 0 | 0 | 0.0 | |
-| paint and LEF (`make cells`) | 6 | 4 | 0.1 | 4, with extraction |
-| extract (`make extract`) | 3 | 3 | 0.1 | (above) |
-| characterisation, two corners (`make lib`) | 233 | 425 | 14.2 | 20 |
-| place and route of the sampler (`make block`) | 13 | 11 | 0.4 | 6 |
-| tests (`make test`, 692 tests: 689 passed and three listed misses) | 493 | 530 | 17.7 | 6, and the sizing loop's share below |
-| re-simulation of the sized cells (`make resim`) | 141 | 203 | 6.8 | (the sizing loop's share) |
-| `signoff run`, faults included | 63 | 166 | 5.5 | 50 |
-| whole .ci/run | 952 | 1342 | 44.7 | 120 (60 minutes on 2 cores) |
+| install and tool check | 1 | 1 | 0.0 | |
+| paint and LEF (`make cells`) | 7 | 6 | 0.2 | 4, with extraction |
+| extract (`make extract`) | 3 | 5 | 0.2 | (above) |
+| characterisation, two corners (`make lib`) | 848 | 1514 | 50.5 | 20 |
+| place and route of the sampler (`make block`) | 28 | 33 | 1.1 | 6 |
+| tests (`make test`, 724 tests: 719 passed and five listed misses) | 812 | 798 | 26.6 | 6, and the sizing loop's share below |
+| re-simulation of the sized cells (`make resim`) | 377 | 346 | 11.5 | (the sizing loop's share) |
+| `signoff run`, faults included | 307 | 435 | 14.5 | 50 |
+| whole .ci/run | 2383 | 3138 | 104.6 | 120 (60 minutes on 2 cores) |
 
-Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The whole run on 2 cores took 22 minutes of its 60. The run at a6af335, with four logic cells, took 710 s on 8 cores and 1261 s on 2.
+Core-minutes are the wall time times the two cores, an upper bound on the work. Each figure is a single run. The whole run on 2 cores took 52 minutes of its 60. Before hadra_rq3_1, at 4c8a0dd, it took 1342 s on 2 cores, and at d6547d3 952 s on 8.
 
-The characteriser's own figures of the 2-core run add up to 825 s of one core for the five logic cells at both corners (hadra_r3_1 88 s at tt and 85 s at ss), 13.8 of the 20 core-minutes that the plan gives ten cells. hadra_r3_1 adds about three core-minutes, and a cell of eight inputs and two outputs such as hadra_rq3_1 will add more, so the stage needs to be made cheaper, or its budget revisited, before the library grows much further. The test stage, at 17.7 core-minutes, is over its budget of 6 together with the sizing loop's share below.
+The characteriser's own figures of the 2-core run add up to 2441 s of one core for the six logic cells at both corners, 40.7 core-minutes against the 20 that the plan gives ten cells (pending row plan:char:budget). hadra_rq3_1 alone takes 607 s at tt and 784 s at ss: 23 processes at each corner, 16 of them decks of its 256 leakage states, and 32 transients of 32 edge instances each. The test stage, at 26.6 core-minutes, is over its budget of 6 together with the sizing loop's share below, and the stages that grow with each cell (characterisation, tests, re-simulation) leave about 8 minutes of the 60 on 2 cores for the four cells and the adder still to come.
 
 ## Sizing loop
 
@@ -35,7 +35,7 @@ The loop's share of CI is the short loop run on hadra_xor2_1 (loop_runs-2.1 in t
 | `make resim`: hadra_xor2_1 (10 s), hadra_xor2_2 (63 s), hadra_lingh_1 (43 s) and hadra_hypq_1 (42 s) | 159 | 5.3 |
 | the loop's share | 274 | 9.1 |
 
-That is within the 10 core-minutes that the loop may spend in CI, with little room for the next sized cell. The `make resim` figures come from the 2-core .ci/run at c03d96c. The short run was timed alone at 9a8db01 and not again; it runs the same 14 candidates of hadra_xor2_1 today. At 9a8db01 its CPU time was 2.8 core-minutes, under the 3.8 of its wall time, and `make resim` of the two XOR2 cells took 1.5 core-minutes of CPU against 3.0 by wall time.
+That was within the 10 core-minutes that the loop may spend in CI. At 15812fc `make resim` of the six sized cells took 346 s on 2 cores (11.5 core-minutes by wall time), hadra_rq3_1 about 200 s of it, so the loop's share is now over its 10 core-minutes. The `make resim` figures come from the 2-core .ci/run at c03d96c. The short run was timed alone at 9a8db01 and not again; it runs the same 14 candidates of hadra_xor2_1 today. At 9a8db01 its CPU time was 2.8 core-minutes, under the 3.8 of its wall time, and `make resim` of the two XOR2 cells took 1.5 core-minutes of CPU against 3.0 by wall time.
 
 loop_runs-3.2 and loop_runs-3.3 now measure the committed vector of each sized cell once more, four in all, which adds about 85 s of one core for the two new cells to the test stage. The whole of tests/loop_runs.test was last timed alone at 9a8db01 (208 s of wall time under `taskset -c 2,3`), with two cells.
 
