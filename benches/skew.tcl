@@ -91,61 +91,42 @@ proc skew::nodes {ports model instance} {
         p$k $inputs o$k skew]
 }
 
-# Write the deck of one process corner
+# Write the deck of one cell at one process corner
 #
-# Every instance has its own supply and input sources. Each temperature
-# is an operating point of its own inside the one ngspice process. A
-# shared cell (skew::shared) has one instance, xs and its cell's place in
-# cells, and an operating point for each of its vectors, whose levels are
-# printed under the names of that vector's instance.
-proc skew::deck {path cells instances vdd temps header options} {
-    set lines [list "* full-rail bench" ".include $header" ".include $options"]
-    set models [dict create]
-    set ports [dict create]
-    set places [dict create]
-    foreach entry $cells {
-        set cell [dict get $entry cell]
-        set netlist [file normalize [dict get $entry netlist]]
-        dict set ports $cell [hadra::spice::ports $netlist $cell skew]
-        dict set models $cell [dict get $entry model]
-        dict set places $cell [dict size $places]
-        lappend lines ".include $netlist"
-    }
+# entry is one of the dicts of skew::cells, and instances its vectors. A
+# cell of few vectors has an instance for each, with its own supply and
+# input sources, and each temperature is one operating point. A shared
+# cell (skew::shared) has one instance, xs, and an operating point for
+# each vector after its input sources are altered; its levels are printed
+# under the names of that vector's instance.
+proc skew::deck {path entry instances vdd temps header options} {
+    set cell [dict get $entry cell]
+    set model [dict get $entry model]
+    set netlist [file normalize [dict get $entry netlist]]
+    set ports [hadra::spice::ports $netlist $cell skew]
+    set lines [list "* full-rail bench" ".include $header" ".include $options" ".include $netlist"]
+    set apart [shared $model]
 
-    # add one instance per vector, or one per shared cell
-    set apart {}
-    set together {}
-    foreach instance $instances {
-        set cell [dict get $instance cell]
-        set model [dict get $models $cell]
-        if {[shared $model]} {
-            lappend apart $instance
-            continue
-        }
-        lappend together $instance
-        set k [dict get $instance index]
-        lappend lines "x$k [join [nodes [dict get $ports $cell] $model $instance]] $cell"
-        lappend lines "vp$k p$k 0 $vdd"
-        set i 0
-        dict for {name level} [dict get $instance levels] {
-            lappend lines "vi${k}_$i i${k}_$i 0 [expr {$level * $vdd}]"
-            incr i
-        }
-    }
-    dict for {cell c} $places {
-        set model [dict get $models $cell]
-        if {![shared $model]} {
-            continue
-        }
+    # add one instance per vector, or one for the shared cell
+    if {$apart} {
         set inputs [dict create]
         set i 0
         foreach name [dict get $model inputs] {
-            dict set inputs $name s${c}_$i
-            lappend lines "vs${c}_$i s${c}_$i 0 0"
+            dict set inputs $name s_$i
+            lappend lines "vs_$i s_$i 0 0"
             incr i
         }
-        lappend lines "xs$c [join [hadra::spice::nodes [dict get $ports $cell] $model ps$c $inputs os$c skew]]\
-            $cell" "vps$c ps$c 0 $vdd"
+        lappend lines "xs [join [hadra::spice::nodes $ports $model ps $inputs os skew]] $cell" "vps ps 0 $vdd"
+    } else {
+        foreach instance $instances {
+            set k [dict get $instance index]
+            lappend lines "x$k [join [nodes $ports $model $instance]] $cell" "vp$k p$k 0 $vdd"
+            set i 0
+            dict for {name level} [dict get $instance levels] {
+                lappend lines "vi${k}_$i i${k}_$i 0 [expr {$level * $vdd}]"
+                incr i
+            }
+        }
     }
 
     # print every output at each temperature
@@ -153,30 +134,28 @@ proc skew::deck {path cells instances vdd temps header options} {
     set t 0
     foreach temp $temps {
         lappend lines "option temp=$temp"
-        if {[llength $together]} {
+        if {!$apart} {
             lappend lines op
         }
-        foreach instance $together {
+        foreach instance $instances {
             set k [dict get $instance index]
+            if {$apart} {
+                set i 0
+                foreach name [dict get $model inputs] {
+                    lappend lines "alter vs_$i = [expr {[dict get $instance levels $name] * $vdd}]"
+                    incr i
+                }
+                lappend lines op
+            }
             for {set o 0} {$o < [dict size [dict get $instance expected]]} {incr o} {
                 set name [value_name $t $k $o]
-                lappend lines "let $name = v(o${k}_$o)" "print $name"
+                lappend lines "let $name = v([expr {$apart ? "os" : "o$k"}]_$o)" "print $name"
+            }
+            if {$apart} {
+                lappend lines "destroy all"
             }
         }
-        lappend lines "destroy all"
-        foreach instance $apart {
-            set cell [dict get $instance cell]
-            set c [dict get $places $cell]
-            set i 0
-            foreach name [dict get $models $cell inputs] {
-                lappend lines "alter vs${c}_$i = [expr {[dict get $instance levels $name] * $vdd}]"
-                incr i
-            }
-            lappend lines op
-            for {set o 0} {$o < [dict size [dict get $instance expected]]} {incr o} {
-                set name [value_name $t [dict get $instance index] $o]
-                lappend lines "let $name = v(os${c}_$o)" "print $name"
-            }
+        if {!$apart} {
             lappend lines "destroy all"
         }
         incr t
@@ -274,17 +253,15 @@ proc skew::measure {folder process cells {temps ""}} {
     # With KLU the operating point of the five cells of 16 vectors or fewer
     # in one deck at fs and 25 C fell back on a transient, where each cell
     # in a deck of its own converges.
-    set groups [lmap entry $cells {list $entry}]
     set values [dict create]
     set g 0
-    foreach group $groups {
-        set names [lmap entry $group {dict get $entry cell}]
+    foreach entry $cells {
         set chosen [lmap instance $instances {
-            if {[dict get $instance cell] ni $names} continue
+            if {[dict get $instance cell] ne [dict get $entry cell]} continue
             set instance
         }]
         set deck [file join $folder [expr {$g ? "skew_${process}_$g.sp" : "skew_$process.sp"}]]
-        deck $deck $group $chosen $vdd $temps $header $options
+        deck $deck $entry $chosen $vdd $temps $header $options
         set output [hadra::spice::run $deck skew]
         set values [dict merge $values [read_levels $output [names $chosen $temps] "ngspice on $deck"]]
         incr g
