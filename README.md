@@ -1,6 +1,6 @@
 # hadra
 
-hadra is a library of double-height standard cells for SKY130 that run from a 0.5 V supply. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups, which barely switch at 0.5 V and not at all at the slow corner. hadra cells use nfet_01v8_lvt and pfet_01v8 at L = 0.15 um instead.
+hadra is a library of double-height standard cells for SKY130 that run from a 0.5 V supply. The cells are specified at 0.50 V only, and no supply tolerance is checked. At fs and 100 C they hold full rail at 0.50 V with no margin. At 0.45 V in DC at that corner, hadra_xor2_1 and hadra_rq3_1 give a wrong output level and hadra_xor2_2 leaves its rail by more than 10 %, and under the kit's local mismatch models hadra_xor2_1 and hadra_rq3_1 give a wrong level at 0.50 V. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups, which barely switch at 0.5 V and not at all at the slow corner. hadra cells use nfet_01v8_lvt and pfet_01v8 at L = 0.15 um instead.
 
 A cell is 5.44 um high, which is two sky130_fd_sc_hd rows, and a whole number of hadra_dbl sites wide. The site is 0.46 x 5.44 um and is declared in lef/hadra_site.lef. VGND runs on the two outer met1 rails and VPWR on the middle one. The nfets sit in the outer halves next to VGND and the pfets in the inner halves next to VPWR, under one n-well. Because the rails are symmetric about the middle, a cell may be mirrored in x and in y.
 
@@ -101,7 +101,7 @@ Time both corners in one OpenSTA run as follows.
 | tt | 1019 | 2275 |
 | ss | 109519 | 258538 |
 
-Each arrival holds the driving cell's delay into the input. The figures come from views-sta-timing and views-sta-routed in tests/views.test, and each test fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 53 pins at each corner under the index (views-sta-bare).
+OpenSTA adds only the load-dependent part of the driving cell's delay, its delay at the input's load less its delay at no load, so an arrival leaves out the driving cell's own delay at no load. Put that part into set_input_delay where it matters. The table's figures come from views-sta-timing and views-sta-routed in tests/views.test, and each test fails on a warning, on a missing report, and on a cell input whose slew or a cell output whose load lies outside the index of its corner's Liberty. The same run without the SDC puts 53 pins at each corner under the index (views-sta-bare).
 
 ### Parasitics
 
@@ -183,7 +183,7 @@ For each cell and corner the characteriser first probes the cell. It runs one ng
 | bench | what it gives | where it gates |
 |---|---|---|
 | benches/drive.tcl | delay against load of each output edge, worst arc (runs/drive_xor2.md), for a cell that comes in two drives; hadra_lingh_1 and hadra_hypq_1 have one drive and no drive bench | sign-off goals: the slope of hadra_xor2_2 at most half that of hadra_xor2_1 |
-| benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md) | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
+| benches/supply.tcl | vmin_v, the lowest supply of a Gray-code walk held 100 times the slowest Liberty delay per step, and nm_v, the least noise margin at the unity-gain points (runs/supply_xor2.md). vmin_v is the figure at ss and -40 C alone, not the library's lowest supply at other corners. | sign-off spec rows: vmin_v at most 0.40 V at ss, nm_v at least 0.10 V |
 | benches/skew.tcl | full rail in DC for every input vector at ff, sf and fs, -40 C, 25 C and 100 C | tests/skew.test in `make check` |
 | benches/kit.tcl | each cell beside the kit's nearest cell at 0.5 V, with both areas (runs/kit_xor2.md, runs/kit_initial_stage.md, runs/kit_valency3.md) | printed, not gated |
 | benches/effort.tcl | logical effort g and parasitic delay p of each pin of hadra_r3_1 and hadra_rq3_1 against a reference inverter, beside slide 21 of Jackson Adders (runs/effort_valency3.md); a hand comparison is in runs/effort_valency3_hand.md | printed, not gated |
@@ -270,7 +270,7 @@ To build every cell, run `make` from the repository root. It paints each cell in
 
 To check the library, run `make check`. It builds, extracts and characterises every cell, places and routes the sampler block, runs the tcltest suite (`tclsh tests/all.tcl`), which simulates the extracted cells, runs a short sizing loop on hadra_xor2_1 and ends with a line of the form `N passed, N failed`, then `make resim`, and then `signoff run signoff/hadra.toml`. A test listed in tests/misses.txt may fail without failing the suite, but only by a wrong result that matches the pattern recorded for it. Each miss is a block of three lines: `test:` with the test's name, `match:` with a Tcl `string match` pattern for the result that tcltest prints under "---- Result was:", and `reason:` with why it fails today. A listed test that raises an error, fails its setup or cleanup, or fails with any other result fails the suite, and so does a listed test that no longer runs or now passes. A skipped test fails the suite too, because nothing may be skipped. To run some files of a folder, give their names after the folder (`tclsh tests/all.tcl tests skew.test`); a listed miss that none of those files runs is named, and fails only a run of the whole folder. Each stage prints its wall time, and the whole of .ci/run takes about 40 minutes on 6 cores and 52 on 2 (runs/ci_times.md).
 
-The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at 0.5 V, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. The first hadra_xor2_1 failed skew-4.4 at fs and 100 C, where X sat at 0.089 V with A and B high. The sizing loop holds every candidate to full rail, and the sized cell passes.
+The suite includes the full-rail test, tests/skew.test. It holds the output of every logic cell within 10 % of the supply of its rail in DC for every input vector at the nominal 0.50 V without mismatch, at ff, sf and fs and at -40 C, 25 C and 100 C, with one ngspice process for each process corner. Each logic cell has its own test at each corner (skew-4.2.CELL at ff, skew-4.3.CELL at sf and skew-4.4.CELL at fs), and if a corner cannot be measured, every cell test of that corner fails. The first hadra_xor2_1 failed skew-4.4 at fs and 100 C, where X sat at 0.089 V with A and B high. The sizing loop holds every candidate to full rail, and the sized cell passes.
 
 | target | what it does |
 |---|---|
