@@ -1,6 +1,6 @@
 # hadra
 
-hadra is a library of double-height standard cells for SKY130 that run from a 0.5 V supply. The cells are specified at 0.50 V only, and no supply tolerance is checked. At fs and 100 C they hold full rail at 0.50 V with no margin. At 0.45 V in DC at that corner, hadra_xor2_1 and hadra_rq3_1 give a wrong output level and hadra_xor2_2 leaves its rail by more than 10 %, and under the kit's local mismatch models hadra_xor2_1 and hadra_rq3_1 give a wrong level at 0.50 V. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups, which barely switch at 0.5 V and not at all at the slow corner. hadra cells use nfet_01v8_lvt and pfet_01v8 at L = 0.15 um instead.
+hadra is a library of double-height standard cells for SKY130 that run from a 0.5 V supply. The cells are specified at 0.50 V only, and no supply tolerance is checked. At fs and 100 C they hold full rail at 0.50 V with no margin. At 0.45 V in DC at that corner, hadra_xor2_1 and hadra_rq3_1 give a wrong output level and hadra_xor2_2 leaves its rail by more than 10 %. Under the kit's local mismatch models, hadra_xor2_1 and hadra_rq3_1 give a wrong level at that corner even at 0.50 V. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups, which barely switch at 0.5 V and not at all at the slow corner. hadra cells use nfet_01v8_lvt and pfet_01v8 at L = 0.15 um instead.
 
 A cell is 5.44 um high, which is two sky130_fd_sc_hd rows, and a whole number of hadra_dbl sites wide. The site is 0.46 x 5.44 um and is declared in lef/hadra_site.lef. VGND runs on the two outer met1 rails and VPWR on the middle one. The nfets sit in the outer halves next to VGND and the pfets in the inner halves next to VPWR, under one n-well. Because the rails are symmetric about the middle, a cell may be mirrored in x and in y.
 
